@@ -1,0 +1,221 @@
+# lcsram_bit: six-transistor leakage-controlled SRAM cell, drawn with shared diffusion
+
+namespace eval esktile {}
+
+proc esktile::lcsram_bit_defaults {} {
+    return {wn 0.15 ln 0.13 wp 0.30 lp 0.13 ww 0.50 lw 0.50 wr 0.60 lr 0.13 ties 1}
+}
+
+# Sizes from a checked block dict
+proc esktile::lcsram_bit_params {block} {
+    set parameters [lcsram_bit_defaults]
+    foreach {role w l} {pull_down wn ln pull_up wp lp write ww lw read wr lr} {
+        dict set parameters $w [dict get $block devices $role w]
+        dict set parameters $l [dict get $block devices $role l]
+    }
+    return $parameters
+}
+
+proc esktile::lcsram_bit_check {parameters} {
+    dict for {key value} [lcsram_bit_defaults] {
+        if {![dict exists $parameters $key]} {
+            error "lcsram_bit: missing parameter $key"
+        }
+    }
+    dict with parameters {}
+
+    # The latch pair shares two straight gate columns.
+    if {abs($ln - $lp) > 1e-9} {
+        error "lcsram_bit: pull_down l = $ln and pull_up l = $lp differ, and the cell draws both on one gate column"
+    }
+    foreach {name value} [list pull_up.w $wp write.w $ww read.w $wr] {
+        if {$value < 0.30 - 1e-9} {
+            error "lcsram_bit: $name = $value is under 0.30 um, the narrowest this cell draws with a contact inside the device"
+        }
+    }
+    if {$wn > 0.30 + 1e-9} {
+        error "lcsram_bit: pull_down.w = $wn is over 0.30 um, the height of the latch contacts"
+    }
+    return $parameters
+}
+
+proc esktile::lcsram_bit_draw {parameters} {
+    dict with parameters {}
+    begin
+
+    set cut [rule contact_size]
+    set enc [rule diff_surround]
+    set gate_gap [rule diffcont_gate]
+    set endcap [rule gate_extension]
+    set diff_space [rule diff_spacing]
+    set poly_space [rule poly_spacing]
+    set pc_diff [rule polycont_diff]
+    set nwell_p [rule sub_surround]
+    set nwell_n [rule nwell_ndiff]
+    set nwell_tap [rule nwell_ntap]
+    set fet_tap [rule fet_tap]
+    set m1_space [rule metal_spacing]
+    set m2_space [rule mmetal_spacing]
+    set half [expr {$diff_space / 2.0}]
+    set tap [expr {$cut + 2 * $enc}]
+    set length $ln
+
+    # A narrow pull-down needs contact pads wider than its gate, and a pad
+    # must keep the poly spacing to the gate beside it.
+    set latch_gap [expr {$wn < $tap ? max($gate_gap, $enc + [rule diff_poly_space]) : $gate_gap}]
+
+    # columns, left to right
+    set x_n2 [expr {$half + $enc}]
+    set poly_b [expr {$x_n2 + $cut + $latch_gap}]
+    set x_pc1 [expr {$poly_b + $length}]
+    set poly_a [expr {max($x_pc1 + $cut + $enc + $poly_space, $x_pc1 + $cut + 2 * $latch_gap)}]
+    set x_mid [snap [expr {($poly_b + $length + $poly_a - $cut) / 2.0}]]
+    set x_pc2 [expr {$poly_a - $cut}]
+    set x_n1 [expr {$poly_a + $length + $latch_gap}]
+    set p_right [expr {$x_n1 + $cut + $enc}]
+    set poly_w [expr {$x_n1 + $cut + $gate_gap}]
+    set x_wwl [snap [expr {max($poly_w + $lw / 2.0, $x_n1 + $cut + $m1_space + 0.15)}]]
+    set x_wbl [snap [expr {max($poly_w + $lw + $gate_gap, $x_wwl + 0.13 + $m2_space + 0.10 - $cut / 2.0)}]]
+    set w_right [expr {$x_wbl + $cut + $enc}]
+    set r_left [expr {$w_right + $diff_space}]
+    set x_rbl [expr {$r_left + $enc}]
+    set poly_r [expr {$x_rbl + $cut + $gate_gap}]
+    set x_read [snap [expr {$poly_r + $lr / 2.0}]]
+    set x_vcc [expr {$poly_r + $lr + $gate_gap}]
+    set r_right [expr {$x_vcc + $cut + $enc}]
+    set width [expr {$r_right + $half}]
+
+    # rows, bottom to top
+    # Without ties the VSS rail is a minimum metal1 line on the edge.
+    set m1_min [rule metal1_width]
+    set y_n [expr {$ties ? $tap / 2.0 + $fet_tap : $m1_min / 2.0 + $m1_space + 0.05 - (max($wn, $tap) - $cut) / 2.0}]
+    set h_n [expr {max($wn, $tap)}]
+    set n_top [expr {$y_n + max($h_n, $ww, $wr)}]
+    set y_pc1 [expr {$y_n + $h_n + $pc_diff}]
+    set y_pc2 [expr {$y_pc1 + $cut + 2 * $enc + $poly_space}]
+    set y_p [expr {max($y_pc2 + $cut + $pc_diff, $n_top + $nwell_n + $nwell_p)}]
+    set y_pcut [snap [expr {$y_p + $wp / 2.0 - $cut / 2.0}]]
+    set y_ncut [snap [expr {$y_n + $h_n / 2.0 - $cut / 2.0}]]
+    set y_wcut [snap [expr {$y_n + $ww / 2.0 - $cut / 2.0}]]
+    set y_rcut [snap [expr {$y_n + $wr / 2.0 - $cut / 2.0}]]
+    set y_read [expr {$y_n + $wr + $pc_diff}]
+    set y_wwl [expr {$y_pcut - $m1_space - 0.11}]
+    set y_ntap [expr {max($y_p + $wp + $fet_tap, $y_p + $wp + $diff_space)}]
+    set height [expr {$ties ? $y_ntap + $tap / 2.0 : $y_p + $wp + $half}]
+    set p_top [expr {$y_p + $wp + $endcap}]
+
+    # nmos strip
+    rect ndiff $half $y_n $p_right [expr {$y_n + $wn}]
+    rect ndiff $half $y_n [expr {$half + $tap}] [expr {$y_n + $h_n}]
+    rect ndiff [expr {$x_mid - $enc}] $y_n [expr {$x_mid + $cut + $enc}] [expr {$y_n + $h_n}]
+    rect ndiff [expr {$x_n1 - $enc}] $y_n $w_right [expr {$y_n + max($h_n, $ww)}]
+    rect ndiff $r_left $y_n $r_right [expr {$y_n + $wr}]
+
+    # pmos strip
+    rect pdiff $half $y_p $p_right [expr {$y_p + $wp}]
+
+    # latch gates and cross-coupling contacts
+    rect poly $poly_b [expr {$y_n - $endcap}] [expr {$poly_b + $length}] $p_top
+    rect poly $poly_a [expr {$y_n - $endcap}] [expr {$poly_a + $length}] $p_top
+    rect poly [expr {$x_pc1 - $enc}] [expr {$y_pc1 - $enc}] [expr {$x_pc1 + $cut + $enc}] [expr {$y_pc1 + $cut + $enc}]
+    rect poly [expr {$x_pc2 - $enc}] [expr {$y_pc2 - $enc}] [expr {$poly_a + $enc}] [expr {$y_pc2 + $cut + $enc}]
+    rect pc $x_pc1 $y_pc1 [expr {$x_pc1 + $cut}] [expr {$y_pc1 + $cut}]
+    rect pc $x_pc2 $y_pc2 [expr {$x_pc2 + $cut}] [expr {$y_pc2 + $cut}]
+
+    # write gate and its word-line contact
+    set pad_left [expr {min($poly_w, $x_wwl - 0.15)}]
+    set pad_right [expr {max($poly_w + $lw, $x_wwl + 0.15)}]
+    rect poly $poly_w [expr {$y_n - $endcap}] [expr {$poly_w + $lw}] [expr {$y_wwl + 0.15}]
+    rect poly $pad_left [expr {$y_wwl - 0.15}] $pad_right [expr {$y_wwl + 0.15}]
+    rect pc [expr {$x_wwl - 0.08}] [expr {$y_wwl - 0.08}] [expr {$x_wwl + 0.08}] [expr {$y_wwl + 0.08}]
+
+    # read gate, contacted above the read device
+    rect poly $poly_r [expr {$y_n - $endcap}] [expr {$poly_r + $lr}] [expr {$y_read - $enc}]
+    rect poly [expr {$x_read - 0.15}] [expr {$y_read - $enc}] [expr {$x_read + 0.15}] [expr {$y_read + $cut + $enc}]
+    rect pc [expr {$x_read - 0.08}] $y_read [expr {$x_read + 0.08}] [expr {$y_read + $cut}]
+
+    # diffusion contacts
+    foreach x [list $x_n2 $x_mid $x_n1] {
+        rect ndc $x $y_ncut [expr {$x + $cut}] [expr {$y_ncut + $cut}]
+        rect pdc $x $y_pcut [expr {$x + $cut}] [expr {$y_pcut + $cut}]
+    }
+    rect ndc $x_wbl $y_wcut [expr {$x_wbl + $cut}] [expr {$y_wcut + $cut}]
+    rect ndc $x_rbl $y_rcut [expr {$x_rbl + $cut}] [expr {$y_rcut + $cut}]
+    rect ndc $x_vcc $y_rcut [expr {$x_vcc + $cut}] [expr {$y_rcut + $cut}]
+
+    # storage nodes on metal1
+    rect m1 $x_n2 [expr {$y_ncut - 0.05}] [expr {$x_n2 + $cut}] [expr {$y_pcut + $cut + 0.05}]
+    rect m1 $x_n1 [expr {$y_ncut - 0.05}] [expr {$x_n1 + $cut}] [expr {$y_pcut + $cut + 0.05}]
+    rect m1 [expr {$x_pc1 - 0.05}] $y_pc1 [expr {$x_n1 + $cut}] [expr {$y_pc1 + $cut}]
+    rect m1 $x_n2 $y_pc2 [expr {$poly_a + 0.05}] [expr {$y_pc2 + $cut}]
+    rect m1 $x_n1 $y_pcut [expr {$x_read + 0.08}] [expr {$y_pcut + $cut}]
+    rect m1 [expr {$x_read - 0.08}] [expr {$y_read - 0.05}] [expr {$x_read + 0.08}] [expr {$y_pcut + $cut}]
+
+    # pull-down source to the VSS rail
+    rect m1 [expr {$x_mid - 0.05}] 0 [expr {$x_mid + $cut + 0.05}] [expr {$y_ncut + $cut}]
+
+    # RWL: pull-up sources up to metal3
+    set y_rwl [expr {$y_pcut + 0.08}]
+    rect m1 [expr {$x_mid - 0.07}] [expr {$y_pcut - 0.03}] [expr {$x_mid + $cut + 0.07}] [expr {$y_pcut + 0.30}]
+    rect via1 [expr {$x_mid - 0.02}] [expr {$y_pcut - 0.02}] [expr {$x_mid + 0.18}] [expr {$y_pcut + 0.18}]
+    rect m2 [expr {$x_mid - 0.11}] [expr {$y_pcut - 0.11}] [expr {$x_mid + 0.27}] [expr {$y_rwl + 0.21}]
+    rect via2 [expr {$x_mid - 0.02}] $y_rwl [expr {$x_mid + 0.18}] [expr {$y_rwl + 0.20}]
+    rect m3 0 $y_rwl $width [expr {$y_rwl + 0.20}]
+
+    # WWL: write gate up to metal3
+    rect m1 [expr {$x_wwl - 0.15}] [expr {$y_wwl - 0.21}] [expr {$x_wwl + 0.15}] [expr {$y_wwl + 0.11}]
+    rect via1 [expr {$x_wwl - 0.10}] [expr {$y_wwl - 0.10}] [expr {$x_wwl + 0.10}] [expr {$y_wwl + 0.10}]
+    rect m2 [expr {$x_wwl - 0.13}] [expr {$y_wwl - 0.36}] [expr {$x_wwl + 0.13}] [expr {$y_wwl + 0.20}]
+    rect via2 [expr {$x_wwl - 0.10}] [expr {$y_wwl - 0.10}] [expr {$x_wwl + 0.10}] [expr {$y_wwl + 0.10}]
+    rect m3 0 [expr {$y_wwl - 0.10}] $width [expr {$y_wwl + 0.10}]
+
+    # bit lines on metal2
+    foreach x [list $x_wbl $x_rbl] y [list $y_wcut $y_rcut] {
+        rect m1 [expr {$x - 0.05}] [expr {$y - 0.12}] [expr {$x + $cut + 0.05}] [expr {$y + 0.23}]
+        rect via1 [expr {$x - 0.02}] [expr {$y - 0.02}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+        rect m2 [expr {$x - 0.02}] 0 [expr {$x + 0.18}] $height
+    }
+
+    # VCC: read source up to metal3
+    rect m1 [expr {$x_vcc - 0.05}] [expr {$y_rcut - 0.12}] [expr {$x_vcc + $cut + 0.05}] [expr {$y_rcut + 0.23}]
+    rect via1 [expr {$x_vcc - 0.02}] [expr {$y_rcut - 0.02}] [expr {$x_vcc + 0.18}] [expr {$y_rcut + 0.18}]
+    rect m2 [expr {$x_vcc - 0.11}] [expr {$y_rcut - 0.11}] $width [expr {$y_rcut + 0.27}]
+    rect via2 [expr {$x_vcc - 0.02}] [expr {$y_rcut - 0.02}] [expr {$x_vcc + 0.18}] [expr {$y_rcut + 0.18}]
+    rect m3 0 [expr {$y_rcut - 0.02}] $width [expr {$y_rcut + 0.18}]
+
+    # ties along the rails, half in this cell and half in its mirrored neighbour
+    if {$ties} {
+        rect psd 0 [expr {-$tap / 2.0}] $width [expr {$tap / 2.0}]
+        rect psc 0.25 [expr {-$cut / 2.0}] [expr {$width - 0.25}] [expr {$cut / 2.0}]
+        rect m1 0 -0.12 $width 0.12
+        set y_mid [expr {$y_ntap + $tap / 2.0}]
+        rect nwell [expr {$half - $nwell_p}] [expr {$y_p - $nwell_p}] $width [expr {$y_ntap + $tap + $nwell_tap}]
+        rect nsd $half $y_ntap [expr {$width - $nwell_tap}] [expr {$y_ntap + $tap}]
+        rect nsc 0.25 [expr {$y_mid - $cut / 2.0}] [expr {$width - $nwell_tap - 0.15}] [expr {$y_mid + $cut / 2.0}]
+        rect m1 0 [expr {$y_mid - 0.12}] $width [expr {$y_mid + 0.12}]
+    } else {
+        rect m1 0 [expr {-$m1_min / 2.0}] $width [expr {$m1_min / 2.0}]
+        rect nwell [expr {$half - $nwell_p}] [expr {$y_p - $nwell_p}] $width [expr {$height + $nwell_p}]
+    }
+
+    # ports, in netlist order
+    pin WBL m2 [expr {$x_wbl - 0.02}] 0 [expr {$x_wbl + 0.18}] $height
+    pin WWL m3 0 [expr {$y_wwl - 0.10}] $width [expr {$y_wwl + 0.10}]
+    pin RBL m2 [expr {$x_rbl - 0.02}] 0 [expr {$x_rbl + 0.18}] $height
+    pin RWL m3 0 $y_rwl $width [expr {$y_rwl + 0.20}]
+    pin VCC m3 0 [expr {$y_rcut - 0.02}] $width [expr {$y_rcut + 0.18}]
+    if {$ties} {
+        pin VDD m1 0 [expr {$y_mid - 0.12}] $width [expr {$y_mid + 0.12}]
+        pin VSS m1 0 -0.12 $width 0.12
+    } else {
+        pin VSS m1 0 [expr {-$m1_min / 2.0}] $width [expr {$m1_min / 2.0}]
+    }
+
+    # abutment box: the cell pitch, with the shared ties on its edges
+    variable origin
+    lassign $origin ox oy
+    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" $ox $oy [expr {$ox + $width}] [expr {$oy + $height}]]
+
+    finish
+    return [list 0 0 $width $height]
+}

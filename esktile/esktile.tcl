@@ -1,0 +1,11 @@
+# esktile: layout primitives for IHP SG13G2, drawn inside Magic
+
+namespace eval esktile {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+source [file join $esktile::home rules.tcl]
+source [file join $esktile::home block.tcl]
+source [file join $esktile::home paint.tcl]
+
+package provide esktile 0.1

@@ -1,0 +1,65 @@
+# Painting relative to the box, with the extents kept
+
+namespace eval esktile {
+    variable origin {0 0}
+    variable extents {}
+
+    proc um {value} {
+        return [format %.4f $value]
+    }
+
+    # Snap to the manufacturing grid to keep sums like 0.1 + 0.2 exact.
+    proc snap {value} {
+        set grid [rule grid]
+        return [expr {round($value / $grid) * $grid}]
+    }
+
+    proc begin {} {
+        variable origin
+        variable extents
+        units microns
+        set origin [lrange [box values] 0 1]
+        set extents {}
+    }
+
+    proc grow {x1 y1 x2 y2} {
+        variable extents
+        if {$extents eq {}} {
+            set extents [list $x1 $y1 $x2 $y2]
+            return
+        }
+        lassign $extents a b c d
+        set extents [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
+                          [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
+    }
+
+    proc place {x1 y1 x2 y2} {
+        variable origin
+        lassign $origin ox oy
+        box [um [expr {$ox + min($x1, $x2)}]]um [um [expr {$oy + min($y1, $y2)}]]um \
+            [um [expr {$ox + max($x1, $x2)}]]um [um [expr {$oy + max($y1, $y2)}]]um
+    }
+
+    proc rect {layer x1 y1 x2 y2} {
+        if {abs($x2 - $x1) < 1e-9 || abs($y2 - $y1) < 1e-9} {
+            error "empty $layer rectangle $x1 $y1 $x2 $y2"
+        }
+        place $x1 $y1 $x2 $y2
+        paint $layer
+        grow [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    }
+
+    # A port label on metal, made a port in the order given
+    proc pin {name layer x1 y1 x2 y2} {
+        place $x1 $y1 $x2 $y2
+        label $name c $layer
+        port make
+    }
+
+    proc finish {} {
+        variable extents
+        variable origin
+        place {*}$extents
+        return $extents
+    }
+}

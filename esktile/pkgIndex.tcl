@@ -1,0 +1,1 @@
+package ifneeded esktile 0.1 [list source [file join $dir esktile.tcl]]

@@ -1,0 +1,50 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+
+# Draws CELL of BLOCK into a scratch folder; returns exit status, files written, log
+proc draw {block cell} {
+    global root rcfile
+    set out [file join [temporaryDirectory] layout_[file rootname [file tail $block]]]
+    file delete -force $out
+    set env_before [array get ::env]
+    set ::env(BLOCK) $block
+    set ::env(CELL) $cell
+    set ::env(OUT) $out
+    set failed [catch {exec magic -dnull -noconsole -rcfile $rcfile \
+        [file join $root tools make_layout.tcl] </dev/null 2>@1} log]
+    array unset ::env BLOCK
+    array unset ::env CELL
+    array unset ::env OUT
+    set files [lsort [glob -nocomplain -directory $out -tails */*]]
+    return [list $failed $files $log]
+}
+
+test layout-good {the bit cell is drawn with no Magic rule error} -body {
+    lassign [draw [file join $root blocks lcsram16x16.tcl] lcsram_bit] failed files log
+    list $failed $files [regexp {magic drc 0\M} $log]
+} -result {0 {gds/lcsram_bit.gds mag/lcsram_bit.mag} 1}
+
+test layout-narrow-read {a read device under 0.15 um stops the build before drawing} -body {
+    lassign [draw [file join $root tests cases block_narrow_read.tcl] lcsram_bit] failed files log
+    list $failed $files [string match "*devices.read.w = 0.145 is under the 0.15 um minimum*" $log]
+} -result {1 {} 1}
+
+test layout-nokit {a made-up model stops the build before drawing} -body {
+    lassign [draw [file join $root tests cases block_nokit_model.tcl] lcsram_bit] failed files log
+    list $failed $files [string match "*nokit_nmos is not one of*" $log]
+} -result {1 {} 1}
+
+test layout-garbled {a garbled block file stops the build} -body {
+    lassign [draw [file join $root tests cases block_garbled.tcl] lcsram_bit] failed files
+    list $failed $files
+} -result {1 {}}
+
+test layout-unknown-cell {a cell with no generator stops the build} -body {
+    lassign [draw [file join $root blocks lcsram16x16.tcl] no_such_cell] failed files
+    list $failed $files
+} -result {1 {}}
+
+cleanupTests

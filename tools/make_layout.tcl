@@ -1,0 +1,66 @@
+# Runs inside Magic: draws one cell of a block and writes its .mag and GDS.
+# Environment: BLOCK (block dict file), CELL, OUT (build folder).
+
+proc fail {message} {
+    puts stderr "make_layout: $message"
+    flush stderr
+    exit 1
+}
+
+foreach name {BLOCK CELL OUT} {
+    if {![info exists ::env($name)]} {
+        fail "$name is not set"
+    }
+}
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path $root
+if {[catch {package require esktile} message]} {
+    fail $message
+}
+
+set cell $::env(CELL)
+set mag_dir [file join $::env(OUT) mag]
+set gds_dir [file join $::env(OUT) gds]
+set mag_file [file join $mag_dir $cell.mag]
+set gds_file [file join $gds_dir $cell.gds]
+file delete -force $mag_file $gds_file
+
+# check everything before anything is drawn
+if {[catch {esktile::block_load $::env(BLOCK)} block]} {
+    fail $block
+}
+set generator [file join $root blocks $cell.tcl]
+if {![file readable $generator]} {
+    fail "no generator $generator for cell $cell"
+}
+source $generator
+if {[catch {
+    set parameters [esktile::${cell}_params $block]
+    esktile::${cell}_check $parameters
+} message]} {
+    fail $message
+}
+
+file mkdir $mag_dir $gds_dir
+cd $mag_dir
+load $cell -silent
+box 0 0 0 0
+if {[catch {esktile::${cell}_draw $parameters} extents]} {
+    file delete -force $mag_file $gds_file
+    fail "drawing $cell: $extents"
+}
+
+# Magic's own rule check, as an early warning before the kit's deck
+select top cell
+drc catchup
+set count [drc list count total]
+if {$count > 0} {
+    foreach {why boxes} [drc listall why] {
+        puts stderr "magic drc: $why ([llength $boxes])"
+    }
+}
+
+save $cell
+gds write [file join [pwd] .. gds $cell.gds]
+puts "make_layout: $cell [lmap value $extents {format %.3f $value}] um, magic drc $count"
+quit -noprompt
