@@ -12,6 +12,7 @@ all: layout netlist
 layout: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layout.tcl
+	@mkdir -p build
 	BLOCK=$(BLOCK) CELL=$* OUT=build $(MAGIC) tools/make_layout.tcl </dev/null >build/$*.layout.log 2>&1 || { cat build/$*.layout.log; exit 1; }
 	@grep -h "^make_layout\|^magic drc" build/$*.layout.log
 

@@ -1,0 +1,57 @@
+# esktile
+
+esktile is a Tcl library of layout primitives for the IHP SG13G2 1.2 V CMOS process, driven from Magic with the kit's own tech file, and the memory blocks we build from it. The first block is a 16x16 leakage-controlled SRAM (LCSRAM) whose read word line is the cell supply, so idle rows sit at VCC = 0.3 V and leak little. The second is an 8x8 CAM built from the same storage cell. The design follows "Leakage Controlled Read Stable Static Random Access Memories" (Section II).
+
+Every layout, netlist and view is made by `make` from the sources in this repository. Sizes are written once, in the block dict (`blocks/lcsram16x16.tcl`), and both the layout generator and the netlister read them from there.
+
+## Set-up
+
+On a machine with the tools below, two commands are needed:
+
+```
+make          # builds every layout, netlist and view from source into build/
+make test     # runs the own tests, then signoff run on every configuration, and fails when any run fails
+```
+
+`bash .ci/run` does the same from a clean clone, installs what is missing from Debian's packages, and prints the open list `signoff/pending` at the end.
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 (at least 8.3.573, the kit's minimum) | drawing the cells with esktile, writing .mag and GDS |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| netgen | LVS, run by `signoff` |
+| ngspice | benches, run by `signoff` |
+| tclsh 8.6 with tcltest | the netlister and the own tests |
+| `signoff` | the project's sign-off command |
+| IHP SG13G2 kit under `$PDK_ROOT` | tech files, DRC deck and device models |
+
+`signoff` is the project's tested sign-off command (`signoff help`). It runs the kit's DRC, LVS, extraction and the benches on the extracted netlists at every corner, and holds each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which is the case today.
+
+Every tool and package that the specification names is served on this machine, so none was replaced.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `esktile/` | the Tcl package: rules, painting helpers, block dict checks |
+| `blocks/` | the block dict and one generator file per cell |
+| `netlist/` | the netlister and the schematic netlists it writes (committed) |
+| `benches/` | ngspice decks that `signoff` runs |
+| `signoff/` | sign-off configurations, the locked limits and the open list |
+| `tests/` | own tests (tcltest), with inputs we write in `tests/cases/` |
+| `tools/` | the Magic driver for `make layout` and the tie study |
+| `doc/` | design notes, the design review table and the CI budget |
+
+The package is loaded inside Magic started with the kit's rc file:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+% lappend auto_path /path/to/esktile-checkout
+% package require esktile
+```
+
+Each generator follows the kit's idiom: `NAME_defaults`, `NAME_check` and `NAME_draw` take one dict, geometry is painted relative to the box, and the draw returns its extents. The committed netlists are refreshed from the dict with `make update-netlist`, and `signoff` compares them with freshly generated ones on every run.
+
+## Status
+
+`lcsram_bit` passes DRC on the kit's KLayout deck, LVS and extraction in `signoff`. Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell and `doc/design_review.rst` for the review findings and the runs that cover them.
