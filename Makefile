@@ -16,10 +16,28 @@ build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layo
 	BLOCK=$(BLOCK) CELL=$* OUT=build $(MAGIC) tools/make_layout.tcl </dev/null >build/$*.layout.log 2>&1 || { cat build/$*.layout.log; exit 1; }
 	@grep -h "^make_layout\|^magic drc" build/$*.layout.log
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.cdl)
 
 build/netlist/%.spice: netlist/netlister.tcl $(BLOCK) $(wildcard esktile/*.tcl)
 	tclsh netlist/netlister.tcl $(BLOCK) $* $@
+
+build/netlist/%.cdl: netlist/netlister.tcl $(BLOCK) $(wildcard esktile/*.tcl)
+	tclsh netlist/netlister.tcl -cdl $(BLOCK) $* $@
+
+# The kit's KLayout LVS on every cell. signoff matches with Magic and netgen,
+# so this stands in for the KLayout LVS that the specification names.
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+CDL_DIR ?= build/netlist
+KLAYOUT_LVS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+.PHONY: klayout-lvs
+klayout-lvs: layout netlist
+	@status=0; for cell in $(CELLS); do \
+	    rm -rf build/klayout_lvs/$$cell; mkdir -p build/klayout_lvs/$$cell; \
+	    $(PYTHON_EXE) $(KLAYOUT_LVS) --layout=build/gds/$$cell.gds --netlist=$(CDL_DIR)/$$cell.cdl \
+	        --run_dir=build/klayout_lvs/$$cell --topcell=$$cell --run_mode=deep >build/klayout_lvs/$$cell.log 2>&1; \
+	    if grep -q "Comparison mode: PASS" build/klayout_lvs/$$cell.log; then echo "klayout-lvs: $$cell PASS"; \
+	    else echo "klayout-lvs: $$cell FAIL (build/klayout_lvs/$$cell.log)"; grep -h "Outcome\|ERROR" build/klayout_lvs/$$cell.log; status=1; fi; \
+	done; exit $$status
 
 # Refresh the committed schematic netlists from the dict
 .PHONY: update-netlist
@@ -35,9 +53,10 @@ lock:
 .PHONY: test test-own
 test: all
 	$(MAKE) test-own; own=$$?; \
+	$(MAKE) klayout-lvs; klvs=$$?; \
 	signoff run signoff/lcsram.toml; lcsram=$$?; \
 	signoff run signoff/cam.toml; cam=$$?; \
-	test $$own -eq 0 -a $$lcsram -eq 0 -a $$cam -eq 0
+	test $$own -eq 0 -a $$klvs -eq 0 -a $$lcsram -eq 0 -a $$cam -eq 0
 
 test-own: all
 	tclsh tests/run.tcl

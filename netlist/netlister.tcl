@@ -1,16 +1,21 @@
 #!/usr/bin/env tclsh
 # Types out the schematic netlist of a cell from its block dict.
-# usage: netlister.tcl BLOCK CELL OUTPUT
+# usage: netlister.tcl ?-cdl? BLOCK CELL OUTPUT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require esktile
 
 namespace eval netlister {
+    # ngspice calls the kit's devices as subcircuits (X), while the kit's KLayout
+    # LVS reads CDL, where they are MOS devices (M).
+    variable prefix X
+
     proc device {name drain gate source bulk size} {
+        variable prefix
         set w [format %.3f [dict get $size w]]
         set l [format %.3f [dict get $size l]]
-        return "X$name $drain $gate $source $bulk [dict get $size model] w=${w}u l=${l}u ng=1"
+        return "$prefix$name $drain $gate $source $bulk [dict get $size model] w=${w}u l=${l}u ng=1"
     }
 
     proc lcsram_bit {block} {
@@ -30,8 +35,12 @@ namespace eval netlister {
 }
 
 proc main {arguments} {
+    if {[lindex $arguments 0] eq "-cdl"} {
+        set netlister::prefix M
+        set arguments [lrange $arguments 1 end]
+    }
     if {[llength $arguments] != 3} {
-        puts stderr "usage: netlister.tcl BLOCK CELL OUTPUT"
+        puts stderr "usage: netlister.tcl ?-cdl? BLOCK CELL OUTPUT"
         exit 2
     }
     lassign $arguments block_file cell output

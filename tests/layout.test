@@ -47,4 +47,29 @@ test layout-unknown-cell {a cell with no generator stops the build} -body {
     list $failed $files
 } -result {1 {}}
 
+proc klayout_lvs {cdl_dir} {
+    global root
+    set failed [catch {exec make -C $root --no-print-directory klayout-lvs CDL_DIR=$cdl_dir 2>@1} log]
+    return [list $failed [regexp {klayout-lvs: lcsram_bit PASS} $log]]
+}
+
+test klayout-lvs-good {the kit's KLayout LVS matches the bit cell to its CDL} -body {
+    klayout_lvs build/netlist
+} -result {0 1}
+
+test klayout-lvs-wrong {a CDL with the read device at a quarter width fails} -body {
+    klayout_lvs tests/cases/wrong_cdl
+} -result {1 0}
+
+test klayout-lvs-missing {a missing CDL fails} -body {
+    klayout_lvs tests/cases/no_such_folder
+} -result {1 0}
+
+test netlist-cdl {the CDL view has the same devices as MOS lines} -body {
+    set channel [open [file join $root build netlist lcsram_bit.cdl]]
+    set text [read $channel]
+    close $channel
+    list [llength [regexp -all -inline -line {^M\S+ } $text]] [llength [regexp -all -inline -line {^X} $text]]
+} -result {6 0}
+
 cleanupTests
