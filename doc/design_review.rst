@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the
+requirements and the plan. Each finding below was shown with a failing case,
+and the plan was fixed before the first cell was drawn. No limit was eased. The
+last column names the bench, row or run that covers the case. Where that test
+is not built yet, the finding has a row ``esktile:review:N`` in
+``signoff/pending``.
+
+.. list-table:: First review of the plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Write of "1" at SS, 1.08 V, -40 C. A minimum-length write device leaves
+       N1 at 0.46 V, the rising N1 lifts N2 to 0.5 V, MN2 cannot pull N2 down,
+       and MP2 restores the old value when RWL rises.
+     - high
+     - MW is 0.50/0.50 um, so the reverse short-channel effect lowers its
+       threshold. The write bench reports the window end when a cell never
+       flips. On our extracted cell this fix is not enough yet (see the second
+       review, case 3, and doc/cell_sizing.md).
+     - ``write`` at every corner, -40 and 125 C; ``pattern`` at sf; for now the
+       cell-level rows ``write_cell`` and ``write_cell_mc``
+   * - 2
+     - The long write device leaks. With WBL idling at 0, a stored "1" at a
+       0.27 V supply was lost at fs and ss at 125 C, and the standby ratio of a
+       stored "1" fell from 26x to 8.8x.
+     - high
+     - WBL idles at VCC, so MW sees no drain-source voltage under a stored
+       "1". Every bench idles WBL at VCC.
+     - ``standby_hold``, ``retention``, ``leak``
+   * - 3
+     - The leak bench counted a whole RWL driver against one cell, which gave
+       a ratio of 1.2x to 2.9x for a cell whose own ratio is 26x to 42x.
+     - high
+     - The ratio is taken at the cell's own pins. Driver standby power is
+       reported per row, and the block's standby power is a stretch row. The
+       RWL driver gets a stacked or long-channel output stage.
+     - ``leak`` (``standby_ratio``), ``standby`` (``block_nw``)
+   * - 4
+     - A sleeping bank with RBL floating drifts to mid-rail within a
+       millisecond, and the static sense inverter then draws 2 to 22 uA per
+       column.
+     - high
+     - RBL stays precharged in standby. The floating case is kept only as a
+       cell-level leakage figure for the datasheet.
+     - ``standby`` (``block_nw``) with RBL precharged
+   * - 5
+     - A WWL-to-RWL delay counted in 40 ps sequencer ticks needs a 25 GHz
+       clock, which the kit's flip-flop (0.29 ns clock to Q at the slow
+       corner) cannot run.
+     - medium
+     - The delay is a ``write_delay`` inverter chain inside the block, with its
+       stage count in the block dict. The sequencer runs at 500 MHz at most.
+     - ``write``, ``pattern``
+   * - 6
+     - Read disturb. A read of "1" pulls RBL to VCC under every unselected cell
+       of the column, and an unselected "1" at 0.3 V is pulled to 0.14 V through
+       the gate-drain capacitance of MR.
+     - medium
+     - The isolation bench adds a read of "1" with all 16 cells holding "1"
+       and RBL held low for the longest read window. A cell-level disturb
+       bench runs the case over 40 mismatch samples. The sequencer
+       re-precharges RBL as soon as the data is latched.
+     - ``isolation``, ``read_disturb``
+   * - 7
+     - With one compare device missing, the mismatch line never crosses the
+       trip, the measure fails and the void run does not count as a catch.
+     - high
+     - The search bench prints the window end as ``search_ns`` when a line
+       never crosses, and the pattern has a one-bit mismatch of both
+       polarities in every column.
+     - ``search`` fault entry
+   * - 8
+     - Retention at fs, 125 C and 1.32 V, where the n-well at VDD makes the
+       pull-ups weakest. The hold SNM at 0.27 V was 7 mV, and 6 to 14 of 40
+       mismatch samples had a closed lobe.
+     - high
+     - fs runs at 1.32 V and 125 C, sf at 1.08 V and -40 C, and the retention
+       Monte Carlo runs at tt and fs. Wider pull-ups are the first lever. The
+       crossings outside CI add ff at 125 C and 1.32 V.
+     - ``retention``, ``retention_mc``, crossings report
+   * - 9
+     - The quarter-width read fault applied through the dict narrows every read
+       device, unloads the RBL, and is not caught (1.87 ns against 2.0 ns).
+     - medium
+     - The fault narrows only the read device of the cell that the wake bench
+       reads (2.29 ns in the schematic runs). If the laid-out design still
+       meets 2.0 ns with it, the fault stays in pending with both delays.
+     - ``wake_to_read`` fault entry
+   * - 10
+     - CI budget. The first configuration implied 57 transients of the full
+       16x16 block, at least 84 minutes on two cores against a 30-minute slot.
+     - high
+     - Wake, write, isolation and standby run on ``lcsram16x16_cross``, a
+       trimmed block with every wire and periphery cell but devices only on
+       one row and one column. The full block runs only in the pattern bench
+       and one standby point.
+     - ``doc/ci_budget.md``, CI wall time
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised four cases. Each
+was run on the extracted ``lcsram_bit`` where the cell alone can show it. The
+runs are ``signoff run signoff/lcsram.toml`` (rows of our own configuration)
+and ``tools/review_sweeps.sh``.
+
+.. list-table:: Second review of the plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A row storing "0" is read and then written with "1" one cycle later.
+       The read leaves N2 at 0.56 V, since MP2 can only discharge it to about
+       its threshold, and the write of "1" fails at SS, 1.08 V, -40 C for
+       every WWL-to-RWL delay tried up to 3 ns. The other nine corner points
+       take 0.15 to 0.88 ns.
+     - high
+     - Open. The write bench starts from the opposite value right after a
+       read. A fix needs the write study (pull-down size, write device, delay)
+       or a recovery time in the sequencer.
+     - row ``write_after_read``, open in ``signoff/pending``
+   * - 2
+     - A write of "0" holds WBL at 0 for whole clock cycles. At fs, 1.32 V,
+       125 C an unselected "1" on the same WBL survived 20 ns and was lost
+       after 100 ns, so a slow sequencer clock loses data.
+     - high
+     - Open. The WBL drive must be timed inside the block, independent of
+       the clock. This is now part of the ``wbl_driver`` description, and the
+       isolation bench must repeat writes of "0" beside stored "1"s at that
+       longest length.
+     - row ``wbl_hold`` (1 us at fs), open in ``signoff/pending``
+   * - 3
+     - The write of "1" relies on MN2 with about 0.1 V of overdrive and was
+       never run with mismatch. With the plan's 0.6 ns delay, 28 of 40 samples
+       at ss -40 C and 12 of 40 at sf -40 C never flip. The nominal cell also
+       fails at ss -40 C on the extracted netlist.
+     - high
+     - Open. A 0.30 um pull-down fixes the nominal case but still fails 16 of
+       40 samples at ss. The attempts are in doc/cell_sizing.md.
+     - rows ``write_cell`` and ``write_cell_mc`` (40 samples at ss and sf
+       -40 C), open in ``signoff/pending``
+   * - 4
+     - The CAM adds compare gates on N1 and N2, which slow the fall of N2
+       during a write of "1", and no CAM row requires words to be written
+       through the write path.
+     - medium
+     - Not built yet. The search bench must load every word through the
+       extracted write drivers and ``write_delay``, overwriting the opposite
+       value, at every corner at 1.08 V, -40 and 125 C, and count wrong stored
+       bits.
+     - ``search`` bench; ``esktile:review2:4`` in ``signoff/pending``

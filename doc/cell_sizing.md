@@ -1,0 +1,81 @@
+# lcsram_bit: layout and sizing
+
+`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are the plan's starting sizes, held in `blocks/lcsram16x16.tcl`.
+
+| Device | Model | Drain | Gate | Source | Bulk | W/L (um) |
+|---|---|---|---|---|---|---|
+| MP1 | sg13_lv_pmos | N1 | N2 | RWL | VDD | 0.30/0.13 |
+| MN1 | sg13_lv_nmos | N1 | N2 | VSS | VSS | 0.15/0.13 |
+| MP2 | sg13_lv_pmos | N2 | N1 | RWL | VDD | 0.30/0.13 |
+| MN2 | sg13_lv_nmos | N2 | N1 | VSS | VSS | 0.15/0.13 |
+| MW | sg13_lv_nmos | WBL | WWL | N1 | VSS | 0.50/0.50 |
+| MR | sg13_lv_nmos | RBL | N1 | VCC | VSS | 0.60/0.13 |
+
+## Floorplan
+
+The cell is drawn by `blocks/lcsram_bit.tcl` with Magic's own paint commands, without the kit's device generators. Two gate columns run vertically through an NMOS strip at the bottom and a PMOS strip at the top, so that each inverter of the latch is one straight poly line. The NMOS strip holds N2, MN2, the shared VSS source, MN1, N1 and then MW, so N1 is one diffusion shared by MN1 and MW. The PMOS strip holds N2, MP2, the shared RWL source, MP1 and N1. MR has its own diffusion at the right of the cell, because it shares no node with the latch diffusion.
+
+The cross-coupling is made by two horizontal metal1 lines between the strips, at different heights, so they never cross. N1 reaches the gate of MN2/MP2 through a poly contact on the inner side of that gate, and N2 reaches the gate of MN1/MP1 the same way from the other side. N1 continues on metal1 along the PMOS contact row to the gate contact of MR.
+
+| Net | Layer | Direction |
+|---|---|---|
+| WBL, RBL | Metal2 | vertical, full height |
+| RWL, WWL, VCC | Metal3 | horizontal, full width |
+| VSS | Metal1 | horizontal, on the bottom edge, over the substrate tie |
+| VDD | Metal1 | horizontal, on the top edge, over the n-well tie |
+
+Every port is labelled on its metal in the top cell. The abutment box (`FIXED_BBOX`) is the cell pitch. The ties, the VSS and VDD rails and the n-well overhang are centred on the edges of that box, so a row mirrored about X shares them with its neighbour. VCC reaches only the n+ source of MR and never a substrate tie.
+
+Where the pull-down is narrower than a contact (0.15 um against 0.30 um), its contact pads stand out of the gate strip, and a pad must keep the 0.07 um poly spacing (Gat.d) to the gate beside it. The latch contacts therefore sit 0.14 um from their gates and not at the 0.11 um of Cnt.f. This costs 0.09 um of width.
+
+## Ties in the leaf or in a tap strip
+
+The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties fails DRC on its own. We measured both choices with `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tools/tie_study.tcl`, which draws the cell at the dict's sizes with and without its own ties.
+
+| Choice | Pitch (um) | Area per bit (um2) |
+|---|---|---|
+| Ties in the leaf, shared by mirroring | 3.55 x 2.48 | 8.80 |
+| No ties in the leaf | 3.55 x 1.865 | 6.62 |
+| No ties, plus a tap column every 8 columns | (3.55 + 0.75 / 8) x 1.865 | 6.80 |
+| Smallest tile for sign-off: the bit and one tap column | (3.55 + 0.75) x 1.865 | 8.02 |
+
+The tap column width of 0.75 um is not drawn yet. It is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge.
+
+We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 11.54 um2 for the cell, because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+
+## Write of "1" at the cold slow corner
+
+The second review of the plan asked whether the write of "1" holds at SS, 1.08 V and -40 C. `benches/write_cell.sp` writes "1" into the extracted cell with ideal word-line edges and the plan's 0.6 ns WWL-to-RWL delay, once from settled standby and once one 2 ns cycle after a read of "0". It reports the time from WWL to N2 past 90 % of its swing, or the window end (9.975 ns) when the cell never flips. `signoff run signoff/lcsram.toml` judges it as the project's rows `write_cell`, `write_after_read` and `write_cell_mc`.
+
+| Row | Result in signoff run signoff/lcsram.toml |
+|---|---|
+| write_cell | 9.975 ns at ss -40 C (the cell never flips), 0.15 to 0.76 ns at the other nine corner points |
+| write_after_read | 9.975 ns at ss -40 C, 0.15 to 0.88 ns elsewhere |
+| write_cell_mc | 28 of 40 samples at ss -40 C and 12 of 40 at sf -40 C never flip |
+
+`tools/review_sweeps.sh` runs the same deck over the delay at ss -40 C on the extracted cell:
+
+| WWL-to-RWL delay (ns) | Write of "1" from standby (ns) | Write of "1" after a read of "0" (ns) |
+|---|---|---|
+| 0.6 | never flips | never flips |
+| 1.0 | never flips | never flips |
+| 1.5 | 1.85 | never flips |
+| 2.0 | 2.11 | never flips |
+| 3.0 | 2.32 | never flips |
+
+After a read, N2 is left at 0.56 V, because MP2 can only discharge it to about its threshold, and MN2 with N1 near 0.6 V cannot pull it down before RWL rises. A longer delay alone does not reach the 2.0 ns limit from standby either.
+
+The attempts so far, each with the run that made it:
+
+| Attempt | Run | Result |
+|---|---|---|
+| Pull-down 0.15/0.13 um (the plan) | `tools/write_sweep.sh`, schematic, 40 samples at ss -40 C | 10 of 40 fail at a 0.6 ns delay, 5 of 40 at 1.0 ns |
+| Pull-down 0.30/0.13 um | the same | 0 of 40 fail at 0.6 and 1.0 ns |
+| Pull-down 0.15/0.30 and 0.15/0.50 um | the same | 0 of 40 fail at 0.6 and 1.0 ns |
+| Pull-down 0.30/0.13 um on the extracted cell | `signoff run signoff/lcsram.toml --only drc,lvs,pex,spec` on a copy with that size | nominal write 1.57 ns at ss -40 C; 16 of 40 samples fail at ss and 4 of 40 at sf; the write after a read still fails at ss and sf -40 C |
+
+The extracted cell is slower than the schematic, so the schematic sweep overstates the margin. A stronger or longer pull-down also weakens retention at fs 125 C, where the pull-ups are already the weakest devices, so the sizes stay at the plan's values until the retention and SNM benches can judge both sides. The write rows stay open in `signoff/pending`.
+
+## Unselected "1" beside a long write
+
+A write of "0" holds WBL at 0 for as long as WEN is high, and WEN lasts whole sequencer cycles. `benches/wbl_hold.sp` holds WBL at 0 for 1 us beside an unselected "1", the length a 1 MHz clock would give. At fs, 1.32 V and 125 C the cell loses its value (`wbl_hold` row in `signoff run signoff/lcsram.toml`). `tools/review_sweeps.sh` found that it survives 20 ns and is lost after 100 ns, through the leakage of the long write device. The WBL drive must therefore be timed inside the block, independent of the clock, which the `wbl_driver` has to provide.
