@@ -27,6 +27,18 @@ test layout-good {the bit cell is drawn with no Magic rule error} -body {
     list $failed $files [regexp {magic drc 0\M} $log]
 } -result {0 {gds/lcsram_bit.gds mag/lcsram_bit.mag} 1}
 
+test layout-pitch {the pitch is the hand sum of the rules at the dict's sizes} -body {
+    # width: 0.105 edge, 0.07 + 0.16 N2 contact, 0.14 to the gate, 0.13 gate,
+    # 0.14 + 0.16 + 0.14 VSS contact, 0.13 gate, 0.14 + 0.16 N1 contact, 0.11,
+    # 0.50 MW, 0.11 + 0.16 + 0.07 WBL contact, 0.21 diffusion space,
+    # 0.07 + 0.16 + 0.11 RBL contact, 0.13 MR, 0.11 + 0.16 + 0.07 VCC contact, 0.105 edge = 3.55
+    # height: 0.15 half tie, 0.33 tie to FET, 0.60 MR, 0.31 + 0.31 n-well edges,
+    # 0.30 pull-up, 0.33 FET to tie, 0.15 half tie = 2.48
+    lassign [draw [file join $root blocks lcsram16x16.tcl] lcsram_bit] failed files log
+    regexp {make_layout: lcsram_bit (\S+) (\S+) (\S+) (\S+) um} $log -> x1 y1 x2 y2
+    list $x1 $y1 $x2 $y2
+} -result {0.000 0.000 3.550 2.480}
+
 test layout-narrow-read {a read device under 0.15 um stops the build before drawing} -body {
     lassign [draw [file join $root tests cases block_narrow_read.tcl] lcsram_bit] failed files log
     list $failed $files [string match "*devices.read.w = 0.145 is under the 0.15 um minimum*" $log]
