@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had only the
-requirements and the plan. Each finding below was shown with a failing case,
-and the plan was fixed before the first cell was drawn. No limit was eased. The
-last column names the bench, row or run that covers the case. Where that test
+The findings below come from the design review of the plan, which was held
+before any design work with only the requirements and the plan to go on. Each
+came with a failing case, and the plan was fixed before the first cell was
+drawn. No limit was eased. The last column names the bench, row or run that
+covers the case. Where that test
 is not built yet, the finding has a row ``esktile:review:N`` in
 ``signoff/pending``.
 
