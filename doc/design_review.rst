@@ -5,9 +5,8 @@ The findings below come from the design review of the plan, which was held
 before any design work with only the requirements and the plan to go on. Each
 came with a failing case, and the plan was fixed before the first cell was
 drawn. No limit was eased. The last column names the bench, row or run that
-covers the case. Where that test
-is not built yet, the finding has a row ``esktile:review:N`` in
-``signoff/pending``.
+covers the case. Where that test is not built yet, the finding has a row
+``esktile:review:N`` in ``signoff/pending``.
 
 .. list-table:: First review of the plan
    :header-rows: 1
