@@ -92,7 +92,8 @@ namespace eval esktile {
             if {$model ne $kind} {
                 error "$source: devices.$role.model = $model, but the $role device must be $kind"
             }
-            foreach {key least} {w 0.15 l 0.13} {
+            set grid [rule grid]
+            foreach {key least} [list w [rule diff_width] l [rule poly_width]] {
                 set value [dict get $device $key]
                 if {![string is double -strict $value]} {
                     error "$source: devices.$role.$key = $value is not a number"
@@ -100,9 +101,9 @@ namespace eval esktile {
                 if {$value < $least - 1e-9} {
                     error "$source: devices.$role.$key = $value is under the $least um minimum"
                 }
-                set steps [expr {$value / 0.005}]
+                set steps [expr {$value / $grid}]
                 if {abs($steps - round($steps)) > 1e-6} {
-                    error "$source: devices.$role.$key = $value is off the 0.005 um grid"
+                    error "$source: devices.$role.$key = $value is off the $grid um grid"
                 }
             }
         }

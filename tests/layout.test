@@ -39,6 +39,16 @@ test layout-pitch {the pitch is the hand sum of the rules at the dict's sizes} -
     list $x1 $y1 $x2 $y2
 } -result {0.000 0.000 3.550 2.480}
 
+test layout-mirror {the cell mirrored about X and Y in a 2x2 has no Magic rule error} -body {
+    draw [file join $root blocks lcsram16x16.tcl] lcsram_bit
+    set ::env(MAG) [file join [temporaryDirectory] layout_lcsram16x16 mag]
+    catch {exec magic -dnull -noconsole -rcfile $rcfile \
+        [file join $root tests cases mirror_2x2.tcl] </dev/null 2>@1} log
+    array unset ::env MAG
+    regexp {mirror_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
+    list $x2 $y2 $count
+} -result {7.305 5.11 0}
+
 test layout-narrow-read {a read device under 0.15 um stops the build before drawing} -body {
     lassign [draw [file join $root tests cases block_narrow_read.tcl] lcsram_bit] failed files log
     list $failed $files [string match "*devices.read.w = 0.145 is under the 0.15 um minimum*" $log]
