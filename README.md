@@ -27,6 +27,8 @@ make test     # runs the own tests, then signoff run on every configuration, and
 
 `signoff` is the project's tested sign-off command (`signoff help`). It runs the kit's DRC, LVS, extraction and the benches on the extracted netlists at every corner, and holds each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which is the case today.
 
+`signoff` matches layouts with Magic and netgen, while the specification asks for the kit's KLayout LVS. Until it can run that deck, `make klayout-lvs` runs the kit's `run_lvs.py` on every cell against a CDL view that the netlister types from the same dict, and `make test` includes it. This stands open in `signoff/pending` as a `tool:` row.
+
 Every tool and package that the specification names is served on this machine, so none was replaced.
 
 ## Layout
