@@ -41,7 +41,7 @@ Every tool and package that the specification names is served on this machine, s
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | own tests (tcltest), with inputs we write in `tests/cases/` |
-| `tools/` | the Magic driver for `make layout` and the tie study |
+| `tools/` | the Magic driver for `make layout`, the tie study and the write and hold sweeps |
 | `doc/` | design notes, the design review table and the CI budget |
 
 The package is loaded inside Magic started with the kit's rc file:
