@@ -3,30 +3,20 @@
 
 namespace eval esktile {
     variable kit_names {
-        poly_surround diff_surround contact_size via_size metal_surround
-        sub_surround diff_spacing poly_spacing diff_poly_space gate_extension
-        metal_spacing mmetal_spacing
+        diff_surround contact_size sub_surround diff_spacing poly_spacing
+        diff_poly_space gate_extension metal_spacing mmetal_spacing
     }
 
     variable own_rules [dict create]
     dict set own_rules grid           0.005  ;# manufacturing grid
     dict set own_rules diff_width     0.15   ;# Act.a
-    dict set own_rules diff_overhang  0.23   ;# Act.c
-    dict set own_rules diff_area      0.122  ;# Act.d
     dict set own_rules poly_width     0.13   ;# Gat.a
-    dict set own_rules poly_area      0.09   ;# Gat.e
     dict set own_rules polycont_diff  0.14   ;# Cnt.e
     dict set own_rules diffcont_gate  0.11   ;# Cnt.f
     dict set own_rules nwell_ndiff    0.31   ;# NW.d
     dict set own_rules nwell_ntap     0.24   ;# NW.e
     dict set own_rules fet_tap        0.33   ;# pSD.j + pSD.c1, and pSD.i + pSD.d1
     dict set own_rules metal1_width   0.16   ;# M1.a
-    dict set own_rules metal1_area    0.09   ;# M1.d
-    dict set own_rules metal2_width   0.20   ;# M2.a
-    dict set own_rules metal2_area    0.144  ;# M2.d
-    dict set own_rules metal3_width   0.20   ;# M3.a
-    dict set own_rules via_enclosure  0.05   ;# V1.c1
-    dict set own_rules latchup_tie    20.0   ;# LU.b
 
     proc rule {name} {
         variable kit_names
