@@ -3,6 +3,7 @@
 namespace eval esktile {
     variable origin {0 0}
     variable extents {}
+    variable frames {}
 
     proc um {value} {
         return [format %.4f $value]
@@ -14,9 +15,13 @@ namespace eval esktile {
         return [expr {round($value / $grid) * $grid}]
     }
 
+    # A draw inside another draw keeps the outer origin and extents on a stack,
+    # so primitives can be drawn inside a cell's draw.
     proc begin {} {
         variable origin
         variable extents
+        variable frames
+        lappend frames [list $origin $extents]
         units microns
         set origin [lrange [box values] 0 1]
         set extents {}
@@ -59,7 +64,26 @@ namespace eval esktile {
     proc finish {} {
         variable extents
         variable origin
+        variable frames
+        if {$extents eq {}} {
+            error "nothing was drawn"
+        }
         place {*}$extents
-        return $extents
+        set drawn $extents
+
+        # back to the outer frame, grown by what was drawn here
+        lassign $origin ox oy
+        lassign [lindex $frames end] outer_origin outer_extents
+        set frames [lrange $frames 0 end-1]
+        set origin $outer_origin
+        set extents $outer_extents
+        if {[llength $frames] > 0} {
+            lassign $origin px py
+            lassign $drawn x1 y1 x2 y2
+            set dx [expr {$ox - $px}]
+            set dy [expr {$oy - $py}]
+            grow [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+        }
+        return $drawn
     }
 }
