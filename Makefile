@@ -4,12 +4,17 @@ export PDK_ROOT
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
-CELLS := lcsram_bit
+CELLS := lcsram_bit lcsram_array16x16
+LAYOUTS := $(CELLS) lcsram_tap
 
 .PHONY: all layout netlist
 all: layout netlist
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(LAYOUTS:%=build/gds/%.gds)
+
+# cells drawn from cells drawn before them
+build/gds/lcsram_tap.gds: build/gds/lcsram_bit.gds
+build/gds/lcsram_array16x16.gds: build/gds/lcsram_bit.gds build/gds/lcsram_tap.gds
 
 build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layout.tcl
 	@mkdir -p build
@@ -18,10 +23,10 @@ build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layo
 
 netlist: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.cdl)
 
-build/netlist/%.spice: netlist/netlister.tcl $(BLOCK) $(wildcard esktile/*.tcl)
+build/netlist/%.spice: netlist/netlister.tcl $(BLOCK) $(wildcard esktile/*.tcl blocks/*.tcl)
 	tclsh netlist/netlister.tcl $(BLOCK) $* $@
 
-build/netlist/%.cdl: netlist/netlister.tcl $(BLOCK) $(wildcard esktile/*.tcl)
+build/netlist/%.cdl: netlist/netlister.tcl $(BLOCK) $(wildcard esktile/*.tcl blocks/*.tcl)
 	tclsh netlist/netlister.tcl -cdl $(BLOCK) $* $@
 
 # The kit's KLayout LVS on every cell. signoff matches with Magic and netgen,

@@ -190,8 +190,10 @@ proc esktile::lcsram_bit_draw {parameters} {
         rect m1 0 -0.12 $width 0.12
         set y_mid [expr {$y_ntap + $tap / 2.0}]
         rect nwell [expr {$half - $nwell_p}] [expr {$y_p - $nwell_p}] $width [expr {$y_ntap + $tap + $nwell_tap}]
-        rect nsd $half $y_ntap [expr {$width - $nwell_tap}] [expr {$y_ntap + $tap}]
-        rect nsc 0.25 [expr {$y_mid - $cut / 2.0}] [expr {$width - $nwell_tap - 0.15}] [expr {$y_mid + $cut / 2.0}]
+        # The n-tie keeps the well's tie enclosure from both edges, so the
+        # pSD that Magic fills between two facing ties is never a sliver.
+        rect nsd $nwell_tap $y_ntap [expr {$width - $nwell_tap}] [expr {$y_ntap + $tap}]
+        rect nsc [expr {$nwell_tap + $enc}] [expr {$y_mid - $cut / 2.0}] [expr {$width - $nwell_tap - 0.15}] [expr {$y_mid + $cut / 2.0}]
         rect m1 0 [expr {$y_mid - 0.12}] $width [expr {$y_mid + 0.12}]
     } else {
         rect m1 0 [expr {-$m1_min / 2.0}] $width [expr {$m1_min / 2.0}]

@@ -7,5 +7,8 @@ namespace eval esktile {
 source [file join $esktile::home rules.tcl]
 source [file join $esktile::home block.tcl]
 source [file join $esktile::home paint.tcl]
+source [file join $esktile::home tap_strip.tcl]
+source [file join $esktile::home guard_ring.tcl]
+source [file join $esktile::home tiler.tcl]
 
 package provide esktile 0.1

@@ -87,3 +87,38 @@ namespace eval esktile {
         return $drawn
     }
 }
+
+namespace eval esktile {
+    # Abutment box, port rectangles and layer spans of a cell already drawn
+    # and saved in the current folder. Loading it makes it the edit cell.
+    proc cell_frame {cell ports layers} {
+        if {![file readable $cell.mag]} {
+            error "cell $cell is not drawn yet ($cell.mag is missing)"
+        }
+        units microns
+        load $cell -silent
+        if {[catch {property FIXED_BBOX} abutment] || [llength $abutment] != 4} {
+            error "cell $cell has no abutment box"
+        }
+        set frame [dict create abutment $abutment]
+        foreach name $ports {
+            box 0 0 0 0
+            if {[catch {findlabel $name} message] || [box values] eq {0 0 0 0}} {
+                error "cell $cell has no port $name"
+            }
+            dict set frame port $name [box values]
+        }
+        foreach layer $layers {
+            select top cell
+            select clear
+            select area $layer
+            set span [select bbox]
+            if {[llength $span] != 4 || [lindex $span 0] == [lindex $span 2]} {
+                error "cell $cell has no $layer"
+            }
+            dict set frame layer $layer $span
+        }
+        select clear
+        return $frame
+    }
+}

@@ -4,7 +4,7 @@
 namespace eval esktile {
     variable kit_names {
         diff_surround contact_size sub_surround diff_spacing poly_spacing
-        diff_poly_space gate_extension metal_spacing mmetal_spacing
+        diff_poly_space gate_extension metal_spacing mmetal_spacing via_size
     }
 
     variable own_rules [dict create]
@@ -12,11 +12,14 @@ namespace eval esktile {
     dict set own_rules diff_width     0.15   ;# Act.a
     dict set own_rules poly_width     0.13   ;# Gat.a
     dict set own_rules polycont_diff  0.14   ;# Cnt.e
+    dict set own_rules contact_spacing 0.18  ;# Cnt.b
     dict set own_rules diffcont_gate  0.11   ;# Cnt.f
     dict set own_rules nwell_ndiff    0.31   ;# NW.d
     dict set own_rules nwell_ntap     0.24   ;# NW.e
+    dict set own_rules nwell_ptap     0.24   ;# NW.f
     dict set own_rules fet_tap        0.33   ;# pSD.j + pSD.c1, and pSD.i + pSD.d1
     dict set own_rules metal1_width   0.16   ;# M1.a
+    dict set own_rules via_endcap     0.05   ;# M2.c1, Mn enclosure of a via on two opposite sides
 
     proc rule {name} {
         variable kit_names

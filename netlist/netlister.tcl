@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path $root
 package require esktile
+source [file join $root blocks lcsram_array16x16.tcl]
 
 namespace eval netlister {
     # ngspice calls the kit's devices as subcircuits (X), while the kit's KLayout
@@ -31,6 +32,27 @@ namespace eval netlister {
             [device MW WBL WWL N1 VSS [dict get $devices write]] \
             [device MR RBL N1 VCC VSS [dict get $devices read]] \
             ".ends lcsram_bit"]
+    }
+
+    proc lcsram_array16x16 {block} {
+        variable prefix
+        set rows [dict get $block rows]
+        set columns [dict get $block columns]
+        set ports [esktile::lcsram_array16x16_ports $rows $columns]
+        set lines {}
+
+        # CDL is read on its own, so it carries the leaf too.
+        if {$prefix eq "M"} {
+            lappend lines {*}[lcsram_bit $block]
+        }
+        lappend lines ".subckt lcsram_array16x16 [join $ports]"
+        for {set row 0} {$row < $rows} {incr row} {
+            for {set column 0} {$column < $columns} {incr column} {
+                lappend lines "Xbit_r${row}_c${column} WBL$column WWL$row RBL$column RWL$row VCC VDD VSS lcsram_bit"
+            }
+        }
+        lappend lines ".ends lcsram_array16x16"
+        return $lines
     }
 }
 

@@ -19,8 +19,8 @@ if {[catch {package require esktile} message]} {
 }
 
 set cell $::env(CELL)
-set mag_dir [file join $::env(OUT) mag]
-set gds_dir [file join $::env(OUT) gds]
+set mag_dir [file normalize [file join $::env(OUT) mag]]
+set gds_dir [file normalize [file join $::env(OUT) gds]]
 set mag_file [file join $mag_dir $cell.mag]
 set gds_file [file join $gds_dir $cell.gds]
 file delete -force $mag_file $gds_file
@@ -34,6 +34,10 @@ if {![file readable $generator]} {
     fail "no generator $generator for cell $cell"
 }
 source $generator
+
+# A generator may read cells drawn before it, so it starts in the mag folder.
+file mkdir $mag_dir $gds_dir
+cd $mag_dir
 if {[catch {
     set parameters [esktile::${cell}_params $block]
     esktile::${cell}_check $parameters
@@ -41,8 +45,6 @@ if {[catch {
     fail $message
 }
 
-file mkdir $mag_dir $gds_dir
-cd $mag_dir
 load $cell -silent
 box 0 0 0 0
 if {[catch {esktile::${cell}_draw $parameters} extents]} {
@@ -61,6 +63,6 @@ if {$count > 0} {
 }
 
 save $cell
-gds write [file join [pwd] .. gds $cell.gds]
+gds write $gds_file
 puts "make_layout: $cell [lmap value $extents {format %.3f $value}] um, magic drc $count"
 quit -noprompt
