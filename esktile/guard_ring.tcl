@@ -33,7 +33,7 @@ proc esktile::guard_ring_check {parameters} {
     }
     set least [expr {[rule contact_size] + 2 * [rule diff_surround]}]
     if {$width < $least - 1e-9} {
-        error "guard_ring: width = $width is under the $least um of a contact and its enclosure"
+        error "guard_ring: width = $width is under the [format %.3f $least] um of a contact and its enclosure"
     }
     return $parameters
 }

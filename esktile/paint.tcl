@@ -12,7 +12,7 @@ namespace eval esktile {
     # Snap to the manufacturing grid to keep sums like 0.1 + 0.2 exact.
     proc snap {value} {
         set grid [rule grid]
-        return [expr {round($value / $grid) * $grid}]
+        return [expr {double([format %.4f [expr {round($value / $grid) * $grid}]])}]
     }
 
     # A draw inside another draw keeps the outer origin and extents on a stack,

@@ -1,0 +1,138 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+lappend auto_path $root
+package require esktile
+source [file join $root blocks lcsram_array16x16.tcl]
+
+set array [dict merge [esktile::tiler_defaults] {
+    cell lcsram_bit pitch {3.55 2.48} rows 16 columns 16
+    tap_cell lcsram_tap tap_width 1.20 tap_every 8 ring_gap 0.80
+}]
+
+# Runs SCRIPT inside Magic with esktile loaded and returns what it printed after "result:"
+proc in_magic {script} {
+    global root rcfile
+    set path [file join [temporaryDirectory] in_magic.tcl]
+    set channel [open $path w]
+    puts $channel "lappend auto_path [list $root]"
+    puts $channel "package require esktile"
+    puts $channel "cd [list [temporaryDirectory]]"
+    puts $channel $script
+    puts $channel "quit -noprompt"
+    close $channel
+    catch {exec magic -dnull -noconsole -rcfile $rcfile $path </dev/null 2>@1} log
+    file delete $path
+    set lines {}
+    foreach {all line} [regexp -all -inline -line {^result: (.*)$} $log] {
+        lappend lines $line
+    }
+    return $lines
+}
+
+proc tiler_verdict {changes} {
+    global array
+    if {[catch {esktile::tiler_check [dict merge $array $changes]} message]} {
+        return $message
+    }
+    return ok
+}
+
+test tiler-layout-taps {strips at every eighth column and at both ends, hand sum of the pitches} -body {
+    # 3 strips of 1.20 and 16 columns of 3.55: 3.60 + 56.80 = 60.40 wide,
+    # 16 rows of 2.48 = 39.68 high, ring 0.80 outside that.
+    set layout [esktile::tiler_layout $array]
+    list [dict get $layout taps] [lindex [dict get $layout columns] 0] [lindex [dict get $layout columns] 1] \
+        [lindex [dict get $layout columns] 8] [lindex [dict get $layout columns] 15] \
+        [lindex [dict get $layout rows] 1] [dict get $layout core] [dict get $layout ring_box]
+} -result {{0.0 29.6 59.2} {1.2 0} {4.75 1} {30.8 0} {55.65 1} {2.48 1} {0.0 0.0 60.4 39.68} {-0.8 -0.8 61.2 40.48}}
+
+test tiler-layout-plain {no strips and no mirroring} -body {
+    set layout [esktile::tiler_layout [dict merge $array {tap_cell "" columns 3 rows 2 mirror_rows 0 mirror_columns 0 ring 0}]]
+    list [dict get $layout taps] [dict get $layout columns] [dict get $layout rows] [dict get $layout core] [dict get $layout ring_box]
+} -result {{} {{0.0 0} {3.55 0} {7.1 0}} {{0.0 0} {2.48 0}} {0.0 0.0 10.65 4.96} {}}
+
+test tiler-span {a span of the leaf lands mirrored or plain} -body {
+    list [esktile::tiler_span {0.68 0.88} 4.96 2.48 0] [esktile::tiler_span {0.68 0.88} 2.48 2.48 1]
+} -result {{5.64 5.84} {4.08 4.28}}
+
+test tiler-check-good {the array's tiling passes} -body {
+    tiler_verdict {}
+} -result ok
+
+test tiler-check-odd-strips {a strip that would meet a leaf's other side stops the build} -body {
+    tiler_verdict {tap_every 7}
+} -result {tiler: with mirrored columns, tap_every = 7 and columns = 16 must be even}
+
+test tiler-check-odd-columns {an odd column count with strips stops the build} -body {
+    tiler_verdict {columns 15}
+} -result {tiler: with mirrored columns, tap_every = 8 and columns = 15 must be even}
+
+test tiler-check-wire-outside {a wire site outside the array stops the build} -body {
+    tiler_verdict {wire_cell lcsram_bit_wire wire_sites {{16 0}}}
+} -result {tiler: wire site 16 0 is not a {row column} inside 16 x 16}
+
+test tiler-check-wire-no-cell {wire sites without a wire cell stop the build} -body {
+    tiler_verdict {wire_sites {{0 0}}}
+} -result {tiler: wire_sites are given without a wire_cell}
+
+test tiler-check-off-grid {an off-grid ring gap stops the build} -body {
+    tiler_verdict {ring_gap 0.802}
+} -result {tiler: ring_gap = 0.802 is off the 0.005 um grid}
+
+test tiler-check-missing-key {a missing parameter is named} -body {
+    catch {esktile::tiler_check [dict remove $array tap_every]} message
+    set message
+} -result {tiler: missing parameter tap_every}
+
+test tap-strip-width {the strip is as narrow as its three straps allow, and no narrower} -body {
+    # straps 3 x 0.20 + 2 x 0.21 spacing + 2 x 0.005 grid = 1.03 um, over the
+    # 2 x (0.33 - 0.105) + 0.30 = 0.75 um that the ties need
+    in_magic {
+        foreach width {1.03 1.025} {
+            if {[catch {esktile::tap_strip_check [dict replace [esktile::tap_strip_defaults] width $width]} message]} {
+                puts "result: $message"
+            } else {
+                puts "result: ok"
+            }
+        }
+    }
+} -result {ok {tap_strip: width = 1.025 is under the 1.030 um that the ties and straps need}}
+
+test tap-strip-bad-span {a rail that is not a span stops the build} -body {
+    in_magic {
+        catch {esktile::tap_strip_check [dict replace [esktile::tap_strip_defaults] vdd_rail {2.6 2.36}]} message
+        puts "result: $message"
+    }
+} -result {{tap_strip: vdd_rail = 2.6 2.36 is not a span {y1 y2}}}
+
+test guard-ring-checks {a ring too narrow for its contacts, off grid or around nothing stops the build} -body {
+    in_magic {
+        foreach change {{width 0.30} {width 0.295} {box {0 0 10.002 10}} {box {0 0 0 10}}} {
+            if {[catch {esktile::guard_ring_check [dict merge [esktile::guard_ring_defaults] $change]} message]} {
+                puts "result: $message"
+            } else {
+                puts "result: ok"
+            }
+        }
+    }
+} -result {ok {guard_ring: width = 0.295 is under the 0.300 um of a contact and its enclosure} {guard_ring: 10.002 is off the 0.005 um grid} {guard_ring: box = 0 0 0 10 is empty}}
+
+test array-extents {the array is the tiling, the ring and the pin stubs} -body {
+    # left and bottom: 0.80 gap + 0.30 ring + 0.60 pins = 1.70 outside the core;
+    # right 60.40 + 1.10, top 39.68 + 1.10
+    set channel [open [file join $root build lcsram_array16x16.layout.log]]
+    set log [read $channel]
+    close $channel
+    regexp -line {^make_layout: lcsram_array16x16 (.*) um, magic drc (\d+)$} $log -> extents count
+    list $extents $count
+} -result {{-1.700 -1.700 61.500 40.780} 0}
+
+test array-ports {the array's ports are in netlist order} -body {
+    set ports [esktile::lcsram_array16x16_ports 16 16]
+    list [llength $ports] [lrange $ports 0 1] [lrange $ports 31 33] [lrange $ports end-2 end]
+} -result {67 {WBL0 WBL1} {RBL15 WWL0 WWL1} {VCC VDD VSS}}
+
+cleanupTests
