@@ -5,11 +5,15 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
 CELLS := lcsram_bit
+# drawn for the tiler, with no devices to netlist or match
+WIRE_CELLS := lcsram_bit_wire
 
 .PHONY: all layout netlist
 all: layout netlist
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) $(WIRE_CELLS:%=build/gds/%.gds)
+
+build/gds/lcsram_bit_wire.gds: blocks/lcsram_bit.tcl
 
 build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layout.tcl
 	@mkdir -p build

@@ -3,7 +3,7 @@
 namespace eval esktile {}
 
 proc esktile::lcsram_bit_defaults {} {
-    return {wn 0.15 ln 0.13 wp 0.30 lp 0.13 ww 0.50 lw 0.50 wr 0.60 lr 0.13 ties 1}
+    return {wn 0.15 ln 0.13 wp 0.30 lp 0.13 ww 0.50 lw 0.50 wr 0.60 lr 0.13 ties 1 devices 1}
 }
 
 # Sizes from a checked block dict
@@ -24,6 +24,10 @@ proc esktile::lcsram_bit_check {parameters} {
     }
     dict with parameters {}
 
+    if {$devices ni {0 1}} {
+        error "lcsram_bit: devices = $devices is not 0 or 1"
+    }
+
     # The latch pair shares two straight gate columns.
     if {abs($ln - $lp) > 1e-9} {
         error "lcsram_bit: pull_down l = $ln and pull_up l = $lp differ, and the cell draws both on one gate column"
@@ -41,7 +45,6 @@ proc esktile::lcsram_bit_check {parameters} {
 
 proc esktile::lcsram_bit_draw {parameters} {
     dict with parameters {}
-    begin
 
     set cut [rule contact_size]
     set enc [rule diff_surround]
@@ -60,30 +63,12 @@ proc esktile::lcsram_bit_draw {parameters} {
     set tap [expr {$cut + 2 * $enc}]
     set length $ln
 
-    # A narrow pull-down needs contact pads wider than its gate, and a pad
-    # must keep the poly spacing to the gate beside it.
-    set latch_gap [expr {$wn < $tap ? max($gate_gap, $enc + [rule diff_poly_space]) : $gate_gap}]
-
-    # columns, left to right
-    set x_n2 [expr {$half + $enc}]
-    set poly_b [expr {$x_n2 + $cut + $latch_gap}]
-    set x_pc1 [expr {$poly_b + $length}]
-    set poly_a [expr {max($x_pc1 + $cut + $enc + $poly_space, $x_pc1 + $cut + 2 * $latch_gap)}]
-    set x_mid [snap [expr {($poly_b + $length + $poly_a - $cut) / 2.0}]]
-    set x_pc2 [expr {$poly_a - $cut}]
-    set x_n1 [expr {$poly_a + $length + $latch_gap}]
-    set p_right [expr {$x_n1 + $cut + $enc}]
-    set poly_w [expr {$x_n1 + $cut + $gate_gap}]
-    set x_wwl [snap [expr {max($poly_w + $lw / 2.0, $x_n1 + $cut + $m1_space + 0.15)}]]
-    set x_wbl [snap [expr {max($poly_w + $lw + $gate_gap, $x_wwl + 0.13 + $m2_space + 0.10 - $cut / 2.0)}]]
-    set w_right [expr {$x_wbl + $cut + $enc}]
-    set r_left [expr {$w_right + $diff_space}]
-    set x_rbl [expr {$r_left + $enc}]
-    set poly_r [expr {$x_rbl + $cut + $gate_gap}]
-    set x_read [snap [expr {$poly_r + $lr / 2.0}]]
-    set x_vcc [expr {$poly_r + $lr + $gate_gap}]
-    set r_right [expr {$x_vcc + $cut + $enc}]
-    set width [expr {$r_right + $half}]
+    # Where the pull-down is narrower than its contact pads or than MW, that
+    # diffusion stands out beside the latch gates and must keep the poly spacing.
+    set latch_gap [lindex [strip_gap_minimum $wn 1] 0]
+    if {$wn < $ww - 1e-9} {
+        set latch_gap [expr {max($latch_gap, $enc + [rule diff_poly_space])}]
+    }
 
     # rows, bottom to top
     # Without ties the VSS rail is a minimum metal1 line on the edge.
@@ -102,46 +87,82 @@ proc esktile::lcsram_bit_draw {parameters} {
     set y_wwl [expr {$y_pcut - $m1_space - 0.11}]
     set y_ntap [expr {max($y_p + $wp + $fet_tap, $y_p + $wp + $diff_space)}]
     set height [expr {$ties ? $y_ntap + $tap / 2.0 : $y_p + $wp + $half}]
-    set p_top [expr {$y_p + $wp + $endcap}]
 
-    # nmos strip
-    rect ndiff $half $y_n $p_right [expr {$y_n + $wn}]
-    rect ndiff $half $y_n [expr {$half + $tap}] [expr {$y_n + $h_n}]
-    rect ndiff [expr {$x_mid - $enc}] $y_n [expr {$x_mid + $cut + $enc}] [expr {$y_n + $h_n}]
-    rect ndiff [expr {$x_n1 - $enc}] $y_n $w_right [expr {$y_n + max($h_n, $ww)}]
-    rect ndiff $r_left $y_n $r_right [expr {$y_n + $wr}]
+    # latch pairs, with a poly contact and its spacing between the two gates
+    set pair_space [expr {$cut + max($enc + $poly_space, 2 * $latch_gap)}]
+    set nmos_pair [matched_pair_check [dict create type n w $wn l $ln gate_gap $latch_gap \
+        gate_space $pair_space poly_below $endcap poly_above [expr {$y_p - $y_n - $wn}] contacts {1 1 1}]]
+    set pmos_pair [matched_pair_check [dict replace $nmos_pair type p w $wp l $lp poly_above $endcap]]
+    set latch [matched_pair_layout $nmos_pair]
 
-    # pmos strip
-    rect pdiff $half $y_p $p_right [expr {$y_p + $wp}]
+    # columns, left to right
+    lassign [lmap x [dict get $latch contact_x] {expr {$half + $x}}] x_n2 x_mid x_n1
+    lassign [lmap x [dict get $latch gate_x] {expr {$half + $x}}] poly_b poly_a
+    set x_pc1 [expr {$poly_b + $length}]
+    set x_pc2 [expr {$poly_a - $cut}]
+    set poly_w [expr {$x_n1 + $cut + $gate_gap}]
+    set x_wwl [snap [expr {max($poly_w + $lw / 2.0, $x_n1 + $cut + $m1_space + 0.15)}]]
+    set x_wbl [snap [expr {max($poly_w + $lw + $gate_gap, $x_wwl + 0.13 + $m2_space + 0.10 - $cut / 2.0)}]]
 
-    # latch gates and cross-coupling contacts
-    rect poly $poly_b [expr {$y_n - $endcap}] [expr {$poly_b + $length}] $p_top
-    rect poly $poly_a [expr {$y_n - $endcap}] [expr {$poly_a + $length}] $p_top
-    rect poly [expr {$x_pc1 - $enc}] [expr {$y_pc1 - $enc}] [expr {$x_pc1 + $cut + $enc}] [expr {$y_pc1 + $cut + $enc}]
-    rect poly [expr {$x_pc2 - $enc}] [expr {$y_pc2 - $enc}] [expr {$poly_a + $enc}] [expr {$y_pc2 + $cut + $enc}]
-    rect pc $x_pc1 $y_pc1 [expr {$x_pc1 + $cut}] [expr {$y_pc1 + $cut}]
-    rect pc $x_pc2 $y_pc2 [expr {$x_pc2 + $cut}] [expr {$y_pc2 + $cut}]
+    # MW continues the NMOS strip from the N1 contact of the latch pair.
+    set w_left [expr {$x_n1 - $enc}]
+    set write_stack [access_stack_check [dict create type n w $ww lengths [list $lw] \
+        gate_gap [list $gate_gap [expr {$x_wbl - $poly_w - $lw}]] gate_space $poly_space \
+        poly_below $endcap poly_above [expr {$y_wwl + 0.15 - $y_n - $ww}] contacts {0 1}]]
+    set w_right [expr {$w_left + [lindex [dict get [access_stack_layout $write_stack] diffusion] 2]}]
 
-    # write gate and its word-line contact
-    set pad_left [expr {min($poly_w, $x_wwl - 0.15)}]
-    set pad_right [expr {max($poly_w + $lw, $x_wwl + 0.15)}]
-    rect poly $poly_w [expr {$y_n - $endcap}] [expr {$poly_w + $lw}] [expr {$y_wwl + 0.15}]
-    rect poly $pad_left [expr {$y_wwl - 0.15}] $pad_right [expr {$y_wwl + 0.15}]
-    rect pc [expr {$x_wwl - 0.08}] [expr {$y_wwl - 0.08}] [expr {$x_wwl + 0.08}] [expr {$y_wwl + 0.08}]
+    set r_left [expr {$w_right + $diff_space}]
+    set read_stack [access_stack_check [dict create type n w $wr lengths [list $lr] gate_gap $gate_gap \
+        gate_space $poly_space poly_below $endcap poly_above $endcap contacts {1 1}]]
+    set read [access_stack_layout $read_stack]
+    lassign [lmap x [dict get $read contact_x] {expr {$r_left + $x}}] x_rbl x_vcc
+    set poly_r [expr {$r_left + [lindex [dict get $read gate_x] 0]}]
+    set x_read [snap [expr {$poly_r + $lr / 2.0}]]
+    set r_right [expr {$r_left + [lindex [dict get $read diffusion] 2]}]
+    set width [expr {$r_right + $half}]
 
-    # read gate, contacted above the read device
-    rect poly $poly_r [expr {$y_n - $endcap}] [expr {$poly_r + $lr}] [expr {$y_read - $enc}]
-    rect poly [expr {$x_read - 0.15}] [expr {$y_read - $enc}] [expr {$x_read + 0.15}] [expr {$y_read + $cut + $enc}]
-    rect pc [expr {$x_read - 0.08}] $y_read [expr {$x_read + 0.08}] [expr {$y_read + $cut}]
+    set strips [list \
+        matched_pair $nmos_pair $half $y_n \
+        matched_pair $pmos_pair $half $y_p \
+        access_stack $write_stack $w_left $y_n \
+        access_stack $read_stack $r_left $y_n]
+    set poly_cuts [list \
+        [list $x_pc1 $y_pc1 [expr {$x_pc1 + $cut}] [expr {$y_pc1 + $cut}]] \
+        [list $x_pc2 $y_pc2 [expr {$x_pc2 + $cut}] [expr {$y_pc2 + $cut}]] \
+        [list [expr {$x_wwl - 0.08}] [expr {$y_wwl - 0.08}] [expr {$x_wwl + 0.08}] [expr {$y_wwl + 0.08}]] \
+        [list [expr {$x_read - 0.08}] $y_read [expr {$x_read + 0.08}] [expr {$y_read + $cut}]]]
 
-    # diffusion contacts
-    foreach x [list $x_n2 $x_mid $x_n1] {
-        rect ndc $x $y_ncut [expr {$x + $cut}] [expr {$y_ncut + $cut}]
-        rect pdc $x $y_pcut [expr {$x + $cut}] [expr {$y_pcut + $cut}]
+    begin
+    if {$devices} {
+        # strips
+        foreach {kind device x y} $strips {
+            place $x $y $x $y
+            ${kind}_draw $device
+        }
+
+        # gate contacts: cross-coupling, WWL above MW, read gate above MR
+        rect poly [expr {$x_pc1 - $enc}] [expr {$y_pc1 - $enc}] [expr {$x_pc1 + $cut + $enc}] [expr {$y_pc1 + $cut + $enc}]
+        rect poly [expr {$x_pc2 - $enc}] [expr {$y_pc2 - $enc}] [expr {$poly_a + $enc}] [expr {$y_pc2 + $cut + $enc}]
+        set pad_left [expr {min($poly_w, $x_wwl - 0.15)}]
+        set pad_right [expr {max($poly_w + $lw, $x_wwl + 0.15)}]
+        rect poly $pad_left [expr {$y_wwl - 0.15}] $pad_right [expr {$y_wwl + 0.15}]
+        rect poly [expr {$x_read - 0.15}] [expr {$y_read - $enc}] [expr {$x_read + 0.15}] [expr {$y_read + $cut + $enc}]
+        foreach box $poly_cuts {
+            rect pc {*}$box
+        }
+    } else {
+        # Paint metal1 where each contact would be, so that the metal of the
+        # wire-only cell is the metal of the full cell.
+        foreach {kind device x y} $strips {
+            foreach box [dict get [${kind}_layout $device] contacts] {
+                lassign $box x1 y1 x2 y2
+                rect m1 [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+            }
+        }
+        foreach box $poly_cuts {
+            rect m1 {*}$box
+        }
     }
-    rect ndc $x_wbl $y_wcut [expr {$x_wbl + $cut}] [expr {$y_wcut + $cut}]
-    rect ndc $x_rbl $y_rcut [expr {$x_rbl + $cut}] [expr {$y_rcut + $cut}]
-    rect ndc $x_vcc $y_rcut [expr {$x_vcc + $cut}] [expr {$y_rcut + $cut}]
 
     # storage nodes on metal1
     rect m1 $x_n2 [expr {$y_ncut - 0.05}] [expr {$x_n2 + $cut}] [expr {$y_pcut + $cut + 0.05}]

@@ -7,5 +7,7 @@ namespace eval esktile {
 source [file join $esktile::home rules.tcl]
 source [file join $esktile::home block.tcl]
 source [file join $esktile::home paint.tcl]
+source [file join $esktile::home matched_pair.tcl]
+source [file join $esktile::home access_stack.tcl]
 
 package provide esktile 0.1

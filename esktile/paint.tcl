@@ -86,4 +86,19 @@ namespace eval esktile {
         }
         return $drawn
     }
+
+    # A strip layout from matched_pair_layout or access_stack_layout
+    proc paint_strip {layout} {
+        lassign [dict get {n {ndiff ndc} p {pdiff pdc}} [dict get $layout type]] diffusion contact
+        rect $diffusion {*}[dict get $layout diffusion]
+        foreach box [dict get $layout pads] {
+            rect $diffusion {*}$box
+        }
+        foreach box [dict get $layout gates] {
+            rect poly {*}$box
+        }
+        foreach box [dict get $layout contacts] {
+            rect $contact {*}$box
+        }
+    }
 }

@@ -32,4 +32,47 @@ namespace eval esktile {
         }
         error "unknown rule $name"
     }
+
+    # A length in um must be a number, at least its minimum, and on the grid.
+    proc length_check {owner key value least {source {}}} {
+        if {![string is double -strict $value]} {
+            error "$owner: $key = $value is not a number"
+        }
+        if {$value < $least - 1e-9} {
+            set label [expr {$source eq {} ? {} : " ($source)"}]
+            error "$owner: $key = $value is under the [format %g $least] um minimum$label"
+        }
+        set grid [rule grid]
+        set steps [expr {$value / $grid}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            error "$owner: $key = $value is off the $grid um grid"
+        }
+    }
+
+    proc flags_check {owner key value count} {
+        set good [expr {[llength $value] == $count}]
+        foreach flag $value {
+            if {$flag ni {0 1}} {
+                set good 0
+            }
+        }
+        if {!$good} {
+            error "$owner: $key = {$value} is not $count flags of 0 or 1"
+        }
+    }
+
+    # The least contact-to-gate distance on a strip, with the rule behind it.
+    # A contact on a strip narrower than its pad has the pad standing out beside
+    # the gate, and the pad must keep the poly-to-diffusion space from it.
+    proc strip_gap_minimum {w contacted} {
+        set enc [rule diff_surround]
+        set least [rule diffcont_gate]
+        if {$contacted && $w < [rule contact_size] + 2 * $enc - 1e-9} {
+            set padded [expr {$enc + [rule diff_poly_space]}]
+            if {$padded > $least} {
+                return [list $padded "Gat.d, contact pads beside a $w um strip"]
+            }
+        }
+        return [list $least Cnt.f]
+    }
 }

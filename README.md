@@ -35,13 +35,13 @@ Every tool and package that the specification names is served on this machine, s
 
 | Folder | Contents |
 |---|---|
-| `esktile/` | the Tcl package: rules, painting helpers, block dict checks |
+| `esktile/` | the Tcl package: rules, painting helpers, block dict checks, and the primitives `matched_pair` and `access_stack` |
 | `blocks/` | the block dict and one generator file per cell |
 | `netlist/` | the netlister and the schematic netlists it writes (committed) |
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | own tests (tcltest), with inputs we write in `tests/cases/` |
-| `tools/` | the Magic driver for `make layout`, the tie study and the write and hold sweeps |
+| `tools/` | the Magic driver for `make layout`, the tie study, the write and hold sweeps, and a layer-by-layer GDS XOR |
 | `doc/` | design notes, the design review table and the CI budget |
 
 The package is loaded inside Magic started with the kit's rc file:

@@ -13,7 +13,7 @@
 
 ## Floorplan
 
-The cell is drawn by `blocks/lcsram_bit.tcl` with Magic's own paint commands, without the kit's device generators. Two gate columns run vertically through an NMOS strip at the bottom and a PMOS strip at the top, so that each inverter of the latch is one straight poly line. The NMOS strip holds N2, MN2, the shared VSS source, MN1, N1 and then MW, so N1 is one diffusion shared by MN1 and MW. The PMOS strip holds N2, MP2, the shared RWL source, MP1 and N1. MR has its own diffusion at the right of the cell, because it shares no node with the latch diffusion.
+The cell is drawn by `blocks/lcsram_bit.tcl` with Magic's own paint commands, without the kit's device generators. The devices are esktile primitives: the pull-down pair MN2/MN1 and the pull-up pair MP2/MP1 are each a `matched_pair`, and MW and MR are each an `access_stack` of one gate. Two gate columns run vertically through an NMOS strip at the bottom and a PMOS strip at the top, so that each inverter of the latch is one straight poly line. The NMOS strip holds N2, MN2, the shared VSS source, MN1, N1 and then MW, so N1 is one diffusion shared by MN1 and MW. The PMOS strip holds N2, MP2, the shared RWL source, MP1 and N1. MR has its own diffusion at the right of the cell, because it shares no node with the latch diffusion.
 
 The cross-coupling is made by two horizontal metal1 lines between the strips, at different heights, so they never cross. N1 reaches the gate of MN2/MP2 through a poly contact on the inner side of that gate, and N2 reaches the gate of MN1/MP1 the same way from the other side. N1 continues on metal1 along the PMOS contact row to the gate contact of MR.
 
@@ -26,7 +26,13 @@ The cross-coupling is made by two horizontal metal1 lines between the strips, at
 
 Every port is labelled on its metal in the top cell. `tests/cases/mirror_2x2.tcl` places the cell 2x2, mirrored about X and Y as the tiler will, and the own tests require Magic's rule check to find nothing there. Once, outside CI, we also wrote that 2x2 to GDS and ran the kit's `run_drc.py --no_density` on it, which found no violation. The abutment box (`FIXED_BBOX`) is the cell pitch. The ties, the VSS and VDD rails and the n-well overhang are centred on the edges of that box, so a row mirrored about X shares them with its neighbour. VCC reaches only the n+ source of MR and never a substrate tie.
 
-Where the pull-down is narrower than a contact (0.15 um against 0.30 um), its contact pads stand out of the gate strip, and a pad must keep the 0.07 um poly spacing (Gat.d) to the gate beside it. The latch contacts therefore sit 0.14 um from their gates and not at the 0.11 um of Cnt.f. This costs 0.09 um of width.
+Where the pull-down is narrower than a contact (0.15 um against 0.30 um), its contact pads stand out of the gate strip, and a pad must keep the 0.07 um poly spacing (Gat.d) to the gate beside it. The latch contacts therefore sit 0.14 um from their gates and not at the 0.11 um of Cnt.f. This costs 0.09 um of width. A pull-down as wide as the pads but narrower than MW needs the same 0.14 um, because the MW diffusion then stands out beside the MN1 gate. Only a pull-down as wide as MW (0.30 um for both) lets the latch contacts move to 0.11 um.
+
+The rebuild on the primitives left the GDS unchanged at the dict's sizes. A merged XOR of every layer and label against the cell drawn before it (`tools/gds_xor.py`) is empty, and so it is at six other size sets, with and without ties. The one size set that differs is a pull-down and MW both 0.30 um wide. The earlier cell kept the 0.14 um contact gap there through a rounding error in its width test, and the rebuilt cell is 0.09 um narrower and free of Magic rule errors. Pull-ups wider than 0.30 um bring the WWL poly pad closer than the 0.07 um of Gat.d to the corner of the PMOS strip (0.04 um at 0.35 um and above), in the earlier cell as in the rebuilt one, so that pad must move before the 0.60 um pull-ups of the retention study can be drawn.
+
+## Wire-only leaf
+
+`blocks/lcsram_bit_wire.tcl` draws `lcsram_bit_wire`, the same cell with the parameter `devices` at 0. It has no transistor diffusion, no poly and no diffusion or poly contact, and Metal1 fills each place where a contact was, so its Metal1 to Metal3, vias, n-well, ties, ports and abutment box are those of `lcsram_bit`. The tiler can fill array positions with it. It is free of Magic rule errors alone and in a mirrored 2x2 beside normal leaves, and Magic extracts no device from it (`tests/primitives.test`). The kit's `run_drc.py --no_density` finds no violation in it either.
 
 ## Ties in the leaf or in a tap strip
 
