@@ -5,7 +5,9 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
 CELLS := lcsram_bit lcsram_array16x16
-LAYOUTS := $(CELLS) lcsram_tap
+# drawn for the tiler, with no devices of their own to netlist or match
+PARTS := lcsram_tap lcsram_bit_wire
+LAYOUTS := $(CELLS) $(PARTS)
 
 .PHONY: all layout netlist
 all: layout netlist
@@ -13,6 +15,7 @@ all: layout netlist
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
 # cells drawn from cells drawn before them
+build/gds/lcsram_bit_wire.gds: blocks/lcsram_bit.tcl
 build/gds/lcsram_tap.gds: build/gds/lcsram_bit.gds
 build/gds/lcsram_array16x16.gds: build/gds/lcsram_bit.gds build/gds/lcsram_tap.gds
 
