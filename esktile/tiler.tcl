@@ -9,7 +9,7 @@ proc esktile::tiler_defaults {} {
         cell "" pitch {0 0} rows 1 columns 1
         mirror_rows 1 mirror_columns 1
         tap_cell "" tap_width 0 tap_every 8
-        ring 1 ring_gap 0.60 ring_width 0.30
+        ring 1 ring_gap 0.80 ring_width 0.30
         wire_cell "" wire_sites {}
     }
 }

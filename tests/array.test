@@ -120,6 +120,44 @@ test guard-ring-checks {a ring too narrow for its contacts, off grid or around n
     }
 } -result {ok {guard_ring: width = 0.295 is under the 0.300 um of a contact and its enclosure} {guard_ring: 10.002 is off the 0.005 um grid} {guard_ring: box = 0 0 0 10 is empty}}
 
+test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is clean} -body {
+    # 2 strips of 1.20 and 2 columns of 3.55 = 9.50 wide, 2 rows = 4.96 high,
+    # then 0.80 gap and 0.30 ring on every side; three leaves of six devices
+    foreach cell {lcsram_bit lcsram_bit_wire lcsram_tap} {
+        file copy -force [file join $root build mag $cell.mag] [temporaryDirectory]
+    }
+    set result [in_magic {
+        units microns
+        load lcsram_bit -silent
+        load lcsram_bit_wire -silent
+        load lcsram_tap -silent
+        load wire_tile -silent
+        box 0 0 0 0
+        set extents [esktile::tiler_draw [dict merge [esktile::tiler_defaults] {
+            cell lcsram_bit pitch {3.55 2.48} rows 2 columns 2 tap_cell lcsram_tap
+            tap_width 1.20 tap_every 2 wire_cell lcsram_bit_wire wire_sites {{0 1}}}]]
+        puts "result: [lmap value $extents {format %.3f $value}]"
+        select top cell
+        drc catchup
+        puts "result: [drc list count total]"
+        puts "result: [lsort [cellname list childinst wire_tile]]"
+        extract all
+        ext2spice lvs
+        ext2spice hierarchy off
+        ext2spice
+        set channel [open wire_tile.spice]
+        puts "result: [llength [regexp -all -line -inline {^[MXmx]\S*\s.*$} [read $channel]]]"
+        close $channel
+    }]
+    foreach cell {lcsram_bit lcsram_bit_wire lcsram_tap} {
+        file delete [file join [temporaryDirectory] $cell.mag]
+    }
+    foreach file [glob -nocomplain -directory [temporaryDirectory] wire_tile.* *.ext] {
+        file delete $file
+    }
+    set result
+} -result {{-1.100 -1.100 10.600 6.060} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
+
 test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     # left and bottom: 0.80 gap + 0.30 ring + 0.60 pins = 1.70 outside the core;
     # right 60.40 + 1.10, top 39.68 + 1.10
