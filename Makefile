@@ -39,6 +39,31 @@ klayout-lvs: layout netlist
 	    else echo "klayout-lvs: $$cell FAIL (build/klayout_lvs/$$cell.log)"; grep -h "Outcome\|ERROR" build/klayout_lvs/$$cell.log; status=1; fi; \
 	done; exit $$status
 
+# Own layout checks. LU.b and wide metal run on every cell, the guard ring and
+# taps on every tile. A tile is written NAME:PITCH with its tap pitch in um.
+CHECK_CELLS ?= $(CELLS)
+TILES ?=
+TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
+.PHONY: check
+check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)
+	@runs=0; failed=0; \
+	for cell in $(CHECK_CELLS); do \
+	    for script in latchup_check wide_metal_check; do \
+	        runs=$$((runs + 1)); \
+	        $(PYTHON_EXE) checks/$$script.py build/gds/$$cell.gds $$cell || failed=$$((failed + 1)); \
+	    done; \
+	done; \
+	for tile in $(TILES); do \
+	    runs=$$((runs + 1)); cell=$${tile%%:*}; pitch=$${tile#*:}; \
+	    if [ "$$cell" = "$$tile" ] || [ -z "$$pitch" ]; then \
+	        echo "check: tile $$tile has no tap pitch (a tile is written NAME:PITCH)"; failed=$$((failed + 1)); continue; \
+	    fi; \
+	    $(PYTHON_EXE) checks/ring_check.py build/gds/$$cell.gds $$cell --tap-pitch $$pitch || failed=$$((failed + 1)); \
+	done; \
+	echo "check: $$runs runs, $$failed failed"; \
+	if [ $$runs -eq 0 ]; then echo "check: no cell or tile to check"; exit 1; fi; \
+	test $$failed -eq 0
+
 # Refresh the committed schematic netlists from the dict
 .PHONY: update-netlist
 update-netlist: netlist

@@ -41,6 +41,7 @@ Every tool and package that the specification names is served on this machine, s
 | `benches/` | ngspice decks that `signoff` runs |
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | own tests (tcltest), with inputs we write in `tests/cases/` |
+| `checks/` | the own layout checks in KLayout Python, run by `make check` |
 | `tools/` | the Magic driver for `make layout`, the tie study and the write and hold sweeps |
 | `doc/` | design notes, the design review table and the CI budget |
 
@@ -51,6 +52,8 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.
 % lappend auto_path /path/to/esktile-checkout
 % package require esktile
 ```
+
+`make check` runs the own layout checks in `checks/` (LU.b, wide-metal spacing, and the guard ring and taps of every tile) on the built GDS. See `doc/layout_checks.md`.
 
 Each generator follows the kit's idiom: `NAME_defaults`, `NAME_check` and `NAME_draw` take one dict, geometry is painted relative to the box, and the draw returns its extents. The committed netlists are refreshed from the dict with `make update-netlist`, and `signoff` compares them with freshly generated ones on every run.
 
