@@ -49,8 +49,9 @@ klayout-lvs: layout netlist
 
 # Own layout checks. LU.b and wide metal run on every cell, the guard ring and
 # taps on every tile. A tile is written NAME:PITCH with its tap pitch in um.
-CHECK_CELLS ?= $(CELLS)
-TILES ?=
+CHECK_CELLS ?= $(LAYOUTS)
+# 8 columns of 3.55 um and one 1.20 um strip
+TILES ?= lcsram_array16x16:29.6
 TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
 .PHONY: check
 check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)
@@ -86,10 +87,11 @@ lock:
 .PHONY: test test-own
 test: all
 	$(MAKE) test-own; own=$$?; \
+	$(MAKE) check; check=$$?; \
 	$(MAKE) klayout-lvs; klvs=$$?; \
 	signoff run signoff/lcsram.toml; lcsram=$$?; \
 	signoff run signoff/cam.toml; cam=$$?; \
-	test $$own -eq 0 -a $$klvs -eq 0 -a $$lcsram -eq 0 -a $$cam -eq 0
+	test $$own -eq 0 -a $$check -eq 0 -a $$klvs -eq 0 -a $$lcsram -eq 0 -a $$cam -eq 0
 
 test-own: all
 	tclsh tests/run.tcl

@@ -168,6 +168,18 @@ test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     list $extents $count
 } -result {{-1.700 -1.700 61.500 40.780} 0}
 
+test array-latchup-hand {the worst LU.b distance on the array is the hand figure} -body {
+    # Every leaf holds a substrate tie row on its VSS edge, so the farthest N+
+    # is the top of MR, not a point between the tap strips: 0.15 + 0.33 tie
+    # to FET + 0.60 MR = 1.08 um, less the tie row's top at 0.15 = 0.93 um.
+    # A tieless leaf would be set by the 29.60 um tap pitch instead.
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    catch {exec $python [file join $root checks latchup_check.py] \
+        [file join $root build gds lcsram_array16x16.gds] lcsram_array16x16 2>@1} log
+    regexp -line {worst N\+ to substrate tie (\S+) um} $log -> worst
+    expr {abs($worst - (0.15 + 0.33 + 0.60 - 0.15)) <= 0.002}
+} -result 1
+
 test array-ports {the array's ports are in netlist order} -body {
     set ports [esktile::lcsram_array16x16_ports 16 16]
     list [llength $ports] [lrange $ports 0 1] [lrange $ports 31 33] [lrange $ports end-2 end]
