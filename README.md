@@ -35,7 +35,7 @@ Every tool and package that the specification names is served on this machine, s
 
 | Folder | Contents |
 |---|---|
-| `esktile/` | the Tcl package: rules, painting helpers, block dict checks, and the primitives `matched_pair` and `access_stack` |
+| `esktile/` | the Tcl package: rules, painting helpers, block dict checks, and the primitives `matched_pair`, `access_stack`, `tap_strip`, `guard_ring` and `tiler` |
 | `blocks/` | the block dict and one generator file per cell |
 | `netlist/` | the netlister and the schematic netlists it writes (committed) |
 | `benches/` | ngspice decks that `signoff` runs |
@@ -53,10 +53,10 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.
 % package require esktile
 ```
 
-`make check` runs the own layout checks in `checks/` (LU.b, wide-metal spacing, and the guard ring and taps of every tile) on the built GDS. See `doc/layout_checks.md`.
+`make check` runs the own layout checks in `checks/` (LU.b, wide-metal spacing, and the guard ring and taps of every tile) on the built GDS, and `make test` includes it. See `doc/layout_checks.md`.
 
 Each generator follows the kit's idiom: `NAME_defaults`, `NAME_check` and `NAME_draw` take one dict, geometry is painted relative to the box, and the draw returns its extents. The committed netlists are refreshed from the dict with `make update-netlist`, and `signoff` compares them with freshly generated ones on every run.
 
 ## Status
 
-`lcsram_bit` passes DRC on the kit's KLayout deck, LVS and extraction in `signoff`. Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell and `doc/design_review.rst` for the review findings and the runs that cover them.
+`lcsram_bit` and the 16x16 bit array `lcsram_array16x16` (tap strips every 8 columns and a guard ring, no periphery yet) pass DRC on the kit's KLayout deck, LVS and extraction in `signoff`, and the kit's KLayout LVS in `make klayout-lvs`. `make check` passes on every drawn cell, and the guard-ring gap fault is caught by the ring check. Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell, `doc/array.md` for the array, `doc/layout_checks.md` for the own checks and `doc/design_review.rst` for the review findings and the runs that cover them.

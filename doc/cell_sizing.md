@@ -45,9 +45,9 @@ The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties
 | No ties, plus a tap column every 8 columns | (3.55 + 0.75 / 8) x 1.865 | 6.80 |
 | Smallest tile for sign-off: the bit and one tap column | (3.55 + 0.75) x 1.865 | 8.02 |
 
-The tap column width of 0.75 um is not drawn yet. It is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge.
+The tap column width of 0.75 um in this table is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge. The strip that the array now uses (`lcsram_tap`, see doc/array.md) is 1.20 um wide, because it also carries the VSS, VDD and VCC straps on Metal2 (three 0.20 um lines at 0.21 um spacing need 1.03 um).
 
-We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 11.54 um2 for the cell, because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 9.36 um2 per bit (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 11.54 um2 for the cell, because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
 
 ## Write of "1" at the cold slow corner
 

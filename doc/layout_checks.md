@@ -8,7 +8,7 @@ The three scripts in `checks/` hold every generated cell and tile to rules that 
 | `wide_metal_check.py GDS TOPCELL` | every cell | M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5, TM2.bR on TopMetal2 |
 | `ring_check.py GDS TOPCELL --tap-pitch P` | every tile | a closed substrate guard ring with Metal1 and contacts, and every gate within P/2 of its taps |
 
-`make check` runs the first two on each cell of `CHECK_CELLS` (by default `CELLS`) and the ring check on each entry of `TILES`, written NAME:PITCH with the tap pitch in um. It prints every line of every run and fails when any run fails or when there is nothing to run.
+`make check` runs the first two on each cell of `CHECK_CELLS` (by default every drawn cell, `LAYOUTS`) and the ring check on each entry of `TILES`, written NAME:PITCH with the tap pitch in um. Today that is `lcsram_array16x16:29.6`, eight columns of 3.55 um and one 1.20 um strip. It prints every line of every run and fails when any run fails or when there is nothing to run.
 
 ## Output and exit codes
 
@@ -30,7 +30,19 @@ When no tie polygon encloses everything, the check looks at the box around all A
 
 A line is wide when it survives an opening by half the rule's width (shrink, then grow by the same amount). A line of exactly the width shrinks to nothing, so 0.30 um of Metal1 is not wide and 0.305 um is. The spacing is measured from the metal edges along the wide part to every metal edge that faces them, over a projected run of more than the rule's run. A space at the limit passes. A notch inside one shape counts like a gap between two shapes.
 
-The kit's deck writes these rules as `metal.sep(opened, space, projection_limits(run + 0.001, nil))`. On our cases that form agrees with this check everywhere except a notch inside a shape that is wide all over, which it does not report.
+The kit's deck writes these rules as `metal.sep(opened, space, projection_limits(run + 0.001, nil))`. On our cases that form agrees with this check everywhere except a notch inside a shape that is wide all over, which it does not report. The kit's `run_drc.py --no_density` on the case `wm_notch_under` (two 0.50 um Metal2 arms 0.235 um apart over a 2.5 um run) reports no violation either, so signoff's drc would pass it. That stands in `signoff/pending` as a `tool:` row, and `make check` covers it on every drawn cell.
+
+## Results on the drawn cells
+
+`make check` on the cells of this release:
+
+| Cell | Figure |
+|---|---|
+| `lcsram_bit` | worst N+ to substrate tie 0.930 um, no wide metal |
+| `lcsram_array16x16` | worst N+ to substrate tie 0.930 um, no wide metal; ring closed with 610 contacts, worst ring active to contact 0.149 um, worst gate to substrate tie 1.550 um and to n-well tie 0.330 um against 14.80 um |
+| `lcsram_tap`, `lcsram_bit_wire` | no N+ outside a well, no wide metal |
+
+The LU.b figure on the array is the leaf's, because every leaf has its own tie row: 0.15 um half tie, 0.33 um tie to FET and the 0.60 um read device reach 1.08 um, and the tie's top edge is at 0.15 um. `tests/array.test` holds the check to that hand figure. With the guard-ring gap fault applied, the ring check reports `guard ring is open: gap 0.500 um at (30.200, -1.100)`.
 
 ## Tests
 
