@@ -53,7 +53,6 @@ proc esktile::access_stack_layout {parameters} {
     dict with parameters {}
     set cut [rule contact_size]
     set enc [rule diff_surround]
-    set pad [expr {$cut + 2 * $enc}]
     lassign [access_stack_gaps $gate_gap] gap_left gap_right
 
     set gate_x {}
@@ -66,27 +65,7 @@ proc esktile::access_stack_layout {parameters} {
     }
     set right [expr {$x - $gate_space + $gap_right + $cut + $enc}]
     set slots [list $enc [expr {$right - $enc - $cut}]]
-    set contact_y [snap [expr {(max($w, $pad) - $cut) / 2.0}]]
-
-    set contact_x {}
-    set cuts {}
-    set pads {}
-    foreach x $slots flag $contacts {
-        if {!$flag} {
-            continue
-        }
-        lappend contact_x $x
-        lappend cuts [list $x $contact_y [expr {$x + $cut}] [expr {$contact_y + $cut}]]
-        if {$w < $pad - 1e-9} {
-            lappend pads [list [expr {$x - $enc}] 0 [expr {$x + $cut + $enc}] $pad]
-        }
-    }
-    set top [expr {max($w + $poly_above, [llength $pads] ? $pad : $w)}]
-
-    return [dict create type $type \
-        diffusion [list 0 0 $right $w] pads $pads gates $gates contacts $cuts \
-        gate_x $gate_x contact_x $contact_x contact_y $contact_y \
-        extents [list 0 [expr {-$poly_below}] $right $top]]
+    return [strip_layout $type $w $right $gates $gate_x $slots $contacts $poly_below $poly_above]
 }
 
 proc esktile::access_stack_draw {parameters} {

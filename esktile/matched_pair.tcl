@@ -40,37 +40,17 @@ proc esktile::matched_pair_layout {parameters} {
     dict with parameters {}
     set cut [rule contact_size]
     set enc [rule diff_surround]
-    set pad [expr {$cut + 2 * $enc}]
 
     set first [expr {$enc + $cut + $gate_gap}]
     set second [expr {$first + $l + $gate_space}]
     set right [expr {$second + $l + $gate_gap + $cut + $enc}]
     set slots [list $enc [snap [expr {$first + $l + ($gate_space - $cut) / 2.0}]] [expr {$right - $enc - $cut}]]
-    set contact_y [snap [expr {(max($w, $pad) - $cut) / 2.0}]]
 
     set gates {}
     foreach x [list $first $second] {
         lappend gates [list $x [expr {-$poly_below}] [expr {$x + $l}] [expr {$w + $poly_above}]]
     }
-    set contact_x {}
-    set cuts {}
-    set pads {}
-    foreach x $slots flag $contacts {
-        if {!$flag} {
-            continue
-        }
-        lappend contact_x $x
-        lappend cuts [list $x $contact_y [expr {$x + $cut}] [expr {$contact_y + $cut}]]
-        if {$w < $pad - 1e-9} {
-            lappend pads [list [expr {$x - $enc}] 0 [expr {$x + $cut + $enc}] $pad]
-        }
-    }
-    set top [expr {max($w + $poly_above, [llength $pads] ? $pad : $w)}]
-
-    return [dict create type $type \
-        diffusion [list 0 0 $right $w] pads $pads gates $gates contacts $cuts \
-        gate_x [list $first $second] contact_x $contact_x contact_y $contact_y \
-        extents [list 0 [expr {-$poly_below}] $right $top]]
+    return [strip_layout $type $w $right $gates [list $first $second] $slots $contacts $poly_below $poly_above]
 }
 
 proc esktile::matched_pair_draw {parameters} {

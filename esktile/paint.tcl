@@ -88,6 +88,35 @@ namespace eval esktile {
     }
 
     # A strip layout from matched_pair_layout or access_stack_layout
+    # Contacts, pads and extents of a diffusion strip whose gates are placed.
+    # A strip narrower than a contact pad gets a pad at each contact.
+    proc strip_layout {type w right gates gate_x slots flags poly_below poly_above} {
+        set cut [rule contact_size]
+        set enc [rule diff_surround]
+        set pad [expr {$cut + 2 * $enc}]
+        set contact_y [snap [expr {(max($w, $pad) - $cut) / 2.0}]]
+
+        set contact_x {}
+        set cuts {}
+        set pads {}
+        foreach x $slots flag $flags {
+            if {!$flag} {
+                continue
+            }
+            lappend contact_x $x
+            lappend cuts [list $x $contact_y [expr {$x + $cut}] [expr {$contact_y + $cut}]]
+            if {$w < $pad - 1e-9} {
+                lappend pads [list [expr {$x - $enc}] 0 [expr {$x + $cut + $enc}] $pad]
+            }
+        }
+        set top [expr {max($w + $poly_above, [llength $pads] ? $pad : $w)}]
+
+        return [dict create type $type \
+            diffusion [list 0 0 $right $w] pads $pads gates $gates contacts $cuts \
+            gate_x $gate_x contact_x $contact_x contact_y $contact_y \
+            extents [list 0 [expr {-$poly_below}] $right $top]]
+    }
+
     proc paint_strip {layout} {
         lassign [dict get {n {ndiff ndc} p {pdiff pdc}} [dict get $layout type]] diffusion contact
         rect $diffusion {*}[dict get $layout diffusion]

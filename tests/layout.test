@@ -42,10 +42,12 @@ test layout-pitch {the pitch is the hand sum of the rules at the dict's sizes} -
 test layout-mirror {the cell mirrored about X and Y in a 2x2 has no Magic rule error} -body {
     draw [file join $root blocks lcsram16x16.tcl] lcsram_bit
     set ::env(MAG) [file join [temporaryDirectory] layout_lcsram16x16 mag]
+    set ::env(CELLS) [lrepeat 4 lcsram_bit]
     catch {exec magic -dnull -noconsole -rcfile $rcfile \
-        [file join $root tests cases mirror_2x2.tcl] </dev/null 2>@1} log
+        [file join $root tests cases mixed_2x2.tcl] </dev/null 2>@1} log
     array unset ::env MAG
-    regexp {mirror_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
+    array unset ::env CELLS
+    regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
     list $x2 $y2 $count
 } -result {7.305 5.11 0}
 

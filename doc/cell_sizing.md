@@ -24,7 +24,7 @@ The cross-coupling is made by two horizontal metal1 lines between the strips, at
 | VSS | Metal1 | horizontal, on the bottom edge, over the substrate tie |
 | VDD | Metal1 | horizontal, on the top edge, over the n-well tie |
 
-Every port is labelled on its metal in the top cell. `tests/cases/mirror_2x2.tcl` places the cell 2x2, mirrored about X and Y as the tiler will, and the own tests require Magic's rule check to find nothing there. Once, outside CI, we also wrote that 2x2 to GDS and ran the kit's `run_drc.py --no_density` on it, which found no violation. The abutment box (`FIXED_BBOX`) is the cell pitch. The ties, the VSS and VDD rails and the n-well overhang are centred on the edges of that box, so a row mirrored about X shares them with its neighbour. VCC reaches only the n+ source of MR and never a substrate tie.
+Every port is labelled on its metal in the top cell. `tests/cases/mixed_2x2.tcl` places the cell 2x2, mirrored about X and Y as the tiler will, and the own tests require Magic's rule check to find nothing there. Once, outside CI, we also wrote that 2x2 to GDS and ran the kit's `run_drc.py --no_density` on it, which found no violation. The abutment box (`FIXED_BBOX`) is the cell pitch. The ties, the VSS and VDD rails and the n-well overhang are centred on the edges of that box, so a row mirrored about X shares them with its neighbour. VCC reaches only the n+ source of MR and never a substrate tie.
 
 Where the pull-down is narrower than a contact (0.15 um against 0.30 um), its contact pads stand out of the gate strip, and a pad must keep the 0.07 um poly spacing (Gat.d) to the gate beside it. The latch contacts therefore sit 0.14 um from their gates and not at the 0.11 um of Cnt.f. This costs 0.09 um of width. A pull-down as wide as the pads but narrower than MW needs the same 0.14 um, because the MW diffusion then stands out beside the MN1 gate. Only a pull-down as wide as MW (0.30 um for both) lets the latch contacts move to 0.11 um.
 
