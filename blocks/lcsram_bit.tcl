@@ -17,11 +17,7 @@ proc esktile::lcsram_bit_params {block} {
 }
 
 proc esktile::lcsram_bit_check {parameters} {
-    dict for {key value} [lcsram_bit_defaults] {
-        if {![dict exists $parameters $key]} {
-            error "lcsram_bit: missing parameter $key"
-        }
-    }
+    keys_check lcsram_bit [lcsram_bit_defaults] $parameters
     dict with parameters {}
 
     if {$devices ni {0 1}} {

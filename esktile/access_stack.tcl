@@ -8,11 +8,7 @@ proc esktile::access_stack_defaults {} {
 
 proc esktile::access_stack_check {parameters} {
     set owner access_stack
-    dict for {key value} [access_stack_defaults] {
-        if {![dict exists $parameters $key]} {
-            error "$owner: missing parameter $key"
-        }
-    }
+    keys_check $owner [access_stack_defaults] $parameters
     dict with parameters {}
 
     if {$type ni {n p}} {

@@ -8,11 +8,7 @@ proc esktile::guard_ring_defaults {} {
 }
 
 proc esktile::guard_ring_check {parameters} {
-    dict for {key value} [guard_ring_defaults] {
-        if {![dict exists $parameters $key]} {
-            error "guard_ring: missing parameter $key"
-        }
-    }
+    keys_check guard_ring [guard_ring_defaults] $parameters
     dict with parameters {}
 
     set grid [rule grid]

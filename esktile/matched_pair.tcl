@@ -8,11 +8,7 @@ proc esktile::matched_pair_defaults {} {
 
 proc esktile::matched_pair_check {parameters} {
     set owner matched_pair
-    dict for {key value} [matched_pair_defaults] {
-        if {![dict exists $parameters $key]} {
-            error "$owner: missing parameter $key"
-        }
-    }
+    keys_check $owner [matched_pair_defaults] $parameters
     dict with parameters {}
 
     if {$type ni {n p}} {

@@ -36,6 +36,15 @@ namespace eval esktile {
         error "unknown rule $name"
     }
 
+    # Every key of the defaults must be given.
+    proc keys_check {owner defaults parameters} {
+        dict for {key value} $defaults {
+            if {![dict exists $parameters $key]} {
+                error "$owner: missing parameter $key"
+            }
+        }
+    }
+
     # A length in um must be a number, at least its minimum, and on the grid.
     proc length_check {owner key value least {source {}}} {
         if {![string is double -strict $value]} {

@@ -13,22 +13,11 @@ proc esktile::tap_strip_defaults {} {
 }
 
 proc esktile::tap_strip_check {parameters} {
-    dict for {key value} [tap_strip_defaults] {
-        if {![dict exists $parameters $key]} {
-            error "tap_strip: missing parameter $key"
-        }
-    }
+    keys_check tap_strip [tap_strip_defaults] $parameters
     dict with parameters {}
 
-    set grid [rule grid]
-    foreach key {width height ntie_reach} {
-        set value [dict get $parameters $key]
-        if {![string is double -strict $value] || $value < 0 || ($value == 0 && $key ne "ntie_reach")} {
-            error "tap_strip: $key = $value is not a positive number"
-        }
-        if {abs($value / $grid - round($value / $grid)) > 1e-6} {
-            error "tap_strip: $key = $value is off the $grid um grid"
-        }
+    foreach {key least} [list width [rule grid] height [rule grid] ntie_reach 0] {
+        length_check tap_strip $key [dict get $parameters $key] $least
     }
     foreach key {vss_rail vdd_rail ptie_row ntie_row nwell} {
         set span [dict get $parameters $key]

@@ -15,11 +15,7 @@ proc esktile::tiler_defaults {} {
 }
 
 proc esktile::tiler_check {parameters} {
-    dict for {key value} [tiler_defaults] {
-        if {![dict exists $parameters $key]} {
-            error "tiler: missing parameter $key"
-        }
-    }
+    keys_check tiler [tiler_defaults] $parameters
     dict with parameters {}
 
     if {$cell eq ""} {
@@ -36,15 +32,9 @@ proc esktile::tiler_check {parameters} {
             error "tiler: $key = [dict get $parameters $key] is not 0 or 1"
         }
     }
-    set grid [rule grid]
     foreach {key value} [list pitch.width [lindex $pitch 0] pitch.height [lindex $pitch 1] \
                              tap_width $tap_width ring_gap $ring_gap ring_width $ring_width] {
-        if {![string is double -strict $value] || $value < 0} {
-            error "tiler: $key = $value is not a number of um"
-        }
-        if {abs($value / $grid - round($value / $grid)) > 1e-6} {
-            error "tiler: $key = $value is off the $grid um grid"
-        }
+        length_check tiler $key $value 0
     }
     if {[llength $pitch] != 2 || [lindex $pitch 0] <= 0 || [lindex $pitch 1] <= 0} {
         error "tiler: pitch = $pitch is not a width and a height"
