@@ -3,8 +3,9 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Runs BENCH with the stand-in cell CASE and returns its "name = value" figures
-proc figures {bench case {vdd 1.08}} {
+# Runs BENCH with the stand-in cell CASE and returns its "name = value" figures.
+# PARAMETERS are written as .param lines ahead of the cell.
+proc figures {bench case {vdd 1.08} {parameters {}}} {
     global root
     set deck [file join [temporaryDirectory] $bench-$case.sp]
     set channel [open [file join $root benches $bench.sp]]
@@ -13,6 +14,9 @@ proc figures {bench case {vdd 1.08}} {
     set out [open $deck w]
     puts $out [lindex $lines 0]
     puts $out ".param vdd=$vdd vcc=0.3"
+    foreach {name value} $parameters {
+        puts $out ".param $name=$value"
+    }
     if {$case ne ""} {
         set cell [open [file join $root tests cases $case.sp]]
         puts $out [read $cell]
@@ -20,7 +24,11 @@ proc figures {bench case {vdd 1.08}} {
     }
     puts $out [join [lrange $lines 1 end] \n]
     close $out
+    set here [pwd]
+    cd [temporaryDirectory]
     catch {exec ngspice -b $deck 2>@1} log
+    cd $here
+    file delete -force [file join [temporaryDirectory] read_vtc.txt] [file join [temporaryDirectory] hold_vtc.txt]
     file delete $deck
     set result {}
     foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
@@ -56,6 +64,92 @@ test wbl-hold-kept {a stored 1 read back as 1 is kept} -body {
 
 test wbl-hold-no-cell {a deck with no cell prints no figure} -body {
     figures wbl_hold ""
+} -result {}
+
+# The stand-in's lobes, as in tests/snm_square.test, are
+# (0.2 (1 - B_HIGH) + A_LOW) / 1.2 and (0.2 (1 - A_HIGH) + B_LOW) / 1.2 of the
+# supply: 1.08 V in a read, 0.3 V in a hold.
+proc margins {a_low a_high b_low b_high} {
+    figures snm fake_bit_ratio 1.08 [list a_low $a_low a_high $a_high b_low $b_low b_high $b_high]
+}
+
+test snm-symmetric {equal inverters stepping at 0.4..0.6 of the supply give 0.4 of it} -body {
+    margins 0.4 0.6 0.4 0.6
+} -result {read_snm_mv 432 hold_snm_vcc_mv 120}
+
+test snm-smaller-one {a smaller lobe of a stored 1 is the margin} -body {
+    margins 0.4 0.6 0.3 0.5
+} -result {read_snm_mv 342 hold_snm_vcc_mv 95}
+
+test snm-smaller-zero {a smaller lobe of a stored 0 is the margin} -body {
+    margins 0.3 0.5 0.4 0.6
+} -result {read_snm_mv 342 hold_snm_vcc_mv 95}
+
+test snm-one-state {inverters with a gain of 0.5 hold no value, so the margin is 0} -body {
+    margins -0.5 1.5 -0.5 1.5
+} -result {read_snm_mv 0 hold_snm_vcc_mv 0}
+
+test snm-no-cell {a deck with no cell prints no figure} -body {
+    figures snm ""
+} -result {}
+
+# A stored 0 holds while N1 = fB(supply) stays under A's trip less 5 mV, and
+# a stored 1 likewise with the inverters swapped.
+proc retention {a_trip b_trip} {
+    set result [figures drv fake_bit_threshold 1.32 [list a_trip $a_trip b_trip $b_trip]]
+    dict remove $result lobe0_270_mv lobe1_270_mv
+}
+
+test drv-zero-first {B at 0.25 V holds a stored 0 at 0.255 V (N1 = 0) and not at 0.25 V (N1 = 0.125 V)} -body {
+    set result [retention 0.10 0.25]
+    list [dict get $result retention_v] [expr {[dict get $result lobe0_retention_mv] < [dict get $result lobe1_retention_mv]}]
+} -result {0.255 1}
+
+test drv-one-first {A at 0.25 V holds a stored 1 at 0.255 V and not at 0.25 V} -body {
+    set result [retention 0.25 0.10]
+    list [dict get $result retention_v] [expr {[dict get $result lobe1_retention_mv] < [dict get $result lobe0_retention_mv]}]
+} -result {0.255 1}
+
+test drv-just-above {B at 0.245 V holds a stored 0 at 0.25 V and not at 0.245 V} -body {
+    dict get [retention 0.10 0.245] retention_v
+} -result 0.25
+
+test drv-closed-at-top {a cell closed at 0.45 V reports one step above the scan} -body {
+    dict get [retention 0.50 0.20] retention_v
+} -result 0.455
+
+test drv-open-at-floor {a cell open at the last step reports the floor of the scan} -body {
+    dict get [retention 0.05 0.05] retention_v
+} -result 0.1
+
+# A stored 0 is read back with N1 under 0.2 V and N2 over 0.8 V, a stored 1
+# the other way round.
+proc kept {n1 n2} {
+    figures drv_check fake_bit_levels 1.32 [list n1_level $n1 n2_level $n2]
+}
+
+test drv-check-zero {N1 at 0.19 V and N2 at 0.81 V is a kept 0, above and below} -body {
+    kept 0.19 0.81
+} -result {kept0_above 1 kept1_above 0 kept0_below 1 kept1_below 0}
+
+test drv-check-zero-n1-high {N1 at 0.21 V is no kept 0} -body {
+    kept 0.21 1.32
+} -result {kept0_above 0 kept1_above 0 kept0_below 0 kept1_below 0}
+
+test drv-check-zero-n2-low {N2 at 0.79 V is no kept 0} -body {
+    kept 0 0.79
+} -result {kept0_above 0 kept1_above 0 kept0_below 0 kept1_below 0}
+
+test drv-check-one {N1 at 0.81 V and N2 at 0.19 V is a kept 1} -body {
+    kept 0.81 0.19
+} -result {kept0_above 0 kept1_above 1 kept0_below 0 kept1_below 1}
+
+test drv-check-no-cell {a deck with no cell prints no figure} -body {
+    figures drv_check ""
+} -result {}
+
+test drv-no-cell {a deck with no cell prints no figure} -body {
+    figures drv ""
 } -result {}
 
 cleanupTests

@@ -1,0 +1,84 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set python /opt/eda/bin/python3
+if {[info exists ::env(PYTHON_EXE)]} {
+    set python $::env(PYTHON_EXE)
+}
+
+# Runs BENCH with signoff sim on the extracted cell at CORNER, no mismatch;
+# returns the figures of the one run as a dict
+proc sim {bench corner args} {
+    global root
+    set config [file join $root signoff lcsram.toml]
+    if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$args 2>@1} output]} {
+        return -code error "signoff sim $bench: $output"
+    }
+    set lines [regexp -all -inline -line "^$bench $corner \[^:\]*: .*$" $output]
+    if {[llength $lines] != 1} {
+        return -code error "signoff sim $bench: [llength $lines] runs printed\n$output"
+    }
+    set figures [dict create]
+    foreach {all name value} [regexp -all -inline {(\w+)=([-+.0-9eE]+)} [lindex $lines 0]] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The one run folder of BENCH under signoff sim
+proc run_folder {bench} {
+    global root
+    set folders [glob -nocomplain -type d [file join $root build signoff lcsram.sim.$bench spec $bench *]]
+    if {[llength $folders] != 1} {
+        return -code error "$bench: [llength $folders] run folders"
+    }
+    return [lindex $folders 0]
+}
+
+# Margin in mV that tools/snm_square.py finds in a VTC table
+proc square_margin {table} {
+    global root python
+    set output [exec $python [file join $root tools snm_square.py] $table 2>@1]
+    if {![regexp -line {^snm_mv = (\S+)$} $output -> margin]} {
+        return -code error "snm_square: no margin in\n$output"
+    }
+    return $margin
+}
+
+test snm-square-agrees {the rotated-axis margins of the snm bench and the brute-force squares agree within 5 % at tt} -body {
+    set figures [sim snm tt --at temp=27]
+    set folder [run_folder snm]
+    set result [list]
+    foreach {figure table} {read_snm_mv read_vtc.txt hold_snm_vcc_mv hold_vtc.txt} {
+        set bench [dict get $figures $figure]
+        set square [square_margin [file join $folder $table]]
+        set off [expr {abs($square - $bench) / $bench}]
+        lappend result $figure [expr {$off < 0.05 ? "agrees" : "differs: bench $bench mV, squares $square mV"}]
+    }
+    set result
+} -result {read_snm_mv agrees hold_snm_vcc_mv agrees}
+
+# Stores both values, holds the cell supply 10 mV above and 20 mV below the
+# retention voltage of the drv bench for 2 us, and reads the values back.
+# Above, both must be kept. Below, the value whose lobe closes first (the
+# smaller lobe at the retention voltage) must be lost and the other kept.
+proc retention_check {corner temp} {
+    set drv [sim drv $corner --at temp=$temp]
+    set retention [dict get $drv retention_v]
+    set weak [expr {[dict get $drv lobe0_retention_mv] < [dict get $drv lobe1_retention_mv] ? 0 : 1}]
+    set strong [expr {1 - $weak}]
+    set check [sim drv_check $corner --at vret=$retention]
+    return [list above [dict get $check kept0_above] [dict get $check kept1_above] \
+        weak_below [dict get $check kept${weak}_below] strong_below [dict get $check kept${strong}_below]]
+}
+
+test drv-check-fs {the transient at fs 125 C keeps both values above the retention voltage and loses the weaker one below} -body {
+    retention_check fs 125
+} -result {above 1 1 weak_below 0 strong_below 1}
+
+test drv-check-tt {the transient at tt 27 C keeps both values above the retention voltage and loses the weaker one below} -body {
+    retention_check tt 27
+} -result {above 1 1 weak_below 0 strong_below 1}
+
+cleanupTests
