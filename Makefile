@@ -73,6 +73,14 @@ check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)
 	if [ $$runs -eq 0 ]; then echo "check: no cell or tile to check"; exit 1; fi; \
 	test $$failed -eq 0
 
+# Mismatch runs outside CI: 300 samples of drv and snm at tt and fs, with a
+# report and histograms in doc/mc. The plots need matplotlib.
+MC_PYTHON ?= /usr/bin/python3
+MC_SAMPLES ?= 300
+.PHONY: mc
+mc: all
+	$(MC_PYTHON) tools/mc_report.py --samples $(MC_SAMPLES) --out doc/mc
+
 # Refresh the committed schematic netlists from the dict
 .PHONY: update-netlist
 update-netlist: netlist

@@ -123,4 +123,7 @@ test snm-square-no-header {a table without the curve columns fails} -body {
     square $path
 } -match glob -result {1 {*lacks n1a n2a n1b n2b}}
 
+foreach name {symmetric smaller_one smaller_zero one_state wobble rising empty garbled short no_header} {
+    file delete [file join [temporaryDirectory] $name.txt]
+}
 cleanupTests
