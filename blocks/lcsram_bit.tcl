@@ -80,7 +80,10 @@ proc esktile::lcsram_bit_draw {parameters} {
     set y_wcut [snap [expr {$y_n + $ww / 2.0 - $cut / 2.0}]]
     set y_rcut [snap [expr {$y_n + $wr / 2.0 - $cut / 2.0}]]
     set y_read [expr {$y_n + $wr + $pc_diff}]
-    set y_wwl [expr {$y_pcut - $m1_space - 0.11}]
+    # Keep the WWL pad Gat.d below the PMOS strip, whose N1 end is only 0.04 um
+    # to its left. Following the PMOS contact row would lift the pad beside
+    # the strip once the pull-up is wider than 0.30 um.
+    set y_wwl [expr {min($y_pcut - $m1_space - 0.11, $y_p - [rule diff_poly_space] - 0.15)}]
     set y_ntap [expr {max($y_p + $wp + $fet_tap, $y_p + $wp + $diff_space)}]
     set height [expr {$ties ? $y_ntap + $tap / 2.0 : $y_p + $wp + $half}]
 

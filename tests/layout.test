@@ -3,12 +3,17 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+lappend auto_path $root
+package require esktile
 
-# Draws CELL of BLOCK into a scratch folder; returns exit status, files written, log
-proc draw {block cell} {
+# Draws CELL of BLOCK into a scratch folder, emptied first unless FRESH is 0;
+# returns exit status, files written, log
+proc draw {block cell {fresh 1}} {
     global root rcfile
     set out [file join [temporaryDirectory] layout_[file rootname [file tail $block]]]
-    file delete -force $out
+    if {$fresh} {
+        file delete -force $out
+    }
     set env_before [array get ::env]
     set ::env(BLOCK) $block
     set ::env(CELL) $cell
@@ -50,6 +55,56 @@ test layout-mirror {the cell mirrored about X and Y in a 2x2 has no Magic rule e
     regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
     list $x2 $y2 $count
 } -result {7.305 5.11 0}
+
+# The committed dict with the pull-up, pull-down and write device resized
+proc study_block {name up_w up_l down_w down_l write_w write_l} {
+    global root
+    set block [esktile::block_load [file join $root blocks lcsram16x16.tcl]]
+    foreach {role w l} [list pull_up $up_w $up_l pull_down $down_w $down_l write $write_w $write_l] {
+        dict set block devices $role w $w
+        dict set block devices $role l $l
+    }
+    set path [file join [temporaryDirectory] $name.tcl]
+    set channel [open $path w]
+    puts $channel [list dict create {*}$block]
+    close $channel
+    return $path
+}
+
+test layout-study-sizes {the retention study's corner sizes draw with no Magic rule error} -body {
+    # Only the PMOS strip grows with the pull-up, so the height is 2.48 + (w - 0.30).
+    # The 0.18 um latch gates add 2 x 0.05 to the width. A 0.30 um MW saves only
+    # 0.03, because the WBL contact then keeps the metal2 spacing to the WWL via
+    # stack (0.13 + 0.21 + 0.10 - 0.08 from the WWL centre), not Cnt.f to the gate.
+    set pitches {}
+    foreach {name sizes} {
+        study_wide_up {0.80 0.13 0.15 0.13 0.50 0.50}
+        study_wide_down {0.80 0.13 0.30 0.13 0.50 0.50}
+        study_short_write {0.60 0.13 0.20 0.13 0.50 0.30}
+        study_long_latch {0.60 0.18 0.15 0.18 0.50 0.50}
+    } {
+        lassign [draw [study_block $name {*}$sizes] lcsram_bit] failed files log
+        regexp {make_layout: lcsram_bit \S+ \S+ (\S+) (\S+) um, magic drc (\d+)} $log -> width height count
+        lappend pitches [list $failed $width $height $count]
+    }
+    set pitches
+} -result {{0 3.550 2.980 0} {0 3.550 2.980 0} {0 3.520 2.780 0} {0 3.650 2.780 0}}
+
+test layout-study-mirror {the widest pull-up mirrored 2x2 beside wire-only leaves has no Magic rule error} -body {
+    set block [study_block study_mirror 0.80 0.13 0.15 0.13 0.50 0.50]
+    draw $block lcsram_bit
+    draw $block lcsram_bit_wire 0
+    set ::env(MAG) [file join [temporaryDirectory] layout_study_mirror mag]
+    set ::env(CELLS) {lcsram_bit lcsram_bit_wire lcsram_bit_wire lcsram_bit}
+    catch {exec magic -dnull -noconsole -rcfile $rcfile \
+        [file join $root tests cases mixed_2x2.tcl] </dev/null 2>@1} log
+    array unset ::env MAG
+    array unset ::env CELLS
+    regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
+    list $x2 $y2 $count
+} -result {7.305 6.11 0}
+
+file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] study_* layout_study_*]
 
 test layout-narrow-read {a read device under 0.15 um stops the build before drawing} -body {
     lassign [draw [file join $root tests cases block_narrow_read.tcl] lcsram_bit] failed files log
