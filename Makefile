@@ -81,6 +81,17 @@ MC_SAMPLES ?= 300
 mc: all
 	$(MC_PYTHON) tools/mc_report.py --samples $(MC_SAMPLES) --out doc/mc
 
+# Corner crossings outside CI: retention at fs and ff, both at 1.32 V and
+# 125 C, with 40 mismatch samples each. A missed row ends signoff sim with
+# exit 1, and the figures are the result, so both runs always go.
+.PHONY: crossings
+crossings: all
+	@mkdir -p build
+	{ for corner in fs ff; do \
+	    signoff sim signoff/lcsram.toml drv --corner $$corner --samples 40 --at temp=125 --at vdd=1.32; \
+	done; } 2>&1 | tee build/crossings.txt
+	@test "$$(grep -c '^row retention_mc, \(met\|missed\)' build/crossings.txt)" = 2 || { echo "crossings: a run gave no retention figure"; exit 1; }
+
 # Refresh the committed schematic netlists from the dict
 .PHONY: update-netlist
 update-netlist: netlist

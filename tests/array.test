@@ -121,8 +121,8 @@ test guard-ring-checks {a ring too narrow for its contacts, off grid or around n
 } -result {ok {guard_ring: width = 0.295 is under the 0.300 um of a contact and its enclosure} {guard_ring: 10.002 is off the 0.005 um grid} {guard_ring: box = 0 0 0 10 is empty}}
 
 test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is clean} -body {
-    # 2 strips of 1.20 and 2 columns of 3.55 = 9.50 wide, 2 rows = 4.96 high,
-    # then 0.80 gap and 0.30 ring on every side; three leaves of six devices
+    # 2 strips of 1.20 and 2 columns of 3.55 = 9.50 wide, 2 rows of the leaf's
+    # height, then 0.80 gap and 0.30 ring on every side; three leaves of six devices
     foreach cell {lcsram_bit lcsram_bit_wire lcsram_tap} {
         file copy -force [file join $root build mag $cell.mag] [temporaryDirectory]
     }
@@ -131,12 +131,14 @@ test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is
         load lcsram_bit -silent
         load lcsram_bit_wire -silent
         load lcsram_tap -silent
+        lassign [dict get [esktile::cell_frame lcsram_bit {} {}] abutment] x1 y1 x2 y2
+        set height [esktile::snap [expr {$y2 - $y1}]]
         load wire_tile -silent
         box 0 0 0 0
-        set extents [esktile::tiler_draw [dict merge [esktile::tiler_defaults] {
-            cell lcsram_bit pitch {3.55 2.48} rows 2 columns 2 tap_cell lcsram_tap
-            tap_width 1.20 tap_every 2 wire_cell lcsram_bit_wire wire_sites {{0 1}}}]]
-        puts "result: [lmap value $extents {format %.3f $value}]"
+        set extents [esktile::tiler_draw [dict merge [esktile::tiler_defaults] [list \
+            cell lcsram_bit pitch [list 3.55 $height] rows 2 columns 2 tap_cell lcsram_tap \
+            tap_width 1.20 tap_every 2 wire_cell lcsram_bit_wire wire_sites {{0 1}}]]]
+        puts "result: [lmap value $extents {format %.3f $value}] [format %.3f [expr {2 * $height + 1.1}]]"
         select top cell
         drc catchup
         puts "result: [drc list count total]"
@@ -156,17 +158,17 @@ test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is
         file delete $file
     }
     set result
-} -result {{-1.100 -1.100 10.600 6.060} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
+} -result {{-1.100 -1.100 10.600 7.860 7.860} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
 
 test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     # left and bottom: 0.80 gap + 0.30 ring + 0.60 pins = 1.70 outside the core;
-    # right 60.40 + 1.10, top 39.68 + 1.10
+    # right 60.40 + 1.10, top 16 x 3.38 = 54.08 + 1.10
     set channel [open [file join $root build lcsram_array16x16.layout.log]]
     set log [read $channel]
     close $channel
     regexp -line {^make_layout: lcsram_array16x16 (.*) um, magic drc (\d+)$} $log -> extents count
     list $extents $count
-} -result {{-1.700 -1.700 61.500 40.780} 0}
+} -result {{-1.700 -1.700 61.500 55.180} 0}
 
 test array-latchup-hand {the worst LU.b distance on the array is the hand figure} -body {
     # Every leaf holds a substrate tie row on its VSS edge, so the farthest N+

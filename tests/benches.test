@@ -128,21 +128,26 @@ proc kept {n1 n2} {
     figures drv_check fake_bit_levels 1.32 [list n1_level $n1 n2_level $n2]
 }
 
+# At the end of the hold a value is held while N1 and N2 keep their order.
 test drv-check-zero {N1 at 0.19 V and N2 at 0.81 V is a kept 0, above and below} -body {
     kept 0.19 0.81
-} -result {kept0_above 1 kept1_above 0 kept0_below 1 kept1_below 0}
+} -result {kept0_above 1 kept1_above 0 kept0_below 1 held0_below 1 kept1_below 0 held1_below 0}
 
-test drv-check-zero-n1-high {N1 at 0.21 V is no kept 0} -body {
+test drv-check-zero-n1-high {N1 at 0.21 V is no kept 0, though N1 is still under N2} -body {
     kept 0.21 1.32
-} -result {kept0_above 0 kept1_above 0 kept0_below 0 kept1_below 0}
+} -result {kept0_above 0 kept1_above 0 kept0_below 0 held0_below 1 kept1_below 0 held1_below 0}
 
 test drv-check-zero-n2-low {N2 at 0.79 V is no kept 0} -body {
     kept 0 0.79
-} -result {kept0_above 0 kept1_above 0 kept0_below 0 kept1_below 0}
+} -result {kept0_above 0 kept1_above 0 kept0_below 0 held0_below 1 kept1_below 0 held1_below 0}
 
 test drv-check-one {N1 at 0.81 V and N2 at 0.19 V is a kept 1} -body {
     kept 0.81 0.19
-} -result {kept0_above 0 kept1_above 1 kept0_below 0 kept1_below 1}
+} -result {kept0_above 0 kept1_above 1 kept0_below 0 held0_below 0 kept1_below 1 held1_below 1}
+
+test drv-check-order {N1 1 mV over N2 is held as a 1 and not as a 0} -body {
+    kept 0.501 0.500
+} -result {kept0_above 0 kept1_above 0 kept0_below 0 held0_below 0 kept1_below 0 held1_below 1}
 
 test drv-check-no-cell {a deck with no cell prints no figure} -body {
     figures drv_check ""

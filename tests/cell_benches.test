@@ -11,10 +11,11 @@ if {[info exists ::env(PYTHON_EXE)]} {
 # returns the figures of the one run as a dict
 proc sim {bench corner args} {
     global root
-    set config [file join $root signoff lcsram.toml]
-    if {[catch {exec signoff sim $config $bench --corner $corner --samples 0 {*}$args 2>@1} output]} {
-        return -code error "signoff sim $bench: $output"
-    }
+    set here [pwd]
+    cd $root
+    # a missed row ends signoff sim with exit 1; the run's figures still count
+    catch {exec signoff sim signoff/lcsram.toml $bench --corner $corner --samples 0 {*}$args 2>@1} output
+    cd $here
     set lines [regexp -all -inline -line "^$bench $corner \[^:\]*: .*$" $output]
     if {[llength $lines] != 1} {
         return -code error "signoff sim $bench: [llength $lines] runs printed\n$output"
@@ -60,25 +61,36 @@ test snm-square-agrees {the rotated-axis margins of the snm bench and the brute-
 } -result {read_snm_mv agrees hold_snm_vcc_mv agrees}
 
 # Stores both values, holds the cell supply 10 mV above and 20 mV below the
-# retention voltage of the drv bench for 2 us, and reads the values back.
-# Above, both must be kept. Below, the value whose lobe closes first (the
-# smaller lobe at the retention voltage) must be lost and the other kept.
-proc retention_check {corner temp} {
+# retention voltage of the drv bench for HOLD, and reads the values back once
+# the supply is restored. Above, both must be kept. Below, the value whose
+# lobe closes first (the smaller lobe at the retention voltage) must be lost,
+# and at the end of the hold it must have flipped while the other has not.
+proc retention_check {corner temp hold} {
     set drv [sim drv $corner --at temp=$temp]
     set retention [dict get $drv retention_v]
     set weak [expr {[dict get $drv lobe0_retention_mv] < [dict get $drv lobe1_retention_mv] ? 0 : 1}]
     set strong [expr {1 - $weak}]
-    set check [sim drv_check $corner --at vret=$retention]
+    set check [sim drv_check $corner --at vret=$retention --at hold=$hold]
     return [list above [dict get $check kept0_above] [dict get $check kept1_above] \
-        weak_below [dict get $check kept${weak}_below] strong_below [dict get $check kept${strong}_below]]
+        weak_below [dict get $check kept${weak}_below] [dict get $check held${weak}_below] \
+        strong_held [dict get $check held${strong}_below]]
 }
 
-test drv-check-fs {the transient at fs 125 C keeps both values above the retention voltage and loses the weaker one below} -body {
-    retention_check fs 125
-} -result {above 1 1 weak_below 0 strong_below 1}
+test drv-check-fs {over 2 us at fs 125 C both values are kept above the retention voltage and the weaker is lost below} -body {
+    retention_check fs 125 2u
+} -result {above 1 1 weak_below 0 0 strong_held 1}
 
-test drv-check-tt {the transient at tt 27 C keeps both values above the retention voltage and loses the weaker one below} -body {
-    retention_check tt 27
-} -result {above 1 1 weak_below 0 strong_below 1}
+test drv-check-tt {over 2 us at tt 27 C both values are kept above the retention voltage and the weaker is lost below} -body {
+    retention_check tt 27 2u
+} -result {above 1 1 weak_below 0 0 strong_held 1}
+
+# At tt the collapse outlasts 2 us, so the check is repeated over 200 us.
+test drv-check-long-fs {over 200 us at fs 125 C both values are kept above the retention voltage and the weaker is lost below} -body {
+    retention_check fs 125 200u
+} -result {above 1 1 weak_below 0 0 strong_held 1}
+
+test drv-check-long-tt {over 200 us at tt 27 C both values are kept above the retention voltage and the weaker is lost below} -body {
+    retention_check tt 27 200u
+} -result {above 1 1 weak_below 0 0 strong_held 1}
 
 cleanupTests

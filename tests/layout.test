@@ -38,11 +38,11 @@ test layout-pitch {the pitch is the hand sum of the rules at the dict's sizes} -
     # 0.50 MW, 0.11 + 0.16 + 0.07 WBL contact, 0.21 diffusion space,
     # 0.07 + 0.16 + 0.11 RBL contact, 0.13 MR, 0.11 + 0.16 + 0.07 VCC contact, 0.105 edge = 3.55
     # height: 0.15 half tie, 0.33 tie to FET, 0.60 MR, 0.31 + 0.31 n-well edges,
-    # 0.30 pull-up, 0.33 FET to tie, 0.15 half tie = 2.48
+    # 1.20 pull-up, 0.33 FET to tie, 0.15 half tie = 3.38
     lassign [draw [file join $root blocks lcsram16x16.tcl] lcsram_bit] failed files log
     regexp {make_layout: lcsram_bit (\S+) (\S+) (\S+) (\S+) um} $log -> x1 y1 x2 y2
     list $x1 $y1 $x2 $y2
-} -result {0.000 0.000 3.550 2.480}
+} -result {0.000 0.000 3.550 3.380}
 
 test layout-mirror {the cell mirrored about X and Y in a 2x2 has no Magic rule error} -body {
     draw [file join $root blocks lcsram16x16.tcl] lcsram_bit
@@ -54,7 +54,7 @@ test layout-mirror {the cell mirrored about X and Y in a 2x2 has no Magic rule e
     array unset ::env CELLS
     regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
     list $x2 $y2 $count
-} -result {7.305 5.11 0}
+} -result {7.305 6.91 0}
 
 # The committed dict with the pull-up, pull-down and write device resized
 proc study_block {name up_w up_l down_w down_l write_w write_l} {

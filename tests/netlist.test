@@ -24,7 +24,7 @@ test netlist-devices {the bit cell has its six devices at the dict's sizes} -bod
         if {![string match X* $line]} continue
         lrange $line 0 7
     }
-} -result {{XMP1 N1 N2 RWL VDD sg13_lv_pmos w=0.300u l=0.130u} {XMN1 N1 N2 VSS VSS sg13_lv_nmos w=0.150u l=0.130u} {XMP2 N2 N1 RWL VDD sg13_lv_pmos w=0.300u l=0.130u} {XMN2 N2 N1 VSS VSS sg13_lv_nmos w=0.150u l=0.130u} {XMW WBL WWL N1 VSS sg13_lv_nmos w=0.500u l=0.500u} {XMR RBL N1 VCC VSS sg13_lv_nmos w=0.600u l=0.130u}}
+} -result {{XMP1 N1 N2 RWL VDD sg13_lv_pmos w=1.200u l=0.130u} {XMN1 N1 N2 VSS VSS sg13_lv_nmos w=0.300u l=0.130u} {XMP2 N2 N1 RWL VDD sg13_lv_pmos w=1.200u l=0.130u} {XMN2 N2 N1 VSS VSS sg13_lv_nmos w=0.300u l=0.130u} {XMW WBL WWL N1 VSS sg13_lv_nmos w=0.500u l=0.500u} {XMR RBL N1 VCC VSS sg13_lv_nmos w=0.600u l=0.130u}}
 
 test netlist-no-multiplier {no m= on any line} -body {
     lassign [netlist [file join $root blocks lcsram16x16.tcl] lcsram_bit] failed text
