@@ -42,7 +42,7 @@ Every tool and package that the specification names is served on this machine, s
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | own tests (tcltest), with inputs we write in `tests/cases/` |
 | `checks/` | the own layout checks in KLayout Python, run by `make check` |
-| `tools/` | the Magic driver for `make layout`, the tie study, the write and hold sweeps, and a layer-by-layer GDS XOR |
+| `tools/` | the Magic driver for `make layout`, the tie study, the write and hold sweeps, the size sweep of the bit cell, and a layer-by-layer GDS XOR |
 | `doc/` | design notes, the design review table and the CI budget |
 
 The package is loaded inside Magic started with the kit's rc file:

@@ -28,7 +28,34 @@ Every port is labelled on its metal in the top cell. `tests/cases/mixed_2x2.tcl`
 
 Where the pull-down is narrower than a contact (0.15 um against 0.30 um), its contact pads stand out of the gate strip, and a pad must keep the 0.07 um poly spacing (Gat.d) to the gate beside it. The latch contacts therefore sit 0.14 um from their gates and not at the 0.11 um of Cnt.f. This costs 0.09 um of width. A pull-down as wide as the pads but narrower than MW needs the same 0.14 um, because the MW diffusion then stands out beside the MN1 gate. Only a pull-down as wide as MW (0.30 um for both) lets the latch contacts move to 0.11 um.
 
-The rebuild on the primitives left the GDS unchanged at the dict's sizes. A merged XOR of every layer and label against the cell drawn before it (`tools/gds_xor.py`) is empty, and so it is at six other size sets, with and without ties. The one size set that differs is a pull-down and MW both 0.30 um wide. The earlier cell kept the 0.14 um contact gap there through a rounding error in its width test, and the rebuilt cell is 0.09 um narrower and free of Magic rule errors. Pull-ups wider than 0.30 um bring the WWL poly pad closer than the 0.07 um of Gat.d to the corner of the PMOS strip (0.04 um at 0.35 um and above), in the earlier cell as in the rebuilt one, so that pad must move before the 0.60 um pull-ups of the retention study can be drawn.
+The rebuild on the primitives left the GDS unchanged at the dict's sizes. A merged XOR of every layer and label against the cell drawn before it (`tools/gds_xor.py`) is empty, and so it is at six other size sets, with and without ties. The one size set that differs is a pull-down and MW both 0.30 um wide. The earlier cell kept the 0.14 um contact gap there through a rounding error in its width test, and the rebuilt cell is 0.09 um narrower and free of Magic rule errors.
+
+## Sizes for the retention study
+
+The retention study will try pull-ups from 0.30 to 0.80 um, pull-downs from 0.15 to 0.30 um, latch gates of 0.13 and 0.18 um and an MW of 0.50/0.30 um, and the generator draws every such set cleanly. The WWL poly pad is placed 0.07 um (Gat.d) below the PMOS strip at every pull-up width, because the end of the strip at the N1 contact is only 0.04 um to the left of the pad. The pad used to sit one metal1 space below the PMOS contact row, which lifted it beside the strip once the pull-up was wider than 0.30 um, and both Magic and the kit's deck then reported Gat.d. At 0.30 um the two placements coincide, so the GDS at the dict's sizes is unchanged (an empty `tools/gds_xor.py` for all four cells against the cells drawn before the move).
+
+A wider pull-up now adds only its own width to the cell height, because the PMOS strip is the only part that grows. The width depends on the latch gate length and on MW alone.
+
+| Pull-up W/L (um) | Pull-down W/L (um) | MW W/L (um) | Pitch W x H (um) |
+|---|---|---|---|
+| 0.30 to 0.80 / 0.13 | 0.15, 0.20 or 0.30 / 0.13 | 0.50/0.50 | 3.55 x (2.18 + W) |
+| 0.30 to 0.80 / 0.13 | 0.15, 0.20 or 0.30 / 0.13 | 0.50/0.30 | 3.52 x (2.18 + W) |
+| 0.60/0.18 | 0.15, 0.20 or 0.30 / 0.18 | 0.50/0.50 | 3.65 x 2.78 |
+| 0.60/0.18 | 0.15, 0.20 or 0.30 / 0.18 | 0.50/0.30 | 3.62 x 2.78 |
+
+A 0.30 um MW saves only 0.03 um, because the WBL contact is then held by the metal2 spacing to the WWL via stack and not by Cnt.f to the MW gate. The pull-down length must still equal the pull-up length. Each inverter is one straight poly line through both strips, and the two pairs share their contact columns, so different lengths would need a step in each gate line and contact columns off line.
+
+All 42 combinations in the table were drawn and checked by `tools/size_sweep.sh`, which writes each set into a copy of the dict under `build/size_sweep/` and leaves the committed dict alone. For every set Magic found no rule error in the four cells and in both mirrored 2x2 placements, the own checks passed, and the kit's `run_drc.py --no_density` and `run_lvs.py` passed on `lcsram_bit` and `lcsram_array16x16`. Five corner sets were also run through the project's own flow, with the dict edited to the set and the netlists refreshed by `make update-netlist`:
+
+| Pull-up | Pull-down | MW | Pitch (um) | `make layout` (Magic DRC) | `make check` | `make klayout-lvs` | `signoff run signoff/lcsram.toml --only drc,lvs,pex` |
+|---|---|---|---|---|---|---|---|
+| 0.80/0.13 | 0.15/0.13 | 0.50/0.50 | 3.55 x 2.98 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
+| 0.80/0.13 | 0.30/0.13 | 0.50/0.50 | 3.55 x 2.98 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
+| 0.60/0.13 | 0.20/0.13 | 0.50/0.30 | 3.52 x 2.78 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
+| 0.60/0.18 | 0.15/0.18 | 0.50/0.50 | 3.65 x 2.78 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
+| 0.40/0.13 | 0.30/0.13 | 0.50/0.50 | 3.55 x 2.58 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
+
+`make check` holds the guard ring and taps to its fixed tap pitch of 29.6 um, while `tools/size_sweep.sh` uses each set's own pitch of eight leaves and one strip. `tests/layout.test` draws four of these sets, and the widest pull-up mirrored beside wire-only leaves, and requires no Magic rule error in any of them.
 
 ## Wire-only leaf
 
