@@ -34,8 +34,13 @@ covers the case. Where that test is not built yet, the finding has a row
        stored "1" fell from 26x to 8.8x.
      - high
      - WBL idles at VCC, so MW sees no drain-source voltage under a stored
-       "1". Every bench idles WBL at VCC.
-     - ``standby_hold``, ``retention``, ``leak``
+       "1". Every bench idles WBL at VCC. The drv bench holds WBL on the cell
+       supply at every step, and ``retention`` and ``retention_mc`` judge it
+       on the extracted cell at every corner and over 40 samples at tt and
+       fs (doc/cell_sizing.md). MW turned out to move the stored-0 lobe by
+       2 mV at most, and the pull-up MP2 sets it.
+     - ``retention`` and ``retention_mc`` (met). ``standby_hold`` and ``leak``
+       are not built yet
    * - 3
      - The leak bench counted a whole RWL driver against one cell, which gave
        a ratio of 1.2x to 2.9x for a cell whose own ratio is 26x to 42x.
@@ -84,9 +89,13 @@ covers the case. Where that test is not built yet, the finding has a row
        mismatch samples had a closed lobe.
      - high
      - fs runs at 1.32 V and 125 C, sf at 1.08 V and -40 C, and the retention
-       Monte Carlo runs at tt and fs. Wider pull-ups are the first lever. The
-       crossings outside CI add ff at 125 C and 1.32 V.
-     - ``retention``, ``retention_mc``, crossings report
+       Monte Carlo runs at tt and fs. The pull-ups went from 0.30 to 1.20 um
+       and the pull-downs from 0.15 to 0.30 um, which raised the stored-0
+       lobe at fs to 33 mV with a sigma of 9.6 mV. ``make crossings`` adds
+       40 samples at fs and ff, 1.32 V and 125 C (worst 0.255 and 0.21 V),
+       and ``make mc`` 300 samples at tt and fs.
+     - ``retention``, ``retention_mc`` (met), ``make crossings``,
+       ``make mc`` (doc/cell_sizing.md, doc/mc/report.md)
    * - 9
      - The quarter-width read fault applied through the dict narrows every read
        device, unloads the RBL, and is not caught (1.87 ns against 2.0 ns).

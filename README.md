@@ -24,6 +24,8 @@ make test     # runs the own tests, then signoff run on every configuration, and
 | tclsh 8.6 with tcltest | the netlister and the own tests |
 | `signoff` | the project's sign-off command |
 | IHP SG13G2 kit under `$PDK_ROOT` | tech files, DRC deck and device models |
+| Python 3 with numpy (`$PYTHON_EXE`) | the own layout checks and `tools/snm_square.py` |
+| Python 3 with matplotlib (Debian's `python3-matplotlib`) | the histograms of `make mc`, outside CI only |
 
 `signoff` is the project's tested sign-off command (`signoff help`). It runs the kit's DRC, LVS, extraction and the benches on the extracted netlists at every corner, and holds each figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the open list in `signoff/pending`, which is the case today.
 
@@ -42,7 +44,7 @@ Every tool and package that the specification names is served on this machine, s
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | own tests (tcltest), with inputs we write in `tests/cases/` |
 | `checks/` | the own layout checks in KLayout Python, run by `make check` |
-| `tools/` | the Magic driver for `make layout`, the tie study, the write and hold sweeps, the size sweep of the bit cell, and a layer-by-layer GDS XOR |
+| `tools/` | the Magic driver for `make layout`, the tie study, the write and hold sweeps, the size sweep and sizing study of the bit cell, the brute-force SNM square, the mismatch report of `make mc`, and a layer-by-layer GDS XOR |
 | `doc/` | design notes, the design review table and the CI budget |
 
 The package is loaded inside Magic started with the kit's rc file:
@@ -59,4 +61,4 @@ Each generator follows the kit's idiom: `NAME_defaults`, `NAME_check` and `NAME_
 
 ## Status
 
-`lcsram_bit` and the 16x16 bit array `lcsram_array16x16` (tap strips every 8 columns and a guard ring, no periphery yet) pass DRC on the kit's KLayout deck, LVS and extraction in `signoff`, and the kit's KLayout LVS in `make klayout-lvs`. `make check` passes on every drawn cell, and the guard-ring gap fault is caught by the ring check. Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell, `doc/array.md` for the array, `doc/layout_checks.md` for the own checks and `doc/design_review.rst` for the review findings and the runs that cover them.
+`lcsram_bit` and the 16x16 bit array `lcsram_array16x16` (tap strips every 8 columns and a guard ring, no periphery yet) pass DRC on the kit's KLayout deck, LVS and extraction in `signoff`, and the kit's KLayout LVS in `make klayout-lvs`. `make check` passes on every drawn cell, and the guard-ring gap fault is caught by the ring check. The cell meets the retention and read-SNM rows at every corner and over mismatch, with pull-ups widened to 1.20 um for retention at fs (`doc/cell_sizing.md`). Two runs stay outside CI: `make mc` (300 mismatch samples of the drv and snm benches at tt and fs, report in `doc/mc/report.md`) and `make crossings` (retention at fs and ff, 1.32 V and 125 C). Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell, `doc/array.md` for the array, `doc/layout_checks.md` for the own checks and `doc/design_review.rst` for the review findings and the runs that cover them.

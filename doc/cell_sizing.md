@@ -1,13 +1,13 @@
 # lcsram_bit: layout and sizing
 
-`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are the plan's starting sizes, held in `blocks/lcsram16x16.tcl`.
+`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are held in `blocks/lcsram16x16.tcl`. The plan started from pull-ups of 0.30/0.13 um and pull-downs of 0.15/0.13 um, and the retention study below widened both.
 
 | Device | Model | Drain | Gate | Source | Bulk | W/L (um) |
 |---|---|---|---|---|---|---|
-| MP1 | sg13_lv_pmos | N1 | N2 | RWL | VDD | 0.30/0.13 |
-| MN1 | sg13_lv_nmos | N1 | N2 | VSS | VSS | 0.15/0.13 |
-| MP2 | sg13_lv_pmos | N2 | N1 | RWL | VDD | 0.30/0.13 |
-| MN2 | sg13_lv_nmos | N2 | N1 | VSS | VSS | 0.15/0.13 |
+| MP1 | sg13_lv_pmos | N1 | N2 | RWL | VDD | 1.20/0.13 |
+| MN1 | sg13_lv_nmos | N1 | N2 | VSS | VSS | 0.30/0.13 |
+| MP2 | sg13_lv_pmos | N2 | N1 | RWL | VDD | 1.20/0.13 |
+| MN2 | sg13_lv_nmos | N2 | N1 | VSS | VSS | 0.30/0.13 |
 | MW | sg13_lv_nmos | WBL | WWL | N1 | VSS | 0.50/0.50 |
 | MR | sg13_lv_nmos | RBL | N1 | VCC | VSS | 0.60/0.13 |
 
@@ -30,9 +30,9 @@ Where the pull-down is narrower than a contact (0.15 um against 0.30 um), its co
 
 The rebuild on the primitives left the GDS unchanged at the dict's sizes. A merged XOR of every layer and label against the cell drawn before it (`tools/gds_xor.py`) is empty, and so it is at six other size sets, with and without ties. The one size set that differs is a pull-down and MW both 0.30 um wide. The earlier cell kept the 0.14 um contact gap there through a rounding error in its width test, and the rebuilt cell is 0.09 um narrower and free of Magic rule errors.
 
-## Sizes for the retention study
+## Wide pull-ups
 
-The retention study will try pull-ups from 0.30 to 0.80 um, pull-downs from 0.15 to 0.30 um, latch gates of 0.13 and 0.18 um and an MW of 0.50/0.30 um, and the generator draws every such set cleanly. The WWL poly pad is placed 0.07 um (Gat.d) below the PMOS strip at every pull-up width, because the end of the strip at the N1 contact is only 0.04 um to the left of the pad. The pad used to sit one metal1 space below the PMOS contact row, which lifted it beside the strip once the pull-up was wider than 0.30 um, and both Magic and the kit's deck then reported Gat.d. At 0.30 um the two placements coincide, so the GDS at the dict's sizes is unchanged (an empty `tools/gds_xor.py` for all four cells against the cells drawn before the move).
+The generator draws pull-ups from 0.30 to 0.80 um with pull-downs from 0.15 to 0.30 um, latch gates of 0.13 and 0.18 um and an MW of 0.50/0.30 um without a rule error (table below). The retention study also drew pull-ups of 1.00, 1.20 and 1.50 um with 0.30 um pull-downs, with no Magic rule error, and at the chosen 1.20 um `signoff run signoff/lcsram.toml` passes drc, lvs and pex on both cells. The WWL poly pad is placed 0.07 um (Gat.d) below the PMOS strip at every pull-up width, because the end of the strip at the N1 contact is only 0.04 um to the left of the pad. The pad used to sit one metal1 space below the PMOS contact row, which lifted it beside the strip once the pull-up was wider than 0.30 um, and both Magic and the kit's deck then reported Gat.d. At 0.30 um the two placements coincide, so the GDS at the dict's sizes is unchanged (an empty `tools/gds_xor.py` for all four cells against the cells drawn before the move).
 
 A wider pull-up now adds only its own width to the cell height, because the PMOS strip is the only part that grows. The width depends on the latch gate length and on MW alone.
 
@@ -63,7 +63,7 @@ All 42 combinations in the table were drawn and checked by `tools/size_sweep.sh`
 
 ## Ties in the leaf or in a tap strip
 
-The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties fails DRC on its own. We measured both choices with `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tools/tie_study.tcl`, which draws the cell at the dict's sizes with and without its own ties.
+The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties fails DRC on its own. We measured both choices with `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tools/tie_study.tcl`, which draws the cell with and without its own ties. The figures below were taken at the plan's starting sizes (pull-ups 0.30 um, pull-downs 0.15 um), and the ties cost the same height at any size.
 
 | Choice | Pitch (um) | Area per bit (um2) |
 |---|---|---|
@@ -74,7 +74,77 @@ The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties
 
 The tap column width of 0.75 um in this table is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge. The strip that the array now uses (`lcsram_tap`, see doc/array.md) is 1.20 um wide, because it also carries the VSS, VDD and VCC straps on Metal2 (three 0.20 um lines at 0.21 um spacing need 1.03 um).
 
-We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 9.36 um2 per bit (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 11.54 um2 for the cell, because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 12.76 um2 per bit at the present sizes (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports AREA_BIT um2 for the cell (3.55 x 3.38 um at its pitch, 12.00 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+
+## Retention and read stability
+
+Two benches judge the latch on the extracted cell. `benches/snm.sp` draws the read butterfly (RWL and RBL at VDD, WWL at 0, WBL at VCC) and the hold butterfly at VCC, and prints the smaller lobe of each as `read_snm_mv` and `hold_snm_vcc_mv`. `benches/drv.sp` steps the cell supply down from 0.45 V in 5 mV steps, 71 at most, with RWL, WBL and VCC on that supply and the n-well at VDD. It prints the lowest step at which both lobes are still open as `retention_v`, and both lobes at 0.27 V and at that step. The lobe of a stored 0 (N1 low) is called `lobe0` and that of a stored 1 `lobe1`.
+
+Both benches sweep Seevinck's rotated axis u across the supply. In one sweep a 1 kS transconductance holds N1 at N2 + sqrt(2) u, and the cell draws curve A (N2 against N1). In the other sweep it holds N2 at N1 - sqrt(2) u for curve B. The same cell draws both curves, so a mismatch sample is one cell and not two halves. The side of the largest square at u is half the difference of N1 + N2 between the curves. The side changes sign at every crossing, and the lobe of a stored 0 is a run above zero that is followed by a run below zero, the lobe of a stored 1. The runs at the two ends lie outside the stable points and are skipped. Note that they are not small: at fs 125 C and 0.27 V they were 16.6 and 13.8 mV on the first cell, against a stored-0 lobe of 1.9 mV, so the largest value over the whole sweep would have been the wrong lobe.
+
+The benches were checked in three ways.
+
+| Check | Run | Result |
+|---|---|---|
+| Stand-in cells of two piecewise-linear inverters, whose squares are worked out by hand, with unequal lobes in both orders, a pair that crosses once, a scan that never opens and one still open at its last step | `tests/benches.test` | both decks print the hand figures |
+| `tools/snm_square.py`, a brute-force search written apart from the bench. It finds the crossings of the two curves, and in the box between each stable point and the metastable point it tries a grid of 800 x 800 corners and halves the side until no square fits | `snm-square-agrees` in `tests/cell_benches.test`, tt 27 C, extracted cell | read 432.84 mV from the bench against 432.69 mV, hold 99.42 against 99.41 mV |
+| `benches/drv_check.sp`, a transient. It stores each value at VDD, holds the supply 10 mV above and 20 mV below the retention voltage, brings the supply back over 200 ns and reads the value. At the end of the hold it also reads which node is higher | `drv-check-*` in `tests/cell_benches.test` | see below |
+
+The transient keeps both values 10 mV above the retention voltage at fs 125 C and at tt 27 C. Below it, the value whose lobe closes first (the stored 0 at both corners) is lost at fs after 2 us. At tt 27 C it is still held after 2 us. The high node has not come down to the supply yet (0.20 V against a supply of 0.13 V), because it can only discharge through a pull-up whose gate is at 0, and that takes longer than 2 us at room temperature. Over 200 us the stored 0 is lost at tt as well. The 2 us case at tt stays in the tests as the listed miss `esktile:test:drv-check-tt`, and the 200 us cases pass at both corners.
+
+Bringing the supply back from below the retention voltage is a race of its own. At tt a stored 1 that was still held at 0.13 V at the end of the hold flipped while the supply came back over 200 ns, and with the first cell a 10 ns edge from 0.155 V did the same. We have not traced its cause yet. The check therefore judges the value below the retention voltage at the end of the hold. Whether a row wakes cleanly from VCC is a question for the wake and isolation benches.
+
+### What sets the retention voltage
+
+On the first cell (pull-ups 0.30/0.13, pull-downs 0.15/0.13 um) the retention voltage is 0.27 V at fs 125 C, exactly the limit, with a stored-0 lobe of 1.9 mV at 0.27 V, and 25 of 40 mismatch samples at fs exceed 0.27 V. The other corners stay at 0.21 V or below, apart from fs at -40 and 27 C (0.235 and 0.245 V). The plan put the weak stored 0 down to MW leaking N1 up toward WBL. `tools/lobe_sensitivity.sh` resizes one device at a time from pull-ups of 0.60 um (schematic, fs 1.32 V 125 C, lobes at 0.27 V) and shows that MP2, the pull-up that holds N2 high, sets that lobe:
+
+| Change from MP1 = MP2 = 0.60/0.13, MN1 = MN2 = 0.15/0.13, MW 0.50/0.50 | Stored-0 lobe (mV) | Stored-1 lobe (mV) |
+|---|---|---|
+| none | 19.5 | 39.0 |
+| MP1 1.20/0.13 | 19.3 | 53.0 |
+| MP2 1.20/0.13 | 33.6 | 36.3 |
+| MN1 0.30/0.13 | 17.2 | 42.5 |
+| MN2 0.30/0.13 | 22.0 | 38.0 |
+| MW 0.30/0.50 | 21.8 | 38.2 |
+| MW 0.50/1.00 | 19.0 | 39.2 |
+| pull-ups 0.60/0.18 | 16.2 | 36.4 |
+| pull-downs 0.15/0.18 | 8.7 | 25.2 |
+
+MW moves the lobe by 2 mV at most. In the stored-0 state N2 sits at the supply through MP2, whose n-well is 1.05 V above its source at fs, against the leakage of MN2. Longer latch gates are worse, because the reverse short-channel effect of the LV NMOS lowers the pull-down threshold at 0.18 um. MP1 and MN1 only trade the stored-1 lobe. The cell keeps one pull-up size for both sides, because the generator draws the pairs as matched pairs. A wide MP2 with a narrower MP1 (0.80 um against 1.50 um gives 37.7 and 43.8 mV with 0.30 um pull-downs) would save height, and is left for the write study, which has to weigh MP2 too.
+
+### Sizes tried
+
+Each line of the table is one run of `tools/size_study.sh NAME SIZES`, which copies the project at a commit, sets the sizes in the dict, builds the layout and runs `signoff sim` on the snm and drv benches at every corner and with the rows' mismatch samples. The extracted runs were made from commit de401d9, the schematic runs (`--schematic`) from 2bfcb93. MW stays at 0.50/0.50 um and MR at 0.60/0.13 um. Retention and the lobe are at fs, 1.32 V and 125 C, the samples are the 40 of the `retention_mc` row at fs, and sigma is that of the stored-0 lobe at 0.27 V over those samples.
+
+| Pull-up W/L | Pull-down W/L | Cell pitch (um) | Netlist | Retention, nominal (V) | Stored-0 lobe at 0.27 V (mV) | Retention, worst of 40 samples (V) | Samples over 0.27 V | Lobe sigma (mV) | Read SNM, worst corner (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.30/0.13 | 0.15/0.13 | 3.55 x 2.48 | extracted | 0.27 | 1.9 | 0.33 | 25 | 7.8 (clipped at 0) | 389.3 (ff 125 C) |
+| 0.45/0.13 | 0.15/0.13 | 3.55 x 2.63 | schematic | 0.25 | 12.9 | 0.295 | 10 | 11.2 | 388.4 (ff 125 C) |
+| 0.60/0.13 | 0.15/0.13 | 3.55 x 2.78 | extracted | 0.24 | 19.5 | 0.295 | 3 | 12.4 | 385.5 (ff 125 C) |
+| 0.60/0.18 | 0.15/0.18 | 3.65 x 2.78 | schematic | 0.265 | 5.1 | 0.305 | 14 | 8.6 | 378.4 (ff 125 C) |
+| 0.60/0.13 | 0.20/0.13 | 3.55 x 2.78 | schematic | 0.235 | 21.9 | 0.27 | 0 | 11.0 | 386.2 (ff 125 C) |
+| 0.80/0.13 | 0.15/0.13 | 3.55 x 2.98 | extracted | 0.23 | 25.5 | 0.285 | 2 | 12.9 | 380.9 (ff 125 C) |
+| 1.00/0.13 | 0.15/0.13 | 3.55 x 3.18 | schematic | 0.22 | 29.9 | 0.265 | 0 | 12.5 | 376.2 (ff 125 C) |
+| 1.00/0.13 | 0.30/0.13 | 3.55 x 3.18 | extracted | 0.22 | 29.9 | 0.26 | 0 | 9.6 | 380.8 (ff 125 C) |
+| **1.20/0.13** | **0.30/0.13** | 3.55 x 3.38 | extracted | 0.215 | 33.3 | 0.255 | 0 | 9.6 | 376.3 (ff 125 C) |
+| 1.50/0.13 | 0.30/0.13 | 3.55 x 3.68 | extracted | 0.21 | 37.4 | 0.25 | 0 | 9.6 | 370.1 (ff 125 C) |
+
+The DC benches give the same nominal figures on the schematic and on the extracted cell to 0.01 mV, because the extraction adds only capacitance at this size. The samples differ between the two, since the devices are numbered differently.
+
+Widening the pull-ups alone brings the nominal lobe up but not its spread, which stays near 12.5 mV with 0.15 um pull-downs. The minimum pull-downs carry most of the mismatch. At 0.30 um they bring the sigma down to 9.6 mV and cost the nominal lobe nothing. With a sigma of 9.6 mV the plan's target of about 3.6 sigma is a nominal lobe of 34.5 mV. The 1.50 um pull-ups reach 3.9 sigma and the 1.20 um pull-ups 3.5 sigma. We took 1.20/0.13 um pull-ups and 0.30/0.13 um pull-downs, short of that target, because every step of MP2 width also makes the write of "1" harder (see below). At 3.5 sigma there is about a 7 % chance of one closed lobe in the 300 samples of `make mc`, whose result is given below. If the write study finds a way past MP2, such as the pull-down source on WWL, the pull-ups can go to 1.50 um for 0.30 um more height. The cell grows from 3.55 x 2.48 um to 3.55 x 3.38 um.
+
+Read stability is no concern in this cell. The read butterfly is the hold butterfly at full supply, and the smallest read SNM is 376 mV at ff 125 C and 1.08 V, against 250 mV.
+
+### Crossing and mismatch runs
+
+`make crossings` runs the crossing of finding 8 of the design review, 40 samples of retention at fs and at ff, both at 1.32 V and 125 C, outside CI:
+
+| Corner | Retention, nominal (V) | Worst of 40 samples (V) | Samples over 0.27 V |
+|---|---|---|---|
+| fs 1.32 V 125 C | 0.215 | 0.255 (sample 24) | 0 |
+| ff 1.32 V 125 C | 0.17 | 0.21 (sample 24) | 0 |
+
+`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell, and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. At fs 1.32 V 125 C no sample needs more than 0.27 V, but the worst (sample 290) needs exactly 0.27 V and keeps a stored-0 lobe of only 1.3 mV there. The lobe's mean is 32.6 mV and its sigma 9.7 mV, so the 1.20 um pull-ups sit at 3.3 sigma, a little under the 3.5 sigma that the 40 samples suggested. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 412.8 mV at tt and 391.9 mV at fs, against 150 mV.
 
 ## Write of "1" at the cold slow corner
 
@@ -107,8 +177,21 @@ The attempts so far, each with the run that made it:
 | Pull-down 0.15/0.30 and 0.15/0.50 um | the same | 0 of 40 fail at 0.6 and 1.0 ns |
 | Pull-down 0.30/0.13 um on the extracted cell | `signoff run signoff/lcsram.toml --only drc,lvs,pex,spec` on a copy with that size | nominal write 1.57 ns at ss -40 C; 16 of 40 samples fail at ss and 4 of 40 at sf; the write after a read still fails at ss and sf -40 C |
 
-The extracted cell is slower than the schematic, so the schematic sweep overstates the margin. A stronger or longer pull-down also weakens retention at fs 125 C, where the pull-ups are already the weakest devices, so the sizes stay at the plan's values until the retention and SNM benches can judge both sides. The write rows stay open in `signoff/pending`.
+The extracted cell is slower than the schematic, so the schematic sweep overstates the margin. The figures above are for the plan's starting sizes.
+
+The retention study then widened the pull-ups, and a wider MP2 restores N2 harder when RWL rises. The same bench on each study copy (`signoff sim signoff/lcsram.toml write_cell --samples 0` in `build/study/NAME`) gave the write of "1" from standby at -40 C and 1.08 V as below. Note that the bench still starts its transient with `uic`, which leaves N2 at 0.46 to 0.56 V instead of VCC, so these figures are pessimistic until the write study repairs the start.
+
+| Pull-up W/L | Pull-down W/L | tt (ns) | ss (ns) | sf (ns) |
+|---|---|---|---|---|
+| 0.30/0.13 | 0.15/0.13 | 0.57 | never flips | 0.76 |
+| 0.60/0.13 | 0.15/0.13 | 0.67 | never flips | never flips |
+| 0.80/0.13 | 0.15/0.13 | 0.70 | never flips | never flips |
+| 1.00/0.13 | 0.30/0.13 | 0.76 | never flips | never flips |
+| 1.20/0.13 | 0.30/0.13 | 0.83 | never flips | never flips |
+| 1.50/0.13 | 0.30/0.13 | never flips | never flips | never flips |
+
+WRITE_ROWS The write rows stay open in `signoff/pending`, and the write study has to reach them with the retention sizes, or trade MP2 width against a remedy such as the pull-down source on WWL.
 
 ## Unselected "1" beside a long write
 
-A write of "0" holds WBL at 0 for as long as WEN is high, and WEN lasts whole sequencer cycles. `benches/wbl_hold.sp` holds WBL at 0 for 1 us beside an unselected "1", the length a 1 MHz clock would give. At fs, 1.32 V and 125 C the cell loses its value (`wbl_hold` row in `signoff run signoff/lcsram.toml`). `tools/review_sweeps.sh` found that it survives 20 ns and is lost after 100 ns, through the leakage of the long write device. The WBL drive must therefore be timed inside the block, independent of the clock, which the `wbl_driver` has to provide.
+A write of "0" holds WBL at 0 for as long as WEN is high, and WEN lasts whole sequencer cycles. `benches/wbl_hold.sp` holds WBL at 0 for 1 us beside an unselected "1", the length a 1 MHz clock would give. At fs, 1.32 V and 125 C the cell loses its value (`wbl_hold` row in `signoff run signoff/lcsram.toml`). `tools/review_sweeps.sh` found that it survives 20 ns and is lost after 100 ns, through the leakage of the long write device. The WBL drive must therefore be timed inside the block, independent of the clock, which the `wbl_driver` has to provide. These figures are for the first cell. With the 1.20 um pull-ups the stored 1 survives the 1 us at fs (row `wbl_hold` met in `signoff run signoff/lcsram.toml`), but the `wbl_driver` still has to keep the hold short, because the margin against longer holds has not been measured.
