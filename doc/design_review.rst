@@ -147,11 +147,12 @@ and ``tools/review_sweeps.sh``.
        125 C an unselected "1" on the same WBL survived 20 ns and was lost
        after 100 ns, so a slow sequencer clock loses data.
      - high
-     - Open. The WBL drive must be timed inside the block, independent of
-       the clock. This is now part of the ``wbl_driver`` description, and the
+     - The WBL drive must be timed inside the block, independent of the
+       clock. This is now part of the ``wbl_driver`` description, and the
        isolation bench must repeat writes of "0" beside stored "1"s at that
-       longest length.
-     - row ``wbl_hold`` (1 us at fs), open in ``signoff/pending``
+       longest length. With the 1.20 um pull-ups of the retention study the
+       stored "1" survives the 1 us at fs.
+     - row ``wbl_hold`` (1 us at fs), met
    * - 3
      - The write of "1" relies on MN2 with about 0.1 V of overdrive and was
        never run with mismatch. With the plan's 0.6 ns delay, 28 of 40 samples
@@ -159,7 +160,10 @@ and ``tools/review_sweeps.sh``.
        fails at ss -40 C on the extracted netlist.
      - high
      - Open. A 0.30 um pull-down fixes the nominal case but still fails 16 of
-       40 samples at ss. The attempts are in doc/cell_sizing.md.
+       40 samples at ss. The retention sizes (1.20 um pull-ups, 0.30 um
+       pull-downs) make it worse: the nominal cell fails at ss and sf -40 C,
+       and 40 of 40 samples at ss and 32 of 40 at sf never flip. The attempts
+       are in doc/cell_sizing.md.
      - rows ``write_cell`` and ``write_cell_mc`` (40 samples at ss and sf
        -40 C), open in ``signoff/pending``
    * - 4

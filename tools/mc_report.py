@@ -141,7 +141,8 @@ def main(arguments):
     lines.append("below on the extracted `lcsram_bit` and read each sample's figures from its run log.")
     lines.append("Each sample has its own fixed seed, so a rerun gives the same figures. The drv bench")
     lines.append("runs at the corner's own supply and temperature (tt 1.2 V 27 C, fs 1.32 V 125 C), and the")
-    lines.append("snm bench at the 1.08 V of the read_snm rows and the corner's temperature.")
+    lines.append("snm bench at the 1.08 V of the read_snm rows and the corner's temperature. The same run")
+    lines.append("writes the per-sample tables (BENCH_CORNER.csv) and the histograms in this folder.")
     lines.append("")
     for command in dict.fromkeys(entry[7] for entry in table):
         lines.append(f"    {command}")

@@ -1,0 +1,35 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+# Runs a tool; returns its exit code and the last line it printed
+proc tool {name args} {
+    global root
+    set code 0
+    if {[catch {exec bash [file join $root tools $name] {*}$args 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid status
+        set code [expr {$kind eq "CHILDSTATUS" ? $status : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    return [list $code [lindex [split [string trim $output] \n] end]]
+}
+
+test size-study-bad-key {a size other than w or l stops the study} -body {
+    tool size_study.sh test_bad_key pull_up.x=0.6
+} -result {2 {size_study: pull_up.x=0.6 is not ROLE.w=VALUE or ROLE.l=VALUE}}
+
+test size-study-bad-role {a device that is not in the dict stops the study} -body {
+    tool size_study.sh test_bad_role pull_sideways.w=0.6
+} -result {2 {size_study: no device pull_sideways in the dict}}
+
+test lobe-sensitivity-garbled {sizes that ngspice cannot read give no lobes and fail} -body {
+    lindex [tool lobe_sensitivity.sh "0.60/0.13 0.15/0.13 0.60/0.13 0.15/0.13 half/0.50"] 0
+} -result 1
+
+test bench-times-unknown {a bench with no runs fails} -body {
+    lindex [tool bench_times.sh no_such_bench] 0
+} -result 1
+
+file delete -force [file join $root build study test_bad_key] [file join $root build study test_bad_role]
+cleanupTests

@@ -29,7 +29,7 @@ A closed guard ring (P+ diffusion with contacts and Metal1, 0.30 um wide) runs 0
 |---|---|---|
 | Tiled core | 60.40 x 54.08 um, 12.76 um2 per bit | `make layout` |
 | Whole tile with ring and pin stubs | 63.20 x 56.88 um, 14.04 um2 per bit | `make layout` |
-| Area that signoff reports | AREA_ARRAY um2 | `signoff run signoff/lcsram.toml` |
+| Area that signoff reports | 3598.4 um2 | `signoff run signoff/lcsram.toml` |
 
 ## Magic's pSD between facing n-ties
 

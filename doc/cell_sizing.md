@@ -74,13 +74,13 @@ The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties
 
 The tap column width of 0.75 um in this table is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge. The strip that the array now uses (`lcsram_tap`, see doc/array.md) is 1.20 um wide, because it also carries the VSS, VDD and VCC straps on Metal2 (three 0.20 um lines at 0.21 um spacing need 1.03 um).
 
-We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 12.76 um2 per bit at the present sizes (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports AREA_BIT um2 for the cell (3.55 x 3.38 um at its pitch, 12.00 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 12.76 um2 per bit at the present sizes (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 14.95 um2 for the cell (3.55 x 3.38 um at its pitch, 12.00 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
 
 ## Retention and read stability
 
 Two benches judge the latch on the extracted cell. `benches/snm.sp` draws the read butterfly (RWL and RBL at VDD, WWL at 0, WBL at VCC) and the hold butterfly at VCC, and prints the smaller lobe of each as `read_snm_mv` and `hold_snm_vcc_mv`. `benches/drv.sp` steps the cell supply down from 0.45 V in 5 mV steps, 71 at most, with RWL, WBL and VCC on that supply and the n-well at VDD. It prints the lowest step at which both lobes are still open as `retention_v`, and both lobes at 0.27 V and at that step. The lobe of a stored 0 (N1 low) is called `lobe0` and that of a stored 1 `lobe1`.
 
-Both benches sweep Seevinck's rotated axis u across the supply. In one sweep a 1 kS transconductance holds N1 at N2 + sqrt(2) u, and the cell draws curve A (N2 against N1). In the other sweep it holds N2 at N1 - sqrt(2) u for curve B. The same cell draws both curves, so a mismatch sample is one cell and not two halves. The side of the largest square at u is half the difference of N1 + N2 between the curves. The side changes sign at every crossing, and the lobe of a stored 0 is a run above zero that is followed by a run below zero, the lobe of a stored 1. The runs at the two ends lie outside the stable points and are skipped. Note that they are not small: at fs 125 C and 0.27 V they were 16.6 and 13.8 mV on the first cell, against a stored-0 lobe of 1.9 mV, so the largest value over the whole sweep would have been the wrong lobe.
+Both benches sweep Seevinck's rotated axis u across the supply. In one sweep a 1 kS transconductance holds N1 at N2 + sqrt(2) u, and the cell draws curve A (N2 against N1). In the other sweep it holds N2 at N1 - sqrt(2) u for curve B. The same cell draws both curves, so a mismatch sample is one cell and not two halves. The side of the largest square at u is half the difference of N1 + N2 between the curves. The side changes sign at every crossing, and the lobe of a stored 0 is a run above zero that is followed by a run below zero, the lobe of a stored 1. The runs at the two ends lie outside the stable points and are skipped. Note that they are not small. At fs 125 C and 0.27 V they were 16.6 and 13.8 mV on the first cell, against a stored-0 lobe of 1.9 mV, so the largest value over the whole sweep would have been the wrong lobe.
 
 The benches were checked in three ways.
 
@@ -190,7 +190,7 @@ The retention study then widened the pull-ups, and a wider MP2 restores N2 harde
 | 1.20/0.13 | 0.30/0.13 | 0.83 | never flips | never flips |
 | 1.50/0.13 | 0.30/0.13 | never flips | never flips | never flips |
 
-WRITE_ROWS The write rows stay open in `signoff/pending`, and the write study has to reach them with the retention sizes, or trade MP2 width against a remedy such as the pull-down source on WWL.
+At the retention sizes `signoff run signoff/lcsram.toml` gives a write of "1" that never flips at ss and sf -40 C, from standby and after a read, and 0.29 to 0.96 ns at the other eight corner points. Over 40 samples the write never flips in 40 at ss and in 32 at sf. The write rows stay open in `signoff/pending`, and the write study has to reach them with the retention sizes, or trade MP2 width against a remedy such as the pull-down source on WWL.
 
 ## Unselected "1" beside a long write
 
