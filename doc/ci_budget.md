@@ -4,29 +4,31 @@ CI must finish within 60 minutes on a two-core machine. The plan splits that int
 
 ## Measured
 
-The figures below were taken on this machine (8 cores), each step pinned to two cores by `taskset`, one step at a time in a fresh clone with a copy of the shared folder beside it. The whole of `.ci/run` on such a clone, pinned to two other cores (`taskset -c 0,1 env HOME=$(mktemp -d) CI=true bash .ci/run`), took 117 s of wall time and 154 s of CPU, and ended with exit 0 and "176 passed, 0 failed". A run of the same command without the shared copy beside the clone took 129 s, so a spread of about 10 % between runs is to be expected.
+The figures below were taken on this machine (8 cores) in a fresh clone with a copy of the shared folder beside it. The whole of `.ci/run`, pinned to two cores (`taskset -c 0,1 bash -c 'time (HOME=$(mktemp -d) CI=true bash .ci/run)'`), took 410 s of wall time and 525 s of user CPU, and ended with exit 0 and "226 passed, 1 failed", the one failure being the listed miss `drv-check-tt`. The run printed 3 s for the build and 408 s for the own tests and both sign-off runs.
 
-| Step | Command | Wall (s) | CPU (s) | Budget |
-|---|---|---|---|---|
-| Build | `make all` (four layouts, four netlists) | 3.4 | 3.4 | 5 min |
-| Own tests | `make test-own` (176 tcltest cases, of which 75 run the own layout checks on generated cases) | 36.4 | 35.9 | 5 min |
-| Own layout checks | `make check` (LU.b and wide metal on four cells, the ring check on the array) | 8.6 | 8.6 | in the own tests' 5 min |
-| Kit's KLayout LVS | `make klayout-lvs` (`lcsram_bit` and `lcsram_array16x16`) | 7.0 | 7.0 | in the own tests' 5 min |
-| LCSRAM sign-off | `signoff run signoff/lcsram.toml` | 60.0 | 99.8 | 30 min |
-| CAM sign-off | `signoff run signoff/cam.toml` | 0.5 | 0.6 | 15 min |
-
-Within the LCSRAM sign-off of the clean-clone run, `signoff` reported these check times:
+Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 
 | Check | Seconds |
 |---|---|
-| drc (kit's KLayout deck on `lcsram_bit` and `lcsram_array16x16`) | 11 |
-| lvs | 4 |
-| pex | 4 |
-| spec (benches `write_cell` and `wbl_hold`) | 41 |
-| faults (the guard-ring gap: a copy of the project, `make layout` and `make check` twice) | 17 |
+| drc (kit's KLayout deck on `lcsram_bit` and `lcsram_array16x16`) | 16 |
+| lvs | 3 |
+| pex | 3 |
+| spec (benches `snm`, `drv`, `write_cell` and `wbl_hold`) | 288 |
+| faults (the guard-ring gap: a copy of the project, `make layout` and `make check` twice) | 15 |
 
-The spec time is almost all `write_cell`: 10 corner points for `write_cell` and `write_after_read` (both from one run of the deck) and 80 mismatch runs for `write_cell_mc`, each a 15 ns transient done twice. `wbl_hold` is one 1.12 us transient at fs.
+## CPU per bench run
+
+`tools/bench_times.sh` reruns each run that the last `signoff run signoff/lcsram.toml` left, one at a time on one core, and sums the mismatch samples of each corner. The corner points of one bench differ by less than 20 %, so the table gives the range.
+
+| Bench | Runs in the sign-off | CPU per run (s) | CPU in all (s) |
+|---|---|---|---|
+| `snm` (read and hold butterfly, 201 points each) | 15 corner points, 40 samples at tt | 0.34 to 0.37 | 19 |
+| `drv` (up to 71 supply steps, two butterflies each) | 15 corner points, 40 samples each at tt and fs | 4.3 to 6.1 | 496 |
+| `write_cell` (two 15 ns transients) | 10 corner points, 40 samples each at ss and sf -40 C | 0.52 to 0.60 | 50 |
+| `wbl_hold` (one 1.12 us transient) | 1, at fs | 0.30 | 0.3 |
+
+`drv` is about 85 % of the spec CPU. Its time follows the points of each sweep, and going from 401 to 201 points halved it. The own tests also run `drv_check` (0.2 s for the 2 us hold, 2.6 s for the 200 us hold, four cases each) and `tools/snm_square.py` (1.6 s per VTC table) through `tests/cell_benches.test`, which took about 40 s in all on this machine.
 
 ## Outlook
 
-The cell benches of the next issues add about 250 DC runs of a few seconds each, which fits the LCSRAM slot. The transients of the cross slice and the pattern runs of the full block are the large items, and their CPU time per run is recorded here as each bench is added.
+The cell benches of the next issues (N-curve, leakage, disturb) add DC runs and short transients of the same order as `snm`. The transients of the cross slice and the pattern runs of the full block are the large items, and their CPU time per run is recorded here as each bench is added.

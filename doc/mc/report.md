@@ -4,7 +4,8 @@ Made by `make mc` (`tools/mc_report.py --samples 300`), which ran the commands
 below on the extracted `lcsram_bit` and read each sample's figures from its run log.
 Each sample has its own fixed seed, so a rerun gives the same figures. The drv bench
 runs at the corner's own supply and temperature (tt 1.2 V 27 C, fs 1.32 V 125 C), and the
-snm bench at the 1.08 V of the read_snm rows and the corner's temperature.
+snm bench at the 1.08 V of the read_snm rows and the corner's temperature. The same run
+writes the per-sample tables (BENCH_CORNER.csv) and the histograms in this folder.
 
     signoff sim signoff/lcsram.toml drv --corner tt --samples 300
     signoff sim signoff/lcsram.toml drv --corner fs --samples 300
