@@ -86,7 +86,7 @@ The benches were checked in three ways.
 
 | Check | Run | Result |
 |---|---|---|
-| Stand-in cells of two piecewise-linear inverters, whose squares are worked out by hand, with unequal lobes in both orders, a pair that crosses once, a scan that never opens and one still open at its last step | `tests/benches.test` | both decks print the hand figures |
+| Stand-in cells of two piecewise-linear inverters, whose squares have a closed form (written in the test), with unequal lobes in both orders, a pair that crosses once, a scan that never opens and one still open at its last step | `tests/benches.test` | both decks print the hand figures |
 | `tools/snm_square.py`, a brute-force search written apart from the bench. It finds the crossings of the two curves, and in the box between each stable point and the metastable point it tries a grid of 800 x 800 corners and halves the side until no square fits | `snm-square-agrees` in `tests/cell_benches.test`, tt 27 C, extracted cell | read 432.84 mV from the bench against 432.69 mV, hold 99.42 against 99.41 mV |
 | `benches/drv_check.sp`, a transient. It stores each value at VDD, holds the supply 10 mV above and 20 mV below the retention voltage, brings the supply back over 200 ns and reads the value. At the end of the hold it also reads which node is higher | `drv-check-*` in `tests/cell_benches.test` | see below |
 
