@@ -30,6 +30,16 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
     cd $here
     file delete -force [file join [temporaryDirectory] read_vtc.txt] [file join [temporaryDirectory] hold_vtc.txt]
     file delete $deck
+    # the slowest write is picked after the run, as signoff's post does
+    if {$bench eq "write_cell" && $case ne ""} {
+        set saved [file join [temporaryDirectory] $bench-$case.log]
+        set channel [open $saved w]
+        puts $channel $log
+        close $channel
+        catch {exec tclsh [file join $root benches write_slowest.tcl] $saved 2>@1} picked
+        append log \n$picked
+        file delete $saved
+    }
     set result {}
     foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         lappend result $name [format %.4g $value]
@@ -37,30 +47,80 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
     return $result
 }
 
-test write-cell-flip {the write time is WWL at half swing to N2 under 10 % of its start} -body {
-    # N2 crosses 0.03 V at 5.1 + 0.9 * 0.4 = 5.46 ns, and the window starts at 5.025 ns
-    figures write_cell fake_bit_flip
-} -result {write1_ns 0.435 write1_after_read_ns 0.435}
+# The write of a value over the opposite one starts with WWL at 6.125 ns (half
+# swing); RWL is high from 6.7 to 8.7 ns and the value is checked at 10.7 ns,
+# so a write that fails reports the window end, 4.575 ns. Each stand-in
+# holds one waveform, so the writes of the other value see a wrong start.
+proc writes {case} {
+    set result [figures write_cell $case]
+    set picked {}
+    foreach start {standby after_read after_write} {
+        foreach value {1 0} {
+            lappend picked write${value}_${start}_ns [dict get $result write${value}_${start}_ns]
+        }
+    }
+    lappend picked write_ns [dict get $result write_ns]
+}
+
+test write-cell-one {a written 1 is timed from WWL to N2 under 10 % of VDD} -body {
+    # N2 crosses 0.108 V at 6.2 + 0.64 * 0.4 = 6.456 ns
+    writes fake_write1
+} -result {write1_standby_ns 0.331 write0_standby_ns 4.575 write1_after_read_ns 0.331 write0_after_read_ns 4.575 write1_after_write_ns 0.331 write0_after_write_ns 4.575 write_ns 4.575}
+
+test write-cell-one-shallow {N2 stopping at 0.11 V, just over 10 % of VDD, is no write} -body {
+    writes fake_write1_shallow
+} -result {write1_standby_ns 4.575 write0_standby_ns 4.575 write1_after_read_ns 4.575 write0_after_read_ns 4.575 write1_after_write_ns 4.575 write0_after_write_ns 4.575 write_ns 4.575}
+
+test write-cell-one-dip {a dip of N2 that is restored is no write} -body {
+    writes fake_write1_dip
+} -result {write1_standby_ns 4.575 write0_standby_ns 4.575 write1_after_read_ns 4.575 write0_after_read_ns 4.575 write1_after_write_ns 4.575 write0_after_write_ns 4.575 write_ns 4.575}
+
+test write-cell-zero {a written 0 is timed from WWL to N2 over 90 % of VDD} -body {
+    # N2 crosses 0.972 V at 6.7 + 0.9 * 0.4 = 7.06 ns
+    writes fake_write0
+} -result {write1_standby_ns 4.575 write0_standby_ns 0.935 write1_after_read_ns 4.575 write0_after_read_ns 0.935 write1_after_write_ns 4.575 write0_after_write_ns 0.935 write_ns 4.575}
+
+test write-cell-zero-late {N2 over 90 % of VDD only after RWL falls is no write} -body {
+    writes fake_write0_late
+} -result {write1_standby_ns 4.575 write0_standby_ns 4.575 write1_after_read_ns 4.575 write0_after_read_ns 4.575 write1_after_write_ns 4.575 write0_after_write_ns 4.575 write_ns 4.575}
+
+test write-cell-zero-restored {a written 0 that is lost before the check is no write} -body {
+    writes fake_write0_restored
+} -result {write1_standby_ns 4.575 write0_standby_ns 4.575 write1_after_read_ns 4.575 write0_after_read_ns 4.575 write1_after_write_ns 4.575 write0_after_write_ns 4.575 write_ns 4.575}
 
 test write-cell-stuck {a cell that never flips reports the window end} -body {
-    figures write_cell fake_bit_stuck
-} -result {write1_ns 9.975 write1_after_read_ns 9.975}
+    writes fake_stuck
+} -result {write1_standby_ns 4.575 write0_standby_ns 4.575 write1_after_read_ns 4.575 write0_after_read_ns 4.575 write1_after_write_ns 4.575 write0_after_write_ns 4.575 write_ns 4.575}
 
-test write-cell-dip {a dip that is restored is no write} -body {
-    figures write_cell fake_bit_dip
-} -result {write1_ns 9.975 write1_after_read_ns 9.975}
+test write-cell-start-state {the bench prints N1 and N2 at the write start} -body {
+    set result [figures write_cell fake_write1]
+    list [dict get $result write1_standby_n1_v] [dict get $result write1_standby_n2_v] \
+        [dict get $result write0_after_write_n1_v] [dict get $result write0_after_write_n2_v]
+} -result {0 0.3 0 0.3}
+
+test write-cell-start-off {N2 35 mV over VCC at the standby start prints 35 mV} -body {
+    dict get [figures write_cell fake_start_off] standby_n2_mv
+} -result 35
+
+test write-cell-start-edge {N2 29 mV over VCC at the standby start prints 29 mV} -body {
+    dict get [figures write_cell fake_start_edge] standby_n2_mv
+} -result 29
 
 test write-cell-no-cell {a deck with no cell prints no figure} -body {
     figures write_cell ""
 } -result {}
 
-test wbl-hold-lost {a stored 1 read back as 0 counts as lost} -body {
+test wbl-hold-lost {a stored 1 read back as 0 counts as lost, and lasted no time} -body {
     figures wbl_hold fake_bit_lost 1.32
-} -result {lost 1}
+} -result {lost 1 survive_us 0 n1_dc_v 0 kept_dc 0}
 
-test wbl-hold-kept {a stored 1 read back as 1 is kept} -body {
+test wbl-hold-kept {a stored 1 read back as 1 is kept, for the whole 50 us window} -body {
     figures wbl_hold fake_bit_kept 1.32
-} -result {lost 0}
+} -result {lost 0 survive_us 50 n1_dc_v 1.32 kept_dc 1}
+
+test wbl-hold-decay {a stored 1 that flips at 20.01 us with WBL low from 10 ns lasted 20 us} -body {
+    dict get [figures wbl_hold fake_bit_decay 1.32] survive_us
+} -result 20
 
 test wbl-hold-no-cell {a deck with no cell prints no figure} -body {
     figures wbl_hold ""
@@ -155,6 +215,23 @@ test drv-check-no-cell {a deck with no cell prints no figure} -body {
 
 test drv-no-cell {a deck with no cell prints no figure} -body {
     figures drv ""
+} -result {}
+
+# Every transient under benches/ and tools/ starts from an operating point
+test no-uic {no deck under benches or tools starts a transient with uic} -body {
+    set found {}
+    foreach deck [lsort [glob -directory [file join $root benches] *.sp] [glob -directory [file join $root tools] *.sp]] {
+        set channel [open $deck]
+        set number 0
+        foreach line [split [read $channel] \n] {
+            incr number
+            if {[regexp -nocase {^\s*\.?tran\M.*\muic\M} $line]} {
+                lappend found [file tail $deck]:$number
+            }
+        }
+        close $channel
+    }
+    set found
 } -result {}
 
 cleanupTests

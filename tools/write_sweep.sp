@@ -30,7 +30,7 @@ setseed 11
 let sample = 0
 while sample lt 41
   reset
-  tran 10p 15n uic
+  tran 10p 15n
   meas tran n1_end find v(xbit.n1) at=14.9n
   meas tran n2_end find v(xbit.n2) at=14.9n
   let written = n1_end gt n2_end
