@@ -13,6 +13,7 @@
 .param pre_wwl={start == 2 ? vdd : 0}
 .param pre_wbl={start == 2 ? (1 - value) * vdd : vcc}
 .param data={value * vdd}
+.param rwl0={vcc}
 
 * access from ta to te, write from tw to tf, stored value checked at tc
 .param ta=2.1n
@@ -30,7 +31,7 @@ Vreg VREG 0 {vcc}
 Rreg VREG VCC 10
 Vrbl RBL 0 {vdd}
 
-Vrwl RWL 0 PWL(0 {vcc} {ta} {vcc} {ta+tr} {pre_rwl} {te} {pre_rwl} {te+tr} {vcc}
+Vrwl RWL 0 PWL(0 {rwl0} {ta} {vcc} {ta+tr} {pre_rwl} {te} {pre_rwl} {te+tr} {vcc}
 + {tw+delay} {vcc} {tw+delay+tr} {vdd} {tf} {vdd} {tf+tr} {vcc})
 Vwwl WWL 0 PWL(0 0 {ta-delay} 0 {ta-delay+tr} {pre_wwl} {te} {pre_wwl} {te+tr} 0
 + {tw} 0 {tw+tr} {vdd} {tf} {vdd} {tf+tr} 0)
@@ -42,6 +43,13 @@ Vtw AT_WRITE 0 {tw}
 Vtf AT_FALL 0 {tf}
 Vtc AT_CHECK 0 {tc}
 Vtmax AT_STEP 0 {tmax}
+Vdelay AT_DELAY 0 {delay}
+* Holds N1 at V(F) for the trip point of the MN2/MP2 inverter with RWL at
+* VDD; its gain is 0 in the writes.
+Vf F 0 0
+Bf FA 0 V = V(F) - V(xbit.n1)
+Gf 0 xbit.n1 FA 0 0
+
 .ic v(xbit.n1)={stored * vcc} v(xbit.n2)={(1 - stored) * vcc}
 
 .control
@@ -63,6 +71,9 @@ let opposite = 0
 let written = 0
 let write_ns = 0
 let off_mv = 0
+let high = 0
+let from = 0
+let late = 0
 
 * value 1 then 0, each from standby, after a read and after a write
 while case lt 6
@@ -105,6 +116,14 @@ while case lt 6
     let written = n1_end lt n2_end
   end
   let written = written * opposite
+  if value eq 0
+    * the divider level once N2 is past its rail level, or from the RWL edge
+    let from = tw + v(at_delay) + 50p
+    let late = (cross le from) + (cross ge tf - 10p)
+    let from = (late gt 0) * from + (late eq 0) * cross
+    meas tran n1_high max v(xbit.n1) from=$&from to=$&tf
+    let high = n1_high
+  end
   let cross = (cross lt tc) * cross + (cross ge tc) * tc
   let write_ns = 1e9 * (written * (cross - ws) + (1 - written) * (tc - ws))
 
@@ -129,18 +148,29 @@ while case lt 6
     echo "write0_standby_n1_v = $&n1_start"
     echo "write0_standby_n2_v = $&n2_start"
     echo "write0_standby_ns = $&write_ns"
+    echo "write0_standby_n1_high_v = $&high"
   end
   if case eq 4
     echo "write0_after_read_n1_v = $&n1_start"
     echo "write0_after_read_n2_v = $&n2_start"
     echo "write0_after_read_ns = $&write_ns"
+    echo "write0_after_read_n1_high_v = $&high"
   end
   if case eq 5
     echo "write0_after_write_n1_v = $&n1_start"
     echo "write0_after_write_n2_v = $&n2_start"
     echo "write0_after_write_ns = $&write_ns"
+    echo "write0_after_write_n1_high_v = $&high"
   end
   let case = case + 1
 end
+
+* trip point of the MN2/MP2 inverter, N2 equal to N1 with RWL at VDD
+alterparam rwl0=$&rail
+reset
+alter Gf gain=1k
+dc Vf -0.05 $&rail 1m
+meas dc trip when v(xbit.n2)=v(f)
+echo "trip_n1_v = $&trip"
 .endc
 .end

@@ -36,7 +36,7 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
         set channel [open $saved w]
         puts $channel $log
         close $channel
-        catch {exec tclsh [file join $root benches write_slowest.tcl] $saved 2>@1} picked
+        catch {exec tclsh [file join $root benches write_worst.tcl] $saved 2>@1} picked
         append log \n$picked
         file delete $saved
     }
@@ -61,6 +61,12 @@ proc writes {case} {
     }
     lappend picked write_ns [dict get $result write_ns]
 }
+
+test write-cell-margin {the margin is the trip point less the highest N1 of the writes of 0} -body {
+    # N2 held at 0.3 V crosses the forced N1 at 0.3 V, and N1 stays at 0
+    set result [figures write_cell fake_stuck]
+    list [dict get $result trip_n1_v] [dict get $result write0_standby_n1_high_v] [dict get $result write0_margin_mv]
+} -result {0.3 0 300}
 
 test write-cell-one {a written 1 is timed from WWL to N2 under 10 % of VDD} -body {
     # N2 crosses 0.108 V at 6.2 + 0.64 * 0.4 = 6.456 ns

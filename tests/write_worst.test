@@ -1,0 +1,76 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches write_worst.tcl]
+
+proc complaint {script} {
+    catch {uplevel 1 $script} message
+    return $message
+}
+
+test greatest-later {the greater of two, listed second} -body {
+    greatest {a 0.8 b 1.3} {a b}
+} -result 1.3
+
+test greatest-earlier {the greater of two, listed first} -body {
+    greatest {a 1.3 b 0.8} {a b}
+} -result 1.3
+
+test greatest-negative {the greater of two values under 0} -body {
+    greatest {a -0.2 b -0.1} {b a}
+} -result -0.1
+
+test greatest-names-only {a figure not named is not picked} -body {
+    greatest {a 0.8 b 1.3 c 9.9} {a b}
+} -result 1.3
+
+test greatest-missing {a named figure that was not printed is an error} -body {
+    complaint {greatest {a 0.8} {a b}}
+} -result {no figure b}
+
+test greatest-garbled {a value that is not a number is an error} -body {
+    complaint {greatest {a 0.8 b nan(ind)} {a b}}
+} -result {b = nan(ind) is not a number}
+
+test greatest-none {no name to pick from is an error} -body {
+    complaint {greatest {a 0.8} {}}
+} -result {no figure to pick from}
+
+test log-figures {only "name = value" lines are figures} -body {
+    log_figures "cross               =  6.7e-09\nwrite1_standby_ns = 0.93\nnote: done"
+} -result {write1_standby_ns 0.93}
+
+test log-twice {a figure printed twice is an error} -body {
+    complaint {log_figures "a = 1\na = 2"}
+} -result {a is printed twice}
+
+set six "write1_standby_ns = 0.93\nwrite1_after_read_ns = 1.21\nwrite1_after_write_ns = 1.19\nwrite0_standby_ns = 0.65\nwrite0_after_read_ns = 0.67\nwrite0_after_write_ns = 0.66"
+set highs "write0_standby_n1_high_v = 0.08\nwrite0_after_read_n1_high_v = 0.21\nwrite0_after_write_n1_high_v = 0.06\ntrip_n1_v = 0.57"
+
+proc run_script {text} {
+    set log [makeFile $text worst.log]
+    set status [catch {exec tclsh [file join $::root benches write_worst.tcl] $log 2>@1} output]
+    removeFile worst.log
+    list $status $output
+}
+
+test script-worst {the script prints the slowest write and the trip point less the highest N1} -body {
+    run_script "$six\n$highs"
+} -result {0 {write_ns = 1.21
+write0_margin_mv = 360}}
+
+test script-five {a log with five of the six writes fails} -body {
+    run_script [join [lrange [split $six \n] 0 4] \n]\n$highs
+} -match glob -result {1 {write_worst: no figure write0_after_write_ns*}}
+
+test script-no-trip {a log without the trip point fails} -body {
+    run_script "$six\n[join [lrange [split $highs \n] 0 2] \n]"
+} -match glob -result {1 {write_worst: no figure trip_n1_v*}}
+
+test script-no-log {a missing log fails} -body {
+    set status [catch {exec tclsh [file join $root benches write_worst.tcl] [file join [temporaryDirectory] none.log] 2>@1} output]
+    list $status [string match {write_worst: couldn't open*} $output]
+} -result {1 1}
+
+cleanupTests
