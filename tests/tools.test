@@ -31,5 +31,57 @@ test bench-times-unknown {a bench with no runs fails} -body {
     lindex [tool bench_times.sh no_such_bench] 0
 } -result 1
 
+# A fake sim folder with a nominal run and two samples
+proc fake_runs {root} {
+    set base [file join $root build signoff lcsram.sim.fake spec fake]
+    file delete -force [file join $root build signoff lcsram.sim.fake]
+    foreach {run log post} {
+        ss {a = 1.5} {b = 2}
+        ss_sample_2 {a = 0.5} {b = 3}
+        ss_sample_10 {a = 0.7} {}
+    } {
+        file mkdir [file join $base $run]
+        set channel [open [file join $base $run run.log] w]
+        puts $channel "noise line\n$log\nx               =  1"
+        close $channel
+        if {$post ne ""} {
+            set channel [open [file join $base $run post.log] w]
+            puts $channel $post
+            close $channel
+        }
+    }
+}
+
+proc run_table {args} {
+    global root
+    set code [catch {exec python3 [file join $root tools run_table.py] --root $root {*}$args 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    list $code $output
+}
+
+test run-table-order {runs are listed nominal first and samples by number, with post figures} -setup {
+    fake_runs $root
+} -body {
+    run_table fake a
+} -result {0 {run a
+ss 1.5
+ss_sample_2 0.5
+ss_sample_10 0.7}}
+
+test run-table-missing {a figure missing from a run is printed as missing and fails} -setup {
+    fake_runs $root
+} -body {
+    run_table fake a b
+} -result {1 {run a b
+ss 1.5 2
+ss_sample_2 0.5 3
+ss_sample_10 0.7 missing
+run_table: 1 figures missing}}
+
+test run-table-no-runs {a bench with no runs fails} -body {
+    lindex [run_table no_such_bench a] 0
+} -result 1
+
+file delete -force [file join $root build signoff lcsram.sim.fake]
 file delete -force [file join $root build study test_bad_key] [file join $root build study test_bad_role]
 cleanupTests
