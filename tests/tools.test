@@ -82,6 +82,46 @@ test run-table-no-runs {a bench with no runs fails} -body {
     lindex [run_table no_such_bench a] 0
 } -result 1
 
+test mw-study-bad-size {a size that is not W/L stops the study} -body {
+    tool mw_study.sh test_mw 0.5x0.5
+} -result {2 {mw_study: 0.5x0.5 is not W/L}}
+
+test mw-study-no-size {a study with no size stops} -body {
+    tool mw_study.sh test_mw
+} -result {2 {mw_study: no size given}}
+
+# One size folder with the four tables; a garbled write table must fail
+proc fake_study {root garble} {
+    set folder [file join $root build study test_mw_summary 0.50_0.50 tables]
+    file delete -force [file join $root build study test_mw_summary]
+    file mkdir $folder
+    set writes "run write1_standby_ns write1_after_read_ns write1_after_write_ns write_ns\nss 0.9 1.1 1.2 1.2\nss_sample_1 0.9 1.4 1.3 1.4\nss_sample_2 0.9 2.1 1.3 2.1"
+    if {$garble} {
+        append writes "\nss_sample_3 0.9 1.1"
+    }
+    foreach {name text} [list write_ss.txt $writes write_sf.txt $writes \
+        drv.txt "run retention_v lobe0_270_mv\nfs 0.215 30\nfs_sample_1 0.22 20\nfs_sample_2 0.25 10" \
+        wbl_hold.txt "run survive_us kept_dc\nfs 50 1"] {
+        set channel [open [file join $folder $name] w]
+        puts $channel $text
+        close $channel
+    }
+}
+
+test mw-summary-line {a size gives its write, retention, lobe sigma and hold figures} -setup {
+    fake_study $root 0
+} -body {
+    set code [catch {exec python3 [file join $root tools mw_summary.py] [file join $root build study test_mw_summary]} output]
+    list $code [lindex [split $output \n] end]
+} -result {0 {0.50/0.50 |  0.900  1.200  2.100   1 |  0.900  1.200  2.100   1 | 0.215 0.250  30.00  7.07  4.24 |  50.000 1}}
+
+test mw-summary-garbled {a table line with too few fields fails} -setup {
+    fake_study $root 1
+} -body {
+    catch {exec python3 [file join $root tools mw_summary.py] [file join $root build study test_mw_summary] 2>@1}
+} -result 1
+
+file delete -force [file join $root build study test_mw_summary]
 file delete -force [file join $root build signoff lcsram.sim.fake]
 file delete -force [file join $root build study test_bad_key] [file join $root build study test_bad_role]
 cleanupTests
