@@ -3,6 +3,7 @@ dict create \
     name lcsram16x16 \
     rows 16 columns 16 \
     rails {vdd 1.2 vcc 0.3} \
+    mn1_source WWL \
     devices {
         pull_up   {model sg13_lv_pmos w 1.20 l 0.13}
         pull_down {model sg13_lv_nmos w 0.30 l 0.13}

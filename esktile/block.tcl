@@ -35,7 +35,7 @@ namespace eval esktile {
         if {[catch {dict size $block}]} {
             error "$source: not a dict"
         }
-        foreach key {rows columns rails devices} {
+        foreach key {rows columns rails devices mn1_source} {
             if {![dict exists $block $key]} {
                 error "$source: missing key $key"
             }
@@ -47,6 +47,12 @@ namespace eval esktile {
             if {![string is integer -strict $value] || $value < 1} {
                 error "$source: $key = $value is not a positive whole number"
             }
+        }
+
+        # MN1's source: the paper's VSS, or the row's WWL
+        set mn1_source [dict get $block mn1_source]
+        if {$mn1_source ni {VSS WWL}} {
+            error "$source: mn1_source = $mn1_source is not VSS or WWL"
         }
 
         # rails

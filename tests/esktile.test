@@ -47,6 +47,15 @@ test dict-missing-length {a missing size is named} -body {
     verdict [without {devices read l}]
 } -result {test: missing key devices.read.l}
 
+test dict-missing-mn1-source {a dict that does not name MN1's source stops the build} -body {
+    verdict [without mn1_source]
+} -result {test: missing key mn1_source}
+
+test dict-mn1-source-bad {MN1's source is VSS or WWL and nothing else} -body {
+    list [verdict [with mn1_source VSS]] [verdict [with mn1_source WWL]] [verdict [with mn1_source RWL]] \
+        [verdict [with mn1_source vss]]
+} -result {ok ok {test: mn1_source = RWL is not VSS or WWL} {test: mn1_source = vss is not VSS or WWL}}
+
 test dict-width-at-limit {W of 0.15 um is legal} -body {
     verdict [with {devices read w} 0.15]
 } -result ok

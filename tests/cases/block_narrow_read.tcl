@@ -2,6 +2,7 @@
 dict create \
     rows 16 columns 16 \
     rails {vdd 1.2 vcc 0.3} \
+    mn1_source VSS \
     devices {
         pull_up   {model sg13_lv_pmos w 0.30 l 0.13}
         pull_down {model sg13_lv_nmos w 0.15 l 0.13}
