@@ -50,8 +50,8 @@ klayout-lvs: layout netlist
 # Own layout checks. LU.b and wide metal run on every cell, the guard ring and
 # taps on every tile. A tile is written NAME:PITCH with its tap pitch in um.
 CHECK_CELLS ?= $(LAYOUTS)
-# 8 columns of 3.55 um and one 1.20 um strip
-TILES ?= lcsram_array16x16:29.6
+# 8 columns of 4.06 um and one 1.20 um strip
+TILES ?= lcsram_array16x16:33.68
 TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
 .PHONY: check
 check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)

@@ -3,7 +3,7 @@
 namespace eval esktile {}
 
 proc esktile::lcsram_bit_defaults {} {
-    return {wn 0.15 ln 0.13 wp 0.30 lp 0.13 ww 0.50 lw 0.50 wr 0.60 lr 0.13 ties 1 devices 1}
+    return {wn 0.15 ln 0.13 wp 0.30 lp 0.13 ww 0.50 lw 0.50 wr 0.60 lr 0.13 mn1_source VSS ties 1 devices 1}
 }
 
 # Sizes from a checked block dict
@@ -13,6 +13,7 @@ proc esktile::lcsram_bit_params {block} {
         dict set parameters $w [dict get $block devices $role w]
         dict set parameters $l [dict get $block devices $role l]
     }
+    dict set parameters mn1_source [dict get $block mn1_source]
     return $parameters
 }
 
@@ -22,6 +23,9 @@ proc esktile::lcsram_bit_check {parameters} {
 
     if {$devices ni {0 1}} {
         error "lcsram_bit: devices = $devices is not 0 or 1"
+    }
+    if {$mn1_source ni {VSS WWL}} {
+        error "lcsram_bit: mn1_source = $mn1_source is not VSS or WWL"
     }
 
     # The latch pair shares two straight gate columns.
@@ -88,15 +92,33 @@ proc esktile::lcsram_bit_draw {parameters} {
     set height [expr {$ties ? $y_ntap + $tap / 2.0 : $y_p + $wp + $half}]
 
     # latch pairs, with a poly contact and its spacing between the two gates
+    set split [expr {$mn1_source eq "WWL"}]
     set pair_space [expr {$cut + max($enc + $poly_space, 2 * $latch_gap)}]
+    if {$split} {
+        # MN2's VSS contact and MN1's WWL contact, with a diffusion break between them
+        set pair_space [expr {2 * ($latch_gap + $cut + $enc) + $diff_space}]
+    }
     set nmos_pair [matched_pair_check [dict create type n w $wn l $ln gate_gap $latch_gap \
         gate_space $pair_space poly_below $endcap poly_above [expr {$y_p - $y_n - $wn}] contacts {1 1 1}]]
     set pmos_pair [matched_pair_check [dict replace $nmos_pair type p w $wp l $lp poly_above $endcap]]
     set latch [matched_pair_layout $nmos_pair]
+    set latch_strips [list matched_pair $nmos_pair $half $y_n]
+    if {$split} {
+        set half_pair [access_stack_check [dict create type n w $wn lengths [list $ln] gate_gap $latch_gap \
+            gate_space $poly_space poly_below $endcap poly_above [expr {$y_p - $y_n - $wn}] contacts {1 1}]]
+        set mn2_right [lindex [dict get [access_stack_layout $half_pair] diffusion] 2]
+        set latch_strips [list access_stack $half_pair $half $y_n \
+            access_stack $half_pair [expr {$half + $mn2_right + $diff_space}] $y_n]
+    }
 
     # columns, left to right
     lassign [lmap x [dict get $latch contact_x] {expr {$half + $x}}] x_n2 x_mid x_n1
     lassign [lmap x [dict get $latch gate_x] {expr {$half + $x}}] poly_b poly_a
+    set x_vss $x_mid
+    if {$split} {
+        set x_vss [expr {$poly_b + $length + $latch_gap}]
+        set x_source [expr {$poly_a - $latch_gap - $cut}]
+    }
     set x_pc1 [expr {$poly_b + $length}]
     set x_pc2 [expr {$poly_a - $cut}]
     set poly_w [expr {$x_n1 + $cut + $gate_gap}]
@@ -121,7 +143,7 @@ proc esktile::lcsram_bit_draw {parameters} {
     set width [expr {$r_right + $half}]
 
     set strips [list \
-        matched_pair $nmos_pair $half $y_n \
+        {*}$latch_strips \
         matched_pair $pmos_pair $half $y_p \
         access_stack $write_stack $w_left $y_n \
         access_stack $read_stack $r_left $y_n]
@@ -172,7 +194,7 @@ proc esktile::lcsram_bit_draw {parameters} {
     rect m1 [expr {$x_read - 0.08}] [expr {$y_read - 0.05}] [expr {$x_read + 0.08}] [expr {$y_pcut + $cut}]
 
     # pull-down source to the VSS rail
-    rect m1 [expr {$x_mid - 0.05}] 0 [expr {$x_mid + $cut + 0.05}] [expr {$y_ncut + $cut}]
+    rect m1 [expr {$x_vss - 0.05}] 0 [expr {$x_vss + $cut + 0.05}] [expr {$y_ncut + $cut}]
 
     # RWL: pull-up sources up to metal3
     set y_rwl [expr {$y_pcut + 0.08}]
@@ -188,6 +210,20 @@ proc esktile::lcsram_bit_draw {parameters} {
     rect m2 [expr {$x_wwl - 0.13}] [expr {$y_wwl - 0.36}] [expr {$x_wwl + 0.13}] [expr {$y_wwl + 0.20}]
     rect via2 [expr {$x_wwl - 0.10}] [expr {$y_wwl - 0.10}] [expr {$x_wwl + 0.10}] [expr {$y_wwl + 0.10}]
     rect m3 0 [expr {$y_wwl - 0.10}] $width [expr {$y_wwl + 0.10}]
+
+    # MN1 source to the WWL via stack on metal2
+    if {$split} {
+        # MN1's source joins the metal2 of the WWL gate stack and has no via2 of
+        # its own, because a via2 above the contact would come within the metal2
+        # spacing of the RWL pad once the pull-up is narrower than about 0.65 um.
+        # The via1 sits low on the contact so that its pad keeps the metal1
+        # spacing to the N1 line above, and the pad is widened to the M1.d area.
+        set y_top [expr {$y_pc1 - $m1_space}]
+        rect m1 [expr {$x_source - 0.115}] [expr {$y_top - 0.21}] [expr {$x_source + 0.315}] $y_top
+        rect via1 [expr {$x_source - 0.02}] [expr {$y_top - 0.205}] [expr {$x_source + 0.18}] [expr {$y_top - 0.005}]
+        rect m2 [expr {$x_source - 0.065}] [expr {$y_top - 0.205}] [expr {$x_wwl + 0.13}] [expr {$y_top - 0.005}]
+        rect m2 [expr {$x_wwl - 0.13}] [expr {$y_top - 0.205}] [expr {$x_wwl + 0.13}] [expr {$y_wwl - 0.36}]
+    }
 
     # bit lines on metal2
     foreach x [list $x_wbl $x_rbl] y [list $y_wcut $y_rcut] {

@@ -8,7 +8,7 @@ package require esktile
 source [file join $root blocks lcsram_array16x16.tcl]
 
 set array [dict merge [esktile::tiler_defaults] {
-    cell lcsram_bit pitch {3.55 2.48} rows 16 columns 16
+    cell lcsram_bit pitch {4.06 3.38} rows 16 columns 16
     tap_cell lcsram_tap tap_width 1.20 tap_every 8 ring_gap 0.80
 }]
 
@@ -41,22 +41,22 @@ proc tiler_verdict {changes} {
 }
 
 test tiler-layout-taps {strips at every eighth column and at both ends, hand sum of the pitches} -body {
-    # 3 strips of 1.20 and 16 columns of 3.55: 3.60 + 56.80 = 60.40 wide,
-    # 16 rows of 2.48 = 39.68 high, ring 0.80 outside that.
+    # 3 strips of 1.20 and 16 columns of 4.06: 3.60 + 64.96 = 68.56 wide,
+    # 16 rows of 3.38 = 54.08 high, ring 0.80 outside that.
     set layout [esktile::tiler_layout $array]
     list [dict get $layout taps] [lindex [dict get $layout columns] 0] [lindex [dict get $layout columns] 1] \
         [lindex [dict get $layout columns] 8] [lindex [dict get $layout columns] 15] \
         [lindex [dict get $layout rows] 1] [dict get $layout core] [dict get $layout ring_box]
-} -result {{0.0 29.6 59.2} {1.2 0} {4.75 1} {30.8 0} {55.65 1} {2.48 1} {0.0 0.0 60.4 39.68} {-0.8 -0.8 61.2 40.48}}
+} -result {{0.0 33.68 67.36} {1.2 0} {5.26 1} {34.88 0} {63.3 1} {3.38 1} {0.0 0.0 68.56 54.08} {-0.8 -0.8 69.36 54.88}}
 
 test tiler-layout-plain {no strips and no mirroring} -body {
     set layout [esktile::tiler_layout [dict merge $array {tap_cell "" columns 3 rows 2 mirror_rows 0 mirror_columns 0 ring 0}]]
     list [dict get $layout taps] [dict get $layout columns] [dict get $layout rows] [dict get $layout core] [dict get $layout ring_box]
-} -result {{} {{0.0 0} {3.55 0} {7.1 0}} {{0.0 0} {2.48 0}} {0.0 0.0 10.65 4.96} {}}
+} -result {{} {{0.0 0} {4.06 0} {8.12 0}} {{0.0 0} {3.38 0}} {0.0 0.0 12.18 6.76} {}}
 
 test tiler-span {a span of the leaf lands mirrored or plain} -body {
-    list [esktile::tiler_span {0.68 0.88} 4.96 2.48 0] [esktile::tiler_span {0.68 0.88} 2.48 2.48 1]
-} -result {{5.64 5.84} {4.08 4.28}}
+    list [esktile::tiler_span {0.68 0.88} 6.76 3.38 0] [esktile::tiler_span {0.68 0.88} 3.38 3.38 1]
+} -result {{7.44 7.64} {5.88 6.08}}
 
 test tiler-check-good {the array's tiling passes} -body {
     tiler_verdict {}
@@ -121,7 +121,7 @@ test guard-ring-checks {a ring too narrow for its contacts, off grid or around n
 } -result {ok {guard_ring: width = 0.295 is under the 0.300 um of a contact and its enclosure} {guard_ring: 10.002 is off the 0.005 um grid} {guard_ring: box = 0 0 0 10 is empty}}
 
 test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is clean} -body {
-    # 2 strips of 1.20 and 2 columns of 3.55 = 9.50 wide, 2 rows of the leaf's
+    # 2 strips of 1.20 and 2 columns of 4.06 = 10.52 wide, 2 rows of the leaf's
     # height, then 0.80 gap and 0.30 ring on every side; three leaves of six devices
     foreach cell {lcsram_bit lcsram_bit_wire lcsram_tap} {
         file copy -force [file join $root build mag $cell.mag] [temporaryDirectory]
@@ -132,11 +132,12 @@ test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is
         load lcsram_bit_wire -silent
         load lcsram_tap -silent
         lassign [dict get [esktile::cell_frame lcsram_bit {} {}] abutment] x1 y1 x2 y2
+        set width [esktile::snap [expr {$x2 - $x1}]]
         set height [esktile::snap [expr {$y2 - $y1}]]
         load wire_tile -silent
         box 0 0 0 0
         set extents [esktile::tiler_draw [dict merge [esktile::tiler_defaults] [list \
-            cell lcsram_bit pitch [list 3.55 $height] rows 2 columns 2 tap_cell lcsram_tap \
+            cell lcsram_bit pitch [list $width $height] rows 2 columns 2 tap_cell lcsram_tap \
             tap_width 1.20 tap_every 2 wire_cell lcsram_bit_wire wire_sites {{0 1}}]]]
         puts "result: [lmap value $extents {format %.3f $value}] [format %.3f [expr {2 * $height + 1.1}]]"
         select top cell
@@ -158,23 +159,23 @@ test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is
         file delete $file
     }
     set result
-} -result {{-1.100 -1.100 10.600 7.860 7.860} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
+} -result {{-1.100 -1.100 11.620 7.860 7.860} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
 
 test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     # left and bottom: 0.80 gap + 0.30 ring + 0.60 pins = 1.70 outside the core;
-    # right 60.40 + 1.10, top 16 x 3.38 = 54.08 + 1.10
+    # right 68.56 + 1.10, top 16 x 3.38 = 54.08 + 1.10
     set channel [open [file join $root build lcsram_array16x16.layout.log]]
     set log [read $channel]
     close $channel
     regexp -line {^make_layout: lcsram_array16x16 (.*) um, magic drc (\d+)$} $log -> extents count
     list $extents $count
-} -result {{-1.700 -1.700 61.500 55.180} 0}
+} -result {{-1.700 -1.700 69.660 55.180} 0}
 
 test array-latchup-hand {the worst LU.b distance on the array is the hand figure} -body {
     # Every leaf holds a substrate tie row on its VSS edge, so the farthest N+
     # is the top of MR, not a point between the tap strips: 0.15 + 0.33 tie
     # to FET + 0.60 MR = 1.08 um, less the tie row's top at 0.15 = 0.93 um.
-    # A tieless leaf would be set by the 29.60 um tap pitch instead.
+    # A tieless leaf would be set by the 33.68 um tap pitch instead.
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
     catch {exec $python [file join $root checks latchup_check.py] \
         [file join $root build gds lcsram_array16x16.gds] lcsram_array16x16 2>@1} log
