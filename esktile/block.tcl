@@ -28,6 +28,11 @@ namespace eval esktile {
         return $block
     }
 
+    # The source of MN1 that the block does not choose, for the second bit cell
+    proc mn1_source_other {block} {
+        return [dict get {VSS WWL WWL VSS} [dict get $block mn1_source]]
+    }
+
     proc block_check {block {source block}} {
         variable models
         variable device_roles

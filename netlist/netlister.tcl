@@ -19,19 +19,27 @@ namespace eval netlister {
         return "$prefix$name $drain $gate $source $bulk [dict get $size model] w=${w}u l=${l}u ng=1"
     }
 
-    proc lcsram_bit {block} {
+    proc bit_cell {cell block mn1_source} {
         set devices [dict get $block devices]
         set pull_up [dict get $devices pull_up]
         set pull_down [dict get $devices pull_down]
         return [list \
-            ".subckt lcsram_bit WBL WWL RBL RWL VCC VDD VSS" \
+            ".subckt $cell WBL WWL RBL RWL VCC VDD VSS" \
             [device MP1 N1 N2 RWL VDD $pull_up] \
-            [device MN1 N1 N2 VSS VSS $pull_down] \
+            [device MN1 N1 N2 $mn1_source VSS $pull_down] \
             [device MP2 N2 N1 RWL VDD $pull_up] \
             [device MN2 N2 N1 VSS VSS $pull_down] \
             [device MW WBL WWL N1 VSS [dict get $devices write]] \
             [device MR RBL N1 VCC VSS [dict get $devices read]] \
-            ".ends lcsram_bit"]
+            ".ends $cell"]
+    }
+
+    proc lcsram_bit {block} {
+        return [bit_cell lcsram_bit $block [dict get $block mn1_source]]
+    }
+
+    proc lcsram_bit_alt {block} {
+        return [bit_cell lcsram_bit_alt $block [esktile::mn1_source_other $block]]
     }
 
     proc lcsram_array16x16 {block} {
