@@ -4,7 +4,7 @@ export PDK_ROOT
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
-CELLS := lcsram_bit lcsram_array16x16
+CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16
 # drawn for the tiler, with no devices of their own to netlist or match
 PARTS := lcsram_tap lcsram_bit_wire
 LAYOUTS := $(CELLS) $(PARTS)
@@ -16,6 +16,7 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 # cells drawn from cells drawn before them
 build/gds/lcsram_bit_wire.gds: blocks/lcsram_bit.tcl
+build/gds/lcsram_bit_alt.gds: blocks/lcsram_bit.tcl
 build/gds/lcsram_tap.gds: build/gds/lcsram_bit.gds
 build/gds/lcsram_array16x16.gds: build/gds/lcsram_bit.gds build/gds/lcsram_tap.gds
 

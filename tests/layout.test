@@ -32,37 +32,17 @@ test layout-good {the bit cell is drawn with no Magic rule error} -body {
     list $failed $files [regexp {magic drc 0\M} $log]
 } -result {0 {gds/lcsram_bit.gds mag/lcsram_bit.mag} 1}
 
-test layout-pitch {the pitch is the hand sum of the rules at the dict's sizes} -body {
-    # width: 0.105 edge, 0.07 + 0.16 N2 contact, 0.14 to the gate, 0.13 gate,
-    # 0.14 + 0.16 + 0.14 VSS contact, 0.13 gate, 0.14 + 0.16 N1 contact, 0.11,
-    # 0.50 MW, 0.11 + 0.16 + 0.07 WBL contact, 0.21 diffusion space,
-    # 0.07 + 0.16 + 0.11 RBL contact, 0.13 MR, 0.11 + 0.16 + 0.07 VCC contact, 0.105 edge = 3.55
-    # height: 0.15 half tie, 0.33 tie to FET, 0.60 MR, 0.31 + 0.31 n-well edges,
-    # 1.20 pull-up, 0.33 FET to tie, 0.15 half tie = 3.38
-    lassign [draw [file join $root blocks lcsram16x16.tcl] lcsram_bit] failed files log
-    regexp {make_layout: lcsram_bit (\S+) (\S+) (\S+) (\S+) um} $log -> x1 y1 x2 y2
-    list $x1 $y1 $x2 $y2
-} -result {0.000 0.000 3.550 3.380}
-
-test layout-mirror {the cell mirrored about X and Y in a 2x2 has no Magic rule error} -body {
-    draw [file join $root blocks lcsram16x16.tcl] lcsram_bit
-    set ::env(MAG) [file join [temporaryDirectory] layout_lcsram16x16 mag]
-    set ::env(CELLS) [lrepeat 4 lcsram_bit]
-    catch {exec magic -dnull -noconsole -rcfile $rcfile \
-        [file join $root tests cases mixed_2x2.tcl] </dev/null 2>@1} log
-    array unset ::env MAG
-    array unset ::env CELLS
-    regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
-    list $x2 $y2 $count
-} -result {7.305 6.91 0}
-
-# The committed dict with the pull-up, pull-down and write device resized
-proc study_block {name up_w up_l down_w down_l write_w write_l} {
+# The committed dict with MN1's source set, and optionally the pull-up,
+# pull-down and write device resized (W and L of each)
+proc study_block {name mn1_source {sizes {}}} {
     global root
     set block [esktile::block_load [file join $root blocks lcsram16x16.tcl]]
-    foreach {role w l} [list pull_up $up_w $up_l pull_down $down_w $down_l write $write_w $write_l] {
-        dict set block devices $role w $w
-        dict set block devices $role l $l
+    dict set block mn1_source $mn1_source
+    foreach role {pull_up pull_down write} {w l} $sizes {
+        if {$w ne ""} {
+            dict set block devices $role w $w
+            dict set block devices $role l $l
+        }
     }
     set path [file join [temporaryDirectory] $name.tcl]
     set channel [open $path w]
@@ -70,6 +50,60 @@ proc study_block {name up_w up_l down_w down_l write_w write_l} {
     close $channel
     return $path
 }
+
+# Draws CELL of BLOCK; returns exit status, width, height and Magic's rule count
+proc pitch {block cell {fresh 1}} {
+    lassign [draw $block $cell $fresh] failed files log
+    set width {}
+    set height {}
+    set count {}
+    regexp "make_layout: $cell \\S+ \\S+ (\\S+) (\\S+) um, magic drc (\\d+)" $log -> width height count
+    return [list $failed $width $height $count]
+}
+
+test layout-pitch {the pitch of each variant is the hand sum of the rules at the dict's sizes} -body {
+    # VSS width: 0.105 edge, 0.07 + 0.16 N2 contact, 0.14 to the gate, 0.13 gate,
+    # 0.14 + 0.16 + 0.14 VSS contact, 0.13 gate, 0.14 + 0.16 N1 contact, 0.11,
+    # 0.50 MW, 0.11 + 0.16 + 0.07 WBL contact, 0.21 diffusion space,
+    # 0.07 + 0.16 + 0.11 RBL contact, 0.13 MR, 0.11 + 0.16 + 0.07 VCC contact, 0.105 edge = 3.55
+    # WWL width: the VSS contact and MN1's WWL contact each keep 0.14 to their
+    # gate, 0.07 enclosure and 0.21 diffusion break between them,
+    # so the gates stand 0.95 apart and not 0.44, and the cell is 4.06
+    # height of both: 0.15 half tie, 0.33 tie to FET, 0.60 MR, 0.31 + 0.31 n-well edges,
+    # 1.20 pull-up, 0.33 FET to tie, 0.15 half tie = 3.38
+    list [pitch [study_block study_vss VSS] lcsram_bit] [pitch [study_block study_wwl WWL] lcsram_bit]
+} -result {{0 3.550 3.380 0} {0 4.060 3.380 0}}
+
+test layout-alt {lcsram_bit_alt is the bit cell with the other source of MN1} -body {
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set committed [file join $root blocks lcsram16x16.tcl]
+    set other [dict get {VSS WWL WWL VSS} [dict get [esktile::block_load $committed] mn1_source]]
+    set flipped [study_block study_flipped $other]
+    draw $committed lcsram_bit_alt
+    draw $flipped lcsram_bit
+    catch {exec $python [file join $root tools gds_xor.py] \
+        [file join [temporaryDirectory] layout_lcsram16x16 gds lcsram_bit_alt.gds] \
+        [file join [temporaryDirectory] layout_study_flipped gds lcsram_bit.gds] 2>@1} log
+    regexp -line {^gds_xor: \d+ layers, (\d+) differ$} $log -> differ
+    set differ
+} -result 0
+
+test layout-mirror {each variant mirrored about X and Y in a 2x2 has no Magic rule error} -body {
+    set result {}
+    foreach source {VSS WWL} {
+        set name study_mirror_[string tolower $source]
+        draw [study_block $name $source] lcsram_bit
+        set ::env(MAG) [file join [temporaryDirectory] layout_$name mag]
+        set ::env(CELLS) [lrepeat 4 lcsram_bit]
+        catch {exec magic -dnull -noconsole -rcfile $rcfile \
+            [file join $root tests cases mixed_2x2.tcl] </dev/null 2>@1} log
+        array unset ::env MAG
+        array unset ::env CELLS
+        regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
+        lappend result [list $x2 $y2 $count]
+    }
+    set result
+} -result {{7.305 6.91 0} {8.325 6.91 0}}
 
 test layout-study-sizes {the retention study's corner sizes draw with no Magic rule error} -body {
     # Only the PMOS strip grows with the pull-up, so the height is 2.48 + (w - 0.30).
@@ -83,26 +117,54 @@ test layout-study-sizes {the retention study's corner sizes draw with no Magic r
         study_short_write {0.60 0.13 0.20 0.13 0.50 0.30}
         study_long_latch {0.60 0.18 0.15 0.18 0.50 0.50}
     } {
-        lassign [draw [study_block $name {*}$sizes] lcsram_bit] failed files log
-        regexp {make_layout: lcsram_bit \S+ \S+ (\S+) (\S+) um, magic drc (\d+)} $log -> width height count
-        lappend pitches [list $failed $width $height $count]
+        lappend pitches [pitch [study_block $name VSS $sizes] lcsram_bit]
     }
     set pitches
 } -result {{0 3.550 2.980 0} {0 3.550 2.980 0} {0 3.520 2.780 0} {0 3.650 2.780 0}}
 
+test layout-corners {both variants draw with no Magic rule error at every corner of the size range} -body {
+    # pull-up W 0.30 and 1.50, pull-down W 0.15 and 0.30, MW W 0.30 and 0.50
+    # and L 0.20 and 0.50, all other sizes as in the dict
+    set clean 0
+    set faults {}
+    foreach source {VSS WWL} {
+        foreach up {0.30 1.50} {
+            foreach down {0.15 0.30} {
+                foreach write_w {0.30 0.50} {
+                    foreach write_l {0.20 0.50} {
+                        set sizes [list $up 0.13 $down 0.13 $write_w $write_l]
+                        lassign [pitch [study_block study_corner $source $sizes] lcsram_bit] failed width height count
+                        if {$failed || $count ne "0"} {
+                            lappend faults [list $source $sizes $failed $count]
+                        } else {
+                            incr clean
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list $clean $faults
+} -result {32 {}}
+
 test layout-study-mirror {the widest pull-up mirrored 2x2 beside wire-only leaves has no Magic rule error} -body {
-    set block [study_block study_mirror 0.80 0.13 0.15 0.13 0.50 0.50]
-    draw $block lcsram_bit
-    draw $block lcsram_bit_wire 0
-    set ::env(MAG) [file join [temporaryDirectory] layout_study_mirror mag]
-    set ::env(CELLS) {lcsram_bit lcsram_bit_wire lcsram_bit_wire lcsram_bit}
-    catch {exec magic -dnull -noconsole -rcfile $rcfile \
-        [file join $root tests cases mixed_2x2.tcl] </dev/null 2>@1} log
-    array unset ::env MAG
-    array unset ::env CELLS
-    regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
-    list $x2 $y2 $count
-} -result {7.305 6.11 0}
+    set result {}
+    foreach source {VSS WWL} {
+        set name study_wire_[string tolower $source]
+        set block [study_block $name $source {0.80 0.13 0.15 0.13 0.50 0.50}]
+        draw $block lcsram_bit
+        draw $block lcsram_bit_wire 0
+        set ::env(MAG) [file join [temporaryDirectory] layout_$name mag]
+        set ::env(CELLS) {lcsram_bit lcsram_bit_wire lcsram_bit_wire lcsram_bit}
+        catch {exec magic -dnull -noconsole -rcfile $rcfile \
+            [file join $root tests cases mixed_2x2.tcl] </dev/null 2>@1} log
+        array unset ::env MAG
+        array unset ::env CELLS
+        regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
+        lappend result [list $x2 $y2 $count]
+    }
+    set result
+} -result {{7.305 6.11 0} {8.325 6.11 0}}
 
 file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] study_* layout_study_*]
 
@@ -129,20 +191,20 @@ test layout-unknown-cell {a cell with no generator stops the build} -body {
 proc klayout_lvs {cdl_dir} {
     global root
     set failed [catch {exec make -C $root --no-print-directory klayout-lvs CDL_DIR=$cdl_dir 2>@1} log]
-    return [list $failed [regexp {klayout-lvs: lcsram_bit PASS} $log]]
+    return [list $failed [regexp {klayout-lvs: lcsram_bit PASS} $log] [regexp {klayout-lvs: lcsram_bit_alt PASS} $log]]
 }
 
-test klayout-lvs-good {the kit's KLayout LVS matches the bit cell to its CDL} -body {
+test klayout-lvs-good {the kit's KLayout LVS matches both bit cells to their CDL} -body {
     klayout_lvs build/netlist
-} -result {0 1}
+} -result {0 1 1}
 
 test klayout-lvs-wrong {a CDL with the read device at a quarter width fails} -body {
     klayout_lvs tests/cases/wrong_cdl
-} -result {1 0}
+} -result {1 0 0}
 
 test klayout-lvs-missing {a missing CDL fails} -body {
     klayout_lvs tests/cases/no_such_folder
-} -result {1 0}
+} -result {1 0 0}
 
 test netlist-cdl {the CDL view has the same devices as MOS lines} -body {
     set channel [open [file join $root build netlist lcsram_bit.cdl]]
