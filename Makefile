@@ -4,7 +4,7 @@ export PDK_ROOT
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
-CELLS := lcsram_bit lcsram_array16x16
+CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16
 # drawn for the tiler, with no devices of their own to netlist or match
 PARTS := lcsram_tap lcsram_bit_wire
 LAYOUTS := $(CELLS) $(PARTS)
@@ -16,6 +16,7 @@ layout: $(LAYOUTS:%=build/gds/%.gds)
 
 # cells drawn from cells drawn before them
 build/gds/lcsram_bit_wire.gds: blocks/lcsram_bit.tcl
+build/gds/lcsram_bit_alt.gds: blocks/lcsram_bit.tcl
 build/gds/lcsram_tap.gds: build/gds/lcsram_bit.gds
 build/gds/lcsram_array16x16.gds: build/gds/lcsram_bit.gds build/gds/lcsram_tap.gds
 
@@ -50,8 +51,8 @@ klayout-lvs: layout netlist
 # Own layout checks. LU.b and wide metal run on every cell, the guard ring and
 # taps on every tile. A tile is written NAME:PITCH with its tap pitch in um.
 CHECK_CELLS ?= $(LAYOUTS)
-# 8 columns of 3.55 um and one 1.20 um strip
-TILES ?= lcsram_array16x16:29.6
+# 8 columns of 4.06 um and one 1.20 um strip
+TILES ?= lcsram_array16x16:33.68
 TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
 .PHONY: check
 check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)
