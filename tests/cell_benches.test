@@ -93,4 +93,35 @@ test drv-check-long-tt {over 200 us at tt 27 C both values are kept above the re
     retention_check tt 27 200u
 } -result {above 1 1 weak_below 0 0 strong_held 1}
 
+# The paper's topology, MN1's source on VSS, fails the write of 1 one cycle
+# after a read at ss -40 C, and the bench must say so. The schematic netlist
+# of that variant is made from a copy of the block dict.
+test write-paper-topology-fails {the write of 1 after a read with MN1 on VSS reports the window end at ss -40 C} -body {
+    set work [file join [temporaryDirectory] paper_topology]
+    file delete -force $work
+    file mkdir [file join $work netlist]
+    file copy [file join $root signoff] [file join $root benches] $work
+    set channel [open [file join $root blocks lcsram16x16.tcl]]
+    set text [read $channel]
+    close $channel
+    if {![regsub {mn1_source\s+\w+} $text {mn1_source VSS} text]} {
+        return -code error "no mn1_source in the block dict"
+    }
+    set block [file join $work block.tcl]
+    set channel [open $block w]
+    puts $channel $text
+    close $channel
+    exec tclsh [file join $root netlist netlister.tcl] $block lcsram_bit [file join $work netlist lcsram_bit.spice]
+    set here [pwd]
+    cd $work
+    catch {exec signoff sim signoff/lcsram.toml write_cell --schematic --corner ss --samples 0 --at temp=-40 --at vdd=1.08 2>@1} output
+    cd $here
+    set found [regexp {write1_after_read_ns=([-+.0-9eE]+)} $output -> figure]
+    set channel [open [file join $work netlist lcsram_bit.spice]]
+    set paper [regexp -line {^XMN1 N1 N2 VSS VSS } [read $channel]]
+    close $channel
+    file delete -force $work
+    list $paper $found [expr {$found ? $figure : {}}]
+} -result {1 1 4.575}
+
 cleanupTests
