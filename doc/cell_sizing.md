@@ -5,7 +5,7 @@
 | Device | Model | Drain | Gate | Source | Bulk | W/L (um) |
 |---|---|---|---|---|---|---|
 | MP1 | sg13_lv_pmos | N1 | N2 | RWL | VDD | 1.20/0.13 |
-| MN1 | sg13_lv_nmos | N1 | N2 | VSS | VSS | 0.30/0.13 |
+| MN1 | sg13_lv_nmos | N1 | N2 | WWL (VSS in `lcsram_bit_alt`) | VSS | 0.30/0.13 |
 | MP2 | sg13_lv_pmos | N2 | N1 | RWL | VDD | 1.20/0.13 |
 | MN2 | sg13_lv_nmos | N2 | N1 | VSS | VSS | 0.30/0.13 |
 | MW | sg13_lv_nmos | WBL | WWL | N1 | VSS | 0.50/0.50 |
@@ -13,7 +13,7 @@
 
 ## Floorplan
 
-The cell is drawn by `blocks/lcsram_bit.tcl` with Magic's own paint commands, without the kit's device generators. The devices are esktile primitives: the pull-down pair MN2/MN1 and the pull-up pair MP2/MP1 are each a `matched_pair`, and MW and MR are each an `access_stack` of one gate. Two gate columns run vertically through an NMOS strip at the bottom and a PMOS strip at the top, so that each inverter of the latch is one straight poly line. The NMOS strip holds N2, MN2, the shared VSS source, MN1, N1 and then MW, so N1 is one diffusion shared by MN1 and MW. The PMOS strip holds N2, MP2, the shared RWL source, MP1 and N1. MR has its own diffusion at the right of the cell, because it shares no node with the latch diffusion.
+The cell is drawn by `blocks/lcsram_bit.tcl` with Magic's own paint commands, without the kit's device generators. The devices are esktile primitives: the pull-down pair MN2/MN1 and the pull-up pair MP2/MP1 are each a `matched_pair`, and MW and MR are each an `access_stack` of one gate. Two gate columns run vertically through an NMOS strip at the bottom and a PMOS strip at the top, so that each inverter of the latch is one straight poly line. With MN1's source on VSS, the NMOS strip holds N2, MN2, the shared VSS source, MN1, N1 and then MW, so N1 is one diffusion shared by MN1 and MW. The PMOS strip holds N2, MP2, the shared RWL source, MP1 and N1. MR has its own diffusion at the right of the cell, because it shares no node with the latch diffusion.
 
 The cross-coupling is made by two horizontal metal1 lines between the strips, at different heights, so they never cross. N1 reaches the gate of MN2/MP2 through a poly contact on the inner side of that gate, and N2 reaches the gate of MN1/MP1 the same way from the other side. N1 continues on metal1 along the PMOS contact row to the gate contact of MR.
 
@@ -30,11 +30,21 @@ Where the pull-down is narrower than a contact (0.15 um against 0.30 um), its co
 
 The rebuild on the primitives left the GDS unchanged at the dict's sizes. A merged XOR of every layer and label against the cell drawn before it (`tools/gds_xor.py`) is empty, and so it is at six other size sets, with and without ties. The one size set that differs is a pull-down and MW both 0.30 um wide. The earlier cell kept the 0.14 um contact gap there through a rounding error in its width test, and the rebuilt cell is 0.09 um narrower and free of Magic rule errors.
 
+## MN1's source
+
+The block dict's `mn1_source` puts MN1's source either on VSS, as in the paper, or on the row's WWL, which is the first write remedy of the plan. The dict chooses WWL today. `lcsram_bit` is drawn and netlisted with the dict's choice and `lcsram_bit_alt` with the other one, so that both variants pass drc, lvs and pex in `signoff run` until the write study settles the choice. Only MN1's source moves. Its bulk stays on VSS, and both cells have the same ports in the same order.
+
+With MN1's source on WWL, MN1 and MN2 no longer share a source. The NMOS latch strip is then drawn as two `access_stack` strips of one gate each. The first holds N2, MN2 and the VSS contact, and the second, after a 0.21 um diffusion break, holds MN1's WWL contact, MN1 and N1. Each contact keeps the latch contact gap to its gate, so the two gates stand 0.95 um apart instead of 0.44 um. The PMOS pair follows them and keeps its shared RWL contact, centred between the gates. The cell becomes 0.51 um wider, or 0.48 um where the latch contacts sit at 0.11 um. At the dict's sizes it is 4.06 x 3.38 um, against 3.55 x 3.38 um for the VSS cell. The height does not change, so one tap cell serves both.
+
+The via1 on MN1's source sits low on the contact, because the N1 cross-coupling line runs one metal1 space above its pad. From there a metal2 strap runs to the via stack of the WWL gate beside MW and reaches the WWL line on metal3 through that stack's via2. A via2 of its own above the contact would come within the metal2 spacing of the RWL pad with pull-ups narrower than about 0.65 um. The VSS cell is drawn exactly as before, and `tools/gds_xor.py` finds no difference between `lcsram_bit_alt` and the cell drawn before the change.
+
+`tests/layout.test` draws both variants at every corner of pull-up W 0.30 and 1.50 um, pull-down W 0.15 and 0.30 um, MW W 0.30 and 0.50 um and MW L 0.20 and 0.50 um, 32 cells in all, and Magic finds no rule error in any of them. The bench figures further down were all taken on the VSS cell. While WWL is low, the WWL cell is the same circuit, but its extracted parasitics differ and the benches have not been run on it yet.
+
 ## Wide pull-ups
 
 The generator draws pull-ups from 0.30 to 0.80 um with pull-downs from 0.15 to 0.30 um, latch gates of 0.13 and 0.18 um and an MW of 0.50/0.30 um without a rule error (table below). The retention study also drew pull-ups of 1.00, 1.20 and 1.50 um with 0.30 um pull-downs, with no Magic rule error, and at the chosen 1.20 um `signoff run signoff/lcsram.toml` passes drc, lvs and pex on both cells. The WWL poly pad is placed 0.07 um (Gat.d) below the PMOS strip at every pull-up width, because the end of the strip at the N1 contact is only 0.04 um to the left of the pad. The pad used to sit one metal1 space below the PMOS contact row, which lifted it beside the strip once the pull-up was wider than 0.30 um, and both Magic and the kit's deck then reported Gat.d. At 0.30 um the two placements coincide, so the GDS at the dict's sizes is unchanged (an empty `tools/gds_xor.py` for all four cells against the cells drawn before the move).
 
-A wider pull-up now adds only its own width to the cell height, because the PMOS strip is the only part that grows. The width depends on the latch gate length and on MW alone.
+A wider pull-up now adds only its own width to the cell height, because the PMOS strip is the only part that grows. The width depends on the latch gate length and on MW alone. The sweep in this section was run on the VSS cell, and the WWL cell is wider by the diffusion break given above.
 
 | Pull-up W/L (um) | Pull-down W/L (um) | MW W/L (um) | Pitch W x H (um) |
 |---|---|---|---|
@@ -55,7 +65,7 @@ All 42 combinations in the table were drawn and checked by `tools/size_sweep.sh`
 | 0.60/0.18 | 0.15/0.18 | 0.50/0.50 | 3.65 x 2.78 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
 | 0.40/0.13 | 0.30/0.13 | 0.50/0.50 | 3.55 x 2.58 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
 
-`make check` holds the guard ring and taps to its fixed tap pitch of 29.6 um, while `tools/size_sweep.sh` uses each set's own pitch of eight leaves and one strip. `tests/layout.test` draws four of these sets, and the widest pull-up mirrored beside wire-only leaves, and requires no Magic rule error in any of them.
+`make check` holds the guard ring and taps to its fixed tap pitch, today 33.68 um, while `tools/size_sweep.sh` uses each set's own pitch of eight leaves and one strip. `tests/layout.test` draws four of these sets, and the widest pull-up mirrored beside wire-only leaves, and requires no Magic rule error in any of them.
 
 ## Wire-only leaf
 
@@ -74,7 +84,7 @@ The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties
 
 The tap column width of 0.75 um in this table is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge. The strip that the array now uses (`lcsram_tap`, see doc/array.md) is 1.20 um wide, because it also carries the VSS, VDD and VCC straps on Metal2 (three 0.20 um lines at 0.21 um spacing need 1.03 um).
 
-We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 12.76 um2 per bit at the present sizes (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 14.95 um2 for the cell (3.55 x 3.38 um at its pitch, 12.00 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 14.48 um2 per bit at the present sizes with MN1's source on WWL (`make layout`), against 12.76 um2 with the VSS cell. The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 16.97 um2 for `lcsram_bit` (4.06 x 3.38 um at its pitch, 13.72 um2) and 14.95 um2 for `lcsram_bit_alt` (3.55 x 3.38 um, 12.00 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
 
 ## Retention and read stability
 

@@ -8,7 +8,7 @@ The three scripts in `checks/` hold every generated cell and tile to rules that 
 | `wide_metal_check.py GDS TOPCELL` | every cell | M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5, TM2.bR on TopMetal2 |
 | `ring_check.py GDS TOPCELL --tap-pitch P` | every tile | a closed substrate guard ring with Metal1 and contacts, and every gate within P/2 of its taps |
 
-`make check` runs the first two on each cell of `CHECK_CELLS` (by default every drawn cell, `LAYOUTS`) and the ring check on each entry of `TILES`, written NAME:PITCH with the tap pitch in um. Today that is `lcsram_array16x16:29.6`, eight columns of 3.55 um and one 1.20 um strip. It prints every line of every run and fails when any run fails or when there is nothing to run.
+`make check` runs the first two on each cell of `CHECK_CELLS` (by default every drawn cell, `LAYOUTS`) and the ring check on each entry of `TILES`, written NAME:PITCH with the tap pitch in um. Today that is `lcsram_array16x16:33.68`, eight columns of 4.06 um and one 1.20 um strip. It prints every line of every run and fails when any run fails or when there is nothing to run.
 
 ## Output and exit codes
 
@@ -38,11 +38,11 @@ The kit's deck writes these rules as `metal.sep(opened, space, projection_limits
 
 | Cell | Figure |
 |---|---|
-| `lcsram_bit` | worst N+ to substrate tie 0.930 um, no wide metal |
-| `lcsram_array16x16` | worst N+ to substrate tie 0.930 um, no wide metal; ring closed with 610 contacts, worst ring active to contact 0.149 um, worst gate to substrate tie 1.550 um and to n-well tie 0.330 um against 14.80 um |
+| `lcsram_bit`, `lcsram_bit_alt` | worst N+ to substrate tie 0.930 um, no wide metal |
+| `lcsram_array16x16` | worst N+ to substrate tie 0.930 um, no wide metal; ring closed with 742 contacts, worst ring active to contact 0.172 um, worst gate to substrate tie 1.550 um and to n-well tie 0.330 um against 16.84 um |
 | `lcsram_tap`, `lcsram_bit_wire` | no N+ outside a well, no wide metal |
 
-The LU.b figure on the array is the leaf's, because every leaf has its own tie row: 0.15 um half tie, 0.33 um tie to FET and the 0.60 um read device reach 1.08 um, and the tie's top edge is at 0.15 um. `tests/array.test` holds the check to that hand figure. With the guard-ring gap fault applied, the ring check reports `guard ring is open: gap 0.500 um at (30.200, -1.100)`.
+The LU.b figure on the array is the leaf's, because every leaf has its own tie row: 0.15 um half tie, 0.33 um tie to FET and the 0.60 um read device reach 1.08 um, and the tie's top edge is at 0.15 um. `tests/array.test` holds the check to that hand figure. With the guard-ring gap fault applied, the ring check reports `guard ring is open: gap 0.500 um at (34.280, -1.100)`.
 
 ## Tests
 
