@@ -3,7 +3,8 @@
 # For each write device size, a copy of the project at REV (default HEAD) in
 # build/study/NAME/W_L runs the retention, write and WBL-hold benches on the
 # extracted cell with 40 mismatch samples where the rows use them, and
-# tools/mw_summary.py prints one line a size.
+# tools/mw_summary.py prints one line a size. PULL_UP=W also sets the
+# pull-up width.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=${1:?usage: tools/mw_study.sh NAME W/L ...}
@@ -23,6 +24,10 @@ for size in "$@"; do
     git -C "$root" archive "${REV:-HEAD}" | tar -x -C "$work"
     sed -i -E "/^ *write *\{/ s/ w [0-9.]+ l [0-9.]+/ w $w l $l/" "$work/blocks/lcsram16x16.tcl"
     grep -q "write *{model sg13_lv_nmos w $w l $l}" "$work/blocks/lcsram16x16.tcl" || { echo "mw_study: size not set in the dict" >&2; exit 1; }
+    if [ -n "${PULL_UP:-}" ]; then
+        sed -i -E "/^ *pull_up *\{/ s/ w [0-9.]+/ w $PULL_UP/" "$work/blocks/lcsram16x16.tcl"
+        grep -q "pull_up *{model sg13_lv_pmos w $PULL_UP " "$work/blocks/lcsram16x16.tcl" || { echo "mw_study: pull-up not set in the dict" >&2; exit 1; }
+    fi
     (
         cd "$work"
         mkdir -p build tables
