@@ -159,17 +159,17 @@ test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is
         file delete $file
     }
     set result
-} -result {{-1.100 -1.100 11.620 7.860 7.860} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
+} -result {{-1.100 -1.100 11.620 8.460 8.460} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
 
 test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     # left and bottom: 0.80 gap + 0.30 ring + 0.60 pins = 1.70 outside the core;
-    # right 68.56 + 1.10, top 16 x 3.38 = 54.08 + 1.10
+    # right 68.56 + 1.10, top 16 x 3.68 = 58.88 + 1.10
     set channel [open [file join $root build lcsram_array16x16.layout.log]]
     set log [read $channel]
     close $channel
     regexp -line {^make_layout: lcsram_array16x16 (.*) um, magic drc (\d+)$} $log -> extents count
     list $extents $count
-} -result {{-1.700 -1.700 69.660 55.180} 0}
+} -result {{-1.700 -1.700 69.660 59.980} 0}
 
 test array-latchup-hand {the worst LU.b distance on the array is the hand figure} -body {
     # Every leaf holds a substrate tie row on its VSS edge, so the farthest N+

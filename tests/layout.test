@@ -70,9 +70,9 @@ test layout-pitch {the pitch of each variant is the hand sum of the rules at the
     # gate, 0.07 enclosure and 0.21 diffusion break between them,
     # so the gates stand 0.95 apart and not 0.44, and the cell is 4.06
     # height of both: 0.15 half tie, 0.33 tie to FET, 0.60 MR, 0.31 + 0.31 n-well edges,
-    # 1.20 pull-up, 0.33 FET to tie, 0.15 half tie = 3.38
+    # 1.50 pull-up, 0.33 FET to tie, 0.15 half tie = 3.68
     list [pitch [study_block study_vss VSS] lcsram_bit] [pitch [study_block study_wwl WWL] lcsram_bit]
-} -result {{0 3.550 3.380 0} {0 4.060 3.380 0}}
+} -result {{0 3.550 3.680 0} {0 4.060 3.680 0}}
 
 test layout-alt {lcsram_bit_alt is the bit cell with the other source of MN1} -body {
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -103,7 +103,7 @@ test layout-mirror {each variant mirrored about X and Y in a 2x2 has no Magic ru
         lappend result [list $x2 $y2 $count]
     }
     set result
-} -result {{7.305 6.91 0} {8.325 6.91 0}}
+} -result {{7.305 7.51 0} {8.325 7.51 0}}
 
 test layout-study-sizes {the retention study's corner sizes draw with no Magic rule error} -body {
     # Only the PMOS strip grows with the pull-up, so the height is 2.48 + (w - 0.30).
