@@ -34,19 +34,7 @@ test bench-times-unknown {a bench with no runs fails} -body {
 # A fake sim folder with a nominal run and two samples
 proc fake_runs {root} {
     set base [file join $root build signoff lcsram.sim.fake spec fake]
-    test recovery-study-no-commit {the study needs a commit} -body {
-    tool recovery_study.sh
-} -result {2 {usage: tools/recovery_study.sh COMMIT [--samples N] [--step TIME] [--sample-step TIME] [--cpus LIST]}}
-
-test recovery-study-bad-commit {a name that is not a commit stops the study before its copy is touched} -body {
-    tool recovery_study.sh no_such_commit
-} -result {2 {recovery_study: no_such_commit is not a commit}}
-
-test recovery-study-bad-samples {a sample count must be a number} -body {
-    tool recovery_study.sh HEAD --samples forty
-} -result {2 {recovery_study: --samples takes a count, not forty}}
-
-file delete -force [file join $root build signoff lcsram.sim.fake]
+    file delete -force [file join $root build signoff lcsram.sim.fake]
     foreach {run log post} {
         ss {a = 1.5} {b = 2}
         ss_sample_2 {a = 0.5} {b = 3}
@@ -93,6 +81,18 @@ run_table: 1 figures missing}}
 test run-table-no-runs {a bench with no runs fails} -body {
     lindex [run_table no_such_bench a] 0
 } -result 1
+
+test recovery-study-no-commit {the study needs a commit} -body {
+    tool recovery_study.sh
+} -result {2 {usage: tools/recovery_study.sh COMMIT [--samples N] [--step TIME] [--sample-step TIME] [--cpus LIST]}}
+
+test recovery-study-bad-commit {a name that is not a commit stops the study before its copy is touched} -body {
+    tool recovery_study.sh no_such_commit
+} -result {2 {recovery_study: no_such_commit is not a commit}}
+
+test recovery-study-bad-samples {a sample count must be a number} -body {
+    tool recovery_study.sh HEAD --samples forty
+} -result {2 {recovery_study: --samples takes a count, not forty}}
 
 test mw-study-bad-size {a size that is not W/L stops the study} -body {
     tool mw_study.sh test_mw 0.5x0.5
