@@ -24,10 +24,12 @@ covers the case. Where that test is not built yet, the finding has a row
      - high
      - MW is 0.50/0.50 um, so the reverse short-channel effect lowers its
        threshold. The write bench reports the window end when a cell never
-       flips. On our extracted cell this fix is not enough yet (see the second
-       review, case 3, and doc/cell_sizing.md).
-     - ``write`` at every corner, -40 and 125 C; ``pattern`` at sf; for now the
-       cell-level rows ``write_cell`` and ``write_cell_mc``
+       flips. On the extracted cell it takes MN1's source on WWL as well
+       (third review, cases 11 and 12). The cell-level write of "1" then
+       meets 2.0 ns at every corner (1.21 ns at ss -40 C) and in 80 samples
+       (1.74 ns).
+     - ``write_cell`` and ``write_cell_mc`` (met); ``write`` at every corner
+       and ``pattern`` at sf are not built yet
    * - 2
      - The long write device leaks. With WBL idling at 0, a stored "1" at a
        0.27 V supply was lost at fs and ss at 125 C, and the standby ratio of a
@@ -138,10 +140,12 @@ and ``tools/review_sweeps.sh``.
        every WWL-to-RWL delay tried up to 3 ns. The other nine corner points
        take 0.15 to 0.88 ns.
      - high
-     - Open. The write bench starts from the opposite value right after a
-       read. A fix needs the write study (pull-down size, write device, delay)
-       or a recovery time in the sequencer.
-     - row ``write_after_read``, open in ``signoff/pending``
+     - Part of this came from the ``uic`` start (third review, case 11), but
+       the failure after a read is real (case 12). MN1's source is now on
+       WWL, and the write of "1" one cycle after a read takes 1.21 ns at ss
+       -40 C.
+     - row ``write_cell``, which now includes the write after a read and
+       after a write, met
    * - 2
      - A write of "0" holds WBL at 0 for whole clock cycles. At fs, 1.32 V,
        125 C an unselected "1" on the same WBL survived 20 ns and was lost
@@ -150,22 +154,24 @@ and ``tools/review_sweeps.sh``.
      - The WBL drive must be timed inside the block, independent of the
        clock. This is now part of the ``wbl_driver`` description, and the
        isolation bench must repeat writes of "0" beside stored "1"s at that
-       longest length. With the 1.20 um pull-ups of the retention study the
-       stored "1" survives the 1 us at fs.
-     - row ``wbl_hold`` (1 us at fs), met
+       longest length. With the 1.20 and 1.50 um pull-ups and every write
+       device tried, the stored "1" is a stable operating point with WBL at 0
+       at fs, nominal and in 40 samples, so the cell no longer limits the
+       pulse.
+     - row ``wbl_hold`` (1 us at fs), met; ``survive_us`` and ``kept_dc`` of
+       ``benches/wbl_hold.sp``
    * - 3
      - The write of "1" relies on MN2 with about 0.1 V of overdrive and was
        never run with mismatch. With the plan's 0.6 ns delay, 28 of 40 samples
        at ss -40 C and 12 of 40 at sf -40 C never flip. The nominal cell also
        fails at ss -40 C on the extracted netlist.
      - high
-     - Open. A 0.30 um pull-down fixes the nominal case but still fails 16 of
-       40 samples at ss. The retention sizes (1.20 um pull-ups, 0.30 um
-       pull-downs) make it worse: the nominal cell fails at ss and sf -40 C,
-       and 40 of 40 samples at ss and 32 of 40 at sf never flip. The attempts
-       are in doc/cell_sizing.md.
+     - The failures from standby came from the ``uic`` start (third review,
+       case 11). With MN1's source on WWL, 1.50 um pull-ups and MW at
+       0.50/0.50 um, every one of the 40 samples at ss and at sf -40 C writes
+       both values from all three starts, the slowest in 1.74 ns.
      - rows ``write_cell`` and ``write_cell_mc`` (40 samples at ss and sf
-       -40 C), open in ``signoff/pending``
+       -40 C), met
    * - 4
      - The CAM adds compare gates on N1 and N2, which slow the fall of N2
        during a write of "1", and no CAM row requires words to be written
@@ -176,3 +182,77 @@ and ``tools/review_sweeps.sh``.
        value, at every corner at 1.08 V, -40 and 125 C, and count wrong stored
        bits.
      - ``search`` bench; ``esktile:review2:4`` in ``signoff/pending``
+
+Third review: write and retention after the first extracted cell
+-----------------------------------------------------------------
+
+The plan's write section changed after the first extracted cell, and five
+further cases came with it. The write study of doc/cell_sizing.md (section
+"Write") answers them on the extracted cell. The runs named below are
+``signoff run signoff/lcsram.toml`` at commit 6467ae8 and the study tools
+given there.
+
+.. list-table:: Third review
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - The write and WBL-hold benches started with ``uic``. At ss -40 C the
+       standby write began with N2 at 0.56 V instead of 0.30 V and was
+       reported as never flipping.
+     - high
+     - Every transient starts from an operating point and prints its start
+       state. From an operating point the VSS cell with 1.20 um pull-ups
+       wrote a "1" from standby in 0.92 ns at ss -40 C. The ``no-uic`` test
+       fails on any ``uic`` transient under ``benches/`` and ``tools/``.
+     - row ``write_start`` (N2 at most 6.0 mV off VCC), met; ``no-uic`` in
+       ``tests/benches.test``
+   * - 12
+     - The write of "1" right after an access of the row fails at ss -40 C,
+       because N2 is left near MP2's threshold and MN1 fights MW.
+     - high
+     - MN1's source moved to WWL (``mn1_source`` in the block dict). With the
+       VSS cell the write after an access needed a wait of 2.82 us
+       (``tools/recovery_study.sh``), and 40 of 40 samples at ss -40 C
+       failed one cycle after an access. With WWL the slowest write of the
+       six is 1.21 ns at ss -40 C, and 1.74 ns over 80 samples.
+     - rows ``write_cell`` and ``write_cell_mc``, met;
+       ``write-paper-topology-fails`` in ``tests/cell_benches.test``; the
+       block-level ``write`` bench is not built yet
+   * - 13
+     - The stored-0 lobe at 0.27 V, fs 125 C 1.32 V, on the extracted cell was
+       about 2 mV, and a lobe sigma near 7 mV would close it in some of the
+       300 samples of ``make mc``.
+     - high
+     - Pull-ups 1.50/0.13 um and pull-downs 0.30/0.13 um. The lobe is
+       37.4 mV with a sigma of 10.5 mV over 40 samples, 3.6 sigma. MW moves
+       the lobe by up to 9 mV, but the shorter devices that would help fail
+       the write in some samples, so MW stays at 0.50/0.50 um.
+     - ``retention`` and ``retention_mc`` (0.21 V nominal, 0.245 V in the
+       worst sample), met; ``make mc``
+   * - 14
+     - The write threshold was taken from the simulated swing, so a failed
+       write could cross at once and report about 1 ns.
+     - high
+     - Fixed rail levels (N2 below 10 % of VDD for a "1", above 90 % of VDD
+       while RWL is high for a "0"), each value over the opposite one, the
+       stored value checked on its own after the row is back at VCC, and the
+       slowest of the six picked by ``benches/write_worst.tcl``.
+     - ``tests/benches.test`` (stand-in cells just past each level),
+       ``tests/write_worst.test``, ``write-paper-topology-fails``
+   * - 15
+     - With MN1's source on WWL, N1 may top out near N2 when RWL rises, and a
+       WWL that falls too soon lets MN1 pull a half-written "1" back down.
+       The write of "0" runs MN1 against MW.
+     - medium
+     - WWL stays high for one cycle after RWL rises, and a write that meets
+       2.0 ns has N2 under 10 % of VDD by then. MW stays long (0.50/0.50 um).
+       In a write of "0" N1 reaches 0.25 V at ff -40 C and 0.33 V at fs
+       125 C, both at 1.32 V, against trip points of 0.72 and 0.70 V.
+     - ``write_cell_mc`` (40 samples at ss and sf -40 C), met;
+       ``write0_margin_mv`` of the write bench

@@ -44,7 +44,7 @@ Every tool and package that the specification names is served on this machine, s
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | own tests (tcltest), with inputs we write in `tests/cases/` |
 | `checks/` | the own layout checks in KLayout Python, run by `make check` |
-| `tools/` | the Magic driver for `make layout`, the tie study, the write and hold sweeps, the size sweep and sizing study of the bit cell, the brute-force SNM square, the mismatch report of `make mc`, and a layer-by-layer GDS XOR |
+| `tools/` | the Magic driver for `make layout`, the tie study, the write and hold sweeps, the size sweep and sizing study of the bit cell, the write studies (`variant_study.sh`, `recovery_study.sh`, `mw_study.sh`), the per-run table of a `signoff sim` (`run_table.py`), the brute-force SNM square, the mismatch report of `make mc`, and a layer-by-layer GDS XOR |
 | `doc/` | design notes, the design review table and the CI budget |
 
 The package is loaded inside Magic started with the kit's rc file:
@@ -61,4 +61,4 @@ Each generator follows the kit's idiom: `NAME_defaults`, `NAME_check` and `NAME_
 
 ## Status
 
-The block dict's `mn1_source` puts MN1's source on WWL, the first write remedy of the plan. `lcsram_bit` is drawn with that choice (4.06 x 3.38 um, 13.72 um2), and `lcsram_bit_alt` with the paper's VSS source (3.55 x 3.38 um, 12.00 um2). Both cells and the 16x16 bit array `lcsram_array16x16` (tap strips every 8 columns and a guard ring, no periphery yet, 14.48 um2 per bit in the tiled core) pass DRC on the kit's KLayout deck, LVS and extraction in `signoff`, and the kit's KLayout LVS in `make klayout-lvs`. `make check` passes on every drawn cell, and the guard-ring gap fault is caught by the ring check. The VSS cell met the retention and read-SNM rows at every corner and over mismatch, with pull-ups widened to 1.20 um for retention at fs (`doc/cell_sizing.md`). The benches have not been run on the WWL cell yet. Two runs stay outside CI: `make mc` (300 mismatch samples of the drv and snm benches at tt and fs, report in `doc/mc/report.md`) and `make crossings` (retention at fs and ff, 1.32 V and 125 C). Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell, `doc/array.md` for the array, `doc/layout_checks.md` for the own checks and `doc/design_review.rst` for the review findings and the runs that cover them.
+The bit cell `lcsram_bit` has MN1's source on the row's WWL (the block dict's `mn1_source`), which the write study chose over the paper's VSS source, and 1.50/0.13 um pull-ups (4.06 x 3.68 um, 14.94 um2). `lcsram_bit_alt` keeps the VSS cell buildable (3.55 x 3.68 um). Both cells and the 16x16 bit array `lcsram_array16x16` (tap strips every 8 columns and a guard ring, no periphery yet, 15.77 um2 per bit in the tiled core) pass DRC on the kit's KLayout deck, LVS and extraction in `signoff`, and the kit's KLayout LVS in `make klayout-lvs`. `make check` passes on every drawn cell, and the guard-ring gap fault is caught by the ring check. On the extracted cell the retention, read-SNM, cell-level write and WBL-hold rows are met at every corner and over mismatch (`doc/cell_sizing.md`). Two runs stay outside CI: `make mc` (300 mismatch samples of the drv and snm benches at tt and fs, report in `doc/mc/report.md`) and `make crossings` (retention at fs and ff, 1.32 V and 125 C). Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell, `doc/array.md` for the array, `doc/layout_checks.md` for the own checks and `doc/design_review.rst` for the review findings and the runs that cover them.

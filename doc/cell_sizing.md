@@ -1,12 +1,12 @@
 # lcsram_bit: layout and sizing
 
-`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are held in `blocks/lcsram16x16.tcl`. The plan started from pull-ups of 0.30/0.13 um and pull-downs of 0.15/0.13 um, and the retention study below widened both.
+`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are held in `blocks/lcsram16x16.tcl`. The plan started from pull-ups of 0.30/0.13 um and pull-downs of 0.15/0.13 um, and the retention study below widened both. The write study moved MN1's source from VSS to the row's WWL and widened the pull-ups once more, to 1.50 um.
 
 | Device | Model | Drain | Gate | Source | Bulk | W/L (um) |
 |---|---|---|---|---|---|---|
-| MP1 | sg13_lv_pmos | N1 | N2 | RWL | VDD | 1.20/0.13 |
+| MP1 | sg13_lv_pmos | N1 | N2 | RWL | VDD | 1.50/0.13 |
 | MN1 | sg13_lv_nmos | N1 | N2 | WWL (VSS in `lcsram_bit_alt`) | VSS | 0.30/0.13 |
-| MP2 | sg13_lv_pmos | N2 | N1 | RWL | VDD | 1.20/0.13 |
+| MP2 | sg13_lv_pmos | N2 | N1 | RWL | VDD | 1.50/0.13 |
 | MN2 | sg13_lv_nmos | N2 | N1 | VSS | VSS | 0.30/0.13 |
 | MW | sg13_lv_nmos | WBL | WWL | N1 | VSS | 0.50/0.50 |
 | MR | sg13_lv_nmos | RBL | N1 | VCC | VSS | 0.60/0.13 |
@@ -32,17 +32,17 @@ The rebuild on the primitives left the GDS unchanged at the dict's sizes. A merg
 
 ## MN1's source
 
-The block dict's `mn1_source` puts MN1's source either on VSS, as in the paper, or on the row's WWL, which is the first write remedy of the plan. The dict chooses WWL today. `lcsram_bit` is drawn and netlisted with the dict's choice and `lcsram_bit_alt` with the other one, so that both variants pass drc, lvs and pex in `signoff run` until the write study settles the choice. Only MN1's source moves. Its bulk stays on VSS, and both cells have the same ports in the same order.
+The block dict's `mn1_source` puts MN1's source either on VSS, as in the paper, or on the row's WWL, which is the first write remedy of the plan. The write study below chose WWL. `lcsram_bit` is drawn and netlisted with the dict's choice and `lcsram_bit_alt` with the other one, so that both variants pass drc, lvs and pex in `signoff run`. Only MN1's source moves. Its bulk stays on VSS, and both cells have the same ports in the same order.
 
-With MN1's source on WWL, MN1 and MN2 no longer share a source. The NMOS latch strip is then drawn as two `access_stack` strips of one gate each. The first holds N2, MN2 and the VSS contact, and the second, after a 0.21 um diffusion break, holds MN1's WWL contact, MN1 and N1. Each contact keeps the latch contact gap to its gate, so the two gates stand 0.95 um apart instead of 0.44 um. The PMOS pair follows them and keeps its shared RWL contact, centred between the gates. The cell becomes 0.51 um wider, or 0.48 um where the latch contacts sit at 0.11 um. At the dict's sizes it is 4.06 x 3.38 um, against 3.55 x 3.38 um for the VSS cell. The height does not change, so one tap cell serves both.
+With MN1's source on WWL, MN1 and MN2 no longer share a source. The NMOS latch strip is then drawn as two `access_stack` strips of one gate each. The first holds N2, MN2 and the VSS contact, and the second, after a 0.21 um diffusion break, holds MN1's WWL contact, MN1 and N1. Each contact keeps the latch contact gap to its gate, so the two gates stand 0.95 um apart instead of 0.44 um. The PMOS pair follows them and keeps its shared RWL contact, centred between the gates. The cell becomes 0.51 um wider, or 0.48 um where the latch contacts sit at 0.11 um. At the dict's sizes it is 4.06 x 3.68 um, against 3.55 x 3.68 um for the VSS cell. The height does not change, so one tap cell serves both.
 
 The via1 on MN1's source sits low on the contact, because the N1 cross-coupling line runs one metal1 space above its pad. From there a metal2 strap runs to the via stack of the WWL gate beside MW and reaches the WWL line on metal3 through that stack's via2. A via2 of its own above the contact would come within the metal2 spacing of the RWL pad with pull-ups narrower than about 0.65 um. The VSS cell is drawn exactly as before, and `tools/gds_xor.py` finds no difference between `lcsram_bit_alt` and the cell drawn before the change.
 
-`tests/layout.test` draws both variants at every corner of pull-up W 0.30 and 1.50 um, pull-down W 0.15 and 0.30 um, MW W 0.30 and 0.50 um and MW L 0.20 and 0.50 um, 32 cells in all, and Magic finds no rule error in any of them. The bench figures further down were all taken on the VSS cell. While WWL is low, the WWL cell is the same circuit, but its extracted parasitics differ and the benches have not been run on it yet.
+`tests/layout.test` draws both variants at every corner of pull-up W 0.30 and 1.50 um, pull-down W 0.15 and 0.30 um, MW W 0.30 and 0.50 um and MW L 0.20 and 0.50 um, 32 cells in all, and Magic finds no rule error in any of them. The retention figures of the next sections were taken on the VSS cell. While WWL is low the WWL cell is the same circuit, and the DC benches give it the same nominal figures (section "Write").
 
 ## Wide pull-ups
 
-The generator draws pull-ups from 0.30 to 0.80 um with pull-downs from 0.15 to 0.30 um, latch gates of 0.13 and 0.18 um and an MW of 0.50/0.30 um without a rule error (table below). The retention study also drew pull-ups of 1.00, 1.20 and 1.50 um with 0.30 um pull-downs, with no Magic rule error, and at the chosen 1.20 um `signoff run signoff/lcsram.toml` passes drc, lvs and pex on both cells. The WWL poly pad is placed 0.07 um (Gat.d) below the PMOS strip at every pull-up width, because the end of the strip at the N1 contact is only 0.04 um to the left of the pad. The pad used to sit one metal1 space below the PMOS contact row, which lifted it beside the strip once the pull-up was wider than 0.30 um, and both Magic and the kit's deck then reported Gat.d. At 0.30 um the two placements coincide, so the GDS at the dict's sizes is unchanged (an empty `tools/gds_xor.py` for all four cells against the cells drawn before the move).
+The generator draws pull-ups from 0.30 to 0.80 um with pull-downs from 0.15 to 0.30 um, latch gates of 0.13 and 0.18 um and an MW of 0.50/0.30 um without a rule error (table below). The retention study also drew pull-ups of 1.00, 1.20 and 1.50 um with 0.30 um pull-downs, with no Magic rule error, and at the 1.50 um of the write study `signoff run signoff/lcsram.toml` passes drc, lvs and pex on all three cells. The WWL poly pad is placed 0.07 um (Gat.d) below the PMOS strip at every pull-up width, because the end of the strip at the N1 contact is only 0.04 um to the left of the pad. The pad used to sit one metal1 space below the PMOS contact row, which lifted it beside the strip once the pull-up was wider than 0.30 um, and both Magic and the kit's deck then reported Gat.d. At 0.30 um the two placements coincide, so the GDS at the dict's sizes is unchanged (an empty `tools/gds_xor.py` for all four cells against the cells drawn before the move).
 
 A wider pull-up now adds only its own width to the cell height, because the PMOS strip is the only part that grows. The width depends on the latch gate length and on MW alone. The sweep in this section was run on the VSS cell, and the WWL cell is wider by the diffusion break given above.
 
@@ -84,7 +84,7 @@ The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties
 
 The tap column width of 0.75 um in this table is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge. The strip that the array now uses (`lcsram_tap`, see doc/array.md) is 1.20 um wide, because it also carries the VSS, VDD and VCC straps on Metal2 (three 0.20 um lines at 0.21 um spacing need 1.03 um).
 
-We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 14.48 um2 per bit at the present sizes with MN1's source on WWL (`make layout`), against 12.76 um2 with the VSS cell. The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 16.97 um2 for `lcsram_bit` (4.06 x 3.38 um at its pitch, 13.72 um2) and 14.95 um2 for `lcsram_bit_alt` (3.55 x 3.38 um, 12.00 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 15.77 um2 per bit at the present sizes with MN1's source on WWL and 1.50 um pull-ups (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 18.25 um2 for `lcsram_bit` (4.06 x 3.68 um at its pitch, 14.94 um2) and 16.09 um2 for `lcsram_bit_alt` (3.55 x 3.68 um, 13.06 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
 
 ## Retention and read stability
 
@@ -141,7 +141,7 @@ Each line of the table is one run of `tools/size_study.sh NAME SIZES`, which cop
 
 The DC benches give the same nominal figures on the schematic and on the extracted cell to 0.01 mV, because the extraction adds only capacitance at this size. The samples differ between the two, since the devices are numbered differently.
 
-Widening the pull-ups alone brings the nominal lobe up but not its spread, which stays near 12.5 mV with 0.15 um pull-downs. The minimum pull-downs carry most of the mismatch. At 0.30 um they bring the sigma down to 9.6 mV and cost the nominal lobe nothing. With a sigma of 9.6 mV the plan's target of about 3.6 sigma is a nominal lobe of 34.5 mV. The 1.50 um pull-ups reach 3.9 sigma and the 1.20 um pull-ups 3.5 sigma. We took 1.20/0.13 um pull-ups and 0.30/0.13 um pull-downs, short of that target, because every step of MP2 width also makes the write of "1" harder (see below). At 3.5 sigma there is about a 7 % chance of one closed lobe in the 300 samples of `make mc`, whose result is given below. If the write study finds a way past MP2, such as the pull-down source on WWL, the pull-ups can go to 1.50 um for 0.30 um more height. The cell grows from 3.55 x 2.48 um to 3.55 x 3.38 um.
+Widening the pull-ups alone brings the nominal lobe up but not its spread, which stays near 12.5 mV with 0.15 um pull-downs. The minimum pull-downs carry most of the mismatch. At 0.30 um they bring the sigma down to 9.6 mV and cost the nominal lobe nothing. With a sigma of 9.6 mV the plan's target of about 3.6 sigma is a nominal lobe of 34.5 mV. The 1.50 um pull-ups reach 3.9 sigma and the 1.20 um pull-ups 3.5 sigma. We took 1.20/0.13 um pull-ups and 0.30/0.13 um pull-downs, short of that target, because every step of MP2 width also makes the write of "1" harder (see below). At 3.5 sigma there is about a 7 % chance of one closed lobe in the 300 samples of `make mc`, whose result is given below. The write study then found that way past MP2, the pull-down source on WWL, and the pull-ups went to 1.50 um (section "MW against retention"). The VSS cell grew from 3.55 x 2.48 um to 3.55 x 3.38 um in this study.
 
 Read stability is no concern in this cell. The read butterfly is the hold butterfly at full supply, and the smallest read SNM is 376 mV at ff 125 C and 1.08 V, against 250 mV.
 
@@ -154,54 +154,80 @@ Read stability is no concern in this cell. The read butterfly is the hold butter
 | fs 1.32 V 125 C | 0.215 | 0.255 (sample 24) | 0 |
 | ff 1.32 V 125 C | 0.17 | 0.21 (sample 24) | 0 |
 
-`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell, and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. At fs 1.32 V 125 C no sample needs more than 0.27 V, but the worst (sample 290) needs exactly 0.27 V and keeps a stored-0 lobe of only 1.3 mV there. The lobe's mean is 32.6 mV and its sigma 9.7 mV, so the 1.20 um pull-ups sit at 3.3 sigma, a little under the 3.5 sigma that the 40 samples suggested. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 412.8 mV at tt and 391.9 mV at fs, against 150 mV.
+`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell. MCSTATE and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. At fs 1.32 V 125 C no sample needs more than 0.27 V, but the worst (sample 290) needs exactly 0.27 V and keeps a stored-0 lobe of only 1.3 mV there. The lobe's mean is 32.6 mV and its sigma 9.7 mV, so the 1.20 um pull-ups sit at 3.3 sigma, a little under the 3.5 sigma that the 40 samples suggested. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 412.8 mV at tt and 391.9 mV at fs, against 150 mV.
 
-## Write of "1" at the cold slow corner
+## Write
 
-The second review of the plan asked whether the write of "1" holds at SS, 1.08 V and -40 C. `benches/write_cell.sp` writes "1" into the extracted cell with ideal word-line edges and the plan's 0.6 ns WWL-to-RWL delay, once from settled standby and once one 2 ns cycle after a read of "0". It reports the time from WWL to N2 past 90 % of its swing, or the window end (9.975 ns) when the cell never flips. `signoff run signoff/lcsram.toml` judges it as the project's rows `write_cell`, `write_after_read` and `write_cell_mc`.
+`benches/write_cell.sp` writes each value over the opposite one into the extracted cell with ideal word-line edges and the plan's 0.6 ns WWL-to-RWL delay. Each write starts from one of three states: a settled standby, one 2 ns cycle after a read of the row, and one cycle after a write of the opposite value. The access before the write is simulated, so the write sees the state that the access leaves. A write raises WBL 0.5 ns before WWL, raises RWL after the delay, and holds both word lines high for one cycle after RWL rises. The write time runs from WWL at half swing to N2 past a fixed rail level, below 10 % of VDD for a written "1" and above 90 % of VDD while RWL is high for a written "0". The stored value is read on its own 2 ns after the row is back at VCC. A wrong value, or a start that does not hold the opposite value, gives the window end (4.575 ns). `benches/write_worst.tcl` runs after each simulation, picks the slowest of the six writes as `write_ns`, and prints `write0_margin_mv`, the trip point of the MN2/MP2 inverter with RWL at VDD less the highest N1 after N2 has switched in a write of "0". The bench also prints N1 and N2 at the start of every write.
 
-| Row | Result in signoff run signoff/lcsram.toml |
+| Row | Figure | Limit | Conditions |
+|---|---|---|---|
+| `write_cell` | `write_ns`, the slowest of the six | 2.0 ns | every corner at 1.08 V, -40 and 125 C |
+| `write_start` | N2 less VCC at the start of the write of "1" from standby | 30 mV | the same |
+| `write_cell_mc` | `write_ns` | 2.0 ns | 40 samples at ss and sf, 1.08 V, -40 C |
+
+The tests in `tests/benches.test` run the deck on stand-in cells of piecewise-linear sources. A written "1" whose N2 stops at 0.11 V (10.2 % of 1.08 V) gives the window end, and so do a restored dip, a "0" that reaches 90 % only after RWL has fallen and a "0" that is lost before the check. `tests/write_worst.test` covers the pick with unequal values in both orders, a missing figure and a garbled one. `write-paper-topology-fails` in `tests/cell_benches.test` makes the paper's topology (MN1's source on VSS) from a copy of the dict and requires the window end for the write of "1" after a read at ss -40 C.
+
+### What was wrong before
+
+The first version of the bench started its transient with `uic`. The internal nodes of the kit's devices then start at 0, and at -40 C the cell was still far from standby when the write began. At ss -40 C N2 stood at 0.46 to 0.56 V instead of 0.30 V, and the write of "1" from "standby" was reported as never flipping. Every transient under `benches/` and `tools/` now starts from an operating point with the stored value set by `.ic` or `.nodeset`, and the `no-uic` test in `tests/benches.test` fails on any `tran ... uic` line. From an operating point the VSS cell with the 1.20 um pull-ups writes a "1" from standby in 0.92 ns at ss -40 C and 0.71 ns at sf -40 C. The earlier tables in this section, which said that the retention sizes made the write from standby fail at ss and sf, came from the `uic` start and were wrong. The failure after an access is real. The bench also took its threshold from the simulated swing, and a write of "0" was not run at all.
+
+### MN1's source on VSS or on WWL
+
+After a read or a write, RWL falls and the high node N2 can only discharge through MP2, whose gate is at 0. N2 stops near MP2's threshold and creeps down over microseconds. With MN1's source on VSS, MN1 sees that voltage on its gate and holds N1 down against MW, so the write of "1" fails. With MN1's source on WWL, the source rises with WWL during a write of its row, MN1 can no longer pull N1 down, and the flip finishes when RWL rises. `tools/variant_study.sh VSS` and `tools/variant_study.sh WWL` run both variants on the extracted cell, at commit 5cf1045 (pull-ups 1.20/0.13 um, MW 0.50/0.50 um). Write times are in ns, and a failed write is written as "fails".
+
+| Figure | VSS | WWL |
+|---|---|---|
+| Write of "1" at ss -40 C from standby, after a read, after a write | 0.92, fails, fails | 0.91, 1.18, 1.16 |
+| Write of "1" at sf -40 C, the same three | 0.71, fails, fails | 0.71, 0.74, 0.74 |
+| Slowest of the six writes at the other eight corner points | 0.93 (tt -40 C after a read) | 0.68 (tt -40 C after a read) |
+| Write of "0", every corner and start | 0.63 to 0.67 | 0.63 to 0.67 |
+| 40 samples at ss -40 C: writes over 2.0 ns | 40 (all after an access; 4 also from standby) | 0 (slowest 1.75, sample 9) |
+| 40 samples at sf -40 C: writes over 2.0 ns | 19 (after an access) | 0 (slowest 0.89, sample 9) |
+| N1 during a write of "0" with RWL high, ff -40 C 1.32 V, against a trip point of 0.72 V | 0.13 V | 0.25 V |
+| The same at fs 125 C 1.32 V, against a trip point of 0.70 V | 0.15 V | 0.33 V |
+| Stored-0 lobe at 0.27 V, fs 125 C 1.32 V | 33.3 mV | 33.3 mV |
+| Retention at fs 125 C 1.32 V, nominal and worst of 40 samples | 0.215, 0.255 V | 0.215, 0.25 V |
+| Standby power at tt 27 C, RBL precharged, stored "0" and "1" (`benches/leak.sp`) | 19.3, 4.14 pW | 19.3, 4.14 pW |
+
+With WWL low the two cells are the same circuit, and the extraction adds no resistance, so the DC figures agree exactly. Their samples differ because the devices are numbered differently. In a write of "0" with RWL high, MN1 of the WWL cell conducts from WWL into N1 against MW, and N1 sits at the divider of the two, 0.37 V or more under the trip point. WWL must stay high until N2 is below MN1's threshold, or MN1 would pull a half-written "1" back down when its source returns to 0. The bench holds WWL for one cycle after RWL rises, and a write of "1" that meets 2.0 ns has N2 under 10 % of VDD by then.
+
+The VSS cell needs a recovery time instead. `tools/recovery_study.sh` repeats the bench at ss -40 C over the wait from the end of the access to WWL (commit 4631753, VSS cell, pull-ups 1.20/0.13 um, MW 0.50/0.50 um). The write of "1" meets 2.0 ns only after 2.82 us, after a read and after a write alike, nominal, with N2 still at 0.356 V at the start. RECOVERY_WORST. A sensor hub that wakes for microseconds would meet such a refusal often, and the sequencer would have to track the last access of every row.
+
+We chose MN1's source on WWL. It writes every value from every start at every corner and sample, it costs nothing in retention or standby power, and the write of "0" keeps a wide margin to the trip point. The price is 0.51 um of width for the diffusion break (section "MN1's source") and the MN1 current of a whole row in the WWL driver while a word of zeros is written. `lcsram_bit_alt` keeps the VSS cell buildable, and it passes drc, lvs and pex in `signoff run signoff/lcsram.toml`.
+
+### MW against retention
+
+`tools/mw_study.sh NAME W/L ...` sets MW in a copy of the project and runs, on the extracted WWL cell, the write at ss and sf -40 C with 40 samples, `benches/drv.sp` at fs 125 C 1.32 V with 40 samples, and `benches/wbl_hold.sp` at fs 125 C 1.32 V. `tools/mw_summary.py` prints the lines below. The eight sizes with 1.20 um pull-ups were run from commit 344bdc3, and the two with 1.50 um pull-ups (`PULL_UP=1.50`) from commit 97396fc. The write of "1" is given nominal from standby, nominal after an access (the slower of the two), and as the slowest of the six writes over 40 samples. Sigma is that of the stored-0 lobe at 0.27 V over the 40 samples.
+
+| Pull-up W | MW W/L | ss -40 C: standby, after access, worst of 40 (ns) | sf -40 C: the same (ns) | Samples over 2.0 ns | Retention nominal, worst of 40 (V) | Stored-0 lobe (mV) | Lobe sigma (mV) | Lobe in sigmas |
+|---|---|---|---|---|---|---|---|---|
+| 1.20 | 0.50/0.50 | 0.91, 1.19, 1.75 | 0.72, 0.75, 0.89 | 0 | 0.215, 0.25 | 33.3 | 10.5 | 3.2 |
+| 1.20 | 0.50/0.40 | 0.92, 1.21, 1.88 | 0.72, 0.75, 0.88 | 0 | 0.215, 0.255 | 34.5 | 10.7 | 3.2 |
+| 1.20 | 0.50/0.30 | 0.96, 1.31, 2.15 | 0.73, 0.77, 0.92 | 2 at ss | 0.21, 0.25 | 37.0 | 10.6 | 3.5 |
+| 1.20 | 0.50/0.20 | 1.10, 1.73, fails | 0.78, 0.84, 1.07 | 13 at ss | 0.195, 0.235 | 42.4 | 10.4 | 4.1 |
+| 1.20 | 0.40/0.50 | 0.95, 1.28, 1.97 | 0.73, 0.77, 0.93 | 0 | 0.215, 0.25 | 34.7 | 10.4 | 3.3 |
+| 1.20 | 0.40/0.30 | 1.00, 1.43, 2.45 | 0.75, 0.79, 0.96 | 2 at ss | 0.205, 0.245 | 38.4 | 10.6 | 3.6 |
+| 1.20 | 0.30/0.50 | 1.02, 1.44, 2.59 | 0.76, 0.81, 1.03 | 3 at ss | 0.21, 0.255 | 36.0 | 10.3 | 3.5 |
+| 1.20 | 0.30/0.30 | 1.07, 1.63, fails | 0.77, 0.83, 1.06 | 8 at ss | 0.20, 0.235 | 39.8 | 9.5 | 4.2 |
+| **1.50** | **0.50/0.50** | 0.93, 1.21, 1.74 | 0.74, 0.77, 0.91 | 0 | 0.21, 0.245 | 37.4 | 10.5 | 3.6 |
+| 1.50 | 0.50/0.40 | 0.94, 1.23, 1.88 | 0.74, 0.77, 0.91 | 0 | 0.205, 0.245 | 38.6 | 10.7 | 3.6 |
+
+On this cell MW does move the stored-0 lobe, by 9 mV from L 0.50 to 0.20 um, unlike the 2 mV of the schematic sweep in "What sets the retention voltage", which only tried long devices. A shorter MW leaks less into N1, because the reverse short-channel effect makes the long device the leaky one, but it also passes less current in the write. With the 1.20 um pull-ups no MW reaches 3.6 sigma and still writes every sample in 2.0 ns. The sizes that write every sample stay at 3.2 to 3.3 sigma, and the sizes at 3.5 sigma or more fail 2 to 13 of the 40 samples at ss -40 C.
+
+MN1's source on WWL takes MP2 out of the write of "1", so the 1.50 um pull-ups that the retention study held back cost the write almost nothing (worst sample 1.74 ns against 1.75 ns). We took pull-ups of 1.50/0.13 um with MW at 0.50/0.50 um. The nominal lobe is 37.4 mV, or 3.6 sigma with the 40-sample sigma of 10.5 mV, and the worst write sample leaves 0.26 ns to the limit. A 0.50/0.40 um MW would add 1.2 mV of lobe for 0.14 ns of the worst write, and we kept the margin on the write, whose spread at ss -40 C is the wider of the two. The cell grows by 0.30 um in height to 4.06 x 3.68 um, and its standby power does not change (19.4 and 4.21 pW at tt 27 C against 19.3 and 4.14 pW).
+
+On the chosen cell `signoff run signoff/lcsram.toml` (commit 6467ae8) gives:
+
+| Row | Result |
 |---|---|
-| write_cell | 9.975 ns at ss -40 C (the cell never flips), 0.15 to 0.76 ns at the other nine corner points |
-| write_after_read | 9.975 ns at ss -40 C, 0.15 to 0.88 ns elsewhere |
-| write_cell_mc | 28 of 40 samples at ss -40 C and 12 of 40 at sf -40 C never flip |
-
-`tools/review_sweeps.sh` runs the same deck over the delay at ss -40 C on the extracted cell:
-
-| WWL-to-RWL delay (ns) | Write of "1" from standby (ns) | Write of "1" after a read of "0" (ns) |
-|---|---|---|
-| 0.6 | never flips | never flips |
-| 1.0 | never flips | never flips |
-| 1.5 | 1.85 | never flips |
-| 2.0 | 2.11 | never flips |
-| 3.0 | 2.32 | never flips |
-
-After a read, N2 is left at 0.56 V, because MP2 can only discharge it to about its threshold, and MN2 with N1 near 0.6 V cannot pull it down before RWL rises. A longer delay alone does not reach the 2.0 ns limit from standby either.
-
-The attempts so far, each with the run that made it:
-
-| Attempt | Run | Result |
-|---|---|---|
-| Pull-down 0.15/0.13 um (the plan) | `tools/write_sweep.sh`, schematic, 40 samples at ss -40 C | 10 of 40 fail at a 0.6 ns delay, 5 of 40 at 1.0 ns |
-| Pull-down 0.30/0.13 um | the same | 0 of 40 fail at 0.6 and 1.0 ns |
-| Pull-down 0.15/0.30 and 0.15/0.50 um | the same | 0 of 40 fail at 0.6 and 1.0 ns |
-| Pull-down 0.30/0.13 um on the extracted cell | `signoff run signoff/lcsram.toml --only drc,lvs,pex,spec` on a copy with that size | nominal write 1.57 ns at ss -40 C; 16 of 40 samples fail at ss and 4 of 40 at sf; the write after a read still fails at ss and sf -40 C |
-
-The extracted cell is slower than the schematic, so the schematic sweep overstates the margin. The figures above are for the plan's starting sizes.
-
-The retention study then widened the pull-ups, and a wider MP2 restores N2 harder when RWL rises. The same bench on each study copy (`signoff sim signoff/lcsram.toml write_cell --samples 0` in `build/study/NAME`) gave the write of "1" from standby at -40 C and 1.08 V as below. Note that the bench still starts its transient with `uic`, which leaves N2 at 0.46 to 0.56 V instead of VCC, so these figures are pessimistic until the write study repairs the start.
-
-| Pull-up W/L | Pull-down W/L | tt (ns) | ss (ns) | sf (ns) |
-|---|---|---|---|---|
-| 0.30/0.13 | 0.15/0.13 | 0.57 | never flips | 0.76 |
-| 0.60/0.13 | 0.15/0.13 | 0.67 | never flips | never flips |
-| 0.80/0.13 | 0.15/0.13 | 0.70 | never flips | never flips |
-| 1.00/0.13 | 0.30/0.13 | 0.76 | never flips | never flips |
-| 1.20/0.13 | 0.30/0.13 | 0.83 | never flips | never flips |
-| 1.50/0.13 | 0.30/0.13 | never flips | never flips | never flips |
-
-At the retention sizes `signoff run signoff/lcsram.toml` gives a write of "1" that never flips at ss and sf -40 C, from standby and after a read, and 0.29 to 0.96 ns at the other eight corner points. Over 40 samples the write never flips in 40 at ss and in 32 at sf. The write rows stay open in `signoff/pending`, and the write study has to reach them with the retention sizes, or trade MP2 width against a remedy such as the pull-down source on WWL.
+| `write_cell` | met, slowest 1.21 ns at ss -40 C, 0.64 to 1.21 ns over the ten corner points |
+| `write_start` | met, N2 at most 6.0 mV off VCC |
+| `write_cell_mc` | met, slowest 1.74 ns at ss -40 C (sample 9) over the 80 samples |
+| `retention`, `retention_mc` | met, 0.21 V nominal at the worst corner, 0.245 V in the worst sample at fs |
+| `read_snm` | met, 370.1 mV at ff 125 C 1.08 V |
+| `wbl_hold` | met |
 
 ## Unselected "1" beside a long write
 
-A write of "0" holds WBL at 0 for as long as WEN is high, and WEN lasts whole sequencer cycles. `benches/wbl_hold.sp` holds WBL at 0 for 1 us beside an unselected "1", the length a 1 MHz clock would give. At fs, 1.32 V and 125 C the cell loses its value (`wbl_hold` row in `signoff run signoff/lcsram.toml`). `tools/review_sweeps.sh` found that it survives 20 ns and is lost after 100 ns, through the leakage of the long write device. The WBL drive must therefore be timed inside the block, independent of the clock, which the `wbl_driver` has to provide. These figures are for the first cell. With the 1.20 um pull-ups the stored 1 survives the 1 us at fs (row `wbl_hold` met in `signoff run signoff/lcsram.toml`), but the `wbl_driver` still has to keep the hold short, because the margin against longer holds has not been measured.
+A write of "0" holds WBL at 0 for as long as the write driver drives it. `benches/wbl_hold.sp` holds WBL at 0 for 1 us beside an unselected "1" and then reads the cell at full supply (row `wbl_hold`). It then holds WBL low for up to 50 us and reports how long the "1" lasted, and it finds the operating point of the cell with WBL at 0. On the first cell (pull-ups 0.30 um) the "1" was lost after about 100 ns at fs 125 C 1.32 V. With the 1.20 and 1.50 um pull-ups and every MW in the table above, the "1" is still held after 50 us, and it is also a stable operating point, so it is held for as long as WBL stays low. N1 then sits at 0.23 V nominal, and at 0.18 V in the lowest of 40 samples at fs 125 C 1.32 V (`signoff sim signoff/lcsram.toml wbl_hold --corner fs --samples 40` at commit 6467ae8). The cell therefore sets no upper limit on the write pulse of the `wbl_driver`. The isolation bench still has to show that a "1" held that low survives a read disturb on its RBL.
