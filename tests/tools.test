@@ -84,15 +84,15 @@ test run-table-no-runs {a bench with no runs fails} -body {
 
 test recovery-study-no-commit {the study needs a commit} -body {
     tool recovery_study.sh
-} -result {2 {usage: tools/recovery_study.sh COMMIT [--samples N] [--step TIME] [--sample-step TIME] [--cpus LIST]}}
+} -result {2 {usage: tools/recovery_study.sh COMMIT [--samples N] [--step TIME] [--long-step TIME] [--long-from NS] [--cpus LIST]}}
 
 test recovery-study-bad-commit {a name that is not a commit stops the study before its copy is touched} -body {
     tool recovery_study.sh no_such_commit
 } -result {2 {recovery_study: no_such_commit is not a commit}}
 
-test recovery-study-bad-samples {a sample count must be a number} -body {
-    tool recovery_study.sh HEAD --samples forty
-} -result {2 {recovery_study: --samples takes a count, not forty}}
+test recovery-study-one-sample {signoff sim takes no single sample} -body {
+    tool recovery_study.sh HEAD --samples 1
+} -result {2 {recovery_study: --samples takes 0 or a count of 2 or more, not 1}}
 
 test mw-study-bad-size {a size that is not W/L stops the study} -body {
     tool mw_study.sh test_mw 0.5x0.5
