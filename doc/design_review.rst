@@ -91,11 +91,13 @@ covers the case. Where that test is not built yet, the finding has a row
        mismatch samples had a closed lobe.
      - high
      - fs runs at 1.32 V and 125 C, sf at 1.08 V and -40 C, and the retention
-       Monte Carlo runs at tt and fs. The pull-ups went from 0.30 to 1.20 um
-       and the pull-downs from 0.15 to 0.30 um, which raised the stored-0
-       lobe at fs to 33 mV with a sigma of 9.6 mV. ``make crossings`` adds
-       40 samples at fs and ff, 1.32 V and 125 C (worst 0.255 and 0.21 V),
-       and ``make mc`` 300 samples at tt and fs.
+       Monte Carlo runs at tt and fs. The pull-ups went from 0.30 to 1.50 um
+       (1.20 um in the retention study, 1.50 um once the write study had
+       moved MN1's source to WWL) and the pull-downs from 0.15 to 0.30 um,
+       which raised the stored-0 lobe at fs to 37.4 mV with a sigma of
+       9.3 mV over 300 samples. ``make crossings`` adds 40 samples at fs and
+       ff, 1.32 V and 125 C (worst 0.245 and 0.20 V), and ``make mc`` 300
+       samples at tt and fs (worst 0.255 V at fs).
      - ``retention``, ``retention_mc`` (met), ``make crossings``,
        ``make mc`` (doc/cell_sizing.md, doc/mc/report.md)
    * - 9

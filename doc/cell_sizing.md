@@ -151,10 +151,12 @@ Read stability is no concern in this cell. The read butterfly is the hold butter
 
 | Corner | Retention, nominal (V) | Worst of 40 samples (V) | Samples over 0.27 V |
 |---|---|---|---|
-| fs 1.32 V 125 C | 0.215 | 0.255 (sample 24) | 0 |
-| ff 1.32 V 125 C | 0.17 | 0.21 (sample 24) | 0 |
+| fs 1.32 V 125 C | 0.21 | 0.245 (sample 23) | 0 |
+| ff 1.32 V 125 C | 0.165 | 0.20 (sample 23) | 0 |
 
-`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell. MCSTATE and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. At fs 1.32 V 125 C no sample needs more than 0.27 V, but the worst (sample 290) needs exactly 0.27 V and keeps a stored-0 lobe of only 1.3 mV there. The lobe's mean is 32.6 mV and its sigma 9.7 mV, so the 1.20 um pull-ups sit at 3.3 sigma, a little under the 3.5 sigma that the 40 samples suggested. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 412.8 mV at tt and 391.9 mV at fs, against 150 mV.
+These are the chosen cell's figures (commit 6467ae8). With the 1.20 um pull-ups of the VSS cell they were 0.215 and 0.255 V at fs and 0.17 and 0.21 V at ff.
+
+`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell, and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. The figures below are those of the chosen cell (MN1's source on WWL, 1.50 um pull-ups, MW 0.50/0.50 um, commit 6467ae8). At fs 1.32 V 125 C no sample needs more than 0.27 V, and the worst (sample 173) needs 0.255 V and keeps a stored-0 lobe of 11.7 mV at 0.27 V. The lobe's mean is 38.1 mV and its sigma 9.3 mV, so the nominal 37.4 mV sits at 4.0 sigma over 300 samples, against 3.6 sigma from the 40 samples of the MW study. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.6 mV at tt and 391.2 mV at fs, against 150 mV. With the 1.20 um pull-ups of the VSS cell the same run had given a worst sample of exactly 0.27 V and a lobe of 32.6 mV with a sigma of 9.7 mV, 3.3 sigma.
 
 ## Write
 

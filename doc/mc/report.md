@@ -14,13 +14,13 @@ writes the per-sample tables (BENCH_CORNER.csv) and the histograms in this folde
 
 | Bench | Corner | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Worst (sample) | Outside the limit | Histogram |
 |---|---|---|---|---|---|---|---|---|---|
-| drv | tt | retention_v | 300 | 0.1522 | 0.0151 | 0.1068 | 0.2 (290) | 0 (at most 0.27) | [plot](drv_tt_retention_v.png) |
-| drv | tt | lobe0_270_mv | 300 | 75.85 | 9.23 | 48.18 | 46.03 (290) |  | [plot](drv_tt_lobe0_270_mv.png) |
-| drv | tt | lobe1_270_mv | 300 | 86.34 | 9.07 | 59.14 | 55.53 (54) |  | [plot](drv_tt_lobe1_270_mv.png) |
-| drv | fs | retention_v | 300 | 0.2163 | 0.0185 | 0.1607 | 0.27 (290) | 0 (at most 0.27) | [plot](drv_fs_retention_v.png) |
-| drv | fs | lobe0_270_mv | 300 | 32.58 | 9.74 | 3.359 | 1.316 (290) |  | [plot](drv_fs_lobe0_270_mv.png) |
-| drv | fs | lobe1_270_mv | 300 | 52.35 | 10.2 | 21.78 | 18.95 (54) |  | [plot](drv_fs_lobe1_270_mv.png) |
-| snm | tt | read_snm_mv | 300 | 427 | 4.72 | 412.8 | 410.9 (183) | 0 (at least 250) | [plot](snm_tt_read_snm_mv.png) |
-| snm | tt | hold_snm_vcc_mv | 300 | 94.92 | 6.16 | 76.42 | 70.1 (290) |  | [plot](snm_tt_hold_snm_vcc_mv.png) |
-| snm | fs | read_snm_mv | 300 | 406 | 4.71 | 391.9 | 388.7 (54) | 0 (at least 250) | [plot](snm_fs_read_snm_mv.png) |
-| snm | fs | hold_snm_vcc_mv | 300 | 61.35 | 7.95 | 37.51 | 32.27 (290) |  | [plot](snm_fs_hold_snm_vcc_mv.png) |
+| drv | tt | retention_v | 300 | 0.1469 | 0.0147 | 0.1029 | 0.195 (173) | 0 (at most 0.27) | [plot](drv_tt_retention_v.png) |
+| drv | tt | lobe0_270_mv | 300 | 79.36 | 8.7 | 53.28 | 51.87 (173) |  | [plot](drv_tt_lobe0_270_mv.png) |
+| drv | tt | lobe1_270_mv | 300 | 87.67 | 8.52 | 62.1 | 61.58 (54) |  | [plot](drv_tt_lobe1_270_mv.png) |
+| drv | fs | retention_v | 300 | 0.2058 | 0.0188 | 0.1493 | 0.255 (173) | 0 (at most 0.27) | [plot](drv_fs_retention_v.png) |
+| drv | fs | lobe0_270_mv | 300 | 38.14 | 9.28 | 10.3 | 11.69 (173) |  | [plot](drv_fs_lobe0_270_mv.png) |
+| drv | fs | lobe1_270_mv | 300 | 55.7 | 9.97 | 25.8 | 25.75 (54) |  | [plot](drv_fs_lobe1_270_mv.png) |
+| snm | tt | read_snm_mv | 300 | 423.3 | 4.55 | 409.6 | 410.5 (91) | 0 (at least 250) | [plot](snm_tt_read_snm_mv.png) |
+| snm | tt | hold_snm_vcc_mv | 300 | 97.55 | 5.57 | 80.83 | 75.47 (173) |  | [plot](snm_tt_hold_snm_vcc_mv.png) |
+| snm | fs | read_snm_mv | 300 | 404 | 4.27 | 391.2 | 390.9 (26) | 0 (at least 250) | [plot](snm_fs_read_snm_mv.png) |
+| snm | fs | hold_snm_vcc_mv | 300 | 66.26 | 7.23 | 44.57 | 41.59 (173) |  | [plot](snm_fs_hold_snm_vcc_mv.png) |
