@@ -136,7 +136,7 @@ Each line of the table is one run of `tools/size_study.sh NAME SIZES`, which cop
 | 0.80/0.13 | 0.15/0.13 | 3.55 x 2.98 | extracted | 0.23 | 25.5 | 0.285 | 2 | 12.9 | 380.9 (ff 125 C) |
 | 1.00/0.13 | 0.15/0.13 | 3.55 x 3.18 | schematic | 0.22 | 29.9 | 0.265 | 0 | 12.5 | 376.2 (ff 125 C) |
 | 1.00/0.13 | 0.30/0.13 | 3.55 x 3.18 | extracted | 0.22 | 29.9 | 0.26 | 0 | 9.6 | 380.8 (ff 125 C) |
-| **1.20/0.13** | **0.30/0.13** | 3.55 x 3.38 | extracted | 0.215 | 33.3 | 0.255 | 0 | 9.6 | 376.3 (ff 125 C) |
+| 1.20/0.13 | 0.30/0.13 | 3.55 x 3.38 | extracted | 0.215 | 33.3 | 0.255 | 0 | 9.6 | 376.3 (ff 125 C) |
 | 1.50/0.13 | 0.30/0.13 | 3.55 x 3.68 | extracted | 0.21 | 37.4 | 0.25 | 0 | 9.6 | 370.1 (ff 125 C) |
 
 The DC benches give the same nominal figures on the schematic and on the extracted cell to 0.01 mV, because the extraction adds only capacitance at this size. The samples differ between the two, since the devices are numbered differently.
