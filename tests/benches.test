@@ -225,8 +225,12 @@ test drv-no-cell {a deck with no cell prints no figure} -body {
 
 # Every transient under benches/ and tools/ starts from an operating point
 test no-uic {no deck under benches or tools starts a transient with uic} -body {
+    set decks [lsort [concat [glob -nocomplain -directory [file join $root benches] *.sp] [glob -nocomplain -directory [file join $root tools] *.sp]]]
+    if {[llength $decks] == 0} {
+        return -code error "no deck under benches or tools"
+    }
     set found {}
-    foreach deck [lsort [concat [glob -directory [file join $root benches] *.sp] [glob -directory [file join $root tools] *.sp]]] {
+    foreach deck $decks {
         set channel [open $deck]
         set number 0
         foreach line [split [read $channel] \n] {
