@@ -100,7 +100,7 @@ The benches were checked in three ways.
 | `tools/snm_square.py`, a brute-force search written apart from the bench. It finds the crossings of the two curves, and in the box between each stable point and the metastable point it tries a grid of 800 x 800 corners and halves the side until no square fits | `snm-square-agrees` in `tests/cell_benches.test`, tt 27 C, extracted cell | read 432.84 mV from the bench against 432.69 mV, hold 99.42 against 99.41 mV |
 | `benches/drv_check.sp`, a transient. It stores each value at VDD, holds the supply 10 mV above and 20 mV below the retention voltage, brings the supply back over 200 ns and reads the value. At the end of the hold it also reads which node is higher | `drv-check-*` in `tests/cell_benches.test` | see below |
 
-The transient keeps both values 10 mV above the retention voltage at fs 125 C and at tt 27 C. Below it, the value whose lobe closes first (the stored 0 at both corners) is read back wrong once the supply is restored, as the drv bench predicts. At the end of a 2 us hold, though, it is still held at both corners on the chosen cell. The high node has not come down to the supply yet (0.20 V against a supply of 0.13 V at tt, and 0.098 V over N1 at 0.047 V at fs), because it can only discharge through a pull-up whose gate is at 0. With the 1.20 um pull-ups the fs case had flipped within 2 us, and the wider MP2 of the 1.50 um pull-ups holds it longer. Over 200 us the stored 0 is lost at both corners. The 2 us cases stay in the tests as the listed misses `esktile:test:drv-check-tt` and `esktile:test:drv-check-fs`, and the 200 us cases pass at both corners.
+The transient keeps both values 10 mV above the retention voltage at fs 125 C and at tt 27 C. Below it, the value whose lobe closes first (the stored 0 at both corners) is read back wrong once the supply is restored, as the drv bench predicts. At the end of a 2 us hold, though, it is still held at both corners on the chosen cell. The high node has not come down to the supply yet (0.20 V against a supply of 0.13 V at tt, and 0.098 V over N1 at 0.047 V at fs), because it can only discharge through a pull-up whose gate is at 0. With the 1.20 um pull-ups the fs case had flipped within 2 us. Over 200 us the stored 0 is lost at both corners. The 2 us cases stay in the tests as the listed misses `esktile:test:drv-check-tt` and `esktile:test:drv-check-fs`, and the 200 us cases pass at both corners.
 
 Bringing the supply back from below the retention voltage is a race of its own. At tt a stored 1 that was still held at 0.13 V at the end of the hold flipped while the supply came back over 200 ns, and with the first cell a 10 ns edge from 0.155 V did the same. We have not traced its cause yet. The check therefore judges the value below the retention voltage at the end of the hold. Whether a row wakes cleanly from VCC is a question for the wake and isolation benches.
 
