@@ -4,17 +4,17 @@ CI must finish within 60 minutes on a two-core machine. The plan splits that int
 
 ## Measured
 
-The figures below were taken on this machine (8 cores) in a fresh clone with a copy of the shared folder beside it. The whole of `.ci/run`, pinned to two cores (`taskset -c 0,1 bash -c 'time (HOME=$(mktemp -d) CI=true bash .ci/run)'`), took 410 s of wall time and 525 s of user CPU, and ended with exit 0 and "226 passed, 1 failed", the one failure being the listed miss `drv-check-tt`. The run printed 3 s for the build and 408 s for the own tests and both sign-off runs.
+The figures below were taken on this machine (8 cores) in a fresh clone of commit b268929 with a copy of the shared folder beside it, while other study runs used three further cores. The whole of `.ci/run`, pinned to two cores (`taskset -c 0,1 bash -c 'time (HOME=$(mktemp -d) CI=true bash .ci/run)'`), took 530 s of wall time and 665 s of user CPU, and ended with exit 0 and "266 passed, 2 failed", the two failures being the listed misses `drv-check-tt` and `drv-check-fs`. The run printed 3 s for the build and 527 s for the own tests and both sign-off runs.
 
 Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 
 | Check | Seconds |
 |---|---|
-| drc (kit's KLayout deck on `lcsram_bit` and `lcsram_array16x16`) | 16 |
-| lvs | 3 |
-| pex | 3 |
-| spec (benches `snm`, `drv`, `write_cell` and `wbl_hold`) | 288 |
-| faults (the guard-ring gap: a copy of the project, `make layout` and `make check` twice) | 15 |
+| drc (kit's KLayout deck on `lcsram_bit`, `lcsram_bit_alt` and `lcsram_array16x16`) | 27 |
+| lvs | 16 |
+| pex | 16 |
+| spec (benches `snm`, `drv`, `write_cell`, `leak` and `wbl_hold`) | 334 |
+| faults (the guard-ring gap: a copy of the project, `make layout` and `make check` twice) | 20 |
 
 ## CPU per bench run
 
