@@ -64,7 +64,9 @@ pin=()
 # after a read and after a write in ns, and N2 at the start after a read and
 # after a write in V. An aborted run has "aborted" for its figures.
 # Gaps above --long-from run at the long step, and only the rows at a gap's
-# own step are read back.
+# own step are read back. At 10 us the nominal write after a read took
+# 1.065 ns at 20 ps and 1.055 ns at 50 ps, but a slow sample moved by up to
+# 0.3 ns, so a long-gap sample near the limit wants a check at 20 ps.
 step_of() {
     if [ "$1" -gt "$long_from" ]; then echo "$long_step"; else echo "$step"; fi
 }
@@ -167,8 +169,9 @@ reach() {
 }
 
 # A run that aborts on a time step is tried again TRIES - 1 times, each 1 ns
-# later. Aborts come in bands of gap (90 to 250 ns at 20 ps), so a grid point
-# in a band is left aborted. Prints the gap used.
+# later. Aborts come in bands of gap (90 to 250 ns at 20 ps) and at some long
+# gaps (50 us at 50 ps), so a grid point that aborts is left out. Prints the
+# gap used.
 measure() {
     local count=$1 gap=$2 first=$3 tries=$4
     while [ "$tries" -gt 0 ]; do
