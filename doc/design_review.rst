@@ -221,7 +221,7 @@ given there.
      - MN1's source moved to WWL (``mn1_source`` in the block dict). With the
        VSS cell the write after an access needed a wait of 2.82 us nominal
        (``tools/recovery_study.sh``). Over 40 samples no wait was enough,
-       because two samples fail even from standby, and 40 of 40 samples at
+       because three samples fail even from standby, and 40 of 40 samples at
        ss -40 C failed one cycle after an access. With WWL the slowest write of the
        six is 1.21 ns at ss -40 C, and 1.74 ns over 80 samples.
      - rows ``write_cell`` and ``write_cell_mc``, met;
