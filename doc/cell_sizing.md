@@ -194,7 +194,7 @@ After a read or a write, RWL falls and the high node N2 can only discharge throu
 
 With WWL low the two cells are the same circuit, and the extraction adds no resistance, so the DC figures agree exactly. Their samples differ because the devices are numbered differently. In a write of "0" with RWL high, MN1 of the WWL cell conducts from WWL into N1 against MW, and N1 sits at the divider of the two, 0.37 V or more under the trip point. WWL must stay high until N2 is below MN1's threshold, or MN1 would pull a half-written "1" back down when its source returns to 0. The bench holds WWL for one cycle after RWL rises, and a write of "1" that meets 2.0 ns has N2 under 10 % of VDD by then.
 
-The VSS cell needs a recovery time instead. `tools/recovery_study.sh` repeats the bench at ss -40 C over the wait from the end of the access to WWL (commit 4631753, VSS cell, pull-ups 1.20/0.13 um, MW 0.50/0.50 um). The write of "1" meets 2.0 ns only after 2.82 us, after a read and after a write alike, nominal, with N2 still at 0.356 V at the start. Over the 40 samples no wait is enough. Samples 11, 30 and 34 fail the write of "1" even from a settled standby, and sample 14 takes 2.38 to 2.42 ns there (20 ps steps), so those samples have no recovery time at all. Of the recoverable samples, sample 31 still takes 2.10 ns after an access at 30 us (50 ps steps). Of the other samples, 19 of 40 still fail one way or the other at 2 us, 16 at 5 us, 11 of 35 at 10 us and 5 of 31 at 20 us, where the study was stopped (steps of 20 ps up to 10 us and 50 ps at 20 us). The bench aborted with "Timestep too small" at the WBL edge before the write for waits of 100 ns, 200 ns and 50 us. That is a weakness of the deck at long waits. The stopped run can print 0 ns from the measures it never reached. `signoff` voids a run with an ngspice error, but a reading of the log by hand must drop such runs, as `tools/recovery_study.sh` does. The default wait of 2 ns that `signoff run` uses is not affected. A sensor hub that wakes for microseconds would meet such a refusal often, and the sequencer would have to track the last access of every row.
+The VSS cell needs a recovery time instead. `tools/recovery_study.sh` repeats the bench at ss -40 C over the wait from the end of the access to WWL (commit 4631753, VSS cell, pull-ups 1.20/0.13 um, MW 0.50/0.50 um). The write of "1" meets 2.0 ns only after 2.82 us, after a read and after a write alike, nominal, with N2 still at 0.356 V at the start. Over the 40 samples no wait is enough. Samples 11, 30 and 34 fail the write of "1" even from a settled standby, and sample 14 takes 2.38 to 2.42 ns there (20 ps steps), so those samples have no recovery time at all. Counting those four, 19 of 40 samples still fail after an access at 2 us, 16 at 5 us, 11 of the 35 run at 10 us and 5 of the 31 run at 20 us (steps of 20 ps up to 10 us and 50 ps above). Of the recoverable samples, sample 31 still takes 2.10 ns after an access at 30 us, where the study was stopped. The bench aborted with "Timestep too small" at a source edge for waits of 90 to 250 ns with 20 ps steps and for 50 us with 50 ps steps. That is a weakness of the deck at long waits. The stopped run can print 0 ns from the measures it never reached. `signoff` voids a run with an ngspice error, but a reading of the log by hand must drop such runs, as `tools/recovery_study.sh` does. The default wait of 2 ns that `signoff run` uses is not affected. A sensor hub that wakes for microseconds would meet such a refusal often, and the sequencer would have to track the last access of every row.
 
 We chose MN1's source on WWL. It writes every value from every start at every corner and sample, it costs nothing in retention or standby power, and the write of "0" keeps a wide margin to the trip point. The price is 0.51 um of width for the diffusion break (section "MN1's source") and the MN1 current of a whole row in the WWL driver while a word of zeros is written. `lcsram_bit_alt` keeps the VSS cell buildable, and it passes drc, lvs and pex in `signoff run signoff/lcsram.toml`.
 
