@@ -102,7 +102,7 @@ test mw-study-no-size {a study with no size stops} -body {
     tool mw_study.sh test_mw
 } -result {2 {mw_study: no size given}}
 
-# One size folder with the four tables; a garbled write table must fail
+# One size folder with the five tables; a garbled write table must fail
 proc fake_study {root garble} {
     set folder [file join $root build study test_mw_summary 0.50_0.50 tables]
     file delete -force [file join $root build study test_mw_summary]
@@ -113,7 +113,8 @@ proc fake_study {root garble} {
     }
     foreach {name text} [list write_ss.txt $writes write_sf.txt $writes \
         drv.txt "run retention_v lobe0_270_mv\nfs 0.215 30\nfs_sample_1 0.22 20\nfs_sample_2 0.25 10" \
-        wbl_hold.txt "run survive_us kept_dc\nfs 50 1"] {
+        wbl_hold.txt "run survive_us kept_dc\nfs 50 1" \
+        leak.txt "run ratio_0 ratio_1\ntt 7.05 103.8"] {
         set channel [open [file join $folder $name] w]
         puts $channel $text
         close $channel
@@ -125,7 +126,7 @@ test mw-summary-line {a size gives its write, retention, lobe sigma and hold fig
 } -body {
     set code [catch {exec python3 [file join $root tools mw_summary.py] [file join $root build study test_mw_summary]} output]
     list $code [lindex [split $output \n] end]
-} -result {0 {0.50/0.50 |  0.900  1.200  2.100   1 |  0.900  1.200  2.100   1 | 0.215 0.250  30.00  7.07  4.24 |  50.000 1}}
+} -result {0 {0.50/0.50 |  0.900  1.200  2.100   1 |  0.900  1.200  2.100   1 | 0.215 0.250  30.00  7.07  4.24 |  50.000 1 |   7.05 103.80}}
 
 test mw-summary-garbled {a table line with too few fields fails} -setup {
     fake_study $root 1

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Usage: tools/mw_study.sh NAME W/L ...
 # For each write device size, a copy of the project at REV (default HEAD) in
-# build/study/NAME/W_L runs the retention, write and WBL-hold benches on the
+# build/study/NAME/W_L runs the retention, write, WBL-hold and leak benches on the
 # extracted cell with 40 mismatch samples where the rows use them, and
 # tools/mw_summary.py prints one line a size. PULL_UP=W also sets the
 # pull-up width.
@@ -44,6 +44,8 @@ for size in "$@"; do
         done
         signoff sim signoff/lcsram.toml wbl_hold --corner fs --samples 0 >build/wbl_hold.log 2>&1 || true
         python3 tools/run_table.py wbl_hold lost survive_us kept_dc n1_dc_v >tables/wbl_hold.txt
+        signoff sim signoff/lcsram.toml leak --corner tt --samples 0 >build/leak.log 2>&1 || true
+        python3 tools/run_table.py leak cell_pw_0_float cell_pw_1_float ratio_0 ratio_1 standby_ratio >tables/leak.txt
     )
 done
 python3 "$root/tools/mw_summary.py" "$root/build/study/$name"

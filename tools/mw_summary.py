@@ -43,7 +43,7 @@ def main(argv):
         return 1
     print("# MW W/L | ss -40 C write of 1: standby, after access, worst of samples (slowest of six), samples over 2 ns"
           " | sf -40 C the same | fs 125 C 1.32 V: retention nominal, worst; lobe0 at 0.27 V nominal, sigma, lobe/sigma"
-          " | WBL held at 0: survive_us, kept in DC")
+          " | WBL held at 0: survive_us, kept in DC | tt 27 C standby ratio of a stored 0, of a stored 1")
     for folder in folders:
         w, l = folder.name.split("_")
         tables = folder / "tables"
@@ -55,8 +55,10 @@ def main(argv):
         sigma = statistics.stdev(lobes) if len(lobes) > 1 else float("nan")
         lobe = drv_nominal["lobe0_270_mv"]
         hold, _ = table(tables / "wbl_hold.txt")
+        leak, _ = table(tables / "leak.txt")
         print(f"{w}/{l} | {ss} | {sf} | {drv_nominal['retention_v']:.3f} {worst_retention:.3f}"
-              f" {lobe:6.2f} {sigma:5.2f} {lobe / sigma:5.2f} | {hold['survive_us']:7.3f} {int(hold['kept_dc'])}")
+              f" {lobe:6.2f} {sigma:5.2f} {lobe / sigma:5.2f} | {hold['survive_us']:7.3f} {int(hold['kept_dc'])}"
+              f" | {leak['ratio_0']:6.2f} {leak['ratio_1']:6.2f}")
     return 0
 
 
