@@ -17,7 +17,8 @@ proc figure {figures name} {
         error "no figure $name"
     }
     set value [dict get $figures $name]
-    if {![string is double -strict $value]} {
+    # Tcl takes nan and inf for doubles, and ngspice prints them for a failed measure
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "$name = $value is not a number"
     }
     return $value

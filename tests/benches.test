@@ -30,13 +30,14 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
     cd $here
     file delete -force [file join [temporaryDirectory] read_vtc.txt] [file join [temporaryDirectory] hold_vtc.txt]
     file delete $deck
-    # the slowest write is picked after the run, as signoff's post does
-    if {$bench eq "write_cell" && $case ne ""} {
+    # figures picked after the run, as signoff's post does
+    set posts {write_cell write_worst.tcl leak leak_ratio.tcl}
+    if {[dict exists $posts $bench] && $case ne ""} {
         set saved [file join [temporaryDirectory] $bench-$case.log]
         set channel [open $saved w]
         puts $channel $log
         close $channel
-        catch {exec tclsh [file join $root benches write_worst.tcl] $saved 2>@1} picked
+        catch {exec tclsh [file join $root benches [dict get $posts $bench]] $saved 2>@1} picked
         append log \n$picked
         file delete $saved
     }
@@ -221,6 +222,37 @@ test drv-check-no-cell {a deck with no cell prints no figure} -body {
 
 test drv-no-cell {a deck with no cell prints no figure} -body {
     figures drv ""
+} -result {}
+
+# The stand-in draws 90 pW from WBL and 100 pW from VDD in every case, 100 pW
+# more from RBL when it is precharged, and V(RWL)^2 / r0 for a stored 0 or
+# V(RWL)^2 / r1 for a stored 1. A ratio R needs 1 / r = 190 (R - 1) / (1440 - 90 R)
+# in nS: 0.542797 G for 7.99x, 0.539905 G for 8.01x, 0.172249 G for 12x.
+proc leak {r0 r1} {
+    set result [figures leak fake_leak 1.2 [list r0 $r0 r1 $r1]]
+    list [dict get $result ratio_0] [dict get $result ratio_1] [dict get $result standby_ratio]
+}
+
+test leak-zero-under {a stored 0 at 7.99x and a stored 1 at 12x give 7.99x} -body {
+    leak 0.542797G 0.172249G
+} -result {7.99 12 7.99}
+
+test leak-one-under {a stored 0 at 12x and a stored 1 at 7.99x give 7.99x} -body {
+    leak 0.172249G 0.542797G
+} -result {12 7.99 7.99}
+
+test leak-just-over {a stored 0 at 8.01x gives 8.01x} -body {
+    leak 0.539905G 0.172249G
+} -result {8.01 12 8.01}
+
+test leak-pins {RBL precharged adds its 100 pW, and the floating stored 0 draws 90 + 100 + 165.8 pW} -body {
+    set result [figures leak fake_leak 1.2 {r0 0.542797G r1 0.172249G}]
+    list [dict get $result cell_pw_0_float] [format %.4g [expr {[dict get $result cell_pw_0_pre] - [dict get $result cell_pw_0_float]}]] \
+        [dict get $result held_0_vdd] [dict get $result held_1_float]
+} -result {355.8 100 1 1}
+
+test leak-no-cell {a deck with no cell prints no figure} -body {
+    figures leak ""
 } -result {}
 
 # Every transient under benches/ and tools/ starts from an operating point
