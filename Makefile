@@ -51,8 +51,8 @@ klayout-lvs: layout netlist
 # Own layout checks. LU.b and wide metal run on every cell, the guard ring and
 # taps on every tile. A tile is written NAME:PITCH with its tap pitch in um.
 CHECK_CELLS ?= $(LAYOUTS)
-# 8 columns of 4.06 um and one 1.20 um strip
-TILES ?= lcsram_array16x16:33.68
+# 8 columns of 4.03 um and one 1.20 um strip
+TILES ?= lcsram_array16x16:33.44
 TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
 .PHONY: check
 check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)

@@ -30,12 +30,17 @@ op
 let rail = v(vdd)
 let low = v(vreg)
 let top = rail - 5m
+let near = 0
 
 * i(vn1) is the current that the cell drives out of N1 into the sweep. The
 * level that the write holds N1 at is the falling crossing nearest the old
 * value: the first for a written 1, the last for a written 0. The probe is
 * forced past the written rail, where every device on N1 has no voltage
-* across it, so a write that takes N1 all the way crosses there.
+* across it, so a write that takes N1 all the way crosses there. The trip
+* current is the weakest push toward the written value between the old value
+* and the switching point, negative where the latch holds N1 back. The
+* search reaches half a sweep step past the switching point, because meas
+* leaves out a point that lies exactly on its bound.
 
 * RWL at VCC: a written 1, with the switching point (N2 equal to N1)
 alterparam rwl0=$&low
@@ -44,12 +49,13 @@ reset
 dc Vn1 0 $&rail 1m
 meas dc write_switch when v(xbit.n2)=v(xbit.n1)
 let switch = write_switch
+let near = switch + 0.5m
 let probe = i(vn1) * (v(xbit.n1) lt top) - (v(xbit.n1) ge top)
 meas dc write_held1 when probe=0 fall=1
-meas dc write_at1 find i(vn1) at=$&switch
+meas dc write_push1 min i(vn1) from=0 to=$&near
 let held = write_held1
 let trip_mv = 1000 * (held - switch)
-let trip_ua = 1e6 * write_at1
+let trip_ua = 1e6 * write_push1
 echo "write_switch_v = $&switch"
 echo "write1_level_v = $&held"
 echo "write1_trip_mv = $&trip_mv"
@@ -61,10 +67,12 @@ reset
 dc Vn1 0 $&rail 1m
 let probe = i(vn1) * (v(xbit.n1) gt 5m) + (v(xbit.n1) le 5m)
 meas dc write_held0 when probe=0 fall=last
-meas dc write_at0 find i(vn1) at=$&switch
+let push = -i(vn1)
+let near = switch - 0.5m
+meas dc write_push0 min push from=$&near to=$&top
 let held = write_held0
 let margin = 1000 * (switch - held)
-let current = -1e6 * write_at0
+let current = 1e6 * write_push0
 echo "write0_level_v = $&held"
 echo "write0_trip_mv = $&margin"
 echo "write0_trip_ua = $&current"
@@ -86,12 +94,13 @@ reset
 dc Vn1 0 $&rail 1m
 meas dc flip_switch when v(xbit.n2)=v(xbit.n1)
 let switch = flip_switch
+let near = switch + 0.5m
 let probe = i(vn1) * (v(xbit.n1) lt top) - (v(xbit.n1) ge top)
 meas dc flip_held1 when probe=0 fall=1
-meas dc flip_at1 find i(vn1) at=$&switch
+meas dc flip_push1 min i(vn1) from=0 to=$&near
 let held = flip_held1
 let trip_mv = 1000 * (held - switch)
-let trip_ua = 1e6 * flip_at1
+let trip_ua = 1e6 * flip_push1
 echo "flip_switch_v = $&switch"
 echo "flip1_level_v = $&held"
 echo "flip1_trip_mv = $&trip_mv"

@@ -255,6 +255,79 @@ test leak-no-cell {a deck with no cell prints no figure} -body {
     figures leak ""
 } -result {}
 
+# Each stand-in holds one value, so the reads of the other value count as lost
+test disturb-kept {a stored 1 that is read back as 1 is no flip} -body {
+    set result [figures disturb fake_bit_kept 1.32]
+    list [dict get $result lost1_reads1] [dict get $result lost1_reads16] [dict get $result flips] [dict get $result flips_0]
+} -result {0 0 0 2}
+
+test disturb-lost {a stored 1 that is read back as 0 flips under one read and under 16} -body {
+    set result [figures disturb fake_bit_lost 1.32]
+    list [dict get $result lost1_reads1] [dict get $result lost1_reads16] [dict get $result flips] [dict get $result flips_0]
+} -result {1 1 2 0}
+
+# A read holds RBL under 0.75 V for 1 us and half of each 0.1 ns edge
+proc disturbed {flip_us {dip 0}} {
+    set result [figures disturb fake_disturb 1.08 [list flip_us $flip_us dip $dip]]
+    list [dict get $result lost1_reads1] [dict get $result lost1_reads16] [dict get $result flips]
+}
+
+test disturb-sixteen {a 1 lost after 8 us of RBL low survives one read and not 16} -body {
+    disturbed 8
+} -result {0 1 1}
+
+test disturb-window-short {a 1 lost after 0.99 us of RBL low is lost in one read} -body {
+    disturbed 0.99
+} -result {1 1 2}
+
+test disturb-window-long {a 1 lost after 1.01 us of RBL low survives one read} -body {
+    disturbed 1.01
+} -result {0 1 1}
+
+test disturb-dip {N1 dipping by half of its 0.3 V while RBL is at VCC prints 150 mV} -body {
+    dict get [figures disturb fake_disturb 1.08 {flip_us 100 dip 0.5}] n1_low1_reads16_mv
+} -result 150
+
+test disturb-no-cell {a deck with no cell prints no figure} -body {
+    figures disturb ""
+} -result {}
+
+# The stand-in switches at 0.15 V with RWL at VCC and at 0.54 V with RWL at
+# VDD, and drives (level - N1) / 10 kohm out of N1, so a level 1 mV past the
+# switching point gives 1 mV and 0.1 uA.
+proc trips {hi lo flip_hi} {
+    set result [figures ncurve fake_ncurve 1.08 [list hi $hi lo $lo flip_hi $flip_hi]]
+    set picked {}
+    foreach name {write1_trip_mv write0_trip_mv write_trip_mv write_trip_ua flip1_trip_mv flip1_trip_ua} {
+        lappend picked [dict get $result $name]
+    }
+    set picked
+}
+
+test ncurve-one-smaller {a written 1 with the smaller margin sets the write figures} -body {
+    trips 0.2 0.03 0.8
+} -result {50 120 50 5 260 26}
+
+test ncurve-zero-smaller {a written 0 with the smaller margin sets the write figures} -body {
+    trips 0.4 0.1 0.8
+} -result {250 50 50 5 260 26}
+
+test ncurve-one-short {a written 1 held 1 mV under the switching point gives -1 mV and -0.1 uA} -body {
+    trips 0.149 0.03 0.541
+} -result {-1 120 -1 -0.1 1 0.1}
+
+test ncurve-zero-short {a written 0 held 1 mV over the switching point gives -1 mV} -body {
+    lrange [trips 0.2 0.151 0.539] 1 4
+} -result {-1 -1 -0.1 -1}
+
+test ncurve-all-the-way {a write that takes N1 to the rail is held 5 mV short of it} -body {
+    dict get [figures ncurve fake_ncurve 1.08 {hi 0.2 lo 0.03 flip_hi 2.0}] flip1_level_v
+} -result 1.075
+
+test ncurve-no-cell {a deck with no cell prints no figure} -body {
+    figures ncurve ""
+} -result {}
+
 # Every transient under benches/ and tools/ starts from an operating point
 test no-uic {no deck under benches or tools starts a transient with uic} -body {
     set decks [lsort [concat [glob -nocomplain -directory [file join $root benches] *.sp] [glob -nocomplain -directory [file join $root tools] *.sp]]]

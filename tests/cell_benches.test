@@ -93,10 +93,11 @@ test drv-check-long-tt {over 200 us at tt 27 C both values are kept above the re
     retention_check tt 27 200u
 } -result {above 1 1 weak_below 0 0 strong_held 1}
 
-# The paper's topology, MN1's source on VSS, fails the write of 1 one cycle
-# after a read at ss -40 C, and the bench must say so. The schematic netlist
-# of that variant is made from a copy of the block dict.
-test write-paper-topology-fails {the write of 1 after a read with MN1 on VSS reports the window end at ss -40 C} -body {
+# The paper's topology, MN1's source on VSS, in a copy of the configuration
+# with the schematic netlist made from a copy of the block dict. Returns the
+# folder.
+proc paper_topology {} {
+    global root
     set work [file join [temporaryDirectory] paper_topology]
     file delete -force $work
     file mkdir [file join $work netlist]
@@ -112,16 +113,57 @@ test write-paper-topology-fails {the write of 1 after a read with MN1 on VSS rep
     puts $channel $text
     close $channel
     exec tclsh [file join $root netlist netlister.tcl] $block lcsram_bit [file join $work netlist lcsram_bit.spice]
-    set here [pwd]
-    cd $work
-    catch {exec signoff sim signoff/lcsram.toml write_cell --schematic --corner ss --samples 0 --at temp=-40 --at vdd=1.08 2>@1} output
-    cd $here
-    set found [regexp {write1_after_read_ns=([-+.0-9eE]+)} $output -> figure]
     set channel [open [file join $work netlist lcsram_bit.spice]]
     set paper [regexp -line {^XMN1 N1 N2 VSS VSS } [read $channel]]
     close $channel
+    if {!$paper} {
+        return -code error "the copy's netlist does not have MN1's source on VSS"
+    }
+    return $work
+}
+
+# FIGURE of BENCH on the paper topology's schematic at ss -40 C, 1.08 V
+proc paper_figure {work bench figure} {
+    set here [pwd]
+    cd $work
+    catch {exec signoff sim signoff/lcsram.toml $bench --schematic --corner ss --samples 0 --at temp=-40 --at vdd=1.08 2>@1} output
+    cd $here
+    if {![regexp "$figure=(\[-+.0-9eE\]+)" $output -> value]} {
+        return -code error "$bench printed no $figure\n$output"
+    }
+    return $value
+}
+
+# The paper's topology fails the write of 1 one cycle after a read at ss
+# -40 C, and the bench must say so.
+test write-paper-topology-fails {the write of 1 after a read with MN1 on VSS reports the window end at ss -40 C} -body {
+    set work [paper_topology]
+    set figure [paper_figure $work write_cell write1_after_read_ns]
     file delete -force $work
-    list $paper $found [expr {$found ? $figure : {}}]
-} -result {1 1 4.575}
+    set figure
+} -result 4.575
+
+# The N-curve with RWL at VDD shows no trip for a written 1 on the paper's
+# topology, where MN1 holds N1 down, and the write bench must fail there too.
+# The chosen cell trips, and the write_cell and flip_trip rows hold it.
+test ncurve-no-trip-fails-write {with MN1 on VSS the RWL-high N-curve shows no trip and the write bench fails at ss -40 C} -body {
+    set work [paper_topology]
+    set trip [paper_figure $work ncurve flip1_trip_mv]
+    set write [paper_figure $work write_cell write_ns]
+    file delete -force $work
+    list [expr {$trip < 0 ? "no trip" : "trips at $trip mV"}] [expr {$write > 2.0 ? "fails" : "writes in $write ns"}]
+} -result {{no trip} fails}
+
+# The floating standby power of a stored 0 against VCC times the currents
+# that MW carries from WBL and both pull-ups from RWL, at tt 27 C. The n-well
+# junctions and the gates draw the rest, about 1 %.
+test leak-hand {the floating power of a stored 0 agrees within 5 % with 0.3 V times the currents of MW, MP1 and MP2} -body {
+    set parts [sim leak_parts tt --schematic --at temp=27]
+    set leak [sim leak tt --schematic --at temp=27]
+    set hand [expr {0.3 * ([dict get $parts mw_pa] + [dict get $parts mp1_pa] + [dict get $parts mp2_pa])}]
+    set bench [dict get $leak cell_pw_0_float]
+    set off [expr {abs($hand - $bench) / $bench}]
+    expr {$off < 0.05 ? "agrees" : "differs: bench $bench pW, hand $hand pW"}
+} -result agrees
 
 cleanupTests
