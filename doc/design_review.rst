@@ -49,8 +49,14 @@ covers the case. Where that test is not built yet, the finding has a row
      - high
      - The ratio is taken at the cell's own pins. Driver standby power is
        reported per row, and the block's standby power is a stretch row. The
-       RWL driver gets a stacked or long-channel output stage.
-     - ``leak`` (``standby_ratio``), ``standby`` (``block_nw``)
+       RWL driver gets a stacked or long-channel output stage. On the
+       extracted cell the stored "0" then gave 7.05x with MW at 0.50/0.50 um,
+       because MW leaks from WBL into N1. The MW study of doc/cell_sizing.md
+       (section "Standby power") set MW to 0.70/0.30 um, which gives 8.48x
+       and keeps every write and retention row.
+     - ``standby_ratio`` from ``benches/leak.sp``, met; ``leak-hand`` in
+       ``tests/cell_benches.test``; ``standby`` (``block_nw``) is not built
+       yet
    * - 4
      - A sleeping bank with RBL floating drifts to mid-rail within a
        millisecond, and the static sense inverter then draws 2 to 22 uA per
@@ -75,8 +81,12 @@ covers the case. Where that test is not built yet, the finding has a row
      - The isolation bench adds a read of "1" with all 16 cells holding "1"
        and RBL held low for the longest read window. A cell-level disturb
        bench runs the case over 40 mismatch samples. The sequencer
-       re-precharges RBL as soon as the data is latched.
-     - ``isolation``, ``read_disturb``
+       re-precharges RBL as soon as the data is latched. On the extracted
+       cell with the 1.50 um pull-ups N1 dips to 234 mV at the lowest of 40
+       samples at tt, under one read of 1 us and under 16 in a row, and no
+       value is lost.
+     - ``read_disturb`` from ``benches/disturb.sp``, met; ``isolation`` is
+       not built yet
    * - 7
      - With one compare device missing, the mismatch line never crosses the
        trip, the measure fails and the void run does not count as a catch.

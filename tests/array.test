@@ -121,7 +121,7 @@ test guard-ring-checks {a ring too narrow for its contacts, off grid or around n
 } -result {ok {guard_ring: width = 0.295 is under the 0.300 um of a contact and its enclosure} {guard_ring: 10.002 is off the 0.005 um grid} {guard_ring: box = 0 0 0 10 is empty}}
 
 test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is clean} -body {
-    # 2 strips of 1.20 and 2 columns of 4.06 = 10.52 wide, 2 rows of the leaf's
+    # 2 strips of 1.20 and 2 columns of 4.03 = 10.46 wide, 2 rows of the leaf's
     # height, then 0.80 gap and 0.30 ring on every side; three leaves of six devices
     foreach cell {lcsram_bit lcsram_bit_wire lcsram_tap} {
         file copy -force [file join $root build mag $cell.mag] [temporaryDirectory]
@@ -159,28 +159,29 @@ test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is
         file delete $file
     }
     set result
-} -result {{-1.100 -1.100 11.620 8.460 8.460} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
+} -result {{-1.100 -1.100 11.560 8.660 8.660} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
 
 test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     # left and bottom: 0.80 gap + 0.30 ring + 0.60 pins = 1.70 outside the core;
-    # right 68.56 + 1.10, top 16 x 3.68 = 58.88 + 1.10
+    # right 68.08 + 1.10, top 16 x 3.78 = 60.48 + 1.10
     set channel [open [file join $root build lcsram_array16x16.layout.log]]
     set log [read $channel]
     close $channel
     regexp -line {^make_layout: lcsram_array16x16 (.*) um, magic drc (\d+)$} $log -> extents count
     list $extents $count
-} -result {{-1.700 -1.700 69.660 59.980} 0}
+} -result {{-1.700 -1.700 69.180 61.580} 0}
 
 test array-latchup-hand {the worst LU.b distance on the array is the hand figure} -body {
     # Every leaf holds a substrate tie row on its VSS edge, so the farthest N+
-    # is the top of MR, not a point between the tap strips: 0.15 + 0.33 tie
-    # to FET + 0.60 MR = 1.08 um, less the tie row's top at 0.15 = 0.93 um.
-    # A tieless leaf would be set by the 33.68 um tap pitch instead.
+    # is the top of MW, the widest NMOS, not a point between the tap strips:
+    # 0.15 + 0.33 tie to FET + 0.70 MW = 1.18 um, less the tie row's top at
+    # 0.15 = 1.03 um. A tieless leaf would be set by the 33.44 um tap pitch
+    # instead.
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
     catch {exec $python [file join $root checks latchup_check.py] \
         [file join $root build gds lcsram_array16x16.gds] lcsram_array16x16 2>@1} log
     regexp -line {worst N\+ to substrate tie (\S+) um} $log -> worst
-    expr {abs($worst - (0.15 + 0.33 + 0.60 - 0.15)) <= 0.002}
+    expr {abs($worst - (0.15 + 0.33 + 0.70 - 0.15)) <= 0.002}
 } -result 1
 
 test array-ports {the array's ports are in netlist order} -body {

@@ -62,17 +62,21 @@ proc pitch {block cell {fresh 1}} {
 }
 
 test layout-pitch {the pitch of each variant is the hand sum of the rules at the dict's sizes} -body {
-    # VSS width: 0.105 edge, 0.07 + 0.16 N2 contact, 0.14 to the gate, 0.13 gate,
-    # 0.14 + 0.16 + 0.14 VSS contact, 0.13 gate, 0.14 + 0.16 N1 contact, 0.11,
-    # 0.50 MW, 0.11 + 0.16 + 0.07 WBL contact, 0.21 diffusion space,
-    # 0.07 + 0.16 + 0.11 RBL contact, 0.13 MR, 0.11 + 0.16 + 0.07 VCC contact, 0.105 edge = 3.55
+    # VSS width with an MW of L 0.50: 0.105 edge, 0.07 + 0.16 N2 contact, 0.14 to
+    # the gate, 0.13 gate, 0.14 + 0.16 + 0.14 VSS contact, 0.13 gate, 0.14 + 0.16
+    # N1 contact, 0.11, 0.50 MW, 0.11 + 0.16 + 0.07 WBL contact, 0.21 diffusion
+    # space, 0.07 + 0.16 + 0.11 RBL contact, 0.13 MR, 0.11 + 0.16 + 0.07 VCC
+    # contact, 0.105 edge = 3.55. The dict's MW of L 0.30 is 0.20 shorter, but
+    # the WBL contact is then held by the Metal2 space to the WWL via stack, which
+    # gives back 0.17: 3.52
     # WWL width: the VSS contact and MN1's WWL contact each keep 0.14 to their
     # gate, 0.07 enclosure and 0.21 diffusion break between them,
-    # so the gates stand 0.95 apart and not 0.44, and the cell is 4.06
-    # height of both: 0.15 half tie, 0.33 tie to FET, 0.60 MR, 0.31 + 0.31 n-well edges,
-    # 1.50 pull-up, 0.33 FET to tie, 0.15 half tie = 3.68
+    # so the gates stand 0.95 apart and not 0.44, and the cell is 4.03
+    # height of both: 0.15 half tie, 0.33 tie to FET, 0.70 MW (wider than the
+    # 0.60 MR), 0.31 + 0.31 n-well edges, 1.50 pull-up, 0.33 FET to tie,
+    # 0.15 half tie = 3.78
     list [pitch [study_block study_vss VSS] lcsram_bit] [pitch [study_block study_wwl WWL] lcsram_bit]
-} -result {{0 3.550 3.680 0} {0 4.060 3.680 0}}
+} -result {{0 3.520 3.780 0} {0 4.030 3.780 0}}
 
 test layout-alt {lcsram_bit_alt is the bit cell with the other source of MN1} -body {
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -103,7 +107,7 @@ test layout-mirror {each variant mirrored about X and Y in a 2x2 has no Magic ru
         lappend result [list $x2 $y2 $count]
     }
     set result
-} -result {{7.305 7.51 0} {8.325 7.51 0}}
+} -result {{7.245 7.71 0} {8.265 7.71 0}}
 
 test layout-study-sizes {the retention study's corner sizes draw with no Magic rule error} -body {
     # Only the PMOS strip grows with the pull-up, so the height is 2.48 + (w - 0.30).

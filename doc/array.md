@@ -4,9 +4,9 @@
 
 ## Floorplan
 
-The tiler places the bit cell on its abutment box (4.06 x 3.68 um). The array always tiles `lcsram_bit`, which is drawn with the source of MN1 that the block dict's `mn1_source` selects, today WWL. Every other row is mirrored about X, so a row pair shares the VDD rail, the n-well and its tie row, and neighbouring pairs share the VSS rail and its substrate tie row. Every other column is mirrored about Y. Columns 0 and 1 then meet on the edge that carries MR's VCC source, and columns 1 and 2 on the edge beside N2.
+The tiler places the bit cell on its abutment box (4.03 x 3.78 um). The array always tiles `lcsram_bit`, which is drawn with the source of MN1 that the block dict's `mn1_source` selects, today WWL. Every other row is mirrored about X, so a row pair shares the VDD rail, the n-well and its tie row, and neighbouring pairs share the VSS rail and its substrate tie row. Every other column is mirrored about Y. Columns 0 and 1 then meet on the edge that carries MR's VCC source, and columns 1 and 2 on the edge beside N2.
 
-A tap strip `lcsram_tap` (1.20 um wide) stands before column 0, between columns 7 and 8, and after column 15, which is a tap pitch of 8 x 4.06 + 1.20 = 33.68 um. The strips always meet the N2 edges of their neighbours, because the tiler refuses an odd strip spacing or column count with mirrored columns. A strip continues the leaf's substrate and n-well tie rows, adds a substrate tie column and an n-well tie column, and carries three Metal2 straps through the array:
+A tap strip `lcsram_tap` (1.20 um wide) stands before column 0, between columns 7 and 8, and after column 15, which is a tap pitch of 8 x 4.03 + 1.20 = 33.44 um. The strips always meet the N2 edges of their neighbours, because the tiler refuses an odd strip spacing or column count with mirrored columns. A strip continues the leaf's substrate and n-well tie rows, adds a substrate tie column and an n-well tie column, and carries three Metal2 straps through the array:
 
 | Strap | Joined to | Leaves the array |
 |---|---|---|
@@ -27,9 +27,9 @@ A closed guard ring (P+ diffusion with contacts and Metal1, 0.30 um wide) runs 0
 
 | Figure | Value | Run |
 |---|---|---|
-| Tiled core | 68.56 x 58.88 um, 15.77 um2 per bit | `make layout` |
-| Whole tile with ring and pin stubs | 71.36 x 61.68 um, 17.19 um2 per bit | `make layout` |
-| Area that signoff reports | 4405.5 um2 | `signoff run signoff/lcsram.toml` at commit 6467ae8 |
+| Tiled core | 68.08 x 60.48 um, 16.08 um2 per bit | `make layout` |
+| Whole tile with ring and pin stubs | 70.88 x 63.28 um, 17.52 um2 per bit | `make layout` |
+| Area that signoff reports | 4489.3 um2 | `signoff run signoff/lcsram.toml` at commit bde5a9a |
 
 ## Magic's pSD between facing n-ties
 

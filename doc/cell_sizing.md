@@ -1,6 +1,6 @@
 # lcsram_bit: layout and sizing
 
-`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are held in `blocks/lcsram16x16.tcl`. The plan started from pull-ups of 0.30/0.13 um and pull-downs of 0.15/0.13 um, and the retention study below widened both. The write study moved MN1's source from VSS to the row's WWL and widened the pull-ups once more, to 1.50 um.
+`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are held in `blocks/lcsram16x16.tcl`. The plan started from pull-ups of 0.30/0.13 um and pull-downs of 0.15/0.13 um, and the retention study below widened both. The write study moved MN1's source from VSS to the row's WWL and widened the pull-ups once more, to 1.50 um, and the standby study set MW to 0.70/0.30 um.
 
 | Device | Model | Drain | Gate | Source | Bulk | W/L (um) |
 |---|---|---|---|---|---|---|
@@ -8,7 +8,7 @@
 | MN1 | sg13_lv_nmos | N1 | N2 | WWL (VSS in `lcsram_bit_alt`) | VSS | 0.30/0.13 |
 | MP2 | sg13_lv_pmos | N2 | N1 | RWL | VDD | 1.50/0.13 |
 | MN2 | sg13_lv_nmos | N2 | N1 | VSS | VSS | 0.30/0.13 |
-| MW | sg13_lv_nmos | WBL | WWL | N1 | VSS | 0.50/0.50 |
+| MW | sg13_lv_nmos | WBL | WWL | N1 | VSS | 0.70/0.30 |
 | MR | sg13_lv_nmos | RBL | N1 | VCC | VSS | 0.60/0.13 |
 
 ## Floorplan
@@ -34,7 +34,7 @@ The rebuild on the primitives left the GDS unchanged at the dict's sizes. A merg
 
 The block dict's `mn1_source` puts MN1's source either on VSS, as in the paper, or on the row's WWL, which is the first write remedy of the plan. The write study below chose WWL. `lcsram_bit` is drawn and netlisted with the dict's choice and `lcsram_bit_alt` with the other one, so that both variants pass drc, lvs and pex in `signoff run`. Only MN1's source moves. Its bulk stays on VSS, and both cells have the same ports in the same order.
 
-With MN1's source on WWL, MN1 and MN2 no longer share a source. The NMOS latch strip is then drawn as two `access_stack` strips of one gate each. The first holds N2, MN2 and the VSS contact, and the second, after a 0.21 um diffusion break, holds MN1's WWL contact, MN1 and N1. Each contact keeps the latch contact gap to its gate, so the two gates stand 0.95 um apart instead of 0.44 um. The PMOS pair follows them and keeps its shared RWL contact, centred between the gates. The cell becomes 0.51 um wider, or 0.48 um where the latch contacts sit at 0.11 um. At the dict's sizes it is 4.06 x 3.68 um, against 3.55 x 3.68 um for the VSS cell. The height does not change, so one tap cell serves both.
+With MN1's source on WWL, MN1 and MN2 no longer share a source. The NMOS latch strip is then drawn as two `access_stack` strips of one gate each. The first holds N2, MN2 and the VSS contact, and the second, after a 0.21 um diffusion break, holds MN1's WWL contact, MN1 and N1. Each contact keeps the latch contact gap to its gate, so the two gates stand 0.95 um apart instead of 0.44 um. The PMOS pair follows them and keeps its shared RWL contact, centred between the gates. The cell becomes 0.51 um wider, or 0.48 um where the latch contacts sit at 0.11 um. With MW at 0.50/0.50 um it was 4.06 x 3.68 um, against 3.55 x 3.68 um for the VSS cell. With the present MW of 0.70/0.30 um the cells are 4.03 x 3.78 um and 3.52 x 3.78 um, because the wider MW raises the NMOS strip by 0.10 um. The height does not depend on MN1's source, so one tap cell serves both.
 
 The via1 on MN1's source sits low on the contact, because the N1 cross-coupling line runs one metal1 space above its pad. From there a metal2 strap runs to the via stack of the WWL gate beside MW and reaches the WWL line on metal3 through that stack's via2. A via2 of its own above the contact would come within the metal2 spacing of the RWL pad with pull-ups narrower than about 0.65 um. The VSS cell is drawn exactly as before, and `tools/gds_xor.py` finds no difference between `lcsram_bit_alt` and the cell drawn before the change.
 
@@ -65,7 +65,7 @@ All 42 combinations in the table were drawn and checked by `tools/size_sweep.sh`
 | 0.60/0.18 | 0.15/0.18 | 0.50/0.50 | 3.65 x 2.78 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
 | 0.40/0.13 | 0.30/0.13 | 0.50/0.50 | 3.55 x 2.58 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
 
-`make check` holds the guard ring and taps to its fixed tap pitch, today 33.68 um, while `tools/size_sweep.sh` uses each set's own pitch of eight leaves and one strip. `tests/layout.test` draws four of these sets, and the widest pull-up mirrored beside wire-only leaves, and requires no Magic rule error in any of them.
+`make check` holds the guard ring and taps to its fixed tap pitch, today 33.44 um, while `tools/size_sweep.sh` uses each set's own pitch of eight leaves and one strip. `tests/layout.test` draws four of these sets, and the widest pull-up mirrored beside wire-only leaves, and requires no Magic rule error in any of them.
 
 ## Wire-only leaf
 
@@ -84,7 +84,7 @@ The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties
 
 The tap column width of 0.75 um in this table is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge. The strip that the array now uses (`lcsram_tap`, see doc/array.md) is 1.20 um wide, because it also carries the VSS, VDD and VCC straps on Metal2 (three 0.20 um lines at 0.21 um spacing need 1.03 um).
 
-We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 15.77 um2 per bit at the present sizes with MN1's source on WWL and 1.50 um pull-ups (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 18.25 um2 for `lcsram_bit` (4.06 x 3.68 um at its pitch, 14.94 um2) and 16.09 um2 for `lcsram_bit_alt` (3.55 x 3.68 um, 13.06 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 16.08 um2 per bit at the present sizes with MN1's source on WWL, 1.50 um pull-ups and MW at 0.70/0.30 um (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 18.55 um2 for `lcsram_bit` (4.03 x 3.78 um at its pitch, 15.23 um2) and 16.33 um2 for `lcsram_bit_alt` (3.52 x 3.78 um, 13.31 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
 
 ## Retention and read stability
 
@@ -100,7 +100,7 @@ The benches were checked in three ways.
 | `tools/snm_square.py`, a brute-force search written apart from the bench. It finds the crossings of the two curves, and in the box between each stable point and the metastable point it tries a grid of 800 x 800 corners and halves the side until no square fits | `snm-square-agrees` in `tests/cell_benches.test`, tt 27 C, extracted cell | read 432.84 mV from the bench against 432.69 mV, hold 99.42 against 99.41 mV |
 | `benches/drv_check.sp`, a transient. It stores each value at VDD, holds the supply 10 mV above and 20 mV below the retention voltage, brings the supply back over 200 ns and reads the value. At the end of the hold it also reads which node is higher | `drv-check-*` in `tests/cell_benches.test` | see below |
 
-The transient keeps both values 10 mV above the retention voltage at fs 125 C and at tt 27 C. Below it, the value whose lobe closes first (the stored 0 at both corners) is read back wrong once the supply is restored, as the drv bench predicts. At the end of a 2 us hold, though, it is still held at both corners on the chosen cell. The high node has not come down to the supply yet (0.20 V against a supply of 0.13 V at tt, and 0.098 V over N1 at 0.047 V at fs), because it can only discharge through a pull-up whose gate is at 0. With the 1.20 um pull-ups the fs case had flipped within 2 us. Over 200 us the stored 0 is lost at both corners. The 2 us cases stay in the tests as the listed misses `esktile:test:drv-check-tt` and `esktile:test:drv-check-fs`, and the 200 us cases pass at both corners.
+The transient keeps both values 10 mV above the retention voltage at fs 125 C and at tt 27 C. Below it, the value whose lobe closes first (the stored 0 at both corners) is read back wrong once the supply is restored, as the drv bench predicts. At the end of a 2 us hold, though, it is still held at both corners on the chosen cell. The high node has not come down to the supply yet (0.20 V against a supply of 0.125 V at tt, and 0.094 V over N1 at 0.045 V at fs, with MW at 0.70/0.30 um), because it can only discharge through a pull-up whose gate is at 0. With the 1.20 um pull-ups the fs case had flipped within 2 us. Over 200 us the stored 0 is lost at both corners. The 2 us cases stay in the tests as the listed misses `esktile:test:drv-check-tt` and `esktile:test:drv-check-fs`, and the 200 us cases pass at both corners.
 
 Bringing the supply back from below the retention voltage is a race of its own. At tt a stored 1 that was still held at 0.13 V at the end of the hold flipped while the supply came back over 200 ns, and with the first cell a 10 ns edge from 0.155 V did the same. We have not traced its cause yet. The check therefore judges the value below the retention voltage at the end of the hold. Whether a row wakes cleanly from VCC is a question for the wake and isolation benches.
 
@@ -217,9 +217,9 @@ We chose MN1's source on WWL. It writes every value from every start at every co
 
 On this cell MW does move the stored-0 lobe, by 9 mV from L 0.50 to 0.20 um, unlike the 2 mV of the schematic sweep in "What sets the retention voltage", which only tried long devices. A shorter MW leaks less into N1, because the reverse short-channel effect makes the long device the leaky one, but it also passes less current in the write. With the 1.20 um pull-ups no MW reaches 3.6 sigma and still writes every sample in 2.0 ns. The sizes that write every sample stay at 3.2 to 3.3 sigma, and the sizes at 3.5 sigma or more fail 2 to 13 of the 40 samples at ss -40 C.
 
-MN1's source on WWL takes MP2 out of the write of "1", so the 1.50 um pull-ups that the retention study held back cost the write almost nothing (worst sample 1.74 ns against 1.75 ns). We took pull-ups of 1.50/0.13 um with MW at 0.50/0.50 um. The nominal lobe is 37.4 mV, or 3.6 sigma with the 40-sample sigma of 10.5 mV, and the worst write sample leaves 0.26 ns to the limit. A 0.50/0.40 um MW would add 1.2 mV of lobe for 0.14 ns of the worst write, and we kept the margin on the write, whose spread at ss -40 C is the wider of the two. The cell grows by 0.30 um in height to 4.06 x 3.68 um, and its standby power does not change (19.4 and 4.21 pW at tt 27 C against 19.3 and 4.14 pW).
+MN1's source on WWL takes MP2 out of the write of "1", so the 1.50 um pull-ups that the retention study held back cost the write almost nothing (worst sample 1.74 ns against 1.75 ns). We took pull-ups of 1.50/0.13 um with MW at 0.50/0.50 um. The nominal lobe is 37.4 mV, or 3.6 sigma with the 40-sample sigma of 10.5 mV, and the worst write sample leaves 0.26 ns to the limit. A 0.50/0.40 um MW would add 1.2 mV of lobe for 0.14 ns of the worst write, and we kept the margin on the write, whose spread at ss -40 C is the wider of the two. The cell grows by 0.30 um in height to 4.06 x 3.68 um, and its standby power does not change (19.4 and 4.21 pW at tt 27 C against 19.3 and 4.14 pW). The standby study below later changed MW to 0.70/0.30 um, and the figures of the present cell are given there.
 
-On the chosen cell `signoff run signoff/lcsram.toml` (commit 6467ae8) gives:
+On the cell chosen here `signoff run signoff/lcsram.toml` (commit 6467ae8) gave:
 
 | Row | Result |
 |---|---|
@@ -229,6 +229,85 @@ On the chosen cell `signoff run signoff/lcsram.toml` (commit 6467ae8) gives:
 | `retention`, `retention_mc` | met, 0.21 V nominal at the worst corner, 0.245 V in the worst sample at fs |
 | `read_snm` | met, 370.1 mV at ff 125 C 1.08 V |
 | `wbl_hold` | met |
+
+## Standby power
+
+`benches/leak.sp` finds the operating point of the extracted cell for each stored value in three cases and prints the power into its own pins (RWL, VCC, WWL, WBL, RBL and the n-well on VDD) as `cell_pw_V_CASE`. In the case `pre` RBL is precharged to VDD, in `float` it is left floating behind 1 Pohm, and in `vdd` RBL floats and RWL is raised to VDD. WWL is at 0, WBL at VCC, and VCC is a 0.3 V source behind 10 ohm in every case. No driver is counted. The post script `benches/leak_ratio.tcl` divides the `vdd` power by the `float` power for each stored value and prints the smaller ratio as `standby_ratio`, the figure of the specification's standby-ratio row. It fails when either value was not held in either case, when a power is missing, garbled or not positive. Its pick has its own tests (`tests/leak_ratio.test`), and stand-in cells of resistors whose ratios are 7.99x, 8.01x and 12x in both orders run the deck in `tests/benches.test`.
+
+In standby a stored "0" draws far more than a stored "1". N1 is at 0 and WBL at VCC, so MW carries its leakage from WBL into N1, and MN1 returns it to WWL at 0. A stored "1" has N1 at VCC, so MW has no voltage across it. With the MW of the write study (0.50/0.50 um) the stored "0" drew 18.8 pW against 132.7 pW with RWL at VDD, a ratio of 7.05x, which misses the 8x of the specification. The long MW is leaky because the reverse short-channel effect lowers its threshold, and the write of "1" needs exactly that.
+
+`tools/mw_study.sh ratio SIZES` (commit f64726c, with the leak bench added to the study) ran six sizes on the extracted cell with the 1.50 um pull-ups. The write columns are as in "MW against retention", and the ratio is that of a stored "0" at tt 27 C. The stored "1" gives 103.8x at every size.
+
+| MW W/L | ss -40 C: standby, after access, worst of 40 (ns) | sf -40 C: the same (ns) | Samples over 2.0 ns | Retention nominal, worst of 40 (V) | Stored-0 lobe (mV) | Lobe sigma (mV) | Lobe in sigmas | Standby ratio |
+|---|---|---|---|---|---|---|---|---|
+| 0.50/0.50 (before) | 0.93, 1.21, 1.74 | 0.74, 0.77, 0.91 | 0 | 0.21, 0.245 | 37.4 | 10.5 | 3.6 | 7.05 |
+| 0.50/0.40 | 0.94, 1.23, 1.88 | 0.74, 0.77, 0.91 | 0 | 0.205, 0.245 | 38.6 | 10.7 | 3.6 | 8.32 |
+| 0.60/0.35 | 0.93, 1.20, 1.82 | 0.73, 0.76, 0.89 | 0 | 0.205, 0.245 | 38.3 | 10.7 | 3.6 | 8.13 |
+| 0.70/0.35 | 0.91, 1.15, 1.54 | 0.72, 0.75, 0.83 | 0 | 0.21, 0.245 | 36.9 | 9.3 | 4.0 | 7.11 |
+| 0.60/0.30 | 0.95, 1.25, 1.95 | 0.74, 0.77, 0.91 | 0 | 0.205, 0.245 | 39.8 | 10.6 | 3.8 | 9.74 |
+| **0.70/0.30** | 0.93, 1.20, 1.63 | 0.73, 0.76, 0.85 | 0 | 0.205, 0.24 | 38.5 | 9.3 | 4.2 | 8.48 |
+| 0.80/0.30 | 0.92, 1.17, 1.45 | 0.73, 0.75, 0.83 | 0 | 0.21, 0.24 | 37.3 | 9.2 | 4.1 | 7.50 |
+
+The leakage of MW follows its width at a given length, so the ratio falls as MW widens, and a shorter MW leaks less but writes more slowly. We took 0.70/0.30 um. It meets the ratio with 6 % to spare, and its worst write sample (1.63 ns) and its stored-0 lobe (4.2 sigma) are both better than those of the 0.50/0.50 um device. 0.60/0.30 um would give 9.74x, but its worst write sample comes within 0.05 ns of the limit. The cell grows to 4.03 x 3.78 um.
+
+The figures of the chosen cell from `signoff run signoff/lcsram.toml` at commit bde5a9a (the rows that the MW change could move) are:
+
+| Row | Result |
+|---|---|
+| `standby_ratio` | met, 8.48x at tt 27 C (stored "0") |
+| `retention`, `retention_mc` | met, 0.21 V nominal at the worst corner (fs -40 C), 0.24 V in the worst sample at fs |
+| `read_snm`, `read_snm_mc` | met, 370.1 mV at ff 125 C 1.08 V, and 411.1 mV for the mean less three sigma at tt |
+| `write_cell` | met, slowest 1.20 ns at ss -40 C, 0.63 to 1.20 ns over the ten corner points |
+| `write_start` | met, N2 at most 6.4 mV off VCC |
+| `write_cell_mc` | met, slowest 1.63 ns at ss -40 C (sample 39) over the 80 samples |
+| `wbl_hold` | met |
+
+The same bench on the chosen cell at tt 27 C gives:
+
+| Stored value | RBL precharged (pW) | RBL floating (pW) | RWL at VDD, RBL floating (pW) | Ratio |
+|---|---|---|---|---|
+| "0" | 16.0 | 15.2 | 129.0 | 8.48 |
+| "1" | 4.33 | 1.13 | 117.4 | 103.8 |
+
+The stored "0" figure was checked against a hand sum. `benches/leak_parts.sp` prints the drain currents of MW, MP1 and MP2 from an operating point of the schematic netlist, where the devices keep their names, and `leak-hand` in `tests/cell_benches.test` requires 0.3 V times their sum to agree with the bench within 5 %. At tt 27 C MW carries 46.9 pA, MP1 0.52 pA and MP2 2.83 pA, which gives 15.08 pW against the 15.28 pW of the leak bench on the schematic. The n-well junctions and the gates draw the rest. The schematic's ratio is 8.77x, because its junction areas, taken from the device defaults, leak more than the extracted ones with RWL at VDD.
+
+Note that the ratio is the cell's own. A stored "0" at VCC still draws 15.2 pW, and 256 of them come to 3.9 nW, which is more than the 1.0 nW of the block's stretch row before any driver is counted.
+
+## N-curve
+
+`benches/ncurve.sp` holds N1 with a voltage source that sweeps it from 0 to VDD in 1 mV steps, with WWL at VDD and WBL at the written value, and records the current that the cell drives out of N1. N2 is left to the cell, so at every point it sits where the MN2/MP2 inverter puts it. The switching point is the N1 level at which N2 equals N1. The level that the write holds N1 at is the crossing of the current, from pushing toward the written value to holding back, that lies nearest the old value. The trip margin is the distance from that level past the switching point (`*_trip_mv`), and the trip current is the weakest push toward the written value between the old value and the switching point (`*_trip_ua`). Both are negative when the write cannot take N1 past the switching point, which we call no trip.
+
+The curve is taken twice. With RWL at VCC the write device works alone, as it does for the WWL-to-RWL delay, and `write_trip_mv` and `write_trip_ua` are the figures of the written value with the smaller margin. With RWL at VDD only a written "1" is taken (`flip1_trip_mv`, `flip1_trip_ua`). A written "0" has already flipped the cell before RWL rises, while a written "1" after an access depends on the rise of RWL, because the access leaves N2 high. Own rows hold both margins at 0 mV or more at every corner at 1.08 V, -40 and 125 C (`write_trip`, `flip_trip`).
+
+| Figure, ss -40 C 1.08 V, extracted chosen cell | Value |
+|---|---|
+| Switching point with RWL at VCC | 0.139 V |
+| N1 held by a written "1" and a written "0" | 0.59 V, 0.006 V |
+| `write_trip_mv`, `write_trip_ua` (the written "0") | 132.8 mV, 74.4 uA |
+| Switching point with RWL at VDD | 0.572 V |
+| `flip1_trip_mv`, `flip1_trip_ua` | 503.5 mV, 1.18 uA |
+
+Over the ten corner points of the rows (`signoff run signoff/lcsram.toml` at commit bde5a9a), `write_trip_mv` is smallest at fs -40 C (79.9 mV) and `flip1_trip_mv` at sf 125 C (426.5 mV).
+
+The N-curve was compared with the write bench on the paper's topology, MN1's source on VSS, at ss -40 C (`ncurve-no-trip-fails-write` in `tests/cell_benches.test`, schematic netlist). With RWL at VDD, MN1 holds N1 down, the written "1" stops at 0.275 V, and `flip1_trip_mv` is -296.2 mV with a trip current of -50.6 uA. The write bench fails there too: the write of "1" after a read gives the window end. On the chosen cell both curves trip.
+
+Note that the curve with RWL at VCC trips for every MW we tried, because the collapsed latch is weak against MW. It cannot see the race of the write of "1" at ss -40 C. A 0.50/0.13 um MW on the WWL cell, for example, holds N1 at 0.54 V with RWL at VCC, 0.40 V past the switching point, and still takes 2.61 ns to write a "1" after a read in a schematic run of the write bench, over the 2.0 ns of the write row. The transient write bench stays the judge of the write time.
+
+## Read disturb
+
+A read of "1" pulls RBL from VDD down to VCC under every unselected cell of the column. An unselected "1" sits at VCC, and the RBL edge couples through MR's gate-drain capacitance into N1. `benches/disturb.sp` holds an unselected cell at VCC with WWL at 0 and WBL at VCC, and drives its RBL through reads: RBL falls to VCC with a 0.1 ns edge, stays there for the read window, and rises back with a 0.1 ns edge for a 2 ns precharge cycle. It then wakes the row (RWL to VDD) and reads the cell. It runs one read and then 16 reads in a row, each for a stored "1" and a stored "0", and prints `flips`, the stored-"1" cases that read back wrong, and `flips_0` for the stored "0". The row `read_disturb` runs it over 40 samples.
+
+We assume a read window of 1 us, the longest read that a 1 MHz sequencer clock gives, the same assumption as `wbl_hold`. The sequencer is not written yet, and it must not hold RBL low for longer than that. The 0.1 ns edges are steeper than a real RBL, which takes most of a nanosecond, so the coupling is an upper bound. Stand-in cells in `tests/benches.test` check that a value lost after 0.99 us of low RBL is lost in one read, that one lost after 1.01 us survives it, that one lost after 8 us survives one read and not 16, and that the dip of N1 is printed as it is.
+
+| Run | Lowest N1 of a stored "1" (mV) | Highest N1 of a stored "0" (mV) | `flips`, `flips_0` |
+|---|---|---|---|
+| `read_disturb`, 40 samples at tt 27 C | 234.0 | 65.0 | 0, 0 in every sample |
+| fs 125 C 1.32 V, nominal | 226.6 | 71.5 | 0, 0 |
+| ff -40 C 1.32 V, nominal | 224.5 | 73.3 | 0, 0 |
+| ss -40 C 1.08 V, nominal | 244.1 | 53.2 | 0, 0 |
+| sf 125 C 1.08 V, nominal | 245.8 | 56.4 | 0, 0 |
+
+The 40 samples are the row of `signoff run signoff/lcsram.toml` at commit bde5a9a, and the corner points are `signoff sim signoff/lcsram.toml disturb` at the same commit. The dip is 55 to 75 mV, against the 150 mV that the first review found with 0.30 um pull-ups, because the wide pull-ups add capacitance to N1. The same dip comes from one read and from 16, as the cell recovers in each precharge cycle. A stored "0" sees the opposite bump when RBL is precharged again, and it stays under the switching point of the collapsed latch (0.13 V at tt 27 C, 0.14 V at ss -40 C).
 
 ## Unselected "1" beside a long write
 

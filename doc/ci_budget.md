@@ -25,13 +25,15 @@ Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 | `snm` (read and hold butterfly, 201 points each) | 15 corner points, 40 samples at tt | 0.34 to 0.37 | 19 |
 | `drv` (up to 71 supply steps, two butterflies each) | 15 corner points, 40 samples each at tt and fs | 4.3 to 6.1 | 496 |
 | `write_cell` (six transients of 10.8 ns, one for each value and start, and a DC sweep for the trip point) | 10 corner points, 40 samples each at ss and sf -40 C | 0.58 to 1.06 | 61 |
-| `leak` (two operating points) | 1, at tt | 0.19 | 0.2 |
+| `leak` (six operating points and the ratio post script) | 1, at tt | 0.27 | 0.3 |
+| `ncurve` (four DC sweeps of 1,081 points) | 10 corner points | 0.37 to 0.52 | 4 |
+| `disturb` (four transients of up to 17 us) | 40 samples at tt | 1.6 | 64 |
 | `wbl_hold` (a 1.1 us and a 50 us transient and one operating point) | 1, at fs | 0.38 | 0.4 |
 
 `drv` is about 85 % of the spec CPU. Its time follows the points of each sweep, and going from 401 to 201 points halved it. The own tests also run `drv_check` (0.2 s for the 2 us hold, 2.6 s for the 200 us hold, four cases each) and `tools/snm_square.py` (1.6 s per VTC table) through `tests/cell_benches.test`, which took about 40 s in all on this machine.
 
 ## Outlook
 
-The write, leak and WBL-hold figures come from `tools/bench_times.sh write_cell leak wbl_hold` after `signoff run signoff/lcsram.toml` at commit 6467ae8; the others are from the earlier run. `write_cell` also runs `benches/write_worst.tcl` after each run, which takes 8 ms.
+The write and WBL-hold figures come from `tools/bench_times.sh write_cell leak wbl_hold` after `signoff run signoff/lcsram.toml` at commit 6467ae8, and the leak, N-curve and disturb figures from `tools/bench_times.sh ncurve disturb leak` after the run at commit bde5a9a; the others are from the earlier run. `write_cell` also runs `benches/write_worst.tcl` after each run, which takes 8 ms.
 
-The cell benches of the next issues (N-curve, floating leakage, disturb) add DC runs and short transients of the same order as `snm`. The transients of the cross slice and the pattern runs of the full block are the large items, and their CPU time per run is recorded here as each bench is added.
+The cell benches of the N-curve, the floating leakage and the read disturb added about 70 s of CPU, most of it the 40 disturb samples. The own tests run the N-curve and the write bench once more on the paper topology and the leak bench with `benches/leak_parts.sp` on the schematic, a few seconds in all. The transients of the cross slice and the pattern runs of the full block are the large items, and their CPU time per run is recorded here as each bench is added.
