@@ -134,7 +134,7 @@ Second review of the plan
 A second reading of the plan and the specification raised four cases. Each
 was run on the extracted ``lcsram_bit`` where the cell alone can show it. The
 runs are ``signoff run signoff/lcsram.toml`` (rows of our own configuration)
-and ``tools/review_sweeps.sh``.
+and ``studies/review_sweeps.sh``.
 
 .. list-table:: Second review of the plan
    :header-rows: 1
@@ -230,7 +230,7 @@ given there.
      - high
      - MN1's source moved to WWL (``mn1_source`` in the block dict). With the
        VSS cell the write after an access needed a wait of 2.82 us nominal
-       (``tools/recovery_study.sh``). Over 40 samples no wait was enough,
+       (``studies/recovery_study.sh``). Over 40 samples no wait was enough,
        because three samples fail even from standby, and 40 of 40 samples at
        ss -40 C failed one cycle after an access. With WWL the slowest write of the
        six is 1.21 ns at ss -40 C, and 1.74 ns over 80 samples.

@@ -328,11 +328,15 @@ test ncurve-no-cell {a deck with no cell prints no figure} -body {
     figures ncurve ""
 } -result {}
 
-# Every transient under benches/ and tools/ starts from an operating point
-test no-uic {no deck under benches or tools starts a transient with uic} -body {
-    set decks [lsort [concat [glob -nocomplain -directory [file join $root benches] *.sp] [glob -nocomplain -directory [file join $root tools] *.sp]]]
+# Every transient under benches/, tools/ and studies/ starts from an operating point
+test no-uic {no deck under benches, tools or studies starts a transient with uic} -body {
+    set decks {}
+    foreach folder {benches tools studies} {
+        lappend decks {*}[glob -nocomplain -directory [file join $root $folder] *.sp]
+    }
+    set decks [lsort $decks]
     if {[llength $decks] == 0} {
-        return -code error "no deck under benches or tools"
+        return -code error "no deck under benches, tools or studies"
     }
     set found {}
     foreach deck $decks {

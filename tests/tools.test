@@ -3,11 +3,12 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# Runs a tool; returns its exit code and the last line it printed
-proc tool {name args} {
+# Runs a script by its path from the project root; returns its exit code and
+# the last line it printed
+proc tool {path args} {
     global root
     set code 0
-    if {[catch {exec bash [file join $root tools $name] {*}$args 2>@1} output options]} {
+    if {[catch {exec bash [file join $root $path] {*}$args 2>@1} output options]} {
         lassign [dict get $options -errorcode] kind pid status
         set code [expr {$kind eq "CHILDSTATUS" ? $status : -1}]
         regsub {\n?child process exited abnormally$} $output {} output
@@ -16,19 +17,19 @@ proc tool {name args} {
 }
 
 test size-study-bad-key {a size other than w or l stops the study} -body {
-    tool size_study.sh test_bad_key pull_up.x=0.6
+    tool studies/size_study.sh test_bad_key pull_up.x=0.6
 } -result {2 {size_study: pull_up.x=0.6 is not ROLE.w=VALUE or ROLE.l=VALUE}}
 
 test size-study-bad-role {a device that is not in the dict stops the study} -body {
-    tool size_study.sh test_bad_role pull_sideways.w=0.6
+    tool studies/size_study.sh test_bad_role pull_sideways.w=0.6
 } -result {2 {size_study: no device pull_sideways in the dict}}
 
 test lobe-sensitivity-garbled {sizes that ngspice cannot read give no lobes and fail} -body {
-    lindex [tool lobe_sensitivity.sh "0.60/0.13 0.15/0.13 0.60/0.13 0.15/0.13 half/0.50"] 0
+    lindex [tool studies/lobe_sensitivity.sh "0.60/0.13 0.15/0.13 0.60/0.13 0.15/0.13 half/0.50"] 0
 } -result 1
 
 test bench-times-unknown {a bench with no runs fails} -body {
-    lindex [tool bench_times.sh no_such_bench] 0
+    lindex [tool tools/bench_times.sh no_such_bench] 0
 } -result 1
 
 # A fake sim folder with a nominal run and two samples
@@ -83,23 +84,23 @@ test run-table-no-runs {a bench with no runs fails} -body {
 } -result 1
 
 test recovery-study-no-commit {the study needs a commit} -body {
-    tool recovery_study.sh
-} -result {2 {usage: tools/recovery_study.sh COMMIT [--samples N] [--step TIME] [--long-step TIME] [--long-from NS] [--cpus LIST]}}
+    tool studies/recovery_study.sh
+} -result {2 {usage: studies/recovery_study.sh COMMIT [--samples N] [--step TIME] [--long-step TIME] [--long-from NS] [--cpus LIST]}}
 
 test recovery-study-bad-commit {a name that is not a commit stops the study before its copy is touched} -body {
-    tool recovery_study.sh no_such_commit
+    tool studies/recovery_study.sh no_such_commit
 } -result {2 {recovery_study: no_such_commit is not a commit}}
 
 test recovery-study-one-sample {signoff sim takes no single sample} -body {
-    tool recovery_study.sh HEAD --samples 1
+    tool studies/recovery_study.sh HEAD --samples 1
 } -result {2 {recovery_study: --samples takes 0 or a count of 2 or more, not 1}}
 
 test mw-study-bad-size {a size that is not W/L stops the study} -body {
-    tool mw_study.sh test_mw 0.5x0.5
+    tool studies/mw_study.sh test_mw 0.5x0.5
 } -result {2 {mw_study: 0.5x0.5 is not W/L}}
 
 test mw-study-no-size {a study with no size stops} -body {
-    tool mw_study.sh test_mw
+    tool studies/mw_study.sh test_mw
 } -result {2 {mw_study: no size given}}
 
 # One size folder with the five tables; a garbled write table must fail
@@ -124,14 +125,14 @@ proc fake_study {root garble} {
 test mw-summary-line {a size gives its write, retention, lobe sigma and hold figures} -setup {
     fake_study $root 0
 } -body {
-    set code [catch {exec python3 [file join $root tools mw_summary.py] [file join $root build study test_mw_summary]} output]
+    set code [catch {exec python3 [file join $root studies mw_summary.py] [file join $root build study test_mw_summary]} output]
     list $code [lindex [split $output \n] end]
 } -result {0 {0.50/0.50 |  0.900  1.200  2.100   1 |  0.900  1.200  2.100   1 | 0.215 0.250  30.00  7.07  4.24 |  50.000 1 |   7.05 103.80}}
 
 test mw-summary-garbled {a table line with too few fields fails} -setup {
     fake_study $root 1
 } -body {
-    catch {exec python3 [file join $root tools mw_summary.py] [file join $root build study test_mw_summary] 2>@1}
+    catch {exec python3 [file join $root studies mw_summary.py] [file join $root build study test_mw_summary] 2>@1}
 } -result 1
 
 file delete -force [file join $root build study test_mw_summary]

@@ -3,7 +3,7 @@
 set -euo pipefail
 
 usage() {
-    echo "usage: tools/recovery_study.sh COMMIT [--samples N] [--step TIME] [--long-step TIME] [--long-from NS] [--cpus LIST]" >&2
+    echo "usage: studies/recovery_study.sh COMMIT [--samples N] [--step TIME] [--long-step TIME] [--long-from NS] [--cpus LIST]" >&2
     exit 2
 }
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Usage: tools/lobe_sensitivity.sh "MP1 MN1 MP2 MN2 MW" ...
+# Usage: studies/lobe_sensitivity.sh "MP1 MN1 MP2 MN2 MW" ...
 # Each argument gives W/L of the five latch and write devices (for example
 # "0.60/0.13 0.15/0.13 0.60/0.13 0.15/0.13 0.50/0.50"). Prints the hold lobes
 # of benches/drv.sp at a 0.27 V cell supply, fs 1.32 V 125 C, on a schematic

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Usage: tools/size_study.sh NAME [--schematic] ROLE.w=VALUE ROLE.l=VALUE ...
+# Usage: studies/size_study.sh NAME [--schematic] ROLE.w=VALUE ROLE.l=VALUE ...
 # Runs the snm and drv benches of signoff/lcsram.toml on a copy of the project
 # with the cell sizes changed, at every corner and with the rows' mismatch
 # samples. The copy is build/study/NAME, made from REV (default HEAD), and the

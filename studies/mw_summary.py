@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One line a write device size from the tables of tools/mw_study.sh."""
+"""One line a write device size from the tables of studies/mw_study.sh."""
 import pathlib
 import statistics
 import sys

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Usage: tools/variant_study.sh VSS|WWL
+# Usage: studies/variant_study.sh VSS|WWL
 # Runs the write, retention and standby-power benches on the extracted cell
 # with MN1's source on VSS or WWL, in a copy of the project at REV (default
 # HEAD) in build/study/variant_SOURCE, and keeps a table of each call.

@@ -1,13 +1,13 @@
 #!/usr/bin/env bash
-# Usage: tools/mw_study.sh NAME W/L ...
+# Usage: studies/mw_study.sh NAME W/L ...
 # For each write device size, a copy of the project at REV (default HEAD) in
 # build/study/NAME/W_L runs the retention, write, WBL-hold and leak benches on the
 # extracted cell with 40 mismatch samples where the rows use them, and
-# tools/mw_summary.py prints one line a size. PULL_UP=W also sets the
+# studies/mw_summary.py prints one line a size. PULL_UP=W also sets the
 # pull-up width.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-name=${1:?usage: tools/mw_study.sh NAME W/L ...}
+name=${1:?usage: studies/mw_study.sh NAME W/L ...}
 shift
 [ $# -gt 0 ] || { echo "mw_study: no size given" >&2; exit 2; }
 samples=${SAMPLES:-40}
@@ -48,4 +48,4 @@ for size in "$@"; do
         python3 tools/run_table.py leak cell_pw_0_float cell_pw_1_float ratio_0 ratio_1 standby_ratio >tables/leak.txt
     )
 done
-python3 "$root/tools/mw_summary.py" "$root/build/study/$name"
+python3 "$root/studies/mw_summary.py" "$root/build/study/$name"

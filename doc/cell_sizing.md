@@ -55,7 +55,7 @@ A wider pull-up now adds only its own width to the cell height, because the PMOS
 
 A 0.30 um MW saves only 0.03 um, because the WBL contact is then held by the metal2 spacing to the WWL via stack and not by Cnt.f to the MW gate. The pull-down length must still equal the pull-up length. Each inverter is one straight poly line through both strips, and the two pairs share their contact columns, so different lengths would need a step in each gate line and contact columns off line.
 
-All 42 combinations in the table were drawn and checked by `tools/size_sweep.sh`, which writes each set into a copy of the dict under `build/size_sweep/` and leaves the committed dict alone. For every set Magic found no rule error in the four cells and in both mirrored 2x2 placements, the own checks passed, and the kit's `run_drc.py --no_density` and `run_lvs.py` passed on `lcsram_bit` and `lcsram_array16x16`. Five corner sets were also run through the project's own flow, with the dict edited to the set and the netlists refreshed by `make update-netlist`:
+All 42 combinations in the table were drawn and checked by `studies/size_sweep.sh`, which writes each set into a copy of the dict under `build/size_sweep/` and leaves the committed dict alone. For every set Magic found no rule error in the four cells and in both mirrored 2x2 placements, the own checks passed, and the kit's `run_drc.py --no_density` and `run_lvs.py` passed on `lcsram_bit` and `lcsram_array16x16`. Five corner sets were also run through the project's own flow, with the dict edited to the set and the netlists refreshed by `make update-netlist`:
 
 | Pull-up | Pull-down | MW | Pitch (um) | `make layout` (Magic DRC) | `make check` | `make klayout-lvs` | `signoff run signoff/lcsram.toml --only drc,lvs,pex` |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ All 42 combinations in the table were drawn and checked by `tools/size_sweep.sh`
 | 0.60/0.18 | 0.15/0.18 | 0.50/0.50 | 3.65 x 2.78 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
 | 0.40/0.13 | 0.30/0.13 | 0.50/0.50 | 3.55 x 2.58 | 0 in every cell | 9 runs, 0 failed | PASS | drc, lvs and pex pass |
 
-`make check` holds the guard ring and taps to its fixed tap pitch, today 33.44 um, while `tools/size_sweep.sh` uses each set's own pitch of eight leaves and one strip. `tests/layout.test` draws four of these sets, and the widest pull-up mirrored beside wire-only leaves, and requires no Magic rule error in any of them.
+`make check` holds the guard ring and taps to its fixed tap pitch, today 33.44 um, while `studies/size_sweep.sh` uses each set's own pitch of eight leaves and one strip. `tests/layout.test` draws four of these sets, and the widest pull-up mirrored beside wire-only leaves, and requires no Magic rule error in any of them.
 
 ## Wire-only leaf
 
@@ -73,7 +73,7 @@ All 42 combinations in the table were drawn and checked by `tools/size_sweep.sh`
 
 ## Ties in the leaf or in a tap strip
 
-The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties fails DRC on its own. We measured both choices with `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc tools/tie_study.tcl`, which draws the cell with and without its own ties. The figures below were taken at the plan's starting sizes (pull-ups 0.30 um, pull-downs 0.15 um), and the ties cost the same height at any size.
+The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties fails DRC on its own. We measured both choices with `magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc studies/tie_study.tcl`, which draws the cell with and without its own ties. The figures below were taken at the plan's starting sizes (pull-ups 0.30 um, pull-downs 0.15 um), and the ties cost the same height at any size.
 
 | Choice | Pitch (um) | Area per bit (um2) |
 |---|---|---|
@@ -106,7 +106,7 @@ Bringing the supply back from below the retention voltage is a race of its own. 
 
 ### What sets the retention voltage
 
-On the first cell (pull-ups 0.30/0.13, pull-downs 0.15/0.13 um) the retention voltage is 0.27 V at fs 125 C, exactly the limit, with a stored-0 lobe of 1.9 mV at 0.27 V, and 25 of 40 mismatch samples at fs exceed 0.27 V. The other corners stay at 0.21 V or below, apart from fs at -40 and 27 C (0.235 and 0.245 V). The plan put the weak stored 0 down to MW leaking N1 up toward WBL. `tools/lobe_sensitivity.sh` resizes one device at a time from pull-ups of 0.60 um (schematic, fs 1.32 V 125 C, lobes at 0.27 V) and shows that MP2, the pull-up that holds N2 high, sets that lobe:
+On the first cell (pull-ups 0.30/0.13, pull-downs 0.15/0.13 um) the retention voltage is 0.27 V at fs 125 C, exactly the limit, with a stored-0 lobe of 1.9 mV at 0.27 V, and 25 of 40 mismatch samples at fs exceed 0.27 V. The other corners stay at 0.21 V or below, apart from fs at -40 and 27 C (0.235 and 0.245 V). The plan put the weak stored 0 down to MW leaking N1 up toward WBL. `studies/lobe_sensitivity.sh` resizes one device at a time from pull-ups of 0.60 um (schematic, fs 1.32 V 125 C, lobes at 0.27 V) and shows that MP2, the pull-up that holds N2 high, sets that lobe:
 
 | Change from MP1 = MP2 = 0.60/0.13, MN1 = MN2 = 0.15/0.13, MW 0.50/0.50 | Stored-0 lobe (mV) | Stored-1 lobe (mV) |
 |---|---|---|
@@ -124,7 +124,7 @@ MW moves the lobe by 2 mV at most. In the stored-0 state N2 sits at the supply t
 
 ### Sizes tried
 
-Each line of the table is one run of `tools/size_study.sh NAME SIZES`, which copies the project at a commit, sets the sizes in the dict, builds the layout and runs `signoff sim` on the snm and drv benches at every corner and with the rows' mismatch samples. The extracted runs were made from commit de401d9, the schematic runs (`--schematic`) from 2bfcb93. MW stays at 0.50/0.50 um and MR at 0.60/0.13 um. Retention and the lobe are at fs, 1.32 V and 125 C, the samples are the 40 of the `retention_mc` row at fs, and sigma is that of the stored-0 lobe at 0.27 V over those samples.
+Each line of the table is one run of `studies/size_study.sh NAME SIZES`, which copies the project at a commit, sets the sizes in the dict, builds the layout and runs `signoff sim` on the snm and drv benches at every corner and with the rows' mismatch samples. The extracted runs were made from commit de401d9, the schematic runs (`--schematic`) from 2bfcb93. MW stays at 0.50/0.50 um and MR at 0.60/0.13 um. Retention and the lobe are at fs, 1.32 V and 125 C, the samples are the 40 of the `retention_mc` row at fs, and sigma is that of the stored-0 lobe at 0.27 V over those samples.
 
 | Pull-up W/L | Pull-down W/L | Cell pitch (um) | Netlist | Retention, nominal (V) | Stored-0 lobe at 0.27 V (mV) | Retention, worst of 40 samples (V) | Samples over 0.27 V | Lobe sigma (mV) | Read SNM, worst corner (mV) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -156,7 +156,7 @@ Read stability is no concern in this cell. The read butterfly is the hold butter
 
 These are the chosen cell's figures (commit 6467ae8). With the 1.20 um pull-ups of the VSS cell they were 0.215 and 0.255 V at fs and 0.17 and 0.21 V at ff.
 
-`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell, and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. The figures below are those of the chosen cell (MN1's source on WWL, 1.50 um pull-ups, MW 0.50/0.50 um, commit 6467ae8). At fs 1.32 V 125 C no sample needs more than 0.27 V, and the worst (sample 173) needs 0.255 V and keeps a stored-0 lobe of 11.7 mV at 0.27 V. The lobe's mean is 38.1 mV and its sigma 9.3 mV, so the nominal 37.4 mV sits at 4.0 sigma over 300 samples, against 3.6 sigma from the 40 samples of the MW study. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.6 mV at tt and 391.2 mV at fs, against 150 mV. With the 1.20 um pull-ups of the VSS cell the same run had given a worst sample of exactly 0.27 V and a lobe of 32.6 mV with a sigma of 9.7 mV, 3.3 sigma.
+`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell, and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. On the present cell (MW 0.70/0.30 um, `make mc` at commit bc7ae69) no sample at fs 1.32 V 125 C needs more than 0.27 V, and the worst (sample 262) needs 0.25 V. The stored-0 lobe at 0.27 V has a mean of 37.7 mV and a sigma of 10.1 mV, so the nominal 38.5 mV sits at 3.8 sigma, and the smallest lobe (sample 290) is 13.2 mV. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.4 mV at tt and 390.6 mV at fs. The figures that follow are those of the write study's cell (MN1's source on WWL, 1.50 um pull-ups, MW 0.50/0.50 um, commit 6467ae8). At fs 1.32 V 125 C no sample needs more than 0.27 V, and the worst (sample 173) needs 0.255 V and keeps a stored-0 lobe of 11.7 mV at 0.27 V. The lobe's mean is 38.1 mV and its sigma 9.3 mV, so the nominal 37.4 mV sits at 4.0 sigma over 300 samples, against 3.6 sigma from the 40 samples of the MW study. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.6 mV at tt and 391.2 mV at fs, against 150 mV. With the 1.20 um pull-ups of the VSS cell the same run had given a worst sample of exactly 0.27 V and a lobe of 32.6 mV with a sigma of 9.7 mV, 3.3 sigma.
 
 ## Write
 
@@ -176,7 +176,7 @@ The first version of the bench started its transient with `uic`. The internal no
 
 ### MN1's source on VSS or on WWL
 
-After a read or a write, RWL falls and the high node N2 can only discharge through MP2, whose gate is at 0. N2 stops near MP2's threshold and creeps down over microseconds. With MN1's source on VSS, MN1 sees that voltage on its gate and holds N1 down against MW, so the write of "1" fails. With MN1's source on WWL, the source rises with WWL during a write of its row, MN1 can no longer pull N1 down, and the flip finishes when RWL rises. `tools/variant_study.sh VSS` and `tools/variant_study.sh WWL` run both variants on the extracted cell, at commit 5cf1045 (pull-ups 1.20/0.13 um, MW 0.50/0.50 um). Write times are in ns, and a failed write is written as "fails".
+After a read or a write, RWL falls and the high node N2 can only discharge through MP2, whose gate is at 0. N2 stops near MP2's threshold and creeps down over microseconds. With MN1's source on VSS, MN1 sees that voltage on its gate and holds N1 down against MW, so the write of "1" fails. With MN1's source on WWL, the source rises with WWL during a write of its row, MN1 can no longer pull N1 down, and the flip finishes when RWL rises. `studies/variant_study.sh VSS` and `studies/variant_study.sh WWL` run both variants on the extracted cell, at commit 5cf1045 (pull-ups 1.20/0.13 um, MW 0.50/0.50 um). Write times are in ns, and a failed write is written as "fails".
 
 | Figure | VSS | WWL |
 |---|---|---|
@@ -194,13 +194,13 @@ After a read or a write, RWL falls and the high node N2 can only discharge throu
 
 With WWL low the two cells are the same circuit, and the extraction adds no resistance, so the DC figures agree exactly. Their samples differ because the devices are numbered differently. In a write of "0" with RWL high, MN1 of the WWL cell conducts from WWL into N1 against MW, and N1 sits at the divider of the two, 0.37 V or more under the trip point. WWL must stay high until N2 is below MN1's threshold, or MN1 would pull a half-written "1" back down when its source returns to 0. The bench holds WWL for one cycle after RWL rises, and a write of "1" that meets 2.0 ns has N2 under 10 % of VDD by then.
 
-The VSS cell needs a recovery time instead. `tools/recovery_study.sh` repeats the bench at ss -40 C over the wait from the end of the access to WWL (commit 4631753, VSS cell, pull-ups 1.20/0.13 um, MW 0.50/0.50 um). The write of "1" meets 2.0 ns only after 2.82 us, after a read and after a write alike, nominal, with N2 still at 0.356 V at the start. Over the 40 samples no wait is enough. Samples 11, 30 and 34 fail the write of "1" even from a settled standby, and sample 14 takes 2.38 to 2.42 ns there (20 ps steps), so those samples have no recovery time at all. Counting those four, 19 of 40 samples still fail after an access at 2 us, 16 at 5 us, 11 of the 35 run at 10 us and 5 of the 31 run at 20 us (steps of 20 ps up to 10 us and 50 ps above). Of the recoverable samples, sample 31 still takes 2.10 ns after an access at 30 us, where the study was stopped. The bench aborted with "Timestep too small" at a source edge for waits of 90 to 250 ns with 20 ps steps and for 50 us with 50 ps steps. That is a weakness of the deck at long waits. The stopped run can print 0 ns from the measures it never reached. `signoff` voids a run with an ngspice error, but a reading of the log by hand must drop such runs, as `tools/recovery_study.sh` does. The default wait of 2 ns that `signoff run` uses is not affected. A sensor hub that wakes for microseconds would meet such a refusal often, and the sequencer would have to track the last access of every row.
+The VSS cell needs a recovery time instead. `studies/recovery_study.sh` repeats the bench at ss -40 C over the wait from the end of the access to WWL (commit 4631753, VSS cell, pull-ups 1.20/0.13 um, MW 0.50/0.50 um). The write of "1" meets 2.0 ns only after 2.82 us, after a read and after a write alike, nominal, with N2 still at 0.356 V at the start. Over the 40 samples no wait is enough. Samples 11, 30 and 34 fail the write of "1" even from a settled standby, and sample 14 takes 2.38 to 2.42 ns there (20 ps steps), so those samples have no recovery time at all. Counting those four, 19 of 40 samples still fail after an access at 2 us, 16 at 5 us, 11 of the 35 run at 10 us and 5 of the 31 run at 20 us (steps of 20 ps up to 10 us and 50 ps above). Of the recoverable samples, sample 31 still takes 2.10 ns after an access at 30 us, where the study was stopped. The bench aborted with "Timestep too small" at a source edge for waits of 90 to 250 ns with 20 ps steps and for 50 us with 50 ps steps. That is a weakness of the deck at long waits. The stopped run can print 0 ns from the measures it never reached. `signoff` voids a run with an ngspice error, but a reading of the log by hand must drop such runs, as `studies/recovery_study.sh` does. The default wait of 2 ns that `signoff run` uses is not affected. A sensor hub that wakes for microseconds would meet such a refusal often, and the sequencer would have to track the last access of every row.
 
 We chose MN1's source on WWL. It writes every value from every start at every corner and sample, it costs nothing in retention or standby power, and the write of "0" keeps a wide margin to the trip point. The price is 0.51 um of width for the diffusion break (section "MN1's source") and the MN1 current of a whole row in the WWL driver while a word of zeros is written. `lcsram_bit_alt` keeps the VSS cell buildable, and it passes drc, lvs and pex in `signoff run signoff/lcsram.toml`.
 
 ### MW against retention
 
-`tools/mw_study.sh NAME W/L ...` sets MW in a copy of the project and runs, on the extracted WWL cell, the write at ss and sf -40 C with 40 samples, `benches/drv.sp` at fs 125 C 1.32 V with 40 samples, and `benches/wbl_hold.sp` at fs 125 C 1.32 V. `tools/mw_summary.py` prints the lines below. The eight sizes with 1.20 um pull-ups were run from commit 344bdc3, and the two with 1.50 um pull-ups (`PULL_UP=1.50`) from commit 97396fc. The write of "1" is given nominal from standby, nominal after an access (the slower of the two), and as the slowest of the six writes over 40 samples. Sigma is that of the stored-0 lobe at 0.27 V over the 40 samples.
+`studies/mw_study.sh NAME W/L ...` sets MW in a copy of the project and runs, on the extracted WWL cell, the write at ss and sf -40 C with 40 samples, `benches/drv.sp` at fs 125 C 1.32 V with 40 samples, and `benches/wbl_hold.sp` at fs 125 C 1.32 V. `studies/mw_summary.py` prints the lines below. The eight sizes with 1.20 um pull-ups were run from commit 344bdc3, and the two with 1.50 um pull-ups (`PULL_UP=1.50`) from commit 97396fc. The write of "1" is given nominal from standby, nominal after an access (the slower of the two), and as the slowest of the six writes over 40 samples. Sigma is that of the stored-0 lobe at 0.27 V over the 40 samples.
 
 | Pull-up W | MW W/L | ss -40 C: standby, after access, worst of 40 (ns) | sf -40 C: the same (ns) | Samples over 2.0 ns | Retention nominal, worst of 40 (V) | Stored-0 lobe (mV) | Lobe sigma (mV) | Lobe in sigmas |
 |---|---|---|---|---|---|---|---|---|
@@ -236,7 +236,7 @@ On the cell chosen here `signoff run signoff/lcsram.toml` (commit 6467ae8) gave:
 
 In standby a stored "0" draws far more than a stored "1". N1 is at 0 and WBL at VCC, so MW carries its leakage from WBL into N1, and MN1 returns it to WWL at 0. A stored "1" has N1 at VCC, so MW has no voltage across it. With the MW of the write study (0.50/0.50 um) the stored "0" drew 18.8 pW against 132.7 pW with RWL at VDD, a ratio of 7.05x, which misses the 8x of the specification. The long MW is leaky because the reverse short-channel effect lowers its threshold, and the write of "1" needs exactly that.
 
-`tools/mw_study.sh ratio SIZES` (commit f64726c, with the leak bench added to the study) ran six sizes on the extracted cell with the 1.50 um pull-ups. The write columns are as in "MW against retention", and the ratio is that of a stored "0" at tt 27 C. The stored "1" gives 103.8x at every size.
+`studies/mw_study.sh ratio SIZES` (commit f64726c, with the leak bench added to the study) ran six sizes on the extracted cell with the 1.50 um pull-ups. The write columns are as in "MW against retention", and the ratio is that of a stored "0" at tt 27 C. The stored "1" gives 103.8x at every size.
 
 | MW W/L | ss -40 C: standby, after access, worst of 40 (ns) | sf -40 C: the same (ns) | Samples over 2.0 ns | Retention nominal, worst of 40 (V) | Stored-0 lobe (mV) | Lobe sigma (mV) | Lobe in sigmas | Standby ratio |
 |---|---|---|---|---|---|---|---|---|

@@ -6,6 +6,8 @@ CI must finish within 60 minutes on a two-core machine. The plan splits that int
 
 The figures below were taken on this machine (8 cores) in a fresh clone of commit b268929 with a copy of the shared folder beside it, while other study runs used three further cores. The whole of `.ci/run`, pinned to two cores (`taskset -c 0,1 bash -c 'time (HOME=$(mktemp -d) CI=true bash .ci/run)'`), took 530 s of wall time and 665 s of user CPU, and ended with exit 0 and "266 passed, 2 failed", the two failures being the listed misses `drv-check-tt` and `drv-check-fs`. The run printed 3 s for the build and 527 s for the own tests and both sign-off runs.
 
+The same command in a fresh clone of commit bc7ae69, which adds the N-curve, leak and disturb benches and their tests, took 611 s of wall time and 792 s of user CPU (4 s to build, 607 s for the tests and both sign-off runs), and ended with exit 0 and "302 passed, 2 failed", the same two listed misses. `make mc` ran on the other six cores at the same time.
+
 Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 
 | Check | Seconds |

@@ -1,0 +1,17 @@
+# Studies
+
+This folder holds the one-off studies of the bit cell, which neither the build nor `make mc` runs.
+
+| Study | Question | Commit | Result |
+|---|---|---|---|
+| `tie_study.tcl` (inside Magic) | What does a leaf with its own ties cost in pitch against a leaf without ties and a tap column? | not recorded | `doc/cell_sizing.md`, section "Ties in the leaf or in a tap strip" |
+| `size_sweep.sh` | Do the 42 size sets of the retention study draw without a Magic rule error, and do they pass the own checks and the kit's DRC and LVS? | not recorded | `doc/cell_sizing.md`, section "Wide pull-ups" |
+| `lobe_sensitivity.sh` | Which latch or write device sets the stored-0 hold lobe at 0.27 V, fs 1.32 V 125 C? | not recorded | `doc/cell_sizing.md`, section "What sets the retention voltage" |
+| `size_study.sh` | Which pull-up and pull-down sizes keep the retention voltage at or below 0.27 V over the 40 mismatch samples at fs? | de401d9 (extracted), 2bfcb93 (schematic) | `doc/cell_sizing.md`, section "Sizes tried" |
+| `review_sweeps.sh` | Does a longer WWL-to-RWL delay save the write of "1" after a read at ss -40 C, and how long does an unselected "1" survive WBL held at 0 at fs 125 C? | not recorded | `doc/design_review.rst`, section "Second review of the plan", cases 1 and 2 |
+| `variant_study.sh` | Does MN1's source on WWL instead of VSS let the write of "1" follow an access, and what does it cost in retention and standby power? | 5cf1045 | `doc/cell_sizing.md`, section "MN1's source on VSS or on WWL" |
+| `recovery_study.sh` | How long must the VSS cell wait after an access before a write of "1" meets 2.0 ns at ss -40 C 1.08 V? | 4631753 | `doc/cell_sizing.md`, section "MN1's source on VSS or on WWL", and `doc/design_review.rst`, section "Third review: write and retention after the first extracted cell", case 12 |
+| `mw_study.sh` with `mw_summary.py` | Which MW size trades the write of "1" over mismatch against the stored-0 lobe? | 344bdc3 (1.20 um pull-ups), 97396fc (1.50 um pull-ups) | `doc/cell_sizing.md`, section "MW against retention" |
+| `mw_study.sh` with `mw_summary.py` | Which MW size meets the 8x standby ratio and still writes every sample in 2.0 ns? | f64726c | `doc/cell_sizing.md`, section "Standby power" |
+
+The size, variant, recovery and MW studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant and MW studies read their runs with the copy's `tools/run_table.py`.
