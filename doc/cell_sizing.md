@@ -151,10 +151,10 @@ Read stability is no concern in this cell. The read butterfly is the hold butter
 
 | Corner | Retention, nominal (V) | Worst of 40 samples (V) | Samples over 0.27 V |
 |---|---|---|---|
-| fs 1.32 V 125 C | 0.21 | 0.245 (sample 23) | 0 |
-| ff 1.32 V 125 C | 0.165 | 0.20 (sample 23) | 0 |
+| fs 1.32 V 125 C | 0.205 | 0.24 (sample 7) | 0 |
+| ff 1.32 V 125 C | 0.16 | 0.19 (sample 7) | 0 |
 
-These are the chosen cell's figures (commit 6467ae8). With the 1.20 um pull-ups of the VSS cell they were 0.215 and 0.255 V at fs and 0.17 and 0.21 V at ff.
+These are the figures of the present cell with MW at 0.70/0.30 um (the same `signoff sim` commands as `make crossings`, at commit 0008262). The write study's cell (MW 0.50/0.50 um, commit 6467ae8) gave 0.21 and 0.245 V at fs and 0.165 and 0.20 V at ff, and with the 1.20 um pull-ups of the VSS cell they were 0.215 and 0.255 V at fs and 0.17 and 0.21 V at ff.
 
 `make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell, and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. On the present cell (MW 0.70/0.30 um, `make mc` at commit bc7ae69) no sample at fs 1.32 V 125 C needs more than 0.27 V, and the worst (sample 262) needs 0.25 V. The stored-0 lobe at 0.27 V has a mean of 37.7 mV and a sigma of 10.1 mV, so the nominal 38.5 mV sits at 3.8 sigma, and the smallest lobe (sample 290) is 13.2 mV. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.4 mV at tt and 390.6 mV at fs. The figures that follow are those of the write study's cell (MN1's source on WWL, 1.50 um pull-ups, MW 0.50/0.50 um, commit 6467ae8). At fs 1.32 V 125 C no sample needs more than 0.27 V, and the worst (sample 173) needs 0.255 V and keeps a stored-0 lobe of 11.7 mV at 0.27 V. The lobe's mean is 38.1 mV and its sigma 9.3 mV, so the nominal 37.4 mV sits at 4.0 sigma over 300 samples, against 3.6 sigma from the 40 samples of the MW study. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.6 mV at tt and 391.2 mV at fs, against 150 mV. With the 1.20 um pull-ups of the VSS cell the same run had given a worst sample of exactly 0.27 V and a lobe of 32.6 mV with a sigma of 9.7 mV, 3.3 sigma.
 
