@@ -4,7 +4,7 @@ export PDK_ROOT
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
-CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16
+CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16 rwl_driver rbl_precharge sense_inverter lcsram16x16_cross
 # drawn for the tiler, with no devices of their own to netlist or match
 PARTS := lcsram_tap lcsram_bit_wire
 LAYOUTS := $(CELLS) $(PARTS)
@@ -19,6 +19,10 @@ build/gds/lcsram_bit_wire.gds: blocks/lcsram_bit.tcl
 build/gds/lcsram_bit_alt.gds: blocks/lcsram_bit.tcl
 build/gds/lcsram_tap.gds: build/gds/lcsram_bit.gds
 build/gds/lcsram_array16x16.gds: build/gds/lcsram_bit.gds build/gds/lcsram_tap.gds
+build/gds/rwl_driver.gds build/gds/rbl_precharge.gds build/gds/sense_inverter.gds: build/gds/lcsram_bit.gds
+build/gds/sense_inverter.gds: blocks/rbl_precharge.tcl
+build/gds/lcsram16x16_cross.gds: build/gds/lcsram_bit.gds build/gds/lcsram_bit_wire.gds build/gds/lcsram_tap.gds \
+    build/gds/rwl_driver.gds build/gds/rbl_precharge.gds build/gds/sense_inverter.gds
 
 build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layout.tcl
 	@mkdir -p build
@@ -52,7 +56,7 @@ klayout-lvs: layout netlist
 # taps on every tile. A tile is written NAME:PITCH with its tap pitch in um.
 CHECK_CELLS ?= $(LAYOUTS)
 # 8 columns of 4.03 um and one 1.20 um strip
-TILES ?= lcsram_array16x16:33.44
+TILES ?= lcsram_array16x16:33.44 lcsram16x16_cross:33.44
 TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
 .PHONY: check
 check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)

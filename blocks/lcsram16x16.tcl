@@ -9,4 +9,13 @@ dict create \
         pull_down {model sg13_lv_nmos w 0.30 l 0.13}
         write     {model sg13_lv_nmos w 0.70 l 0.30}
         read      {model sg13_lv_nmos w 0.60 l 0.13}
+    } \
+    periphery {
+        rwl_in_p  {model sg13_lv_pmos w 1.00 l 0.13}
+        rwl_in_n  {model sg13_lv_nmos w 0.50 l 0.13}
+        rwl_out_p {model sg13_lv_pmos w 4.00 l 0.13 fingers 4}
+        rwl_out_n {model sg13_lv_nmos w 1.00 l 0.13}
+        precharge {model sg13_lv_pmos w 1.00 l 0.13}
+        sense_p   {model sg13_lv_pmos w 2.00 l 0.13 fingers 2}
+        sense_n   {model sg13_lv_nmos w 0.30 l 0.13}
     }

@@ -8,6 +8,15 @@ namespace eval esktile {
         write     sg13_lv_nmos
         read      sg13_lv_nmos
     }
+    variable periphery_roles {
+        rwl_in_p  sg13_lv_pmos
+        rwl_in_n  sg13_lv_nmos
+        rwl_out_p sg13_lv_pmos
+        rwl_out_n sg13_lv_nmos
+        precharge sg13_lv_pmos
+        sense_p   sg13_lv_pmos
+        sense_n   sg13_lv_nmos
+    }
 
     # A block file is a Tcl script whose result is the dict. It runs in a safe
     # interpreter, so a block file can describe sizes but cannot act.
@@ -33,9 +42,55 @@ namespace eval esktile {
         return [dict get {VSS WWL WWL VSS} [dict get $block mn1_source]]
     }
 
-    proc block_check {block {source block}} {
+    # One device of a group: model, total width, length and an optional finger
+    # count, each finger on the grid and at least a minimum device wide
+    proc device_check {source name kind device} {
         variable models
+        if {[catch {dict size $device}]} {
+            error "$source: $name = $device is not a dict"
+        }
+        foreach key {model w l} {
+            if {![dict exists $device $key]} {
+                error "$source: missing key $name.$key"
+            }
+        }
+        set model [dict get $device model]
+        if {$model ni $models} {
+            error "$source: $name.model = $model is not one of [join $models {, }]"
+        }
+        if {$model ne $kind} {
+            error "$source: $name.model = $model, but the [lindex [split $name .] end] device must be $kind"
+        }
+        set fingers 1
+        if {[dict exists $device fingers]} {
+            set fingers [dict get $device fingers]
+            if {![string is integer -strict $fingers] || $fingers < 1} {
+                error "$source: $name.fingers = $fingers is not a positive whole number"
+            }
+        }
+        set grid [rule grid]
+        foreach {key least} [list w [rule diff_width] l [rule poly_width]] {
+            set value [dict get $device $key]
+            if {![string is double -strict $value]} {
+                error "$source: $name.$key = $value is not a number"
+            }
+            if {$key eq "w"} {
+                set value [expr {$value / $fingers}]
+            }
+            set label [expr {$key eq "w" && $fingers > 1 ? "$name.w per finger" : "$name.$key"}]
+            if {$value < $least - 1e-9} {
+                error "$source: $label = $value is under the $least um minimum"
+            }
+            set steps [expr {$value / $grid}]
+            if {abs($steps - round($steps)) > 1e-6} {
+                error "$source: $label = $value is off the $grid um grid"
+            }
+        }
+    }
+
+    proc block_check {block {source block}} {
         variable device_roles
+        variable periphery_roles
 
         if {[catch {dict size $block}]} {
             error "$source: not a dict"
@@ -79,43 +134,19 @@ namespace eval esktile {
         }
 
         # devices
-        set devices [dict get $block devices]
-        if {[catch {dict size $devices}]} {
-            error "$source: devices = $devices is not a dict"
-        }
-        dict for {role kind} $device_roles {
-            if {![dict exists $devices $role]} {
-                error "$source: missing key devices.$role"
+        foreach {group roles} [list devices $device_roles periphery $periphery_roles] {
+            if {![dict exists $block $group]} {
+                error "$source: missing key $group"
             }
-            set device [dict get $devices $role]
-            if {[catch {dict size $device}]} {
-                error "$source: devices.$role = $device is not a dict"
+            set devices [dict get $block $group]
+            if {[catch {dict size $devices}]} {
+                error "$source: $group = $devices is not a dict"
             }
-            foreach key {model w l} {
-                if {![dict exists $device $key]} {
-                    error "$source: missing key devices.$role.$key"
+            dict for {role kind} $roles {
+                if {![dict exists $devices $role]} {
+                    error "$source: missing key $group.$role"
                 }
-            }
-            set model [dict get $device model]
-            if {$model ni $models} {
-                error "$source: devices.$role.model = $model is not one of [join $models {, }]"
-            }
-            if {$model ne $kind} {
-                error "$source: devices.$role.model = $model, but the $role device must be $kind"
-            }
-            set grid [rule grid]
-            foreach {key least} [list w [rule diff_width] l [rule poly_width]] {
-                set value [dict get $device $key]
-                if {![string is double -strict $value]} {
-                    error "$source: devices.$role.$key = $value is not a number"
-                }
-                if {$value < $least - 1e-9} {
-                    error "$source: devices.$role.$key = $value is under the $least um minimum"
-                }
-                set steps [expr {$value / $grid}]
-                if {abs($steps - round($steps)) > 1e-6} {
-                    error "$source: devices.$role.$key = $value is off the $grid um grid"
-                }
+                device_check $source $group.$role $kind [dict get $devices $role]
             }
         }
         return $block

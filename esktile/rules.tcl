@@ -5,6 +5,7 @@ namespace eval esktile {
     variable kit_names {
         diff_surround contact_size sub_surround diff_spacing poly_spacing
         diff_poly_space gate_extension metal_spacing mmetal_spacing via_size
+        poly_surround metal_surround
     }
 
     variable own_rules [dict create]
@@ -20,6 +21,8 @@ namespace eval esktile {
     dict set own_rules fet_tap        0.33   ;# pSD.j + pSD.c1, and pSD.i + pSD.d1
     dict set own_rules metal1_width   0.16   ;# M1.a
     dict set own_rules via_endcap     0.05   ;# M2.c1, Mn enclosure of a via on two opposite sides
+    dict set own_rules metal1_area    0.09   ;# M1.d, in um2
+    dict set own_rules metal2_area    0.144  ;# M2.d, in um2
 
     proc rule {name} {
         variable kit_names

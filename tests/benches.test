@@ -328,6 +328,36 @@ test ncurve-no-cell {a deck with no cell prints no figure} -body {
     figures ncurve ""
 } -result {}
 
+# The stand-in's DOUT15 and N1 rise with the same 50 ps edge as RWL_IN15, td
+# and td_n1 after it, so each crosses half its swing that much later.
+proc wake {td {td_n1 0.4n} {load 0} {sink 0}} {
+    figures wake fake_cross 1.08 [list td $td td_n1 $td_n1 load $load sink $sink]
+}
+
+test wake-delay {an output 1.2 ns after the input gives 1.2 ns, and 0.8 ns after N1} -body {
+    set result [wake 1.2n]
+    list [dict get $result wake_to_read_ns] [dict get $result rbl_ns]
+} -result {1.2 0.8}
+
+test wake-just-over {an output 2.01 ns after the input gives 2.01 ns} -body {
+    dict get [wake 2.01n] wake_to_read_ns
+} -result 2.01
+
+test wake-dead {an output that never rises gives the window end, 5 ns from the read less half the input edge} -body {
+    dict get [wake 20n] wake_to_read_ns
+} -result 4.975
+
+# 10 uA for the 3 ns that RWL_IN15 is over half swing is 32.4 fJ at 1.08 V,
+# and 10 uA sunk by the regulator at 0.3 V is 9 fJ that does not count.
+test wake-energy {32.4 fJ from VDD counts and 9 fJ sunk in VCC does not} -body {
+    set result [wake 1.2n 0.4n 10u 10u]
+    list [dict get $result row_energy_fj] [dict get $result row_energy_vdd_fj] [dict get $result vcc_sunk_fj]
+} -result {32.4 32.4 9}
+
+test wake-no-cell {a deck with no cell prints no figure} -body {
+    figures wake ""
+} -result {}
+
 # Every transient under benches/, tools/ and studies/ starts from an operating point
 test no-uic {no deck under benches, tools or studies starts a transient with uic} -body {
     set decks {}

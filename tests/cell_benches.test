@@ -154,6 +154,17 @@ test ncurve-no-trip-fails-write {with MN1 on VSS the RWL-high N-curve shows no t
     list [expr {$trip < 0 ? "no trip" : "trips at $trip mV"}] [expr {$write > 2.0 ? "fails" : "writes in $write ns"}]
 } -result {{no trip} fails}
 
+# The RBL fall of the extracted cross slice with the row already awake,
+# against C times the swing to the sense trip over the read current at the
+# middle of that swing, both from benches/rbl_hand.sp at tt 27 C.
+test rbl-hand {the RBL fall with the row awake agrees within a third with C times swing over the read current} -body {
+    set figures [sim rbl_hand tt --at temp=27]
+    set simulated [dict get $figures rbl_fall_ns]
+    set hand [dict get $figures rbl_hand_ns]
+    set off [expr {abs($hand - $simulated) / $simulated}]
+    expr {$off < 1.0 / 3 ? "agrees" : "differs: simulated $simulated ns, hand $hand ns"}
+} -result agrees
+
 # The floating standby power of a stored 0 against VCC times the currents
 # that MW carries from WBL and both pull-ups from RWL, at tt 27 C. The n-well
 # junctions and the gates draw the rest, about 1 %.

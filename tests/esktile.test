@@ -88,6 +88,34 @@ test dict-off-grid {a size off the 0.005 um grid stops the build} -body {
     verdict [with {devices pull_down w} 0.152]
 } -result {test: devices.pull_down.w = 0.152 is off the 0.005 um grid}
 
+test dict-missing-periphery {a dict without periphery sizes stops the build} -body {
+    verdict [without periphery]
+} -result {test: missing key periphery}
+
+test dict-missing-driver {a missing periphery device is named} -body {
+    verdict [without {periphery rwl_out_n}]
+} -result {test: missing key periphery.rwl_out_n}
+
+test dict-periphery-swapped {a sense pull-up on the nmos model stops the build} -body {
+    verdict [with {periphery sense_p model} sg13_lv_nmos]
+} -result {test: periphery.sense_p.model = sg13_lv_nmos, but the sense_p device must be sg13_lv_pmos}
+
+test dict-fingers-at-limit {four fingers of 0.15 um are legal} -body {
+    verdict [with {periphery rwl_out_p} {model sg13_lv_pmos w 0.60 l 0.13 fingers 4}]
+} -result ok
+
+test dict-fingers-under {four fingers in 0.58 um are each under 0.15 um} -body {
+    verdict [with {periphery rwl_out_p} {model sg13_lv_pmos w 0.58 l 0.13 fingers 4}]
+} -result {test: periphery.rwl_out_p.w per finger = 0.145 is under the 0.15 um minimum}
+
+test dict-fingers-off-grid {three fingers in 1.00 um are off the grid} -body {
+    verdict [with {periphery rwl_out_p} {model sg13_lv_pmos w 1.00 l 0.13 fingers 3}]
+} -result {test: periphery.rwl_out_p.w per finger = 0.3333333333333333 is off the 0.005 um grid}
+
+test dict-fingers-garbled {a finger count that is not a whole number stops the build} -body {
+    list [verdict [with {periphery sense_p fingers} 0]] [verdict [with {periphery sense_p fingers} two]]
+} -result {{test: periphery.sense_p.fingers = 0 is not a positive whole number} {test: periphery.sense_p.fingers = two is not a positive whole number}}
+
 test dict-rows-zero {zero rows stop the build} -body {
     verdict [with rows 0]
 } -result {test: rows = 0 is not a positive whole number}

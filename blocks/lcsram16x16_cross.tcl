@@ -1,0 +1,245 @@
+# lcsram16x16_cross: the read path of the block with devices in one row and one column
+
+namespace eval esktile {}
+
+# The row and column that hold devices: the far ends of RWL and RBL from
+# their drivers and the sense
+proc esktile::lcsram16x16_cross_sites {rows columns} {
+    return [list [expr {$rows - 1}] [expr {$columns - 1}]]
+}
+
+proc esktile::lcsram16x16_cross_ports {rows columns} {
+    set ports {}
+    foreach name {RWL_IN WWL} {
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend ports $name$row
+        }
+    }
+    foreach name {WBL DOUT} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend ports $name$column
+        }
+    }
+    return [concat $ports {PCHN VCC VDD VSS}]
+}
+
+proc esktile::lcsram16x16_cross_defaults {} {
+    return [dict merge [tiler_defaults] {
+        cell lcsram_bit wire_cell lcsram_bit_wire tap_cell lcsram_tap tap_every 8
+        ring 0 ring_gap 0.80 ring_width 0.30 pin_length 0.60
+        leaf {} strip {} driver {} precharge {} sense {}
+    }]
+}
+
+proc esktile::lcsram16x16_cross_params {block} {
+    set parameters [lcsram16x16_cross_defaults]
+    set rows [dict get $block rows]
+    set columns [dict get $block columns]
+    dict set parameters rows $rows
+    dict set parameters columns $columns
+
+    # wire-only leaves everywhere but the cross
+    lassign [lcsram16x16_cross_sites $rows $columns] cross_row cross_column
+    set sites {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {$row != $cross_row && $column != $cross_column} {
+                lappend sites [list $row $column]
+            }
+        }
+    }
+    dict set parameters wire_sites $sites
+
+    set leaf [cell_frame lcsram_bit {WBL WWL RBL RWL VCC VDD VSS} {}]
+    set strip [cell_frame lcsram_tap {} {}]
+    cell_frame lcsram_bit_wire {} {}
+    lassign [dict get $leaf abutment] x1 y1 x2 y2
+    dict set parameters pitch [list [snap [expr {$x2 - $x1}]] [snap [expr {$y2 - $y1}]]]
+    lassign [dict get $strip abutment] x1 y1 x2 y2
+    dict set parameters tap_width [snap [expr {$x2 - $x1}]]
+    dict set parameters leaf $leaf
+    dict set parameters strip [dict create straps [tap_strip_straps [dict create width [dict get $parameters tap_width]]]]
+    dict set parameters driver [cell_frame rwl_driver {RWL_IN RWL VCC VDD VSS} {}]
+    dict set parameters precharge [cell_frame rbl_precharge {RBL PCHN VDD VSS} {}]
+    dict set parameters sense [cell_frame sense_inverter {RBL DOUT VDD VSS} {}]
+    return $parameters
+}
+
+proc esktile::lcsram16x16_cross_check {parameters} {
+    tiler_check [dict filter $parameters script {key value} {dict exists [tiler_defaults] $key}]
+    if {[dict get $parameters tap_cell] eq ""} {
+        error "lcsram16x16_cross: the slice needs its tap strips"
+    }
+    if {[dict get $parameters ring]} {
+        error "lcsram16x16_cross: the ring goes round the periphery too, so the tiler draws none"
+    }
+    lassign [dict get $parameters pitch] width height
+    foreach {name side size} [list driver height $height precharge width $width sense width $width] {
+        lassign [dict get $parameters $name abutment] x1 y1 x2 y2
+        set value [expr {$side eq "width" ? $x2 - $x1 : $y2 - $y1}]
+        if {abs($value - $size) > 1e-6} {
+            error "lcsram16x16_cross: the $name cell's $side is $value, not the leaf's $size"
+        }
+    }
+    return $parameters
+}
+
+# Size {width height} of a frame's abutment box
+proc esktile::frame_size {frame} {
+    lassign [dict get $frame abutment] x1 y1 x2 y2
+    return [list [snap [expr {$x2 - $x1}]] [snap [expr {$y2 - $y1}]]]
+}
+
+proc esktile::lcsram16x16_cross_draw {parameters} {
+    dict with parameters {}
+    begin
+    set layout [tiler_layout $parameters]
+    tiler_draw [dict filter $parameters script {key value} {dict exists [tiler_defaults] $key}]
+
+    lassign $pitch width height
+    set driver_width [lindex [frame_size $driver] 0]
+    set precharge_height [lindex [frame_size $precharge] 1]
+    set sense_height [lindex [frame_size $sense] 1]
+    set x_span {apply {{box} {list [lindex $box 0] [lindex $box 2]}}}
+    set y_span {apply {{box} {list [lindex $box 1] [lindex $box 3]}}}
+    lassign [dict get $layout core] array_left array_bottom array_right array_top
+
+    # RWL drivers left of the first strip, mirrored with their rows
+    set driver_left [snap [expr {$array_left - $driver_width}]]
+    set row 0
+    foreach row_place [dict get $layout rows] {
+        lassign $row_place y flip
+        tiler_place rwl_driver rwl_driver_r$row $driver_left $y $driver_width $height 0 $flip
+        incr row
+    }
+
+    # precharge and sense under every column, mirrored with their columns
+    set precharge_bottom [snap [expr {$array_bottom - $precharge_height}]]
+    set sense_bottom [snap [expr {$precharge_bottom - $sense_height}]]
+    set column 0
+    foreach column_place [dict get $layout columns] {
+        lassign $column_place x flip
+        tiler_place rbl_precharge rbl_precharge_c$column $x $precharge_bottom $width $precharge_height $flip 0
+        tiler_place sense_inverter sense_inverter_c$column $x $sense_bottom $width $sense_height $flip 0
+        incr column
+    }
+
+    set core_left $driver_left
+    set core_bottom $sense_bottom
+    set core_right $array_right
+    set core_top $array_top
+    set ring_left [snap [expr {$core_left - $ring_gap}]]
+    set ring_bottom [snap [expr {$core_bottom - $ring_gap}]]
+    set ring_right [snap [expr {$core_right + $ring_gap}]]
+    set ring_top [snap [expr {$core_top + $ring_gap}]]
+    set edge_left [snap [expr {$ring_left - $ring_width - $pin_length}]]
+    set edge_bottom [snap [expr {$ring_bottom - $ring_width - $pin_length}]]
+    set first_column [lindex [dict get $layout columns] 0 0]
+    set pins {}
+
+    # periphery rails and PCHN across the strips' gaps; VSS on to the ring
+    set rails {}
+    foreach {frame bottom} [list $precharge $precharge_bottom $sense $sense_bottom] {
+        foreach name {VDD VSS PCHN} {
+            if {![dict exists $frame port $name]} continue
+            lassign [{*}$y_span [dict get $frame port $name]] y1 y2
+            lappend rails $name [list [snap [expr {$bottom + $y1}]] [snap [expr {$bottom + $y2}]]]
+        }
+    }
+    set straps [dict get $strip straps]
+    set strap_width [dict get $straps width]
+    foreach {name span} $rails {
+        lassign $span y1 y2
+        set layer [expr {$name eq "PCHN" ? "m3" : "m1"}]
+        foreach x [dict get $layout taps] {
+            rect $layer $x $y1 [expr {$x + $tap_width}] $y2
+        }
+        if {$name eq "VSS"} {
+            rect m1 $ring_left $y1 $first_column $y2
+            rect m1 $core_right $y1 $ring_right $y2
+        }
+        if {$name eq "PCHN"} {
+            rect m3 $edge_left $y1 $first_column $y2
+            dict set pins PCHN [list m3 $edge_left $y1 [expr {$ring_left - $ring_width}] $y2]
+        }
+    }
+
+    # strip straps down through the gaps, joined to the periphery rails
+    # The straps run past the bottom rail to enclose its vias, as in the strip.
+    set via [rule via_size]
+    set strap_bottom [snap [expr {$core_bottom - $via / 2.0 - [rule via_endcap]}]]
+    foreach x [dict get $layout taps] {
+        foreach name {VSS VDD VCC} {
+            set x1 [snap [expr {$x + [dict get $straps $name]}]]
+            rect m2 $x1 $strap_bottom [expr {$x1 + $strap_width}] $array_bottom
+        }
+        foreach {name span} $rails {
+            if {$name ni {VSS VDD}} continue
+            set x1 [snap [expr {$x + [dict get $straps $name]}]]
+            set y1 [snap [expr {([lindex $span 0] + [lindex $span 1] - $via) / 2.0}]]
+            rect via1 $x1 $y1 [expr {$x1 + $via}] [expr {$y1 + $via}]
+        }
+    }
+    foreach name {VCC VDD} {
+        set x1 [snap [expr {[lindex [dict get $layout taps] 0] + [dict get $straps $name]}]]
+        rect m2 $x1 $edge_bottom [expr {$x1 + $strap_width}] $core_bottom
+        dict set pins $name [list m2 $x1 $edge_bottom [expr {$x1 + $strap_width}] [expr {$ring_bottom - $ring_width}]]
+    }
+    dict set pins VSS [list m1 [expr {$ring_left - $ring_width}] $ring_bottom $ring_left $ring_top]
+
+    # array VSS rails to the ring on both sides
+    set vss_rails {}
+    foreach row_place [dict get $layout rows] {
+        lassign $row_place y flip
+        lappend vss_rails [tiler_span [{*}$y_span [dict get $leaf port VSS]] $y $height $flip]
+    }
+    foreach span [lsort -unique $vss_rails] {
+        rect m1 $ring_left [lindex $span 0] $core_left [lindex $span 1]
+        rect m1 $core_right [lindex $span 0] $ring_right [lindex $span 1]
+    }
+
+    # WBL through the periphery and out at the bottom; DOUT out below the sense
+    set column 0
+    foreach column_place [dict get $layout columns] {
+        lassign $column_place x flip
+        lassign [tiler_span [{*}$x_span [dict get $leaf port WBL]] $x $width $flip] x1 x2
+        rect m2 $x1 $edge_bottom $x2 $array_bottom
+        dict set pins WBL$column [list m2 $x1 $edge_bottom $x2 [expr {$ring_bottom - $ring_width}]]
+        lassign [tiler_span [{*}$x_span [dict get $sense port DOUT]] $x $width $flip] x1 x2
+        set top [snap [expr {$sense_bottom + [lindex [dict get $sense port DOUT] 3]}]]
+        rect m2 $x1 $edge_bottom $x2 $top
+        dict set pins DOUT$column [list m2 $x1 $edge_bottom $x2 [expr {$ring_bottom - $ring_width}]]
+        incr column
+    }
+
+    # WWL over the driver column and RWL_IN into each driver, out at the left
+    set row 0
+    foreach row_place [dict get $layout rows] {
+        lassign $row_place y flip
+        lassign [tiler_span [{*}$y_span [dict get $leaf port WWL]] $y $height $flip] y1 y2
+        rect m3 $edge_left $y1 $array_left $y2
+        dict set pins WWL$row [list m3 $edge_left $y1 [expr {$ring_left - $ring_width}] $y2]
+        lassign [tiler_span [{*}$y_span [dict get $driver port RWL_IN]] $y $height $flip] y1 y2
+        set right [snap [expr {$driver_left + [lindex [dict get $driver port RWL_IN] 2]}]]
+        rect m3 $edge_left $y1 $right $y2
+        dict set pins RWL_IN$row [list m3 $edge_left $y1 [expr {$ring_left - $ring_width}] $y2]
+        incr row
+    }
+
+    place 0 0 0 0
+    guard_ring_draw [guard_ring_check [dict create box [list $ring_left $ring_bottom $ring_right $ring_top] width $ring_width]]
+
+    # ports, in netlist order
+    foreach name [lcsram16x16_cross_ports $rows $columns] {
+        pin $name {*}[dict get $pins $name]
+    }
+
+    set extents [list $edge_left $edge_bottom [expr {$ring_right + $ring_width}] [expr {$ring_top + $ring_width}]]
+    variable origin
+    lassign $origin ox oy
+    lassign $extents x1 y1 x2 y2
+    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
+
+    finish
+    return $extents
+}
