@@ -27,6 +27,7 @@ for size in "$@"; do
     grep -q "rwl_out_p *{model sg13_lv_pmos w $output l [0-9.]* fingers $fingers}" "$dict" || { echo "wake_study: output stage not set in the dict" >&2; exit 1; }
     (
         cd "$work"
+        mkdir -p build
         make all update-netlist >build/study.make.log 2>&1 || { tail -20 build/study.make.log; exit 1; }
 
         # a missed row ends signoff sim with exit 1, which is a result here
