@@ -116,8 +116,10 @@ covers the case. Where that test is not built yet, the finding has a row
      - medium
      - The fault narrows only the read device of the cell that the wake bench
        reads (2.29 ns in the schematic runs). If the laid-out design still
-       meets 2.0 ns with it, the fault stays in pending with both delays.
-     - ``wake_to_read`` fault entry
+       meets 2.0 ns with it, the fault stays in pending with both delays. On
+       the extracted cross slice the fault gives 3.00 ns at ss -40 C against
+       1.64 ns for the design (doc/periphery.md).
+     - ``quarter_width_read`` fault entry, caught
    * - 10
      - CI budget. The first configuration implied 57 transients of the full
        16x16 block, at least 84 minutes on two cores against a 30-minute slot.
@@ -125,8 +127,10 @@ covers the case. Where that test is not built yet, the finding has a row
      - Wake, write, isolation and standby run on ``lcsram16x16_cross``, a
        trimmed block with every wire and periphery cell but devices only on
        one row and one column. The full block runs only in the pattern bench
-       and one standby point.
-     - ``doc/ci_budget.md``, CI wall time
+       and one standby point. The read path of the slice is built, and a
+       wake run on it takes 5 s of CPU with ngspice's KLU solver.
+     - ``doc/ci_budget.md``, CI wall time; the write, isolation, standby and
+       pattern benches are not built yet
 
 Second review of the plan
 -------------------------
@@ -269,3 +273,67 @@ given there.
        125 C, both at 1.32 V, against trip points of 0.72 and 0.70 V.
      - ``write_cell_mc`` (40 samples at ss and sf -40 C), met;
        ``write0_margin_mv`` of the write bench
+
+Review of the periphery plan with the settled cell
+--------------------------------------------------
+
+The cell was settled with MN1's source on WWL and 1.50 um pull-ups, and the
+periphery, block and bench sections of the plan were reviewed against it, with
+ngspice runs on the extracted cell and drivers of the reviewer's own sizes.
+Findings 19 and 20 came from runs made while judging the cell. The runs named
+below are ``signoff run signoff/lcsram.toml`` at the commits given.
+
+.. list-table:: Review of the periphery plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - Wake-to-read at SS 1.08 V -40 C with a 4/0.13 um RWL output stage
+       took 1.83 ns, and the low-leakage output stages took 1.82 to 2.43 ns.
+       The sense trip stays near VDD less the PMOS threshold, so the RBL
+       capacitance is the lever.
+     - high
+     - The output PMOS stays at L = 0.13 um, 4.00 um in four fingers. On the
+       extracted cross slice the wake takes 1.64 ns at ss -40 C, of which
+       1.38 ns is the RBL discharge (commit f8748b0). The wake study of
+       doc/periphery.md weighs the read device and the output stage.
+     - ``wake_to_read``, met
+   * - 17
+     - Block standby at TT 27 C with drivers sized for the wake was 9.1 nW
+       against the 1.0 nW stretch row.
+     - medium
+     - Block standby is budgeted per device and reported with its
+       breakdown. The standby bench is not built yet.
+     - ``standby`` (``block_nw``); ``esktile:review:17`` in
+       ``signoff/pending``
+   * - 18
+     - A "0" word written over a "1" word with RWL high draws 1.54 mA from
+       the WWL driver at ff -40 C 1.32 V.
+     - medium
+     - The WWL driver and its Metal3 line are sized for 1.6 mA, and the
+       isolation bench prints the far-cell WWL level in that case. Not built
+       yet.
+     - ``isolation``; ``esktile:review:18`` in ``signoff/pending``
+   * - 19
+     - Standby ratio of a stored "0" on the extracted cell was 7.1x, because
+       the long MW leaks from WBL into N1.
+     - high
+     - MW went to 0.70/0.30 um (doc/cell_sizing.md, section "Standby
+       power"), which gives 8.48x and keeps every write and retention row
+       (commit bde5a9a).
+     - ``standby_ratio``, met
+   * - 20
+     - The write of "1" at SS -40 C over 200 mismatch samples, ideal
+       word-line edges, took up to 1.87 ns, before the driver delay and the
+       far-end WWL edge.
+     - high
+     - The block write row takes the specification's arc on the cross
+       slice with the real drivers, and an own row runs 40 samples at ss and
+       sf -40 C. With MW at 0.70/0.30 um the cell's worst of 80 samples is
+       1.63 ns. The write path is not built yet.
+     - ``write_time``; ``esktile:review:20`` in ``signoff/pending``

@@ -30,6 +30,8 @@ Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 | `leak` (six operating points and the ratio post script) | 1, at tt | 0.27 | 0.3 |
 | `ncurve` (four DC sweeps of 1,081 points) | 10 corner points | 0.37 to 0.52 | 4 |
 | `disturb` (four transients of up to 17 us) | 40 samples at tt | 1.6 | 64 |
+| `wake` (one 6.5 ns transient of the extracted `lcsram16x16_cross`, KLU) | 10 corner points for `wake_to_read`, 5 for `row_energy` | 4.7 to 8.8 | 90 |
+| `sense_trip` (one DC sweep of `sense_inverter`) | 10 corner points | 0.19 to 0.32 | 2.5 |
 | `wbl_hold` (a 1.1 us and a 50 us transient and one operating point) | 1, at fs | 0.38 | 0.4 |
 
 `drv` is about 85 % of the spec CPU. Its time follows the points of each sweep, and going from 401 to 201 points halved it. The own tests also run `drv_check` (0.2 s for the 2 us hold, 2.6 s for the 200 us hold, four cases each) and `tools/snm_square.py` (1.6 s per VTC table) through `tests/cell_benches.test`, which took about 40 s in all on this machine.
@@ -37,5 +39,7 @@ Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 ## Outlook
 
 The write and WBL-hold figures come from `tools/bench_times.sh write_cell leak wbl_hold` after `signoff run signoff/lcsram.toml` at commit 6467ae8, and the leak, N-curve and disturb figures from `tools/bench_times.sh ncurve disturb leak` after the run at commit bde5a9a; the others are from the earlier run. `write_cell` also runs `benches/write_worst.tcl` after each run, which takes 8 ms.
+
+The wake and sense-trip figures come from `tools/bench_times.sh wake sense_trip` after the run at commit f8748b0. The quarter-width fault simulates the wake row once more on a copy, and `signoff` reported 48 s for both faults. The own tests run `benches/rbl_hand.sp` once on the extracted slice at tt (about 20 s) and the tests of the three periphery cells and the slice (`tests/periphery_driver.test`, `tests/periphery_column.test`).
 
 The cell benches of the N-curve, the floating leakage and the read disturb added about 70 s of CPU, most of it the 40 disturb samples. The own tests run the N-curve and the write bench once more on the paper topology and the leak bench with `benches/leak_parts.sp` on the schematic, a few seconds in all. The transients of the cross slice and the pattern runs of the full block are the large items, and their CPU time per run is recorded here as each bench is added.

@@ -13,5 +13,6 @@ This folder holds the one-off studies of the bit cell, which neither the build n
 | `recovery_study.sh` | How long must the VSS cell wait after an access before a write of "1" meets 2.0 ns at ss -40 C 1.08 V? | 4631753 | `doc/cell_sizing.md`, section "MN1's source on VSS or on WWL", and `doc/design_review.rst`, section "Third review: write and retention after the first extracted cell", case 12 |
 | `mw_study.sh` with `mw_summary.py` | Which MW size trades the write of "1" over mismatch against the stored-0 lobe? | 344bdc3 (1.20 um pull-ups), 97396fc (1.50 um pull-ups) | `doc/cell_sizing.md`, section "MW against retention" |
 | `mw_study.sh` with `mw_summary.py` | Which MW size meets the 8x standby ratio and still writes every sample in 2.0 ns? | f64726c | `doc/cell_sizing.md`, section "Standby power" |
+| `wake_study.sh` | How do the read device's width and the RWL output stage trade the wake at ss -40 C against the cells' standby power? | 7c804b1 | `doc/periphery.md`, section "Wake study" |
 
-The size, variant, recovery and MW studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant and MW studies read their runs with the copy's `tools/run_table.py`.
+The size, variant, recovery, MW and wake studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant and MW studies read their runs with the copy's `tools/run_table.py`.
