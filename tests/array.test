@@ -6,6 +6,7 @@ set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.mag
 lappend auto_path $root
 package require esktile
 source [file join $root blocks lcsram_array16x16.tcl]
+source [file join $root blocks lcsram16x16_cross.tcl]
 
 set array [dict merge [esktile::tiler_defaults] {
     cell lcsram_bit pitch {4.06 3.38} rows 16 columns 16
@@ -170,6 +171,25 @@ test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     regexp -line {^make_layout: lcsram_array16x16 (.*) um, magic drc (\d+)$} $log -> extents count
     list $extents $count
 } -result {{-1.700 -1.700 69.180 61.580} 0}
+
+test cross-extents {the cross slice is the tiling, the driver column, the periphery rows, the ring and the pin stubs} -body {
+    # left: 3.06 driver column, then 0.80 gap + 0.30 ring + 0.60 pins = 4.76;
+    # bottom: 2.18 precharge + 2.88 sense + 1.70 = 6.76; right and top as the array
+    set channel [open [file join $root build lcsram16x16_cross.layout.log]]
+    set log [read $channel]
+    close $channel
+    regexp -line {^make_layout: lcsram16x16_cross (.*) um, magic drc (\d+)$} $log -> extents count
+    list $extents $count
+} -result {{-4.760 -6.760 69.180 61.580} 0}
+
+test cross-ports {the cross slice's ports are in netlist order} -body {
+    set ports [esktile::lcsram16x16_cross_ports 16 16]
+    list [llength $ports] [lrange $ports 15 16] [lrange $ports 47 48] [lrange $ports end-3 end]
+} -result {68 {RWL_IN15 WWL0} {WBL15 DOUT0} {PCHN VCC VDD VSS}}
+
+test cross-sites {the devices of the cross slice stand in the last row and the last column} -body {
+    esktile::lcsram16x16_cross_sites 16 16
+} -result {15 15}
 
 test array-latchup-hand {the worst LU.b distance on the array is the hand figure} -body {
     # Every leaf holds a substrate tie row on its VSS edge, so the farthest N+
