@@ -24,34 +24,29 @@ proc figure {figures name} {
     return $value
 }
 
-# greatest of the named figures, such as the slowest write
-proc greatest {figures names} {
+# the named figure that beats every other one by COMPARE (> or <)
+proc pick {figures names compare} {
     if {[llength $names] == 0} {
         error "no figure to pick from"
     }
     set worst {}
     foreach name $names {
         set value [figure $figures $name]
-        if {$worst eq "" || $value > $worst} {
+        if {$worst eq "" || [expr "\$value $compare \$worst"]} {
             set worst $value
         }
     }
     return $worst
 }
 
+# greatest of the named figures, such as the slowest write
+proc greatest {figures names} {
+    return [pick $figures $names >]
+}
+
 # least of the named figures, such as the smaller standby ratio
 proc least {figures names} {
-    if {[llength $names] == 0} {
-        error "no figure to pick from"
-    }
-    set worst {}
-    foreach name $names {
-        set value [figure $figures $name]
-        if {$worst eq "" || $value < $worst} {
-            set worst $value
-        }
-    }
-    return $worst
+    return [pick $figures $names <]
 }
 
 # the log of the run: the one argument, or run.log in SIGNOFF_DIR

@@ -229,17 +229,6 @@ proc esktile::lcsram16x16_cross_draw {parameters} {
     place 0 0 0 0
     guard_ring_draw [guard_ring_check [dict create box [list $ring_left $ring_bottom $ring_right $ring_top] width $ring_width]]
 
-    # ports, in netlist order
-    foreach name [lcsram16x16_cross_ports $rows $columns] {
-        pin $name {*}[dict get $pins $name]
-    }
-
     set extents [list $edge_left $edge_bottom [expr {$ring_right + $ring_width}] [expr {$ring_top + $ring_width}]]
-    variable origin
-    lassign $origin ox oy
-    lassign $extents x1 y1 x2 y2
-    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
-
-    finish
-    return $extents
+    return [tile_close $pins [lcsram16x16_cross_ports $rows $columns] $extents]
 }

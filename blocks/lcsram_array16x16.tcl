@@ -95,19 +95,8 @@ proc esktile::lcsram_array16x16_draw {parameters} {
     }
     dict set pins VSS [list m1 [expr {$ring_left - $ring_width}] $ring_bottom $ring_left $ring_top]
 
-    # ports, in netlist order
-    foreach name [lcsram_array16x16_ports $rows $columns] {
-        pin $name {*}[dict get $pins $name]
-    }
-
     set extents [list $edge_left $edge_bottom [expr {$ring_right + $ring_width}] [expr {$ring_top + $ring_width}]]
-    variable origin
-    lassign $origin ox oy
-    lassign $extents x1 y1 x2 y2
-    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
-
-    finish
-    return $extents
+    return [tile_close $pins [lcsram_array16x16_ports $rows $columns] $extents]
 }
 
 proc esktile::lcsram_array16x16_ports {rows columns} {

@@ -160,3 +160,17 @@ proc esktile::tiler_draw {parameters} {
 
     return [finish]
 }
+
+# The end of a tile's draw: its ports in netlist order, and the abutment box
+# over the ring and the pin stubs
+proc esktile::tile_close {pins ports extents} {
+    foreach name $ports {
+        pin $name {*}[dict get $pins $name]
+    }
+    variable origin
+    lassign $origin ox oy
+    lassign $extents x1 y1 x2 y2
+    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
+    finish
+    return $extents
+}

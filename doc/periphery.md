@@ -112,4 +112,4 @@ The read device is the stronger lever on the wake, because the RBL discharge is 
 
 We kept the read device at 0.60 um and the output stage at 4.00 um in four fingers. The wake then meets 2.0 ns with 0.36 ns to spare at its worst corner, the cell keeps its size, and the standby power of the cells does not change. The standby ratio is 8.48x in every line, because it is taken with RBL floating.
 
-The RBL-to-WBL spacing and a shield between the two Metal2 lines in the leaf were not tried. They need a change of the leaf's metal layout, and the wake meets its row without them. The extracted slice has 28.5 fF on RBL15, about 1.8 fF per cell.
+The RBL-to-WBL spacing and a shield between the two Metal2 lines in the leaf were not tried in layout. In the extracted slice (commit f8748b0) RBL15 carries 18.6 fF of wiring, and 10.2 fF of it (0.64 fF per cell) is its coupling to WBL15, out of the 28.5 fF that `rbl_hand` measures on the line. WBL is held by its driver during a read, so that coupling acts as a capacitance to a quiet rail. A grounded shield would therefore move it to the shield and save nothing, and only a wider space between the two lines takes it away. Removing all of it would scale the 1.38 ns RBL part at ss -40 C by 18.3/28.5, to about 0.89 ns, which bounds what any spacing can give. Widening the 0.31 um space needs a wider leaf, and the wake meets its row without it.
