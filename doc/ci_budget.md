@@ -8,6 +8,8 @@ The figures below were taken on this machine (8 cores) in a fresh clone of commi
 
 The same command in a fresh clone of commit bc7ae69, which adds the N-curve, leak and disturb benches and their tests, took 611 s of wall time and 792 s of user CPU (4 s to build, 607 s for the tests and both sign-off runs), and ended with exit 0 and "302 passed, 2 failed", the same two listed misses. `make mc` ran on the other six cores at the same time.
 
+In a fresh clone of commit 0b160ea, which adds the read path and the cross slice, the same command took 900 s of wall time and 1210 s of user CPU (9 s to build, 891 s for the tests and both sign-off runs), and ended with exit 0 and "346 passed, 2 failed", the same two listed misses. Within it the LCSRAM sign-off took 39 s for drc, 15 s each for lvs and pex, 518 s for spec and 83 s for the two faults, so it stays inside its 30-minute share with about 18 minutes to spare.
+
 Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 
 | Check | Seconds |
