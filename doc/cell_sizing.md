@@ -266,8 +266,8 @@ The same bench on the chosen cell at tt 27 C gives:
 
 | Stored value | RBL precharged (pW) | RBL floating (pW) | RWL at VDD, RBL floating (pW) | Ratio |
 |---|---|---|---|---|
-| "0" | 16.0 | 15.2 | 129.0 | 8.48 |
-| "1" | 4.33 | 1.13 | 117.4 | 103.8 |
+| "0" | 15.8 | 15.2 | 129.0 | 8.48 |
+| "1" | 4.21 | 1.13 | 117.5 | 103.8 |
 
 The stored "0" figure was checked against a hand sum. `benches/leak_parts.sp` prints the drain currents of MW, MP1 and MP2 from an operating point of the schematic netlist, where the devices keep their names, and `leak-hand` in `tests/cell_benches.test` requires 0.3 V times their sum to agree with the bench within 5 %. At tt 27 C MW carries 46.9 pA, MP1 0.52 pA and MP2 2.83 pA, which gives 15.08 pW against the 15.28 pW of the leak bench on the schematic. The n-well junctions and the gates draw the rest. The schematic's ratio is 8.77x, because its junction areas, taken from the device defaults, leak more than the extracted ones with RWL at VDD.
 
