@@ -9,18 +9,7 @@ proc esktile::lcsram16x16_cross_sites {rows columns} {
 }
 
 proc esktile::lcsram16x16_cross_ports {rows columns} {
-    set ports {}
-    foreach name {RWL_IN WWL} {
-        for {set row 0} {$row < $rows} {incr row} {
-            lappend ports $name$row
-        }
-    }
-    foreach name {WBL DOUT} {
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend ports $name$column
-        }
-    }
-    return [concat $ports {PCHN VCC VDD VSS}]
+    return [concat [numbered_ports {RWL_IN WWL} $rows] [numbered_ports {WBL DOUT} $columns] {PCHN VCC VDD VSS}]
 }
 
 proc esktile::lcsram16x16_cross_defaults {} {

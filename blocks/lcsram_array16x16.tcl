@@ -100,16 +100,5 @@ proc esktile::lcsram_array16x16_draw {parameters} {
 }
 
 proc esktile::lcsram_array16x16_ports {rows columns} {
-    set ports {}
-    foreach name {WBL RBL} {
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend ports $name$column
-        }
-    }
-    foreach name {WWL RWL} {
-        for {set row 0} {$row < $rows} {incr row} {
-            lappend ports $name$row
-        }
-    }
-    return [concat $ports {VCC VDD VSS}]
+    return [concat [numbered_ports {WBL RBL} $columns] [numbered_ports {WWL RWL} $rows] {VCC VDD VSS}]
 }

@@ -174,3 +174,14 @@ proc esktile::tile_close {pins ports extents} {
     finish
     return $extents
 }
+
+# NAME0 to NAME(count - 1) for each name in turn, as bus ports are listed
+proc esktile::numbered_ports {names count} {
+    set ports {}
+    foreach name $names {
+        for {set index 0} {$index < $count} {incr index} {
+            lappend ports $name$index
+        }
+    }
+    return $ports
+}
