@@ -9,7 +9,7 @@ proc esktile::lcsram16x16_cross_sites {rows columns} {
 }
 
 proc esktile::lcsram16x16_cross_ports {rows columns} {
-    return [concat [numbered_ports {RWL_IN WWL} $rows] [numbered_ports {WBL DOUT} $columns] {PCHN VCC VDD VSS}]
+    return [concat [numbered_ports {RWL_IN WWL_IN} $rows] [numbered_ports {DIN DOUT} $columns] {WEN PCHN VCC VDD VSS}]
 }
 
 proc esktile::lcsram16x16_cross_defaults {} {

@@ -11,11 +11,24 @@ namespace eval esktile {
     variable periphery_roles {
         rwl_in_p  sg13_lv_pmos
         rwl_in_n  sg13_lv_nmos
+        rwl_wr_p  sg13_lv_pmos
+        rwl_wr_n  sg13_lv_nmos
         rwl_out_p sg13_lv_pmos
         rwl_out_n sg13_lv_nmos
         precharge sg13_lv_pmos
         sense_p   sg13_lv_pmos
         sense_n   sg13_lv_nmos
+        wwl_in_p  sg13_lv_pmos
+        wwl_in_n  sg13_lv_nmos
+        wwl_out_p sg13_lv_pmos
+        wwl_out_n sg13_lv_nmos
+        delay_p   sg13_lv_pmos
+        delay_n   sg13_lv_nmos
+        wbl_in_p  sg13_lv_pmos
+        wbl_in_n  sg13_lv_nmos
+        wbl_p     sg13_lv_pmos
+        wbl_n     sg13_lv_nmos
+        wbl_clamp sg13_lv_nmos
     }
 
     # A block file is a Tcl script whose result is the dict. It runs in a safe
@@ -148,6 +161,15 @@ namespace eval esktile {
                 }
                 device_check $source $group.$role $kind [dict get $devices $role]
             }
+        }
+
+        # the write delay: an even number of inverters, so that WR follows WEN
+        if {![dict exists $block write_delay stages]} {
+            error "$source: missing key write_delay.stages"
+        }
+        set stages [dict get $block write_delay stages]
+        if {![string is integer -strict $stages] || $stages < 2 || $stages % 2} {
+            error "$source: write_delay.stages = $stages is not an even whole number of at least 2"
         }
         return $block
     }

@@ -51,16 +51,67 @@ namespace eval netlister {
         return [bit_cell lcsram_bit_alt $block [esktile::mn1_source_other $block]]
     }
 
-    # Two inverters: RWL_IN to X from VDD, then X to RWL between VDD and VCC
+    # An AOI21 and an inverter: X is low while RWL_IN is high, or while the
+    # delayed write strobe WR and the row's WWL are both high; X to RWL
+    # between VDD and VCC
     proc rwl_driver {block} {
         set sizes [dict get $block periphery]
         return [list \
-            ".subckt rwl_driver RWL_IN RWL VCC VDD VSS" \
-            [device MPI X RWL_IN VDD VDD [dict get $sizes rwl_in_p]] \
+            ".subckt rwl_driver RWL_IN WR WWL RWL VCC VDD VSS" \
+            [device MPI X RWL_IN P VDD [dict get $sizes rwl_in_p]] \
+            [device MPW P WR VDD VDD [dict get $sizes rwl_wr_p]] \
+            [device MPL P WWL VDD VDD [dict get $sizes rwl_wr_p]] \
             [device MNI X RWL_IN VSS VSS [dict get $sizes rwl_in_n]] \
+            [device MNW X WR S VSS [dict get $sizes rwl_wr_n]] \
+            [device MNL S WWL VSS VSS [dict get $sizes rwl_wr_n]] \
             [device MPO RWL X VDD VDD [dict get $sizes rwl_out_p]] \
             [device MNO RWL X VCC VSS [dict get $sizes rwl_out_n]] \
             ".ends rwl_driver"]
+    }
+
+    # Two inverters from VDD: WWL_IN to X, then X to WWL
+    proc wwl_driver {block} {
+        set sizes [dict get $block periphery]
+        return [list \
+            ".subckt wwl_driver WWL_IN WWL VDD VSS" \
+            [device MPI X WWL_IN VDD VDD [dict get $sizes wwl_in_p]] \
+            [device MNI X WWL_IN VSS VSS [dict get $sizes wwl_in_n]] \
+            [device MPO WWL X VDD VDD [dict get $sizes wwl_out_p]] \
+            [device MNO WWL X VSS VSS [dict get $sizes wwl_out_n]] \
+            ".ends wwl_driver"]
+    }
+
+    # An even chain of inverters from WEN to WR; D1 to D(n-1) between them
+    proc write_delay {block} {
+        set sizes [dict get $block periphery]
+        set stages [dict get $block write_delay stages]
+        set lines [list ".subckt write_delay WEN WR VDD VSS"]
+        for {set stage 1} {$stage <= $stages} {incr stage} {
+            set in [expr {$stage == 1 ? "WEN" : "D[expr {$stage - 1}]"}]
+            set out [expr {$stage == $stages ? "WR" : "D$stage"}]
+            lappend lines [device MP$stage $out $in VDD VDD [dict get $sizes delay_p]]
+            lappend lines [device MN$stage $out $in VSS VSS [dict get $sizes delay_n]]
+        }
+        lappend lines ".ends write_delay"
+        return $lines
+    }
+
+    # WBL at DIN through a tri-state stack while WEN is high, and clamped to
+    # VCC while it is low
+    proc wbl_driver {block} {
+        set sizes [dict get $block periphery]
+        return [list \
+            ".subckt wbl_driver DIN WEN WBL VCC VDD VSS" \
+            [device MPD DINB DIN VDD VDD [dict get $sizes wbl_in_p]] \
+            [device MND DINB DIN VSS VSS [dict get $sizes wbl_in_n]] \
+            [device MPE ENB WEN VDD VDD [dict get $sizes wbl_in_p]] \
+            [device MNE ENB WEN VSS VSS [dict get $sizes wbl_in_n]] \
+            [device MPU P ENB VDD VDD [dict get $sizes wbl_p]] \
+            [device MPW WBL DINB P VDD [dict get $sizes wbl_p]] \
+            [device MNW WBL DINB N VSS [dict get $sizes wbl_n]] \
+            [device MNU N WEN VSS VSS [dict get $sizes wbl_n]] \
+            [device MNC WBL ENB VCC VSS [dict get $sizes wbl_clamp]] \
+            ".ends wbl_driver"]
     }
 
     proc rbl_precharge {block} {
@@ -80,8 +131,8 @@ namespace eval netlister {
             ".ends sense_inverter"]
     }
 
-    # Every driver, precharge and sense cell, and bit cells only in the cross
-    # of the last row and the last column
+    # Every driver, precharge, sense and write cell, and bit cells only in the
+    # cross of the last row and the last column
     proc lcsram16x16_cross {block} {
         variable prefix
         set rows [dict get $block rows]
@@ -91,14 +142,18 @@ namespace eval netlister {
 
         # CDL is read on its own, so it carries the cells too.
         if {$prefix eq "M"} {
-            foreach cell {lcsram_bit rwl_driver rbl_precharge sense_inverter} {
+            foreach cell {lcsram_bit wwl_driver rwl_driver write_delay rbl_precharge sense_inverter wbl_driver} {
                 lappend lines {*}[$cell $block]
             }
         }
         lappend lines ".subckt lcsram16x16_cross [join [esktile::lcsram16x16_cross_ports $rows $columns]]"
         for {set row 0} {$row < $rows} {incr row} {
-            lappend lines "Xdriver_r$row RWL_IN$row RWL$row VCC VDD VSS rwl_driver"
+            lappend lines "Xwwl_driver_r$row WWL_IN$row WWL$row VDD VSS wwl_driver"
         }
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend lines "Xdriver_r$row RWL_IN$row WR WWL$row RWL$row VCC VDD VSS rwl_driver"
+        }
+        lappend lines "Xwrite_delay WEN WR VDD VSS write_delay"
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {
                 if {$row == $cross_row || $column == $cross_column} {
@@ -109,6 +164,7 @@ namespace eval netlister {
         for {set column 0} {$column < $columns} {incr column} {
             lappend lines "Xprecharge_c$column RBL$column PCHN VDD VSS rbl_precharge"
             lappend lines "Xsense_c$column RBL$column DOUT$column VDD VSS sense_inverter"
+            lappend lines "Xwbl_driver_c$column DIN$column WEN WBL$column VCC VDD VSS wbl_driver"
         }
         lappend lines ".ends lcsram16x16_cross"
         return $lines
