@@ -101,6 +101,7 @@ let low = 0
 let lag = 0
 let strobe = 0
 let from = 0
+let reference = 0
 
 while case lt 6
   let value = 1 - floor(case / 3)
@@ -124,35 +125,45 @@ while case lt 6
   meas tran n2_end find v(xdut.xbit_r15_c15.n2) at=$&tc
   let n1_start = n1_at
   let n2_start = n2_at
+  * each edge is forced across its level at the check, so that a dead
+  * driver gives a late edge and not a failed measure
   meas tran input_at when v(win)=$&half rise=1 from=$&tw
-  meas tran wwl_at when v(xdut.wwl15)=$&half rise=1 from=$&tw
+  let probe = v(xdut.wwl15) * (time lt tc) + rail * (time ge tc)
+  meas tran wwl_at when probe=$&half rise=1 from=$&tw
   meas tran wen_at when v(wen)=$&half rise=1 from=$&tw
-  meas tran wr_at when v(xdut.wr)=$&half rise=1 from=$&tw
-  meas tran rwl_at when v(xdut.rwl15)=$&middle rise=1 from=$&tw
+  let probe = v(xdut.wr) * (time lt tc) + rail * (time ge tc)
+  meas tran wr_at when probe=$&half rise=1 from=$&tw
+  let probe = v(xdut.rwl15) * (time lt tc) + rail * (time ge tc)
+  meas tran rwl_at when probe=$&middle rise=1 from=$&tw
+
+  * the arc starts at WWL, or at the strobe where WWL never rose
+  let reference = (wwl_at lt tf) * wwl_at + (wwl_at ge tf) * input_at
 
   * N2 past its rail level; the probe is forced across the level at the
   * window end, so the crossing always exists
   if value eq 1
     let level = 0.1 * rail
     let probe = v(xdut.xbit_r15_c15.n2) * (time lt tc)
-    meas tran cross when probe=$&level fall=1 from=$&wwl_at
+    meas tran cross when probe=$&level fall=1 from=$&reference
     let opposite = n1_start lt n2_start
     let written = n1_end gt n2_end
   else
     let level = 0.9 * rail
     let probe = v(xdut.xbit_r15_c15.n2) * (time lt tf) + rail * (time ge tc)
-    meas tran cross when probe=$&level rise=1 from=$&wwl_at
+    meas tran cross when probe=$&level rise=1 from=$&reference
     let opposite = n1_start gt n2_start
     let written = n1_end lt n2_end
     * WWL while it feeds MN1 of the whole row, from the RWL edge to its fall
     let from = rwl_at + 0.2n
+    let from = (from lt tf - 0.2n) * from + (from ge tf - 0.2n) * (tf - 0.2n)
     meas tran wwl_low min v(xdut.wwl15) from=$&from to=$&tf
     let low = wwl_low
   end
   let written = written * opposite
   let cross = (cross lt tc) * cross + (cross ge tc) * tc
-  let write_ns = 1e9 * (written * (cross - wwl_at) + (1 - written) * (tc - wwl_at))
-  let input_ns = write_ns + 1e9 * (wwl_at - input_at)
+  let written = written * (wwl_at lt tf)
+  let write_ns = 1e9 * (written * (cross - reference) + (1 - written) * (tc - reference))
+  let input_ns = write_ns + 1e9 * (reference - input_at)
   let lag = 1e9 * (rwl_at - wwl_at)
   let strobe = 1e9 * (wr_at - wen_at)
 

@@ -1,17 +1,17 @@
 #!/usr/bin/env bash
-# Usage: studies/write_path_study.sh NAME OUTPUT_W/FINGERS/STAGES ...
-# For each WWL output PMOS (total width and fingers) and write_delay stage
-# count, a copy of the project at REV (default HEAD) in
-# build/study/NAME/OUTPUT_FINGERS_STAGES runs the write bench on the schematic
+# Usage: studies/write_path_study.sh NAME OUTPUT_W/FINGERS/STAGES/RWL_N ...
+# For each WWL output PMOS (total width and fingers), write_delay stage count
+# and RWL output NMOS width, a copy of the project at REV (default HEAD) in
+# build/study/NAME/OUTPUT_FINGERS_STAGES_RWLN runs the write bench on the schematic
 # cross slice at sf and ss -40 C 1.08 V and at ff -40 C 1.32 V, and the WWL
 # driver's standby power at tt, and prints one line.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-name=${1:?usage: studies/write_path_study.sh NAME OUTPUT_W/FINGERS/STAGES ...}
+name=${1:?usage: studies/write_path_study.sh NAME OUTPUT_W/FINGERS/STAGES/RWL_N ...}
 shift
 [ $# -gt 0 ] || { echo "write_path_study: no variant given" >&2; exit 2; }
 for variant in "$@"; do
-    [[ $variant =~ ^[0-9.]+/[0-9]+/[0-9]+$ ]] || { echo "write_path_study: $variant is not OUTPUT_W/FINGERS/STAGES" >&2; exit 2; }
+    [[ $variant =~ ^[0-9.]+/[0-9]+/[0-9]+/[0-9.]+$ ]] || { echo "write_path_study: $variant is not OUTPUT_W/FINGERS/STAGES/RWL_N" >&2; exit 2; }
 done
 
 # a figure that the last signoff sim of BENCH at CORNER printed or its post script made
@@ -19,22 +19,24 @@ figure() {
     cat build/signoff/lcsram.sim.$1/spec/$1/$2*/{run,post}.log 2>/dev/null | sed -n "s/^$3 = \(\S*\)$/\1/p" | head -1
 }
 
-echo "# WWL output W, fingers, delay stages | write_ns, wwl_to_rwl_ns at sf -40 C | the same at ss -40 C | write_ns, wwl_to_rwl_ns, wwl_far_v at ff -40 C 1.32 V | wwl_driver_pw at tt"
+echo "# WWL output W, fingers, delay stages, RWL output NMOS W | write_ns, wwl_to_rwl_ns at sf -40 C | the same at ss -40 C | write_ns, wwl_to_rwl_ns, wwl_far_v at ff -40 C 1.32 V | wwl_driver_pw at tt"
 for variant in "$@"; do
-    IFS=/ read -r output fingers stages <<<"$variant"
-    work=$root/build/study/$name/${output}_${fingers}_$stages
+    IFS=/ read -r output fingers stages pull_down <<<"$variant"
+    work=$root/build/study/$name/${output}_${fingers}_${stages}_$pull_down
     rm -rf "$work"
     mkdir -p "$work"
     git -C "$root" archive "${REV:-HEAD}" | tar -x -C "$work"
     dict=$work/blocks/lcsram16x16.tcl
     sed -i -E "/^ *wwl_out_p *\{/ s/ w [0-9.]+ l ([0-9.]+) fingers [0-9]+/ w $output l \1 fingers $fingers/" "$dict"
     sed -i -E "s/write_delay \{stages [0-9]+\}/write_delay {stages $stages}/" "$dict"
+    sed -i -E "/^ *rwl_out_n *\{/ s/ w [0-9.]+ / w $pull_down /" "$dict"
+    grep -q "rwl_out_n *{model sg13_lv_nmos w $pull_down " "$dict" || { echo "write_path_study: RWL output NMOS not set in the dict" >&2; exit 1; }
     grep -q "wwl_out_p *{model sg13_lv_pmos w $output l [0-9.]* fingers $fingers}" "$dict" || { echo "write_path_study: output stage not set in the dict" >&2; exit 1; }
     grep -q "write_delay {stages $stages}" "$dict" || { echo "write_path_study: stage count not set in the dict" >&2; exit 1; }
     (
         cd "$work"
         mkdir -p build
-        for cell in wwl_driver write_delay lcsram16x16_cross; do
+        for cell in wwl_driver rwl_driver write_delay lcsram16x16_cross; do
             tclsh netlist/netlister.tcl blocks/lcsram16x16.tcl $cell netlist/$cell.spice
         done
 
