@@ -4,7 +4,8 @@ export PDK_ROOT
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
-CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16 rwl_driver rbl_precharge sense_inverter lcsram16x16_cross
+CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16 wwl_driver rwl_driver write_delay rbl_precharge sense_inverter wbl_driver \
+    lcsram16x16_cross
 # drawn for the tiler, with no devices of their own to netlist or match
 PARTS := lcsram_tap lcsram_bit_wire
 LAYOUTS := $(CELLS) $(PARTS)
@@ -19,10 +20,14 @@ build/gds/lcsram_bit_wire.gds: blocks/lcsram_bit.tcl
 build/gds/lcsram_bit_alt.gds: blocks/lcsram_bit.tcl
 build/gds/lcsram_tap.gds: build/gds/lcsram_bit.gds
 build/gds/lcsram_array16x16.gds: build/gds/lcsram_bit.gds build/gds/lcsram_tap.gds
-build/gds/rwl_driver.gds build/gds/rbl_precharge.gds build/gds/sense_inverter.gds: build/gds/lcsram_bit.gds
+build/gds/rwl_driver.gds build/gds/wwl_driver.gds build/gds/rbl_precharge.gds build/gds/sense_inverter.gds \
+    build/gds/wbl_driver.gds: build/gds/lcsram_bit.gds
+build/gds/wwl_driver.gds: blocks/rwl_driver.tcl
 build/gds/sense_inverter.gds: blocks/rbl_precharge.tcl
+build/gds/wbl_driver.gds: blocks/rbl_precharge.tcl blocks/sense_inverter.tcl
 build/gds/lcsram16x16_cross.gds: build/gds/lcsram_bit.gds build/gds/lcsram_bit_wire.gds build/gds/lcsram_tap.gds \
-    build/gds/rwl_driver.gds build/gds/rbl_precharge.gds build/gds/sense_inverter.gds
+    build/gds/wwl_driver.gds build/gds/rwl_driver.gds build/gds/write_delay.gds build/gds/rbl_precharge.gds \
+    build/gds/sense_inverter.gds build/gds/wbl_driver.gds
 
 build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layout.tcl
 	@mkdir -p build

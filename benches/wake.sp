@@ -5,18 +5,17 @@
 .param edge=50p release=1n read=1.5n width=3n window=5n
 
 Xdut IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN
-+ IDLE_IN IDLE_IN IDLE_IN RWL_IN WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WWL WBL
-+ WBL WBL WBL WBL WBL WBL WBL WBL WBL WBL WBL WBL WBL WBL WBL DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5
-+ DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 PCHN VCC VDD VSS
-+ lcsram16x16_cross
++ IDLE_IN IDLE_IN IDLE_IN RWL_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN
++ IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN
++ IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14
++ DOUT15 IDLE_IN PCHN VCC VDD VSS lcsram16x16_cross
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
 * VCC regulator with its rail resistance
 Vreg VREG 0 {vcc}
 Rreg VREG VCC 10
 Vidle IDLE_IN 0 0
-Vwwl WWL 0 0
-Vwbl WBL 0 {vcc}
 Vpchn PCHN 0 PWL(0 0 {release} 0 {release + edge} {vdd})
 Vin RWL_IN 0 PWL(0 0 {read} 0 {read + edge} {vdd} {read + width} {vdd} {read + width + edge} 0)
 

@@ -14,9 +14,9 @@ for variant in "$@"; do
     [[ $variant =~ ^[0-9.]+/[0-9]+/[0-9]+/[0-9.]+$ ]] || { echo "write_path_study: $variant is not OUTPUT_W/FINGERS/STAGES/RWL_N" >&2; exit 2; }
 done
 
-# a figure that the last signoff sim of BENCH at CORNER printed or its post script made
-figure() {
-    cat build/signoff/lcsram.sim.$1/spec/$1/$2*/{run,post}.log 2>/dev/null | sed -n "s/^$3 = \(\S*\)$/\1/p" | head -1
+# the value of a row in what signoff sim printed to LOG
+row() {
+    sed -n "s/^row $1, [^:]*: \([^ ]*\) .*/\1/p" "$2" | head -1
 }
 
 echo "# WWL output W, fingers, delay stages, RWL output NMOS W | write_ns, wwl_to_rwl_ns at sf -40 C | the same at ss -40 C | write_ns, wwl_to_rwl_ns, wwl_far_v at ff -40 C 1.32 V | wwl_driver_pw at tt"
@@ -46,11 +46,11 @@ for variant in "$@"; do
             read -r corner temp vdd <<<"$point"
             signoff sim signoff/lcsram.toml write --schematic --corner $corner --at temp=$temp --at vdd=$vdd \
                 --samples 0 >build/write_$corner.log 2>&1 || true
-            values+=("$(figure write $corner write_ns)" "$(figure write $corner wwl_to_rwl_ns)")
+            values+=("$(row write_time build/write_$corner.log)" "$(row wwl_to_rwl build/write_$corner.log)")
         done
-        values+=("$(figure write ff wwl_far_v)")
+        values+=("$(row wwl_level build/write_ff.log)")
         signoff sim signoff/lcsram.toml wwl_leak --schematic --corner tt --samples 0 >build/leak.log 2>&1 || true
-        values+=("$(figure wwl_leak tt wwl_driver_pw)")
+        values+=("$(row wwl_standby build/leak.log)")
         for value in "${values[@]}"; do
             [ -n "$value" ] || { echo "write_path_study: a figure is missing for $variant (logs in $work/build)" >&2; exit 1; }
         done

@@ -31,7 +31,7 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
     file delete -force [file join [temporaryDirectory] read_vtc.txt] [file join [temporaryDirectory] hold_vtc.txt]
     file delete $deck
     # figures picked after the run, as signoff's post does
-    set posts {write_cell write_worst.tcl leak leak_ratio.tcl}
+    set posts {write_cell write_worst.tcl leak leak_ratio.tcl write write_block.tcl}
     if {[dict exists $posts $bench] && $case ne ""} {
         set saved [file join [temporaryDirectory] $bench-$case.log]
         set channel [open $saved w]
@@ -356,6 +356,45 @@ test wake-energy {32.4 fJ from VDD counts and 9 fJ sunk in VCC does not} -body {
 
 test wake-no-cell {a deck with no cell prints no figure} -body {
     figures wake ""
+} -result {}
+
+# The write stand-in moves N2 of the far cell td_n2 after WWL15 crosses half
+# swing, WWL15 td_wwl after the strobe's 50 ps edge starts, and RWL15 td_rwl.
+proc block_write {parameters} {
+    set defaults {td_wwl 0.1n td_wr 0.5n td_rwl 0.6n td_n2 1n lost 0 dip 0 dead 0}
+    figures write fake_write_cross 1.08 [dict merge $defaults $parameters]
+}
+
+test write-block-time {N2 1.2 ns after WWL15 gives 1.2 ns for all six writes and 1.275 ns from the input} -body {
+    set result [block_write {td_n2 1.2n}]
+    list [dict get $result write_ns] [dict get $result write1_after_read_ns] [dict get $result write0_after_write_ns] \
+        [dict get $result write_from_input_ns]
+} -result {1.2 1.2 1.2 1.275}
+
+test write-block-just-over {N2 2.01 ns after WWL15 gives 2.01 ns} -body {
+    dict get [block_write {td_n2 2.01n}] write_ns
+} -result 2.01
+
+test write-block-lost {a word not kept at the check gives the window end, two cycles of strobe and one of wait less td_wwl} -body {
+    dict get [block_write {lost 1}] write_ns
+} -result 5.9
+
+test write-block-dead-wwl {a WWL that never rises gives the window end from the strobe, 6 ns less half its edge} -body {
+    set result [block_write {dead 1}]
+    list [dict get $result write_ns] [dict get $result write_from_input_ns]
+} -result {5.975 5.975}
+
+test write-block-delays {WR 0.5 ns and RWL15 0.6 ns after the strobe give the chain's 0.475 ns and 0.5 ns from WWL15} -body {
+    set result [block_write {}]
+    list [dict get $result write_delay_ns] [dict get $result wwl_to_rwl_ns]
+} -result {0.475 0.5}
+
+test write-block-wwl-dip {a WWL15 held 0.15 V low while RWL15 is high is the far-cell level} -body {
+    dict get [block_write {dip 0.15}] wwl_far_v
+} -result 0.93
+
+test write-block-no-cell {a deck with no cell prints no figure} -body {
+    figures write ""
 } -result {}
 
 # Every transient under benches/, tools/ and studies/ starts from an operating point

@@ -73,4 +73,38 @@ test script-no-log {a missing log fails} -body {
     list $status [string match {write_worst: couldn't open*} $output]
 } -result {1 1}
 
+# the block bench's post script: the slowest write on both arcs and the lowest WWL
+source [file join $root benches write_block.tcl]
+set inputs "write1_standby_from_input_ns = 1.03\nwrite1_after_read_from_input_ns = 1.31\nwrite1_after_write_from_input_ns = 1.29\nwrite0_standby_from_input_ns = 0.75\nwrite0_after_read_from_input_ns = 0.77\nwrite0_after_write_from_input_ns = 0.76"
+set levels "write0_standby_wwl_v = 1.19\nwrite0_after_read_wwl_v = 1.17\nwrite0_after_write_wwl_v = 1.18"
+
+proc run_block {text} {
+    set log [makeFile $text block.log]
+    set status [catch {exec tclsh [file join $::root benches write_block.tcl] $log 2>@1} output]
+    removeFile block.log
+    list $status $output
+}
+
+test block-lines {the slowest write from WWL and from the input, and the lowest WWL} -body {
+    run_block "$six\n$inputs\n$levels"
+} -result {0 {write_ns = 1.21
+write_from_input_ns = 1.31
+wwl_far_v = 1.17}}
+
+test block-least-later {the lower WWL listed last is the one printed} -body {
+    block_lines [log_figures "$six\n$inputs\nwrite0_standby_wwl_v = 1.19\nwrite0_after_read_wwl_v = 1.18\nwrite0_after_write_wwl_v = 1.15"]
+} -result {{write_ns = 1.21} {write_from_input_ns = 1.31} {wwl_far_v = 1.15}}
+
+test block-least-earlier {the lower WWL listed first is the one printed} -body {
+    lindex [block_lines [log_figures "$six\n$inputs\nwrite0_standby_wwl_v = 1.15\nwrite0_after_read_wwl_v = 1.18\nwrite0_after_write_wwl_v = 1.19"]] 2
+} -result {wwl_far_v = 1.15}
+
+test block-no-input-arc {a log without the arcs from the input fails} -body {
+    run_block "$six\n$levels"
+} -match glob -result {1 {write_block: no figure write1_standby_from_input_ns*}}
+
+test block-garbled-level {a WWL level that is not a number fails} -body {
+    run_block "$six\n$inputs\nwrite0_standby_wwl_v = nan\nwrite0_after_read_wwl_v = 1.17\nwrite0_after_write_wwl_v = 1.18"
+} -match glob -result {1 {write_block: write0_standby_wwl_v = nan is not a number*}}
+
 cleanupTests
