@@ -16,13 +16,13 @@ dict create \
         rwl_wr_p  {model sg13_lv_pmos w 1.00 l 0.13}
         rwl_wr_n  {model sg13_lv_nmos w 0.50 l 0.13}
         rwl_out_p {model sg13_lv_pmos w 4.00 l 0.13 fingers 4}
-        rwl_out_n {model sg13_lv_nmos w 1.00 l 0.13}
+        rwl_out_n {model sg13_lv_nmos w 2.00 l 0.13}
         precharge {model sg13_lv_pmos w 1.00 l 0.13}
         sense_p   {model sg13_lv_pmos w 2.00 l 0.13 fingers 2}
         sense_n   {model sg13_lv_nmos w 0.30 l 0.13}
         wwl_in_p  {model sg13_lv_pmos w 1.00 l 0.13}
         wwl_in_n  {model sg13_lv_nmos w 0.50 l 0.13}
-        wwl_out_p {model sg13_lv_pmos w 8.00 l 0.13 fingers 8}
+        wwl_out_p {model sg13_lv_pmos w 16.00 l 0.13 fingers 16}
         wwl_out_n {model sg13_lv_nmos w 1.00 l 0.13}
         delay_p   {model sg13_lv_pmos w 0.50 l 0.13}
         delay_n   {model sg13_lv_nmos w 0.30 l 0.13}
@@ -32,4 +32,4 @@ dict create \
         wbl_n     {model sg13_lv_nmos w 1.00 l 0.13}
         wbl_clamp {model sg13_lv_nmos w 0.50 l 0.13}
     } \
-    write_delay {stages 8}
+    write_delay {stages 2}

@@ -406,8 +406,12 @@ proc esktile::word_driver_draw {parameters} {
         [lmap x [dict get $pull_down gate_x] {snap [expr {$x_no + $x}]}]]]
     set y_po_cut [expr {$y_po + [dict get $pull_up contact_y]}]
     set y_no_cut [expr {$n_bottom + [dict get $pull_down contact_y]}]
-    set width [snap [expr {max($x_po + [lindex [dict get $pull_up diffusion] 2],
-                               $x_no + [lindex [dict get $pull_down diffusion] 2]) + $half}]]
+    # Metal2 on the last contact column keeps a whole Metal2 space from the
+    # edge, because the via pads of the tap strip's straps come within 0.09 um of it
+    set m2_edge [expr {[lindex [lsort -real [concat $po_slots $no_slots]] end] + ($cut + $via) / 2.0
+        + $via_end + [rule mmetal_spacing]}]
+    set width [snap [expr {max($x_po + [lindex [dict get $pull_up diffusion] 2] + $half,
+                               $x_no + [lindex [dict get $pull_down diffusion] 2] + $half, $m2_edge)}]]
 
     # The X bar's contact sits a poly space right of the input gate, ahead of
     # the output drains, so the output plate has the drains' side to itself.
