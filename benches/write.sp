@@ -6,6 +6,8 @@
 * write; 2: a write of the opposite word ending one cycle before the write
 .param edge=50p cycle=2n pulse={2 * cycle}
 .param value=1 start=0
+* cases first_case to last_case of the six, value 1 then 0, each from the three starts
+.param first_case=0 last_case=5
 .param stored={start == 2 ? value : 1 - value}
 .param pre_read={start == 1 ? vdd : 0}
 .param pre_write={start == 2 ? vdd : 0}
@@ -74,6 +76,8 @@ Vdin DIN 0 PWL(0 0 {ta - cycle / 4} 0 {ta - cycle / 4 + edge} {pre_data} {te + c
 Vtw AT_WRITE 0 {tw}
 Vtf AT_FALL 0 {tf}
 Vtc AT_CHECK 0 {tc}
+Vfirst AT_FIRST 0 {first_case}
+Vlast AT_LAST 0 {last_case}
 
 * SPARSE factors the dense rails of the extracted slice many times slower
 .options klu
@@ -102,8 +106,14 @@ let lag = 0
 let strobe = 0
 let from = 0
 let reference = 0
+let last = 0
+let single = 0
 
-while case lt 6
+op
+let case = v(at_first)
+let last = v(at_last)
+let single = case eq last
+while case le last
   let value = 1 - floor(case / 3)
   let start = case - 3 * floor(case / 3)
   alterparam value=$&value
@@ -198,6 +208,10 @@ while case lt 6
     echo "write0_after_write_ns = $&write_ns"
     echo "write0_after_write_from_input_ns = $&input_ns"
     echo "write0_after_write_wwl_v = $&low"
+  end
+  if single
+    echo "write_ns = $&write_ns"
+    echo "write_from_input_ns = $&input_ns"
   end
   let case = case + 1
 end

@@ -1,16 +1,7 @@
 # rwl_driver: the read word line driver at the left end of one array row,
 # and the word_driver generator it shares with wwl_driver
 
-namespace eval esktile {
-    # V1.b and V2.b, and M1.e and M2.e beside the output plates, which are
-    # wider than 0.30 and 0.39 um; rules.tcl has no names for these yet.
-    variable word_driver_rules {via_spacing 0.22 wide_metal1_spacing 0.22 wide_metal2_spacing 0.24}
-}
-
-proc esktile::word_driver_rule {name} {
-    variable word_driver_rules
-    return [dict get $word_driver_rules $name]
-}
+namespace eval esktile {}
 
 # Devices are dicts {w l fingers} with w the total width. The rails, tie rows,
 # n-well and tracks are spans {y1 y2} in the bit cell's frame. input, output
@@ -296,7 +287,7 @@ proc esktile::word_driver_pad_via {x y} {
 # Via corners along X1..X2 at the via pitch, centred
 proc esktile::word_driver_via_row {x1 x2} {
     set via [rule via_size]
-    set pitch [expr {$via + [word_driver_rule via_spacing]}]
+    set pitch [expr {$via + [rule via_spacing]}]
     set count [expr {max(1, int(floor(($x2 - $x1 - $via) / $pitch + 1e-9)) + 1)}]
     set start [snap [expr {($x1 + $x2 - $via - ($count - 1) * $pitch) / 2.0}]]
     return [lmap k [lsearch -all [lrepeat $count 0] 0] {snap [expr {$start + $k * $pitch}]}]
@@ -494,7 +485,7 @@ proc esktile::word_driver_draw {parameters} {
     # X's line, and vias along it to the output track
     set drains_n [lmap {x drain} $no_slots {if {$drain eq ""} continue; set drain}]
     set drains_p [lmap {x drain} $po_slots {if {$drain eq ""} continue; set drain}]
-    set wide1 [word_driver_rule wide_metal1_spacing]
+    set wide1 [rule wide_metal1_spacing]
     set plate_left [expr {max(min([lindex $drains_n 0], [lindex $drains_p 0]), $x_end + $wide1)}]
     set plate_right [expr {max([lindex $drains_n end], [lindex $drains_p end]) + $cut}]
     set plate_top [expr {$y_po_cut - $m1_end - $wide1}]

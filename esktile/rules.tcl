@@ -23,6 +23,9 @@ namespace eval esktile {
     dict set own_rules via_endcap     0.05   ;# M2.c1, Mn enclosure of a via on two opposite sides
     dict set own_rules metal1_area    0.09   ;# M1.d, in um2
     dict set own_rules metal2_area    0.144  ;# M2.d, in um2
+    dict set own_rules via_spacing    0.22   ;# V1.b, V2.b
+    dict set own_rules wide_metal1_spacing 0.22 ;# M1.e
+    dict set own_rules wide_metal2_spacing 0.24 ;# M2.e
 
     proc rule {name} {
         variable kit_names

@@ -393,6 +393,36 @@ test write-block-wwl-dip {a WWL15 held 0.15 V low while RWL15 is high is the far
     dict get [block_write {dip 0.15}] wwl_far_v
 } -result 0.93
 
+# write_mc includes write.sp and then picks the write of 1 after a read
+test write-mc-single {the mismatch deck runs the write of 1 after a read alone and prints it as write_ns} -body {
+    set channel [open [file join $root benches write_mc.sp]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body [lsearch -all -inline -not -regexp $lines {^\.include}]
+    set channel [open [file join $root benches write.sp]]
+    set included [lsearch -all -inline -not -exact [lrange [split [read $channel] \n] 1 end] .end]
+    close $channel
+    set channel [open [file join $root tests cases fake_write_cross.sp]]
+    set fake [read $channel]
+    close $channel
+    set deck [file join [temporaryDirectory] write_mc.sp]
+    set out [open $deck w]
+    puts $out [join [list [lindex $body 0] ".param vdd=1.08 vcc=0.3" \
+        ".param td_wwl=0.1n td_wr=0.5n td_rwl=0.6n td_n2=1.3n lost=0 dip=0 dead=0" $fake \
+        {*}$included {*}[lrange $body 1 end] .end] \n]
+    close $out
+    set here [pwd]
+    cd [temporaryDirectory]
+    catch {exec ngspice -b $deck 2>@1} log
+    cd $here
+    file delete $deck
+    set result {}
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        lappend result $name [format %.4g $value]
+    }
+    set result
+} -result {write1_after_read_ns 1.3 write1_after_read_from_input_ns 1.375 write1_after_read_n2_v 0.3 write_ns 1.3 write_from_input_ns 1.375}
+
 test write-block-no-cell {a deck with no cell prints no figure} -body {
     figures write ""
 } -result {}
