@@ -13,7 +13,7 @@ for size in "$@"; do
     [[ $size =~ ^[0-9.]+/[0-9.]+$ ]] || { echo "mw_write_study: $size is not MW_W/MW_L" >&2; exit 2; }
 done
 
-echo "# MW W/L | standby_ratio at tt | write_mc.write_ns at ss -40 C: nominal, worst of 40 samples"
+echo "# MW W/L | standby_ratio at tt | write_mc.write_ns at ss -40 C: least and greatest of 40 samples, samples over 2.0 ns"
 for size in "$@"; do
     IFS=/ read -r width length <<<"$size"
     work=$root/build/study/$name/${width}_$length
@@ -33,13 +33,15 @@ for size in "$@"; do
         ratio=$(sed -n 's/^row standby_ratio, [^:]*: \([^ ]*\) .*/\1/p' build/leak.log | head -1)
         signoff sim signoff/lcsram.toml write_mc --corner ss --at temp=-40 --at vdd=1.08 --samples 40 >build/write_mc.log 2>&1 || true
         runs=build/signoff/lcsram.sim.write_mc/spec/write_mc
-        nominal=$(sed -n 's/^write_ns = //p' $runs/ss_temp_-40.0_vdd_1.08/run.log)
-        worst=$(cat $runs/ss_temp_-40.0_vdd_1.08_sample_*/run.log | sed -n 's/^write_ns = //p' | sort -g | tail -1)
-        count=$(cat $runs/ss_temp_-40.0_vdd_1.08_sample_*/run.log | grep -c '^write_ns = ' || true)
-        for value in "$ratio" "$nominal" "$worst"; do
+        values=$(cat $runs/ss_temp_-40.0_vdd_1.08_sample_*/run.log | sed -n 's/^write_ns = //p' | sort -g)
+        count=$(grep -c . <<<"$values" || true)
+        least=$(head -1 <<<"$values")
+        worst=$(tail -1 <<<"$values")
+        over=$(awk '$1 > 2.0' <<<"$values" | grep -c . || true)
+        for value in "$ratio" "$least" "$worst"; do
             [ -n "$value" ] || { echo "mw_write_study: a figure is missing for $size (logs in $work/build)" >&2; exit 1; }
         done
         [ "$count" = 40 ] || { echo "mw_write_study: $count of 40 samples gave a figure for $size" >&2; exit 1; }
-        echo "$size | $ratio | $nominal $worst"
+        echo "$size | $ratio | $least $worst $over"
     )
 done
