@@ -27,9 +27,11 @@ covers the case. Where that test is not built yet, the finding has a row
        flips. On the extracted cell it takes MN1's source on WWL as well
        (third review, cases 11 and 12). The cell-level write of "1" then
        meets 2.0 ns at every corner (1.21 ns at ss -40 C) and in 80 samples
-       (1.74 ns).
-     - ``write_cell`` and ``write_cell_mc`` (met); ``write`` at every corner
-       and ``pattern`` at sf are not built yet
+       (1.74 ns). Through the real drivers on the extracted cross slice the
+       slowest write is 1.55 ns at ss -40 C (doc/periphery.md, section
+       "Write").
+     - ``write_cell``, ``write_cell_mc`` and ``write_time`` (met);
+       ``write_time_mc`` misses (listed); ``pattern`` at sf is not built yet
    * - 2
      - The long write device leaks. With WBL idling at 0, a stored "1" at a
        0.27 V supply was lost at fs and ss at 125 C, and the standby ratio of a
@@ -72,7 +74,10 @@ covers the case. Where that test is not built yet, the finding has a row
      - medium
      - The delay is a ``write_delay`` inverter chain inside the block, with its
        stage count in the block dict. The sequencer runs at 500 MHz at most.
-     - ``write``, ``pattern``
+       The chain is laid out and extracted with the cross slice, and the
+       write path study chose two stages (0.27 to 0.44 ns from WEN to WR over
+       the corners at 1.08 V).
+     - ``write`` (``write_time`` met); ``pattern`` is not built yet
    * - 6
      - Read disturb. A read of "1" pulls RBL to VCC under every unselected cell
        of the column, and an unselected "1" at 0.3 V is pulled to 0.14 V through
@@ -316,8 +321,9 @@ below are ``signoff run signoff/lcsram.toml`` at the commits given.
        the WWL driver at ff -40 C 1.32 V.
      - medium
      - The WWL driver and its Metal3 line are sized for 1.6 mA, and the
-       isolation bench prints the far-cell WWL level in that case. Not built
-       yet.
+       isolation bench prints the far-cell WWL level in that case. The 16 um
+       WWL driver holds the far cell at 1.19 V (90 %) at ff -40 C 1.32 V in
+       the write bench. The isolation bench is not built yet.
      - ``isolation``; ``esktile:review:18`` in ``signoff/pending``
    * - 19
      - Standby ratio of a stored "0" on the extracted cell was 7.1x, because
@@ -335,5 +341,9 @@ below are ``signoff run signoff/lcsram.toml`` at the commits given.
      - The block write row takes the specification's arc on the cross
        slice with the real drivers, and an own row runs 40 samples at ss and
        sf -40 C. With MW at 0.70/0.30 um the cell's worst of 80 samples is
-       1.63 ns. The write path is not built yet.
-     - ``write_time``; ``esktile:review:20`` in ``signoff/pending``
+       1.63 ns. With the real drivers the slowest write is 1.55 ns at ss
+       -40 C, and 5 of the 40 ss samples of the write of "1" after a read
+       miss 2.0 ns (worst 2.12 ns). A 0.80 um MW did not help and breaks the
+       standby ratio (doc/periphery.md, section "Over mismatch").
+     - ``write_time`` (met); ``write_time_mc`` misses and is listed in
+       ``signoff/pending``

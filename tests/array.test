@@ -172,20 +172,21 @@ test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     list $extents $count
 } -result {{-1.700 -1.700 69.180 61.580} 0}
 
-test cross-extents {the cross slice is the tiling, the driver column, the periphery rows, the ring and the pin stubs} -body {
-    # left: 3.06 driver column, then 0.80 gap + 0.30 ring + 0.60 pins = 4.76;
-    # bottom: 2.18 precharge + 2.88 sense + 1.70 = 6.76; right and top as the array
+test cross-extents {the cross slice is the tiling, the driver columns, the periphery rows, the ring and the pin stubs} -body {
+    # left: 4.965 RWL and 9.285 WWL driver columns, then 0.80 gap + 0.30 ring
+    # + 0.60 pins = 15.95; bottom: 2.18 precharge + 2.88 sense + 3.58 WBL
+    # driver + 1.70 = 10.34; right and top as the array
     set channel [open [file join $root build lcsram16x16_cross.layout.log]]
     set log [read $channel]
     close $channel
     regexp -line {^make_layout: lcsram16x16_cross (.*) um, magic drc (\d+)$} $log -> extents count
     list $extents $count
-} -result {{-4.760 -6.760 69.180 61.580} 0}
+} -result {{-15.950 -10.340 69.180 61.580} 0}
 
 test cross-ports {the cross slice's ports are in netlist order} -body {
     set ports [esktile::lcsram16x16_cross_ports 16 16]
-    list [llength $ports] [lrange $ports 15 16] [lrange $ports 47 48] [lrange $ports end-3 end]
-} -result {68 {RWL_IN15 WWL0} {WBL15 DOUT0} {PCHN VCC VDD VSS}}
+    list [llength $ports] [lrange $ports 15 16] [lrange $ports 47 48] [lrange $ports end-4 end]
+} -result {69 {RWL_IN15 WWL_IN0} {DIN15 DOUT0} {WEN PCHN VCC VDD VSS}}
 
 test cross-sites {the devices of the cross slice stand in the last row and the last column} -body {
     esktile::lcsram16x16_cross_sites 16 16

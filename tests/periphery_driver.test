@@ -256,25 +256,25 @@ test driver-kit-rules {the stand-in numbers are the kit's} -body {
 } -result 1
 
 test driver-drawn {the driver is drawn at the leaf's height with no Magic rule error} -body {
-    # 0.105 edge, the AOI21 strip 0.07 + 3 * 0.60 + 0.16 + 0.07, a 0.21 diffusion
-    # space, four MPO fingers of 0.11 + 0.13 + 0.11 + 0.16 after 0.07 + 0.16,
-    # 0.07 + 0.105 edge = 4.86
+    # The 2.00 um MNO in four fingers ends the cell: its last source column,
+    # half a contact and half a via past it, the via's 0.05 endcap and a whole
+    # 0.21 Metal2 space to the edge give 4.965.
     driver_make lcsram_bit
     driver_make lcsram_tap
     lassign [driver_make rwl_driver] failed log
     regexp {make_layout: rwl_driver (.*) um, magic drc (\d+)} $log -> extents count
     list $failed $extents $count [lsort [glob -nocomplain -directory $scratch -tails */rwl_driver.*]]
-} -result {0 {0.000 0.000 4.860 3.780} 0 {gds/rwl_driver.gds mag/rwl_driver.mag}}
+} -result {0 {0.000 0.000 4.965 3.780} 0 {gds/rwl_driver.gds mag/rwl_driver.mag}}
 
-test driver-devices {MNO is folded into two fingers, so Magic extracts twelve devices} -setup driver_cells -body {
+test driver-devices {MNO is folded into four fingers and MPO drawn as four, so Magic extracts fourteen devices} -setup driver_cells -body {
     set log [driver_magic [file join $root tests cases extract_devices.tcl] \
         [list MAG [file join $scratch mag] CELLS rwl_driver]]
     regexp -all -inline -line {^extract_devices: .*$} $log
-} -result {{extract_devices: rwl_driver 12}}
+} -result {{extract_devices: rwl_driver 14}}
 
 test driver-ports {the ports are in netlist order on their metal, WWL and WR across the cell} -setup driver_cells -body {
     dict get [driver_shapes rwl_driver] labels
-} -result {RWL_IN {metal3 0.000 2.550 2.205 2.750} WR {metal2 0.935 0.000 1.135 3.780} WWL {metal3 0.000 1.480 4.860 1.680} RWL {metal3 3.015 2.550 4.860 2.750} VCC {metal3 0.000 0.680 4.860 0.880} VDD {metal1 0.000 3.660 4.860 3.900} VSS {metal1 0.000 -0.120 4.860 0.120}}
+} -result {RWL_IN {metal3 0.000 2.550 2.205 2.750} WR {metal2 0.935 0.000 1.135 3.780} WWL {metal3 0.000 1.480 4.965 1.680} RWL {metal3 3.015 2.550 4.965 2.750} VCC {metal3 0.000 0.680 4.965 0.880} VDD {metal1 0.000 3.660 4.965 3.900} VSS {metal1 0.000 -0.120 4.965 0.120}}
 
 test driver-strobe-line {no other Metal2 of the cell comes within a Metal2 space of WR} -setup driver_cells -body {
     set shapes [driver_shapes rwl_driver]
@@ -311,21 +311,21 @@ test driver-wwl-drop {WWL drops from its track through one via2 and one via1 to 
 test driver-stack {two drivers mirrored about X have no Magic rule error} -setup driver_cells -body {
     # n-well 0.24 past both sides, tie rows 0.15 past both rails
     driver_rows rwl_driver
-} -result {5.1 7.71 0}
+} -result {5.205 7.71 0}
 
 test driver-mirrored {the driver beside its mirror image about Y, in both rows, has no Magic rule error} -setup driver_cells -body {
     driver_mirrored rwl_driver
 } -result 0
 
 test driver-strip {drivers beside the tap strip and a leaf, both rows and the WWL line, have no Magic rule error} -setup driver_cells -body {
-    # 4.86 + 1.20 + 4.03 = 10.09
+    # 4.965 + 1.20 + 4.03 = 10.195
     driver_rows {rwl_driver lcsram_tap lcsram_bit} {1.48 1.68}
-} -result {10.09 7.71 0}
+} -result {10.195 7.71 0}
 
 test driver-beside-wwl {the wwl_driver on the left of the rwl_driver, both rows and the RWL_IN feed-through, has no Magic rule error} -setup driver_cells -body {
-    # 5.10 + 4.86 and the n-well 0.24 past the right edge
+    # 9.285 + 4.965 and the n-well 0.24 past the right edge
     list [driver_rows {wwl_driver rwl_driver}] [driver_rows {wwl_driver rwl_driver} {2.55 2.75}]
-} -result {{10.2 7.71 0} {10.2 7.71 0}}
+} -result {{14.49 7.71 0} {14.49 7.71 0}}
 
 test driver-too-wide {input devices one grid step over the NMOS row stop the build with the device named} -setup driver_cells -body {
     set block [driver_block too_wide {rwl_in_n w 0.705 rwl_wr_n w 0.705}]

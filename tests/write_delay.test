@@ -105,25 +105,25 @@ proc delay_complaint {script} {
 
 test delay-drawn {the chain is drawn at the dict's sizes with no Magic rule error} -body {
     # a stage is 0.105 + 0.07 + 0.16 + 0.11 + 0.13 + 0.11 + 0.16 + 0.07 + 0.105 = 1.02
-    # wide, so eight of them are 8.16
+    # wide, so the dict's two are 2.04
     lassign [delay_draw dict] failed width height count
     list $failed $width $height $count \
         [lsort [glob -nocomplain -directory [file join $scratch dict] -tails */write_delay.*]]
-} -result {0 8.160 3.780 0 {gds/write_delay.gds mag/write_delay.mag}}
+} -result {0 2.040 3.780 0 {gds/write_delay.gds mag/write_delay.mag}}
 
 test delay-devices {Magic extracts two devices a stage} -setup delay_drawn -body {
     set log [delay_magic extract_devices dict [list CELLS write_delay]]
     regexp -all -inline -line {^extract_devices: .*$} $log
-} -result {{extract_devices: write_delay 16}}
+} -result {{extract_devices: write_delay 4}}
 
 test delay-ports {the ports are in netlist order on their metal, at the edges the tile needs} -setup delay_drawn -body {
     # WEN across the cell on Metal3 at the gate contacts' via, WR from the
     # last drain to the top edge, the rails on the edges
-    join [delay_ports dict 8.16] \n
-} -result {WEN metal3 0.000 1.790 8.160 1.990
-WR metal2 7.805 1.740 8.005 3.780
-VDD metal1 0.000 3.660 8.160 3.900
-VSS metal1 0.000 -0.120 8.160 0.120}
+    join [delay_ports dict 2.04] \n
+} -result {WEN metal3 0.000 1.790 2.040 1.990
+WR metal2 1.685 1.740 1.885 3.780
+VDD metal1 0.000 3.660 2.040 3.900
+VSS metal1 0.000 -0.120 2.040 0.120}
 
 test delay-beside {the chain beside its mirror image about Y, on both sides, has no Magic rule error} -setup delay_drawn -body {
     delay_beside dict
@@ -147,8 +147,8 @@ test delay-largest {devices of 1.00/0.50 are drawn, and beside their mirror, wit
         lappend changes [list periphery $role w] 1.00 [list periphery $role l] 0.50
     }
     set drawn [lrange [delay_draw largest [delay_block largest $changes]] 0 3]
-    list $drawn [delay_beside largest] [lindex [delay_ports largest 11.12] 1]
-} -result {{0 11.120 3.780 0} 0 {WR metal2 10.765 1.740 10.965 3.780}}
+    list $drawn [delay_beside largest] [lindex [delay_ports largest 2.78] 1]
+} -result {{0 2.780 3.780 0} 0 {WR metal2 2.425 1.740 2.625 3.780}}
 
 test delay-mixed {unequal lengths and narrow strips with contact pads are drawn with no Magic rule error} -body {
     # the 0.50 pull-down sets the gate column, and a 0.15 strip needs 0.14 gate gaps

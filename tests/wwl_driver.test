@@ -164,24 +164,25 @@ test wwl-kit-rules {the stand-in numbers are the kit's} -body {
 
 test wwl-drawn {the driver is drawn at the leaf's height with no Magic rule error} -body {
     # 0.105 edge, MPI 0.07 + 0.16 + 0.11 + 0.13 + 0.11, the shared VDD contact
-    # 0.16, eight MPO fingers of 0.11 + 0.13 + 0.11 + 0.16, 0.07 + 0.105 edge = 5.10
+    # 0.16, sixteen MPO fingers of 0.11 + 0.13 + 0.11 + 0.16 to 9.075, and the
+    # Metal2 of the last contact column a whole Metal2 space from the edge = 9.285
     driver_make lcsram_bit
     driver_make lcsram_tap
     driver_make rwl_driver
     lassign [driver_make wwl_driver] failed log
     regexp {make_layout: wwl_driver (.*) um, magic drc (\d+)} $log -> extents count
     list $failed $extents $count [lsort [glob -nocomplain -directory $scratch -tails */wwl_driver.*]]
-} -result {0 {0.000 0.000 5.100 3.780} 0 {gds/wwl_driver.gds mag/wwl_driver.mag}}
+} -result {0 {0.000 0.000 9.285 3.780} 0 {gds/wwl_driver.gds mag/wwl_driver.mag}}
 
-test wwl-devices {MNO is folded into two fingers, so Magic extracts twelve devices} -setup driver_cells -body {
+test wwl-devices {MPO is drawn as sixteen fingers and MNO folded into two, so Magic extracts twenty devices} -setup driver_cells -body {
     set log [driver_magic [file join $root tests cases extract_devices.tcl] \
         [list MAG [file join $scratch mag] CELLS wwl_driver]]
     regexp -all -inline -line {^extract_devices: .*$} $log
-} -result {{extract_devices: wwl_driver 12}}
+} -result {{extract_devices: wwl_driver 20}}
 
 test wwl-ports {the ports are in netlist order on their metal, WWL out to the right edge} -setup driver_cells -body {
     dict get [driver_shapes wwl_driver] labels
-} -result {WWL_IN {metal3 0.000 1.480 0.915 1.680} WWL {metal3 1.425 1.480 5.100 1.680} VDD {metal1 0.000 3.660 5.100 3.900} VSS {metal1 0.000 -0.120 5.100 0.120}}
+} -result {WWL_IN {metal3 0.000 1.480 0.915 1.680} WWL {metal3 1.365 1.480 9.285 1.680} VDD {metal1 0.000 3.660 9.285 3.900} VSS {metal1 0.000 -0.120 9.285 0.120}}
 
 test wwl-free-tracks {no Metal3 lies on the RWL or VCC track, for the tile's RWL_IN feed-through} -setup driver_cells -body {
     set crossing {}
@@ -195,8 +196,8 @@ test wwl-free-tracks {no Metal3 lies on the RWL or VCC track, for the tile's RWL
 } -result {}
 
 test wwl-output-vias {the output plate reaches the WWL track through a row of via1 and via2 pairs} -setup driver_cells -body {
-    # the plate from X's line end 1.035 + 0.22 to the last drain 4.255 + 0.16,
-    # less 0.05 at each end, is 3.06 um and holds 7 vias of 0.20 at 0.42 um
+    # the plate from X's line end 1.035 + 0.22 to the last drain 8.335 + 0.16,
+    # less 0.05 at each end, is 7.14 um and holds 17 vias of 0.20 at 0.42 um
     set shapes [driver_shapes wwl_driver]
     lmap layer {via1 via2} {
         llength [lmap box [dict get $shapes $layer] {
@@ -205,22 +206,22 @@ test wwl-output-vias {the output plate reaches the WWL track through a row of vi
             set box
         }]
     }
-} -result {7 7}
+} -result {17 17}
 
 test wwl-stack {two drivers mirrored about X have no Magic rule error} -setup driver_cells -body {
     # n-well 0.24 past both sides, tie rows 0.15 past both rails
     driver_rows wwl_driver
-} -result {5.34 7.71 0}
+} -result {9.525 7.71 0}
 
 test wwl-mirrored {the driver beside its mirror image about Y, in both rows, has no Magic rule error} -setup driver_cells -body {
     driver_mirrored wwl_driver
 } -result 0
 
 test wwl-beside-rwl {the wwl_driver on the left of the rwl_driver in both rows, with either feed-through, has no Magic rule error} -setup driver_cells -body {
-    # 5.10 + 4.86 and the n-well 0.24 past the right edge; RWL_IN over the
+    # 9.285 + 4.965 and the n-well 0.24 past the right edge; RWL_IN over the
     # wwl_driver, then WWL over the rwl_driver
     list [driver_rows {wwl_driver rwl_driver} {2.55 2.75}] [driver_rows {wwl_driver rwl_driver} {1.48 1.68}]
-} -result {{10.2 7.71 0} {10.2 7.71 0}}
+} -result {{14.49 7.71 0} {14.49 7.71 0}}
 
 test wwl-too-wide {an input pull-up one grid step too wide stops the build with the device named} -setup driver_cells -body {
     set block [driver_block too_wide {wwl_in_p w 1.405}]

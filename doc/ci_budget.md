@@ -20,6 +20,8 @@ Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 | spec (benches `snm`, `drv`, `write_cell`, `leak` and `wbl_hold`) | 334 |
 | faults (the guard-ring gap: a copy of the project, `make layout` and `make check` twice) | 20 |
 
+The write path adds the two largest benches. On this machine, `signoff run signoff/lcsram.toml` at commit aacd2eb took 13 min 59 s of wall time and 86 min of user CPU on eight threads, while a study used one more core, and its spec check took 744 s. That is about 70 minutes of CPU more than the run at 0b160ea, nearly all of it the write benches below. On two cores this is about 43 minutes for the LCSRAM sign-off alone, over its 30-minute share of the plan but inside the 60 minutes of the whole CI while the CAM is not built. The clean-clone run that checks this is reported with the issue that added the write path.
+
 ## CPU per bench run
 
 `tools/bench_times.sh` reruns each run that the last `signoff run signoff/lcsram.toml` left, one at a time on one core, and sums the mismatch samples of each corner. The corner points of one bench differ by less than 20 %, so the table gives the range.
@@ -35,6 +37,9 @@ Within the LCSRAM sign-off of that run, `signoff` reported these check times:
 | `wake` (one 6.5 ns transient of the extracted `lcsram16x16_cross`, KLU) | 10 corner points for `wake_to_read`, 5 for `row_energy` | 4.7 to 8.8 | 90 |
 | `sense_trip` (one DC sweep of `sense_inverter`) | 10 corner points | 0.19 to 0.32 | 2.5 |
 | `wbl_hold` (a 1.1 us and a 50 us transient and one operating point) | 1, at fs | 0.38 | 0.4 |
+| `write` (six transients of 13.1 ns of the extracted `lcsram16x16_cross`, KLU) | 10 corner points for `write_time`, one more at ff -40 C 1.32 V | 116 | about 1,280 |
+| `write_mc` (one 13.1 ns transient of the extracted slice) | 40 samples each at ss and sf -40 C | 20 to 35 | about 2,200 |
+| `wwl_leak` (one operating point of the extracted `wwl_driver`) | 1, at tt | under 1 | under 1 |
 
 `drv` is about 85 % of the spec CPU. Its time follows the points of each sweep, and going from 401 to 201 points halved it. The own tests also run `drv_check` (0.2 s for the 2 us hold, 2.6 s for the 200 us hold, four cases each) and `tools/snm_square.py` (1.6 s per VTC table) through `tests/cell_benches.test`, which took about 40 s in all on this machine.
 
@@ -45,3 +50,5 @@ The write and WBL-hold figures come from `tools/bench_times.sh write_cell leak w
 The wake and sense-trip figures come from `tools/bench_times.sh wake sense_trip` after the run at commit f8748b0. The quarter-width fault simulates the wake row once more on a copy, and `signoff` reported 48 s for both faults. The own tests run `benches/rbl_hand.sp` once on the extracted slice at tt (about 20 s) and the tests of the three periphery cells and the slice (`tests/periphery_driver.test`, `tests/periphery_column.test`).
 
 The cell benches of the N-curve, the floating leakage and the read disturb added about 70 s of CPU, most of it the 40 disturb samples. The own tests run the N-curve and the write bench once more on the paper topology and the leak bench with `benches/leak_parts.sp` on the schematic, a few seconds in all. The transients of the cross slice and the pattern runs of the full block are the large items, and their CPU time per run is recorded here as each bench is added.
+
+The `write` figure is the wall time of `signoff sim signoff/lcsram.toml write --corner ss --at temp=-40 --at vdd=1.08 --samples 0` alone on one thread at commit 95bfd42. The `write_mc` range runs from a sixth of that run, for one write of six, to the 35 s that the samples of the sign-off at aacd2eb took while eight ran at once; a sample was not timed alone. The mismatch row runs only the write of "1" after a read, because all six writes took 116 s a sample, and 80 samples of that would not fit the budget. In a one-off rerun of the deck of that run with the maximum step at 100 ps instead of 20 ps, the run took half the time but two of the six write times moved by 6 to 8 %, so the bench keeps 20 ps.

@@ -1,85 +1,115 @@
 # Periphery and the cross slice
 
-The read path of the block is three cells around the bit array. An `rwl_driver` at the left of every row raises the row's RWL from VCC to VDD, an `rbl_precharge` under every column holds RBL at VDD while PCHN is low, and a `sense_inverter` under it turns the falling RBL of a read "1" into a rising DOUT. Each cell has its generator in `blocks/`, its sizes in the `periphery` group of the block dict (`blocks/lcsram16x16.tcl`) and its netlist from `netlist/netlister.tcl`. The write path (WWL drivers, `write_delay`, WBL drivers) is not built yet.
+The periphery around the bit array is seven cells. On the left of every row a `wwl_driver` raises the row's WWL from 0 to VDD for a write, and an `rwl_driver` raises its RWL from VCC to VDD for a read or, through its second input, after the write delay. Under every column an `rbl_precharge` holds RBL at VDD while PCHN is low, a `sense_inverter` turns the falling RBL of a read "1" into a rising DOUT, and a `wbl_driver` drives WBL to DIN while WEN is high and clamps it to VCC otherwise. One `write_delay` turns WEN into the delayed write strobe WR, which every RWL driver receives. Each cell has its generator in `blocks/`, its sizes in the `periphery` group of the block dict (`blocks/lcsram16x16.tcl`) and its netlist from `netlist/netlister.tcl`.
 
 | Cell | Device | Model | Drain | Gate | Source | Bulk | W/L (um) | Drawn as |
 |---|---|---|---|---|---|---|---|---|
-| `rwl_driver` | MPI | sg13_lv_pmos | X | RWL_IN | VDD | VDD | 1.00/0.13 | one gate |
+| `wwl_driver` | MPI | sg13_lv_pmos | X | WWL_IN | VDD | VDD | 1.00/0.13 | one gate |
+| | MNI | sg13_lv_nmos | X | WWL_IN | VSS | VSS | 0.50/0.13 | one gate |
+| | MPO | sg13_lv_pmos | WWL | X | VDD | VDD | 16.00/0.13 | 16 fingers of 1.00 um |
+| | MNO | sg13_lv_nmos | WWL | X | VSS | VSS | 1.00/0.13 | two fingers of 0.50 um |
+| `rwl_driver` | MPI | sg13_lv_pmos | X | RWL_IN | P | VDD | 1.00/0.13 | one gate |
+| | MPW, MPL | sg13_lv_pmos | P | WR, WWL | VDD | VDD | 1.00/0.13 each | one gate each |
 | | MNI | sg13_lv_nmos | X | RWL_IN | VSS | VSS | 0.50/0.13 | one gate |
+| | MNW, MNL | sg13_lv_nmos | X, S | WR, WWL | S, VSS | VSS | 0.50/0.13 each | a two-gate stack |
 | | MPO | sg13_lv_pmos | RWL | X | VDD | VDD | 4.00/0.13 | four fingers of 1.00 um |
-| | MNO | sg13_lv_nmos | RWL | X | VCC | VSS | 1.00/0.13 | two fingers of 0.50 um |
+| | MNO | sg13_lv_nmos | RWL | X | VCC | VSS | 2.00/0.13 | four fingers of 0.50 um |
+| `write_delay` | MP1, MP2 | sg13_lv_pmos | D1, WR | WEN, D1 | VDD | VDD | 0.50/0.13 | one gate each |
+| | MN1, MN2 | sg13_lv_nmos | D1, WR | WEN, D1 | VSS | VSS | 0.30/0.13 | one gate each |
 | `rbl_precharge` | MPC | sg13_lv_pmos | RBL | PCHN | VDD | VDD | 1.00/0.13 | one gate |
 | `sense_inverter` | MPS | sg13_lv_pmos | DOUT | RBL | VDD | VDD | 2.00/0.13 | two fingers of 1.00 um |
 | | MNS | sg13_lv_nmos | DOUT | RBL | VSS | VSS | 0.30/0.13 | one gate |
+| `wbl_driver` | MPD, MPE | sg13_lv_pmos | DINB, ENB | DIN, WEN | VDD | VDD | 0.50/0.13 each | a matched pair |
+| | MND, MNE | sg13_lv_nmos | DINB, ENB | DIN, WEN | VSS | VSS | 0.30/0.13 each | a matched pair |
+| | MPU, MPW | sg13_lv_pmos | P, WBL | ENB, DINB | VDD, P | VDD | 1.00/0.13 each | a two-gate stack |
+| | MNW, MNU | sg13_lv_nmos | WBL, N | DINB, WEN | N, VSS | VSS | 1.00/0.13 each | a two-gate stack |
+| | MNC | sg13_lv_nmos | WBL | ENB | VCC | VSS | 0.50/0.13 | one gate |
 
-The output NMOS of the RWL driver has its source on VCC, so an idle row sits at the 0.3 V standby rail and the driver sinks the row's charge into VCC when a read ends. A device of several fingers is netlisted as that many instances of one finger each (`fingers` in the dict), and both LVS tools add parallel fingers back together, which is how MNO's two layout fingers match its single netlist device.
+The output NMOS of the RWL driver has its source on VCC, so an idle row sits at the 0.3 V standby rail and the driver sinks the row's charge into VCC when an access ends. The first stage of the RWL driver is an AOI21, so X falls when RWL_IN is high or when WR and the row's own WWL are both high. MNI alone pulls X down on a read, so the second input adds only its drain capacitance to the wake. The WWL driver's output stage runs from VDD and VSS, so WWL, which is also the source of MN1 in every cell of the row, sits at 0 in standby. A device of several fingers is netlisted as that many instances of one finger each (`fingers` in the dict), and both LVS tools add parallel fingers back together, which is how an NMOS folded in layout matches its single netlist device.
+
+The WBL driver's data stack is a tri-state pair (MPU and MPW to VDD, MNW and MNU to VSS) gated by WEN and its complement ENB, and the clamp MNC holds WBL at VCC while WEN is low, which is the standby level that the leakage study chose ("Standby" in `doc/cell_sizing.md`).
 
 ## Ports
 
 | Cell | Port | Layer | Place in the cell's frame (um) |
 |---|---|---|---|
-| `rwl_driver` (3.06 x 3.78) | RWL_IN | Metal3 | x 0 to 0.915 on the leaf's RWL track, y 2.55 to 2.75 |
-| | RWL | Metal3 | x 1.125 to 3.06 on the same track |
+| `wwl_driver` (9.285 x 3.78) | WWL_IN | Metal3 | x 0 to 0.915 on the leaf's WWL track, y 1.48 to 1.68 |
+| | WWL | Metal3 | from x 1.365 to the right edge on the same track |
+| | VDD, VSS | Metal1 | top and bottom edges, as in the leaf |
+| `rwl_driver` (4.965 x 3.78) | RWL_IN | Metal3 | x 0 to 2.205 on the leaf's RWL track, y 2.55 to 2.75 |
+| | WR | Metal2 | x 0.935 to 1.135, full height |
+| | WWL | Metal3 | the leaf's WWL track, full width |
+| | RWL | Metal3 | from x 3.015 to the right edge on the RWL track |
 | | VCC | Metal3 | the leaf's VCC track, full width |
 | | VDD, VSS | Metal1 | top and bottom edges, as in the leaf |
+| `write_delay` (2.04 x 3.78 at two stages) | WEN | Metal3 | y 1.79 to 1.99, full width |
+| | WR | Metal2 | at the right end, from the last output to the top edge |
+| | VDD, VSS | Metal1 | top and bottom edges |
 | `rbl_precharge` (4.03 x 2.18) | RBL | Metal2 | the leaf's RBL track, full height |
 | | PCHN | Metal3 | y 1.60 to 1.80, full width |
 | | VDD, VSS | Metal1 | bottom and top edges |
 | `sense_inverter` (4.03 x 2.88) | RBL | Metal2 | the leaf's RBL track, from the top edge |
 | | DOUT | Metal2 | x 0.665 to 0.865, to the bottom edge |
 | | VDD, VSS | Metal1 | top and bottom edges |
+| `wbl_driver` (4.03 x 3.58) | DIN | Metal2 | x 0.215 to 0.455, from the bottom edge |
+| | WEN | Metal3 | y 1.22 to 1.42, full width |
+| | WBL | Metal2 | the leaf's WBL track, to the top edge |
+| | VCC | Metal3 | y 2.75 to 2.95, full width |
+| | VDD, VSS | Metal1 | bottom and top edges |
 
-Every generator reads its height or width, its rails, tie rows, n-well and tracks from the drawn `lcsram_bit` through `cell_frame`, so the periphery follows the leaf when it changes size. The driver has the leaf's height and is mirrored with its row. The column cells have the leaf's width and are mirrored with their column. The precharge repeats the leaf's VSS rail and substrate tie row on its top edge, so it meets the array on the same shapes, and it shares its VDD rail and n-well tie row with the sense cell below. The driver keeps the WWL track free of Metal3 and the column cells keep the WBL track free of Metal2, because the tile paints those lines through them.
+Every generator reads its height or width, its rails, tie rows, n-well and tracks from the drawn `lcsram_bit` through `cell_frame`, so the periphery follows the leaf when it changes size. The column cells have the leaf's width and are mirrored with their column. The precharge repeats the leaf's VSS rail and substrate tie row on its top edge, so it meets the array on the same shapes, and it shares its VDD rail and n-well tie row with the sense cell below. The drivers have the leaf's height and are mirrored with their row, and the WWL driver keeps the RWL and VCC tracks free of Metal3 because the tile paints RWL_IN over it. The precharge and sense cells keep the WBL track free of Metal2, and the WBL driver keeps Metal2 out of the band of DOUT, because the tile paints those lines through them. The WBL driver repeats the sense cell's VSS rail and tie row on its top edge. Metal2 on the drivers' last contact column stays a whole Metal2 space inside the cell edge, because the via pads on the straps of the tap strip beside the driver column come within 0.09 um of that edge.
 
-The RWL driver's two output fingers of the NMOS are forced by the height. The room under the leaf's n-well holds at most 0.70 um of NMOS, so the 1.00 um device is folded. The primitive `folded_device` draws such a device as parallel gates on one strip with a contact between every two.
+The folded NMOS of both drivers are forced by the height. The room under the leaf's n-well holds at most 0.70 um of NMOS, so the 1.00 and 2.00 um devices are folded. The primitive `folded_device` draws such a device as parallel gates on one strip with a contact between every two.
 
 ## lcsram16x16_cross
 
-`lcsram16x16_cross` is the trimmed block that the block benches run on. The tiler draws the 16x16 array with its three tap strips as in `lcsram_array16x16`, with `lcsram_bit` in row 15 and in column 15 and `lcsram_bit_wire` everywhere else, so every word line and bit line carries its full wiring while only 31 cells hold devices. The 16 RWL drivers stand left of the first strip, and the precharge and sense cells under every column. Under each strip the periphery rails, PCHN and the strip's VSS, VDD and VCC straps are painted through the 1.20 um gap, and Via1 joins each strap to its periphery rail. One guard ring surrounds the whole tile. The cross is row 15 and column 15, the far ends of RWL from its driver and of RBL from its sense.
+`lcsram16x16_cross` is the trimmed block that the block benches run on. The tiler draws the 16x16 array with its three tap strips as in `lcsram_array16x16`, with `lcsram_bit` in row 15 and in column 15 and `lcsram_bit_wire` everywhere else, so every word line and bit line carries its full wiring while only 31 cells hold devices. The 16 WWL drivers and, right of them, the 16 RWL drivers stand left of the first strip. The precharge, sense and WBL driver cells stand under every column, in that order from the array down. The write delay sits in the corner under the driver columns, 0.50 um left of the first strip, with its VSS rail on the sense row's. Under each strip the periphery rails, PCHN, WEN and the WBL drivers' VCC rail are painted through the 1.20 um gap, and the strip's VSS, VDD and VCC straps run down to the bottom rail, joined to the periphery rails by Via1 and to the VCC rail by Via2. One guard ring surrounds the whole tile. The cross is row 15 and column 15, the far ends of WWL and RWL from their drivers and of RBL from its sense.
+
+The tile paints the lines between the cells. RWL_IN runs on Metal3 over the WWL driver into the RWL driver, and WWL runs from the WWL driver over the RWL driver, which takes its second input from it, into the array. WEN comes in at the left on the WBL drivers' WEN track, runs under all 16 of them, and climbs on Metal3 at the left end of the write delay to its input track. WR leaves the write delay on Metal2, jogs over the corner and climbs into the column of RWL drivers, where each driver carries it on to the next. WBL runs from its driver up through the sense and precharge cells into the array.
 
 | Port | Layer | Where |
 |---|---|---|
-| RWL_IN0 to RWL_IN15, WWL0 to WWL15 | Metal3 | left edge, outside the ring |
-| WBL0 to WBL15, DOUT0 to DOUT15 | Metal2 | bottom edge, below the ring |
-| PCHN | Metal3 | left edge, outside the ring |
+| RWL_IN0 to RWL_IN15, WWL_IN0 to WWL_IN15 | Metal3 | left edge, outside the ring |
+| DIN0 to DIN15, DOUT0 to DOUT15 | Metal2 | bottom edge, below the ring |
+| WEN, PCHN | Metal3 | left edge, outside the ring |
 | VCC, VDD | Metal2 | bottom edge, on the straps of the first strip |
 | VSS | Metal1 | the left side of the ring |
 
-Until the write path exists, WWL and WBL are pins that the benches hold at 0 and at VCC. The tile is 73.94 x 68.34 um with its pins (5057.3 um2 in `signoff`), and the extracted netlist holds 362 devices and 1214 fF of wiring.
+No bench holds a word line or a bit line with a source any more. The tile is 85.13 x 71.92 um with its pins (5818.6 um2 in `signoff`), and the extracted netlist holds 942 devices and 1440 fF of wiring (commit aacd2eb).
 
 | Check | Result |
 |---|---|
 | Magic's rule check (`make layout`) | 0 errors |
-| Kit's DRC, LVS and extraction (`signoff run signoff/lcsram.toml` at commit f8748b0) | pass for the three cells and the cross slice |
-| Kit's KLayout LVS (`make klayout-lvs`) | PASS for the three cells and the cross slice |
+| Kit's DRC, LVS and extraction (`signoff run signoff/lcsram.toml` at commit aacd2eb) | pass for the seven cells and the cross slice |
+| Kit's KLayout LVS (`make klayout-lvs`) | PASS for the seven cells and the cross slice |
 | Own checks (`make check`) | LU.b, wide metal and the guard ring with taps at 33.44 um pass on every cell and on both tiles |
 
 ## Wake
 
-`benches/wake.sp` runs on the extracted cross slice. Row 15 holds "1" in every column, which is the heaviest RWL load, and the other 15 cells of column 15 hold "0". RBL is precharged with PCHN low from the operating point, PCHN rises at 1 ns, and RWL_IN15 rises at 1.5 ns with a 50 ps edge. VCC is a 0.3 V source behind 10 ohm, and the idle RWL_IN, WWL and WBL pins are held at 0, 0 and VCC. The bench prints `wake_to_read_ns` from RWL_IN15 at 50 % to DOUT15 at 50 %, or the window end (4.975 ns) where DOUT never rises. It prints `rbl_ns` from N1 of the read cell at the middle of its swing to DOUT15 at 50 %, and `row_energy_fj`, the energy drawn from VDD and VCC from the read edge over the 3 ns read and the return of RWL. VCC mostly sinks the charge of RWL and RBL, and what it sinks (`vcc_sunk_fj`) is burnt in the regulator, so only what it delivers counts.
+`benches/wake.sp` runs on the extracted cross slice. Row 15 holds "1" in every column, which is the heaviest RWL load, and the other 15 cells of column 15 hold "0". RBL is precharged with PCHN low from the operating point, PCHN rises at 1 ns, and RWL_IN15 rises at 1.5 ns with a 50 ps edge. VCC is a 0.3 V source behind 10 ohm, and the idle RWL_IN, WWL_IN, DIN and WEN inputs are held at 0, so every WWL is at 0 and every WBL is clamped to VCC by its driver. The bench prints `wake_to_read_ns` from RWL_IN15 at 50 % to DOUT15 at 50 %, or the window end (4.975 ns) where DOUT never rises. It prints `rbl_ns` from N1 of the read cell at the middle of its swing to DOUT15 at 50 %, and `row_energy_fj`, the energy drawn from VDD and VCC from the read edge over the 3 ns read and the return of RWL. VCC mostly sinks the charge of RWL and RBL, and what it sinks (`vcc_sunk_fj`) is burnt in the regulator, so only what it delivers counts.
 
 The deck uses ngspice's KLU solver. The extracted slice couples about 600 nodes to each of VDD, VSS and VCC, and SPARSE spent 64 of the 72 s of a run factoring those rows, against 2 s with KLU and the same figures to the last printed digit.
 
-`signoff run signoff/lcsram.toml` at commit f8748b0 gives these figures at 1.08 V. The sense trip comes from `benches/sense_trip.sp` on the extracted `sense_inverter`.
+`signoff run signoff/lcsram.toml` at commit aacd2eb gives these figures at 1.08 V, with the write path in the slice and the RWL driver's AOI21 and 2.00 um output NMOS. The sense trip comes from `benches/sense_trip.sp` on the extracted `sense_inverter`.
 
 | Corner | Temperature (C) | `wake_to_read_ns` | `rbl_ns` | Row energy (fJ) | Sense trip (V) |
 |---|---|---|---|---|---|
-| ss | -40 | 1.639 | 1.380 | 173.6 | 0.575 |
-| ss | 125 | 1.113 | 0.867 | 196.6 | 0.611 |
-| sf | -40 | 1.119 | 0.936 | 185.4 | 0.624 |
-| sf | 125 | 0.790 | 0.613 | 223.2 | 0.663 |
-| tt | -40 | 1.044 | 0.849 | 188.7 | 0.592 |
-| tt | 125 | 0.770 | 0.582 | 226.6 | 0.628 |
-| fs | -40 | 0.976 | 0.765 | 189.4 | 0.558 |
-| fs | 125 | 0.758 | 0.554 | 235.6 | 0.592 |
-| ff | -40 | 0.687 | 0.538 | 201.5 | 0.606 |
-| ff | 125 | 0.549 | 0.402 | 285.2 | 0.643 |
+| ss | -40 | 1.685 | 1.403 | 202.5 | 0.575 |
+| ss | 125 | 1.149 | 0.881 | 218.6 | 0.611 |
+| sf | -40 | 1.150 | 0.948 | 210.3 | 0.624 |
+| sf | 125 | 0.815 | 0.620 | 247.9 | 0.663 |
+| tt | -40 | 1.073 | 0.860 | 207.5 | 0.592 |
+| tt | 125 | 0.794 | 0.589 | 245.4 | 0.628 |
+| fs | -40 | 1.004 | 0.776 | 205.7 | 0.558 |
+| fs | 125 | 0.782 | 0.562 | 252.2 | 0.592 |
+| ff | -40 | 0.705 | 0.542 | 216.8 | 0.606 |
+| ff | 125 | 0.566 | 0.405 | 317.3 | 0.643 |
 
-The row `wake_to_read` is met, with 1.64 ns at ss -40 C against 2.0 ns. The stretch row `row_energy` is 254.9 fJ at tt 1.2 V 27 C, and 185 to 375 fJ over the corners at their own supplies. Most of the delay is the RBL discharge, 84 % of it at ss -40 C, as the plan expected.
+The row `wake_to_read` is met, with 1.685 ns at ss -40 C against 2.0 ns. The read path alone gave 1.639 ns there (commit f8748b0). The 0.05 ns more comes with the larger load on X, from the 2.00 um output NMOS and the drains of the AOI21, which we did not run apart. The stretch row `row_energy` is 273.8 fJ at tt 1.2 V 27 C, and 210 to 398 fJ over the corners at their own supplies. Most of the delay is the RBL discharge, 83 % of it at ss -40 C, as the plan expected.
 
 ### RBL against a hand figure
 
-`benches/rbl_hand.sp` takes three figures from the extracted slice at one corner. It finds the sense trip on the empty column 0, the read current of the awake row with RBL15 held at the middle of its swing to the trip (an operating point), and the RBL15 capacitance from the time a 10 uA sink takes to pull it from VDD to the trip with the row asleep. It then releases RBL15 from VDD with the row already awake and times its fall to the trip. The hand figure is C times the swing over the read current. `rbl-hand` in `tests/cell_benches.test` requires the two to agree within a third at tt 27 C.
+`benches/rbl_hand.sp` takes three figures from the extracted slice at one corner. It finds the sense trip on the empty column 0, the read current of the awake row with RBL15 held at the middle of its swing to the trip (an operating point), and the RBL15 capacitance from the time a 10 uA sink takes to pull it from VDD to the trip with the row asleep. It then releases RBL15 from VDD with the row already awake and times its fall to the trip. The hand figure is C times the swing over the read current. `rbl-hand` in `tests/cell_benches.test` requires the two to agree within a third at tt 27 C. With the write path in the slice, the operating point that the bench takes after its sense-trip sweep settles the read cell at "0", so the test now fails and is a listed miss in `signoff/pending`. A debug run of the same deck with the operating point taken before the sweep gave 66.9 uA and a hand figure of 0.221 ns against the simulated 0.209 ns (commit aacd2eb).
 
 | Figure, tt 27 C, extracted slice | Value |
 |---|---|
@@ -93,7 +123,55 @@ The wake bench's own `rbl_ns` is longer (0.43 ns at tt), because the read device
 
 ### Fault: quarter-width read device
 
-`tests/faults/quarter_width_read.patch` cuts the read device of the cell at row 15, column 15 from 0.60 to 0.15 um, in layout and netlist. The narrow cell keeps its contacts where the full device has them and necks the channel between them, which breaks Gat.d beside the read gate, so only the fault's copy carries it. `signoff run` applies it to a copy and simulates `wake_to_read`, which then misses at ss -40 C with 3.00 ns against 1.64 ns for the design (commit f8748b0). The other nine corner points stay under 2.0 ns.
+`tests/faults/quarter_width_read.patch` cuts the read device of the cell at row 15, column 15 from 0.60 to 0.15 um, in layout and netlist. The narrow cell keeps its contacts where the full device has them and necks the channel between them, which breaks Gat.d beside the read gate, so only the fault's copy carries it. `signoff run` applies it to a copy and simulates `wake_to_read`, which then misses at ss -40 C with 3.09 ns against 1.685 ns for the design (the sign-off run started at commit aacd2eb and applied the patch as it was brought onto the write path sources in commit 4e41f76). The other nine corner points stay under 2.0 ns, ss 125 C closest with 1.99 ns.
+
+## Write
+
+A write raises WWL_IN of the row and WEN together for two sequencer cycles. The WWL driver raises WWL, which turns on MW in every cell of the row and moves MN1's source to VDD, and the WBL drivers drive every WBL to its DIN. WEN also starts the write delay, and when WR arrives the RWL driver of the one row whose WWL is high raises RWL to VDD, which finishes the flip at full supply. When WWL_IN and WEN fall, RWL returns to VCC after the RWL driver's delay and every WBL returns to VCC through its clamp.
+
+`benches/write.sp` runs on the extracted cross slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the six writes as `write_ns` and on the arc from the WWL driver input as `write_from_input_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
+
+`signoff run signoff/lcsram.toml` at commit aacd2eb gives these figures at 1.08 V.
+
+| Corner | Temperature (C) | `write_ns` | `write_from_input_ns` | `write_delay_ns` | `wwl_to_rwl_ns` | WWL at the far cell, word of "0" (V) |
+|---|---|---|---|---|---|---|
+| ss | -40 | 1.550 | 1.766 | 0.430 | 0.732 | 0.994 |
+| ss | 125 | 1.030 | 1.247 | 0.436 | 0.706 | 0.994 |
+| sf | -40 | 0.831 | 1.010 | 0.310 | 0.525 | 1.008 |
+| sf | 125 | 0.734 | 0.911 | 0.313 | 0.506 | 1.009 |
+| tt | -40 | 0.822 | 0.996 | 0.342 | 0.572 | 0.989 |
+| tt | 125 | 0.777 | 0.946 | 0.346 | 0.523 | 0.991 |
+| fs | -40 | 0.895 | 1.061 | 0.375 | 0.611 | 0.968 |
+| fs | 125 | 0.831 | 0.996 | 0.380 | 0.530 | 0.972 |
+| ff | -40 | 0.605 | 0.742 | 0.267 | 0.433 | 0.990 |
+| ff | 125 | 0.590 | 0.726 | 0.269 | 0.381 | 0.996 |
+
+The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2.0 ns, where the write of "1" one cycle after a write and after a read are the slowest. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps belongs with the block's standby bench and is not drawn yet.
+
+### Over mismatch
+
+The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs only the write of "1" one cycle after a read, the slowest write in the corner runs, at ss and sf -40 C over 40 samples each. The six writes of the full bench took 116 s of CPU per run on the extracted slice, which 80 samples could not afford in CI. At commit aacd2eb the 40 sf samples all write within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples miss it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). The write of "1" after a read ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the read left (0.48 V at ss -40 C), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with this figure.
+
+### Write path study
+
+`studies/write_path_study.sh NAME OUTPUT_W/FINGERS/STAGES/RWL_N` sets the WWL output PMOS, the stage count of the write delay and the RWL driver's output NMOS in a copy of the project and runs the write bench on the schematic cross slice at sf and ss -40 C 1.08 V and at ff -40 C 1.32 V, and the WWL driver's standby power at tt. The lines below ran from commit c0d230b.
+
+| WWL output W (um), fingers | Delay stages | RWL output NMOS W (um) | `write_ns`, sf -40 C | `wwl_to_rwl_ns`, sf -40 C | `write_ns`, ss -40 C | `wwl_to_rwl_ns`, ss -40 C | `write_ns`, ff -40 C 1.32 V | WWL at the far cell, ff -40 C 1.32 V (V) | WWL driver standby, tt (pW) |
+|---|---|---|---|---|---|---|---|---|---|
+| 8.00, 8 | 4 | 1.00 | 1.195 | 0.567 | 5.803 | 0.757 | 0.426 | 1.060 | 512.2 |
+| 8.00, 8 | 2 | 2.00 | 0.832 | 0.529 | 1.421 | 0.705 | 0.404 | 1.060 | 512.2 |
+| 8.00, 8 | 4 | 2.00 | 0.900 | 0.598 | 1.449 | 0.794 | 0.442 | 1.060 | 512.2 |
+| 8.00, 8 | 6 | 2.00 | 0.970 | 0.670 | 1.486 | 0.885 | 0.480 | 1.060 | 512.2 |
+| 8.00, 8 | 8 | 2.00 | 1.039 | 0.739 | 1.529 | 0.974 | 0.518 | 1.060 | 512.2 |
+| 4.00, 4 | 4 | 2.00 | 0.922 | 0.624 | 1.465 | 0.825 | 0.450 | 0.839 | 289.9 |
+| 12.00, 12 | 4 | 2.00 | 0.876 | 0.570 | 1.434 | 0.760 | 0.432 | 1.149 | 734.5 |
+| 16.00, 16 | 4 | 2.00 | 0.851 | 0.542 | 1.424 | 0.726 | 0.421 | 1.193 | 956.8 |
+
+The first line is the RWL driver as the read path left it, with a 1.00 um output NMOS. We reran the study's deck of its failing case at ss -40 C with the node voltages printed every 0.5 ns (8 delay stages, commit bafdcf5). Its RWL was still at 0.65 V two nanoseconds after a read, because 1.00 um of NMOS with 0.78 V of gate drive pulls the row's charge into VCC slowly. The write of "0" that followed pulled N1 of the "1" cells down through MW, which coupled N2 below ground, so MP1 stayed on and the whole row's MW current loaded RWL. The RWL driver then held RWL near 0.57 V and the cells never flipped, which the bench reports as the window end (5.80 ns). A 2.00 um output NMOS returns RWL to VCC within the cycle, and every line after the first has it.
+
+The stage count sets the WWL-to-RWL delay, and each pair of stages adds about 0.09 ns of it and 0.04 ns of write time at ss -40 C. Two stages wrote every case at the three corners of the study, as MN1's source on WWL keeps N1 from being pulled down while RWL rises, so we took the smallest count. The mismatch row below is where a race would show. Most of the remaining delay is the second stage driving WR into all 16 RWL drivers and the AOI21's two-transistor stack. The WWL output width sets the level that WWL holds against the row's MN1 current, and we took 16 um, the first width to hold the far cell at 90 % of VDD at ff -40 C 1.32 V. It costs 957 pW of standby leakage per driver on the schematic, which a header on the write drivers can remove.
+
+MW's width is the first lever on the write, checked against the standby power of a stored "0". `studies/mw_write_study.sh NAME MW_W/MW_L` sets MW in a copy of the project and runs the leak bench on the extracted cell at tt and `write_mc` on the extracted slice at ss -40 C over 40 samples. With MW at 0.80/0.30 um (commit 08a0a3c) the standby ratio falls to 7.50, under the 8x of the specification, and the write does not improve: 3 of the 40 samples miss 2.0 ns, the worst with 2.286 ns. MW therefore stays at 0.70/0.30 um.
 
 ## Wake study
 

@@ -14,5 +14,7 @@ This folder holds the one-off studies of the bit cell, which neither the build n
 | `mw_study.sh` with `mw_summary.py` | Which MW size trades the write of "1" over mismatch against the stored-0 lobe? | 344bdc3 (1.20 um pull-ups), 97396fc (1.50 um pull-ups) | `doc/cell_sizing.md`, section "MW against retention" |
 | `mw_study.sh` with `mw_summary.py` | Which MW size meets the 8x standby ratio and still writes every sample in 2.0 ns? | f64726c | `doc/cell_sizing.md`, section "Standby power" |
 | `wake_study.sh` | How do the read device's width and the RWL output stage trade the wake at ss -40 C against the cells' standby power? | 7c804b1 | `doc/periphery.md`, section "Wake study" |
+| `write_path_study.sh` | Which WWL output width, write delay stage count and RWL output NMOS write fastest through the real drivers, and what does the WWL driver cost in standby? | c0d230b | `doc/periphery.md`, section "Write path study" |
+| `mw_write_study.sh` | Does a wider MW save the write of "1" after a read over mismatch at ss -40 C, and what does it do to the standby ratio? | 08a0a3c | `doc/periphery.md`, section "Write path study" |
 
-The size, variant, recovery, MW and wake studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant and MW studies read their runs with the copy's `tools/run_table.py`.
+The size, variant, recovery, MW, wake and write path studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant and MW studies read their runs with the copy's `tools/run_table.py`.
