@@ -270,10 +270,5 @@ proc esktile::lcsram_bit_draw {parameters} {
     }
 
     # abutment box: the cell pitch, with the shared ties on its edges
-    variable origin
-    lassign $origin ox oy
-    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" $ox $oy [expr {$ox + $width}] [expr {$oy + $height}]]
-
-    finish
-    return [list 0 0 $width $height]
+    return [cell_close $width $height]
 }

@@ -165,10 +165,5 @@ proc esktile::sense_inverter_draw {parameters} {
     pin VDD m1 0 [expr {$height + [lindex $vdd_rail 0]}] $width [expr {$height + [lindex $vdd_rail 1]}]
     pin VSS m1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
 
-    variable origin
-    lassign $origin ox oy
-    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" $ox $oy [expr {$ox + $width}] [expr {$oy + $height}]]
-
-    finish
-    return [list 0 0 $width $height]
+    return [cell_close $width $height]
 }

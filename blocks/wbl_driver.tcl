@@ -359,10 +359,5 @@ proc esktile::wbl_driver_draw {parameters} {
     pin VDD m1 0 [lindex $vdd_rail 0] $width $vdd_top
     pin VSS m1 0 $vss_bottom $width [expr {$height + [lindex $vss_rail 1]}]
 
-    variable origin
-    lassign $origin ox oy
-    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" $ox $oy [expr {$ox + $width}] [expr {$oy + $height}]]
-
-    finish
-    return [list 0 0 $width $height]
+    return [cell_close $width $height]
 }

@@ -61,6 +61,15 @@ namespace eval esktile {
         port make
     }
 
+    # The end of a cell's draw: its abutment box from the origin, width by height
+    proc cell_close {width height} {
+        variable origin
+        lassign $origin ox oy
+        property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" $ox $oy [expr {$ox + $width}] [expr {$oy + $height}]]
+        finish
+        return [list 0 0 $width $height]
+    }
+
     proc finish {} {
         variable extents
         variable origin

@@ -114,12 +114,7 @@ proc esktile::tap_strip_draw {parameters} {
         rect m3 0 [lindex $span 0] $width [lindex $span 1]
     }
 
-    variable origin
-    lassign $origin ox oy
-    property FIXED_BBOX [format "%.3f %.3f %.3f %.3f" $ox $oy [expr {$ox + $width}] [expr {$oy + $height}]]
-
-    finish
-    return [list 0 0 $width $height]
+    return [cell_close $width $height]
 }
 
 proc esktile::mean {span} {
