@@ -165,6 +165,25 @@ test rbl-hand {the RBL fall with the row awake agrees within a third with C time
     expr {$off < 1.0 / 3 ? "agrees" : "differs: simulated $simulated ns, hand $hand ns"}
 } -result agrees
 
+# The write delay at tt 27 C against the stage count times the one-stage
+# delays: the first stage timed from a sharp WEN to D1, the last from D1
+# forced with the same sharp fall to WR. Every stage but the last drives one
+# stage like itself; the last drives WR into all 16 RWL drivers.
+test write-delay-hand {the chain's WEN-to-WR delay agrees within a third with the stages taken one at a time} -body {
+    lappend ::auto_path $root
+    package require esktile
+    set block [esktile::block_load [file join $root blocks lcsram16x16.tcl]]
+    set stages [dict get $block write_delay stages]
+    if {$stages != 2} {
+        return "the bench forces D1 as the last stage's input, which holds for two stages, not $stages"
+    }
+    set figures [sim delay_stage tt --at temp=27]
+    set chain [dict get $figures chain_ns]
+    set hand [expr {($stages - 1) * [dict get $figures first_stage_ns] + [dict get $figures last_stage_ns]}]
+    set off [expr {abs($hand - $chain) / $chain}]
+    expr {$off < 1.0 / 3 ? "agrees" : "differs: chain $chain ns, stages $hand ns"}
+} -result agrees
+
 # The floating standby power of a stored 0 against VCC times the currents
 # that MW carries from WBL and both pull-ups from RWL, at tt 27 C. The n-well
 # junctions and the gates draw the rest, about 1 %.

@@ -40,6 +40,7 @@ The write path adds the two largest benches. On this machine, `signoff run signo
 | `write` (six transients of 13.1 ns of the extracted `lcsram16x16_cross`, KLU) | 10 corner points for `write_time`, one more at ff -40 C 1.32 V | 116 | about 1,280 |
 | `write_mc` (one 13.1 ns transient of the extracted slice) | 40 samples each at ss and sf -40 C | 20 to 35 | about 2,200 |
 | `wwl_leak` (one operating point of the extracted `wwl_driver`) | 1, at tt | under 1 | under 1 |
+| `delay_stage` (three 2 ns transients of the extracted slice, own test only) | 1, at tt 27 C, in `tests/cell_benches.test` | 41 | 41 |
 
 `drv` is about 85 % of the spec CPU. Its time follows the points of each sweep, and going from 401 to 201 points halved it. The own tests also run `drv_check` (0.2 s for the 2 us hold, 2.6 s for the 200 us hold, four cases each) and `tools/snm_square.py` (1.6 s per VTC table) through `tests/cell_benches.test`, which took about 40 s in all on this machine.
 

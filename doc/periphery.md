@@ -148,6 +148,10 @@ A write raises WWL_IN of the row and WEN together for two sequencer cycles. The 
 
 The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2.0 ns, where the write of "1" one cycle after a write and after a read are the slowest. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps belongs with the block's standby bench and is not drawn yet.
 
+### Write delay against its stages
+
+`benches/delay_stage.sp` runs the write delay of the extracted slice three times at one corner. It times the chain from a sharp WEN edge to WR, then the first stage alone from WEN to D1, and then the last stage alone, with D1 forced through 1 mohm by the same sharp fall, from D1 to WR. Every stage but the last drives one stage like itself, and the last drives WR into all 16 RWL drivers, so the estimate is the stage count less one times the first stage's delay, plus the last stage's. `write-delay-hand` in `tests/cell_benches.test` requires the chain to agree with that within a third at tt 27 C. At tt 27 C 1.2 V the chain takes 0.276 ns, the first stage 0.020 ns and the last 0.247 ns, so the estimate is 0.267 ns, 3 % under the chain (`signoff sim signoff/lcsram.toml delay_stage --corner tt --at temp=27` at commit COMMIT). Nearly all of the delay is the second stage charging WR, and the count of stages moves it little, as the study below found.
+
 ### Over mismatch
 
 The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs only the write of "1" one cycle after a read, the slowest write in the corner runs, at ss and sf -40 C over 40 samples each. The six writes of the full bench took 116 s of CPU per run on the extracted slice, which 80 samples could not afford in CI. At commit aacd2eb the 40 sf samples all write within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples miss it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). The write of "1" after a read ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the read left (0.48 V at ss -40 C), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with this figure.
