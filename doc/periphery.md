@@ -150,7 +150,7 @@ The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2
 
 ### Write delay against its stages
 
-`benches/delay_stage.sp` runs the write delay of the extracted slice three times at one corner. It times the chain from a sharp WEN edge to WR, then the first stage alone from WEN to D1, and then the last stage alone, with D1 forced through 1 mohm by the same sharp fall, from D1 to WR. Every stage but the last drives one stage like itself, and the last drives WR into all 16 RWL drivers, so the estimate is the stage count less one times the first stage's delay, plus the last stage's. `write-delay-hand` in `tests/cell_benches.test` requires the chain to agree with that within a third at tt 27 C. At tt 27 C 1.2 V the chain takes 0.276 ns, the first stage 0.020 ns and the last 0.247 ns, so the estimate is 0.267 ns, 3 % under the chain (`signoff sim signoff/lcsram.toml delay_stage --corner tt --at temp=27` at commit COMMIT). Nearly all of the delay is the second stage charging WR, and the count of stages moves it little, as the study below found.
+`benches/delay_stage.sp` runs the write delay of the extracted slice three times at one corner. It times the chain from a sharp WEN edge to WR, then the first stage alone from WEN to D1, and then the last stage alone, with D1 forced through 1 mohm by the same sharp fall, from D1 to WR. Every stage but the last drives one stage like itself, and the last drives WR into all 16 RWL drivers, so the estimate is the stage count less one times the first stage's delay, plus the last stage's. `write-delay-hand` in `tests/cell_benches.test` requires the chain to agree with that within a third at tt 27 C. At tt 27 C 1.2 V the chain takes 0.276 ns, the first stage 0.020 ns and the last 0.247 ns, so the estimate is 0.267 ns, 3 % under the chain (`signoff sim signoff/lcsram.toml delay_stage --corner tt --at temp=27` at commit 5a44a2f). Nearly all of the delay is the second stage charging WR, and the count of stages moves it little, as the study below found.
 
 ### Over mismatch
 
