@@ -42,9 +42,12 @@ Vin RWL_IN 0 PWL(0 0 {read} 0 {read + edge} {vdd} {read + width} {vdd} {read + w
 + v(xdut.xbit_r12_c15.n1)=0 v(xdut.xbit_r12_c15.n2)={vcc} v(xdut.xbit_r13_c15.n1)=0
 + v(xdut.xbit_r13_c15.n2)={vcc} v(xdut.xbit_r14_c15.n1)=0 v(xdut.xbit_r14_c15.n2)={vcc}
 
-* carry the times into the control section
-Vread AT_READ 0 {read}
-Vwindow AT_WINDOW 0 {window}
+* The times reach the control section as parameters, because an operating
+* point of the slice alone takes several seconds.
+.csparam at_read={read}
+.csparam at_window={window}
+.csparam supply={vdd}
+.csparam regulator={vcc}
 
 * SPARSE factors the dense VDD, VSS and VCC rows of the extracted slice
 * about 30 times slower than KLU, with the same figures.
@@ -56,12 +59,11 @@ let stop = 0
 let rail = 0
 let half = 0
 let middle = 0
-op
-let start = v(at_read)
-let stop = start + v(at_window)
-let rail = v(vdd)
+let start = at_read
+let stop = start + at_window
+let rail = supply
 let half = rail / 2
-let middle = (v(vreg) + rail) / 2
+let middle = (regulator + rail) / 2
 tran 2p $&stop 0 10p
 
 * the output is forced past half swing at the window end, so the crossing

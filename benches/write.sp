@@ -72,12 +72,15 @@ Vdin DIN 0 PWL(0 0 {ta - cycle / 4} 0 {ta - cycle / 4 + edge} {pre_data} {te + c
 + v(xdut.xbit_r12_c15.n1)={vcc} v(xdut.xbit_r12_c15.n2)=0 v(xdut.xbit_r13_c15.n1)={vcc}
 + v(xdut.xbit_r13_c15.n2)=0 v(xdut.xbit_r14_c15.n1)={vcc} v(xdut.xbit_r14_c15.n2)=0
 
-* carry the times into the control section
-Vtw AT_WRITE 0 {tw}
-Vtf AT_FALL 0 {tf}
-Vtc AT_CHECK 0 {tc}
-Vfirst AT_FIRST 0 {first_case}
-Vlast AT_LAST 0 {last_case}
+* The times reach the control section as parameters, because an operating
+* point of the slice alone takes several seconds.
+.csparam at_write={tw}
+.csparam at_fall={tf}
+.csparam at_check={tc}
+.csparam at_first={first_case}
+.csparam at_last={last_case}
+.csparam supply={vdd}
+.csparam regulator={vcc}
 
 * SPARSE factors the dense rails of the extracted slice many times slower
 .options klu
@@ -109,9 +112,8 @@ let reference = 0
 let last = 0
 let single = 0
 
-op
-let case = v(at_first)
-let last = v(at_last)
+let case = at_first
+let last = at_last
 let single = case eq last
 while case le last
   let value = 1 - floor(case / 3)
@@ -119,13 +121,12 @@ while case le last
   alterparam value=$&value
   alterparam start=$&start
   reset
-  op
-  let tw = v(at_write)
-  let tf = v(at_fall)
-  let tc = v(at_check)
-  let rail = v(vdd)
+  let tw = at_write
+  let tf = at_fall
+  let tc = at_check
+  let rail = supply
   let half = rail / 2
-  let middle = (v(vreg) + rail) / 2
+  let middle = (regulator + rail) / 2
   let stop = tc + 0.1n
   tran 5p $&stop 0 20p
 

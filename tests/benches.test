@@ -31,7 +31,7 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
     file delete -force [file join [temporaryDirectory] read_vtc.txt] [file join [temporaryDirectory] hold_vtc.txt]
     file delete $deck
     # figures picked after the run, as signoff's post does
-    set posts {write_cell write_worst.tcl leak leak_ratio.tcl write write_block.tcl}
+    set posts {write_cell write_worst.tcl leak leak_ratio.tcl write write_block.tcl standby standby_power.tcl}
     if {[dict exists $posts $bench] && $case ne ""} {
         set saved [file join [temporaryDirectory] $bench-$case.log]
         set channel [open $saved w]
@@ -356,6 +356,84 @@ test wake-energy {32.4 fJ from VDD counts and 9 fJ sunk in VCC does not} -body {
 
 test wake-no-cell {a deck with no cell prints no figure} -body {
     figures wake ""
+} -result {}
+
+# The standby stand-in holds the checkerboard of row 15 and column 15 at VCC
+# and wakes it to full supply. Its drivers and cells are resistors and
+# current sources of the powers written in it, at 1.2 V.
+proc standby {parameters} {
+    set defaults {lost_row -1 dip_row -1 dip 5m wrong_column -1}
+    figures standby fake_standby_cross 1.2 [dict merge $defaults $parameters]
+}
+
+test standby-held {every value kept gives no error and the full 300 mV between the nodes} -body {
+    set result [standby {}]
+    list [dict get $result hold_errors] [dict get $result hold_margin_mv]
+} -result {0 300}
+
+test standby-lost {a cell of column 15 that flips in standby is one error} -body {
+    set result [standby {lost_row 3}]
+    list [dict get $result hold_errors] [dict get $result hold_margin_mv]
+} -result {1 -300}
+
+test standby-wrong-read {a wrong DOUT of row 15 is one error} -body {
+    dict get [standby {wrong_column 4}] hold_errors
+} -result 1
+
+test standby-dip {a cell held at 5 mV and woken right is no error, and sets the margin} -body {
+    set result [standby {dip_row 6 dip 5m}]
+    list [dict get $result hold_errors] [dict get $result hold_margin_mv]
+} -result {0 5}
+
+# RWL driver 1200 pW from VDD and 30 pW sunk into VCC, WWL driver 600: 1800
+# a row. WBL driver 60 + 30, precharge 12, sense 120 + 12: 234 a column.
+# (16 * 1800 + 16 * 234 + 120) / 1000 = 32.664 nW. Each cell 300 + 30 + 120
+# + 12 + 30 = 492 pW in every pattern.
+test standby-power {the powers by supply and their sums match the stand-in's resistors} -body {
+    set result [standby {}]
+    lmap name {rwl_driver_vdd_pw rwl_driver_vcc_pw wwl_driver_vdd_pw write_delay_vdd_pw wbl_driver_vdd_pw
+        wbl_driver_vcc_pw rbl_precharge_vdd_pw sense_inverter_vdd_pw driver_pw_per_row column_pw periphery_nw
+        cell_pw_column_a cell_pw_column_b cell_pw_column_c cell_pw_column} {dict get $result $name}
+} -result {1200 -30 600 120 60 30 12 132 1800 234 32.66 492 492 492 492}
+
+test standby-no-cell {a deck with no cell prints no figure} -body {
+    figures standby ""
+} -result {}
+
+# The isolation stand-in reads back what each case wrote, in both cases:
+# start 1 first, then start 0. Its faults fall in the case whose start is
+# faulty_start.
+proc isolation {parameters} {
+    set defaults {wrong_read 0 faulty_start -1 disturbed_row -1 wwl_low 1.19}
+    figures isolation fake_isolation_cross 1.32 [dict merge $defaults $parameters]
+}
+
+test isolation-clean {every read right and every other cell kept is no error} -body {
+    set result [isolation {}]
+    lmap name {errors_start1 errors_start0 errors wwl_far_v} {dict get $result $name}
+} -result {0 0 0 1.19}
+
+test isolation-first-read {one wrong bit in the read after the first write is one error} -body {
+    set result [isolation {wrong_read 1 faulty_start 1}]
+    lmap name {errors_start1 errors_start0 errors} {dict get $result $name}
+} -result {1 0 1}
+
+test isolation-long-read {one wrong bit at the end of the long read is one error} -body {
+    set result [isolation {wrong_read 2 faulty_start 0}]
+    lmap name {errors_start1 errors_start0 errors} {dict get $result $name}
+} -result {0 1 1}
+
+test isolation-disturbed {an unselected cell of column 15 that flipped is one error} -body {
+    set result [isolation {disturbed_row 7 faulty_start 1}]
+    lmap name {errors_start1 errors_start0 errors} {dict get $result $name}
+} -result {1 0 1}
+
+test isolation-wwl-low {WWL15 at 1.05 V over the last nanosecond of the word of 0 is the far-cell level} -body {
+    dict get [isolation {wwl_low 1.05}] wwl_far_v
+} -result 1.05
+
+test isolation-no-cell {a deck with no cell prints no figure} -body {
+    figures isolation ""
 } -result {}
 
 # The write stand-in moves N2 of the far cell td_n2 after WWL15 crosses half
