@@ -174,6 +174,13 @@ while start ge 0
     meas tran wwl_low min v(xdut.wwl15) from=$&from to=$&to
     let low = wwl_low
     echo "wwl_far_v = $&low"
+
+    * RBL15 over the long read of 16 cells of 1, from 10 ns after its start
+    let from = at_read2 + 10n
+    let to = at_read2 + at_window
+    meas tran rbl_high max v(xdut.rbl15) from=$&from to=$&to
+    let low = rbl_high
+    echo "rbl_long_read_v = $&low"
   end
   let start = start - 1
 end

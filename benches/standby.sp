@@ -279,6 +279,11 @@ let least = 1000 * least
 echo "hold_errors = $&errors"
 echo "hold_margin_mv = $&least"
 
+* RWL of the row read, as its driver holds it in standby
+meas tran rwl_held find v(xdut.rwl15) at=$&held_at
+let rwl_held = 1000 * rwl_held
+echo "rwl_standby_mv = $&rwl_held"
+
 * standby power of each periphery cell by supply, in pW
 meas tran current find i(vvdd_rwl) at=$&settle
 let power = -1e12 * rail * current

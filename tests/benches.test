@@ -366,10 +366,10 @@ proc standby {parameters} {
     figures standby fake_standby_cross 1.2 [dict merge $defaults $parameters]
 }
 
-test standby-held {every value kept gives no error and the full 300 mV between the nodes} -body {
+test standby-held {every value kept gives no error, the full 300 mV between the nodes and RWL15 at VCC} -body {
     set result [standby {}]
-    list [dict get $result hold_errors] [dict get $result hold_margin_mv]
-} -result {0 300}
+    lmap name {hold_errors hold_margin_mv rwl_standby_mv} {dict get $result $name}
+} -result {0 300 300}
 
 test standby-lost {a cell of column 15 that flips in standby is one error} -body {
     set result [standby {lost_row 3}]
@@ -410,8 +410,8 @@ proc isolation {parameters} {
 
 test isolation-clean {every read right and every other cell kept is no error} -body {
     set result [isolation {}]
-    lmap name {errors_start1 errors_start0 errors wwl_far_v} {dict get $result $name}
-} -result {0 0 0 1.19}
+    lmap name {errors_start1 errors_start0 errors wwl_far_v rbl_long_read_v} {dict get $result $name}
+} -result {0 0 0 1.19 0}
 
 test isolation-first-read {one wrong bit in the read after the first write is one error} -body {
     set result [isolation {wrong_read 1 faulty_start 1}]

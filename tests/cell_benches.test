@@ -196,4 +196,23 @@ test leak-hand {the floating power of a stored 0 agrees within 5 % with 0.3 V ti
     expr {$off < 0.05 ? "agrees" : "differs: bench $bench pW, hand $hand pW"}
 } -result agrees
 
+# The standby bench's columns of stored 0s and of stored 1s, each cell on the
+# real drivers, against the leak bench's one cell on sources, and its own WWL
+# driver against wwl_leak, on the extracted cells at tt 27 C
+test standby-against-leak {the standby column's power per cell agrees within 5 % with the leak bench, and its WWL driver within 1 %} -body {
+    set standby [sim standby tt --at temp=27]
+    set leak [sim leak tt --at temp=27]
+    set wwl [sim wwl_leak tt --at temp=27]
+    set result {}
+    foreach {name reference limit} [list \
+            cell_pw_column_a [dict get $leak cell_pw_0_pre] 0.05 \
+            cell_pw_column_b [dict get $leak cell_pw_1_pre] 0.05 \
+            wwl_driver_vdd_pw [dict get $wwl wwl_driver_pw] 0.01] {
+        set value [dict get $standby $name]
+        set off [expr {abs($value - $reference) / $reference}]
+        lappend result [expr {$off < $limit ? "agrees" : "$name $value pW against $reference pW"}]
+    }
+    set result
+} -result {agrees agrees agrees}
+
 cleanupTests

@@ -75,4 +75,5 @@ Vout15 DOUT15 VSS PWL(0 {(1 - start) * vdd} 3u {(1 - start) * vdd} {3u + 1n} {st
 Vwwl WWL_DRIVEN VSS PWL(0 0 1n 0 {1n + 50p} {vdd} 4n {vdd} {4n + 50p} {wwl_low} 4.95n {wwl_low} 5n {vdd}
 + {5n + 50p} 0)
 Rwwl WWL_DRIVEN wwl15 1
+Rrbl rbl15 VSS 1G
 .ends

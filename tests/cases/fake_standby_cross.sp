@@ -67,6 +67,7 @@ Vout12 DOUT12 VSS {vdd * (1 - (wrong_column == 12))}
 Vout13 DOUT13 VSS {vdd * (wrong_column == 13)}
 Vout14 DOUT14 VSS {vdd * (1 - (wrong_column == 14))}
 Vout15 DOUT15 VSS {vdd * (wrong_column == 15)}
+Rrwl rwl15 VCC 1
 .ends
 
 * drivers and cells of fixed leakage, in pW: the RWL driver 1200 from VDD
