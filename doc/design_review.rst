@@ -42,9 +42,13 @@ covers the case. Where that test is not built yet, the finding has a row
        supply at every step, and ``retention`` and ``retention_mc`` judge it
        on the extracted cell at every corner and over 40 samples at tt and
        fs (doc/cell_sizing.md). MW turned out to move the stored-0 lobe by
-       2 mV at most, and the pull-up MP2 sets it.
-     - ``retention`` and ``retention_mc`` (met). ``standby_hold`` and ``leak``
-       are not built yet
+       2 mV at most, and the pull-up MP2 sets it. On the extracted cross
+       slice the WBL drivers clamp WBL to VCC in standby, and a checkerboard
+       of both values in one row and one column is kept through 2 us of
+       standby at every corner, -40 and 125 C, with at least 296.6 mV
+       between the nodes (doc/periphery.md, section "Standby").
+     - ``retention``, ``retention_mc``, ``standby_hold`` and ``standby_ratio``
+       (met)
    * - 3
      - The leak bench counted a whole RWL driver against one cell, which gave
        a ratio of 1.2x to 2.9x for a cell whose own ratio is 26x to 42x.
@@ -55,18 +59,26 @@ covers the case. Where that test is not built yet, the finding has a row
        extracted cell the stored "0" then gave 7.05x with MW at 0.50/0.50 um,
        because MW leaks from WBL into N1. The MW study of doc/cell_sizing.md
        (section "Standby power") set MW to 0.70/0.30 um, which gives 8.48x
-       and keeps every write and retention row.
+       and keeps every write and retention row. Finding 16 later kept the
+       RWL output stage at L = 0.13 um for the wake. The standby bench gives
+       each driver's power per supply: 239.6 pW for the RWL driver and
+       1179 pW for a row with its WWL driver at tt 27 C (doc/periphery.md,
+       section "Standby power").
      - ``standby_ratio`` from ``benches/leak.sp``, met; ``leak-hand`` in
-       ``tests/cell_benches.test``; ``standby`` (``block_nw``) is not built
-       yet
+       ``tests/cell_benches.test``; ``driver_standby`` (stretch);
+       ``block_nw`` needs the 16x16 block
    * - 4
      - A sleeping bank with RBL floating drifts to mid-rail within a
        millisecond, and the static sense inverter then draws 2 to 22 uA per
        column.
      - high
      - RBL stays precharged in standby. The floating case is kept only as a
-       cell-level leakage figure for the datasheet.
-     - ``standby`` (``block_nw``) with RBL precharged
+       cell-level leakage figure for the datasheet. The standby bench holds
+       RBL precharged on the cross slice, and each sense inverter then draws
+       116.4 pW at tt 27 C.
+     - ``standby`` with RBL precharged (``column_standby``, stretch);
+       ``block_nw`` needs the 16x16 block, ``esktile:review:4`` in
+       ``signoff/pending``
    * - 5
      - A WWL-to-RWL delay counted in 40 ps sequencer ticks needs a 25 GHz
        clock, which the kit's flip-flop (0.29 ns clock to Q at the slow
@@ -89,9 +101,10 @@ covers the case. Where that test is not built yet, the finding has a row
        re-precharges RBL as soon as the data is latched. On the extracted
        cell with the 1.50 um pull-ups N1 dips to 234 mV at the lowest of 40
        samples at tt, under one read of 1 us and under 16 in a row, and no
-       value is lost.
-     - ``read_disturb`` from ``benches/disturb.sp``, met; ``isolation`` is
-       not built yet
+       value is lost. The isolation bench reads a row of "1" for 1 us over
+       a column of "1" on the extracted cross slice, and no cell changes at
+       any corner, -40 and 125 C.
+     - ``read_disturb`` from ``benches/disturb.sp`` and ``isolation``, met
    * - 7
      - With one compare device missing, the mismatch line never crosses the
        trip, the measure fails and the void run does not count as a catch.
@@ -132,10 +145,13 @@ covers the case. Where that test is not built yet, the finding has a row
      - Wake, write, isolation and standby run on ``lcsram16x16_cross``, a
        trimmed block with every wire and periphery cell but devices only on
        one row and one column. The full block runs only in the pattern bench
-       and one standby point. The read path of the slice is built, and a
-       wake run on it takes 5 s of CPU with ngspice's KLU solver.
-     - ``doc/ci_budget.md``, CI wall time; the write, isolation, standby and
-       pattern benches are not built yet
+       and one standby point. The wake, write, standby and isolation benches
+       run on the slice with ngspice's KLU solver, and their CPU time per run
+       is in doc/ci_budget.md. The slice decks take their times as
+       parameters, because an operating point of the slice alone takes 7 to
+       9 s.
+     - ``doc/ci_budget.md``, CI wall time; the pattern bench is not built
+       yet, ``esktile:review:10`` in ``signoff/pending``
 
 Second review of the plan
 -------------------------
@@ -244,8 +260,9 @@ given there.
        ss -40 C failed one cycle after an access. With WWL the slowest write of the
        six is 1.21 ns at ss -40 C, and 1.74 ns over 80 samples.
      - rows ``write_cell`` and ``write_cell_mc``, met;
-       ``write-paper-topology-fails`` in ``tests/cell_benches.test``; the
-       block-level ``write`` bench is not built yet
+       ``write-paper-topology-fails`` in ``tests/cell_benches.test``; on
+       the cross slice ``write_time`` is met and ``write_time_mc`` misses
+       (listed)
    * - 13
      - The stored-0 lobe at 0.27 V, fs 125 C 1.32 V, on the extracted cell was
        about 2 mV, and a lobe sigma near 7 mV would close it in some of the
@@ -313,9 +330,13 @@ below are ``signoff run signoff/lcsram.toml`` at the commits given.
        against the 1.0 nW stretch row.
      - medium
      - Block standby is budgeted per device and reported with its
-       breakdown. The standby bench is not built yet.
-     - ``standby`` (``block_nw``); ``esktile:review:17`` in
-       ``signoff/pending``
+       breakdown. The standby bench gives the periphery 21.8 nW at tt
+       27 C, 69 % of it the WWL drivers, and cells that all store "0" add
+       4.04 nW (doc/periphery.md, section "Standby power"). The header on the
+       WWL drivers that the plan allows is not drawn yet.
+     - ``driver_standby``, ``column_standby``, ``periphery_standby`` and
+       ``cell_standby_column`` (stretch); ``block_nw`` needs the 16x16 block,
+       ``esktile:review:17`` in ``signoff/pending``
    * - 18
      - A "0" word written over a "1" word with RWL high draws 1.54 mA from
        the WWL driver at ff -40 C 1.32 V.
@@ -323,16 +344,20 @@ below are ``signoff run signoff/lcsram.toml`` at the commits given.
      - The WWL driver and its Metal3 line are sized for 1.6 mA, and the
        isolation bench prints the far-cell WWL level in that case. The 16 um
        WWL driver holds the far cell at 1.19 V (90 %) at ff -40 C 1.32 V in
-       the write bench. The isolation bench is not built yet.
-     - ``isolation``; ``esktile:review:18`` in ``signoff/pending``
+       the write bench, and at 1.187 V in the isolation bench, which writes
+       that word with the other cells of the column at "1" and counts no
+       error (doc/periphery.md, section "Isolation").
+     - ``isolation`` (met) and ``wwl_level`` (stretch)
    * - 19
      - Standby ratio of a stored "0" on the extracted cell was 7.1x, because
        the long MW leaks from WBL into N1.
      - high
      - MW went to 0.70/0.30 um (doc/cell_sizing.md, section "Standby
        power"), which gives 8.48x and keeps every write and retention row
-       (commit bde5a9a).
-     - ``standby_ratio``, met
+       (commit bde5a9a). WBL stays at VCC, and on the cross slice its clamp
+       holds it at 300.0 mV under a column of "0" at tt 27 C, where a
+       stored "0" then draws 15.77 pW against 15.8 pW in the leak bench.
+     - ``standby_ratio``, met; ``cell_standby_column`` (stretch)
    * - 20
      - The write of "1" at SS -40 C over 200 mismatch samples, ideal
        word-line edges, took up to 1.87 ns, before the driver delay and the

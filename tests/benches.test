@@ -385,6 +385,14 @@ test standby-dip {a cell held at 5 mV and woken right is no error, and sets the 
     list [dict get $result hold_errors] [dict get $result hold_margin_mv]
 } -result {0 5}
 
+test standby-dip-first {the least margin is found in the first cell of column 15} -body {
+    dict get [standby {dip_row 0 dip 7m}] hold_margin_mv
+} -result 7
+
+test standby-dip-last {the least margin is found in the last cell of column 15} -body {
+    dict get [standby {dip_row 14 dip 7m}] hold_margin_mv
+} -result 7
+
 # RWL driver 1200 pW from VDD and 30 pW sunk into VCC, WWL driver 600: 1800
 # a row. WBL driver 60 + 30, precharge 12, sense 120 + 12: 234 a column.
 # (16 * 1800 + 16 * 234 + 120) / 1000 = 32.664 nW. Each cell 300 + 30 + 120

@@ -146,7 +146,7 @@ A write raises WWL_IN of the row and WEN together for two sequencer cycles. The 
 | ff | -40 | 0.605 | 0.742 | 0.267 | 0.433 | 0.990 |
 | ff | 125 | 0.590 | 0.726 | 0.269 | 0.381 | 0.996 |
 
-The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2.0 ns, where the write of "1" one cycle after a write and after a read are the slowest. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps belongs with the block's standby bench and is not drawn yet.
+The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2.0 ns, where the write of "1" one cycle after a write and after a read are the slowest. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps is weighed in the section "Standby power" below and is not drawn yet.
 
 ### Write delay against its stages
 
@@ -177,6 +177,91 @@ The stage count sets the WWL-to-RWL delay, and each pair of stages adds about 0.
 
 MW's width is the first lever on the write, checked against the standby power of a stored "0". `studies/mw_write_study.sh NAME MW_W/MW_L` sets MW in a copy of the project and runs the leak bench on the extracted cell at tt and `write_mc` on the extracted slice at ss -40 C over 40 samples. With MW at 0.80/0.30 um (commit 08a0a3c) the standby ratio falls to 7.50, under the 8x of the specification, and the write does not improve: 3 of the 40 samples miss 2.0 ns, the worst with 2.286 ns. MW therefore stays at 0.70/0.30 um.
 
+## Standby
+
+In standby every RWL_IN, WWL_IN, DIN and WEN input is low and PCHN is low. Each RWL driver holds its row at VCC through its output NMOS, each WWL driver holds WWL at 0, each WBL driver clamps WBL to VCC and each precharge holds RBL at VDD, so the sense inverters stay at a defined DOUT of 0.
+
+`benches/standby.sp` runs on the extracted cross slice. Row 15 and column 15 start from an operating point with a checkerboard stored, a "1" wherever the row and column numbers add up to an odd number, so each of the two lines of cells holds both values. The rows then stay in standby on their own RWL drivers for 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell of column 15 that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of column 15 that differ from what was stored, 31 values in all. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of a watched cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 20 ns. In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
+
+`signoff run signoff/lcsram.toml` at commit d367077 gives no value lost at any corner point. The margin is the full VCC less the few mV that leakage takes at 125 C, and RWL15 stays at 300.00 to 300.03 mV on its driver.
+
+| Corner | `hold_errors`, -40 C | `hold_margin_mv`, -40 C | `hold_errors`, 125 C | `hold_margin_mv`, 125 C |
+|---|---|---|---|---|
+| ss | 0 | 299.96 | 0 | 297.69 |
+| sf | 0 | 299.87 | 0 | 297.29 |
+| tt | 0 | 299.91 | 0 | 297.76 |
+| fs | 0 | 299.86 | 0 | 296.60 |
+| ff | 0 | 299.91 | 0 | 297.25 |
+
+### Standby power
+
+The same deck holds one of each periphery cell in standby, on supplies of its own and with no load, and prints the power that each supply delivers to it. It also holds three columns of 16 extracted cells, all "0", all "1" and alternating, each on its own RWL, WWL, WBL and precharge drivers in standby, and prints the power into the cells' own pins per cell (`cell_pw_column_a`, `_b` and `_c`). The word and bit lines reach the cells through 0 V sources, which is how the cells' share is kept apart from the drivers'. `benches/standby_power.tcl` sums a row (RWL and WWL driver), a column (WBL driver, precharge and sense inverter) and 16 of each with the write delay, and picks the column pattern that leaks most (`cell_pw_column`). What a supply sinks is not taken off, because it is burnt in the regulator and has already been drawn from VDD.
+
+At tt 27 C (the stretch rows `driver_standby`, `column_standby`, `periphery_standby` and `cell_standby_column`, commit d367077):
+
+| Cell | From VDD (pW) | From VCC (pW) | In the block | Block (nW) | Off devices with a voltage across them |
+|---|---|---|---|---|---|
+| `wwl_driver` | 939.7 | | 16 | 15.04 | the 16 um output PMOS (1.2 V) and MNI |
+| `rwl_driver` | 239.6 | -43.7 (sunk) | 16 | 3.83 | the 4 um output PMOS (0.9 V, into VCC), MNI and the MNW-MNL stack |
+| `sense_inverter` | 116.4 | | 16 | 1.86 | the 2 um PMOS (1.2 V) |
+| `wbl_driver` | 48.7 | -2.2 (sunk) | 16 | 0.78 | MND and MNE of the input inverters, and both halves of the tri-state stack |
+| `rbl_precharge` | 16.3 | | 16 | 0.26 | none, and the on PMOS has 1.2 V across its gate |
+| `write_delay` | 51.0 | | 1 | 0.05 | MN1 and MP2 |
+| A row | 1179.3 | | 16 | 18.87 | |
+| A column | 181.4 | | 16 | 2.90 | |
+| Periphery in all | | | | 21.82 | |
+
+The cells of a column draw 15.77 pW per cell when all store "0", 4.21 pW when all store "1" and 9.99 pW alternating, with WBL held at 300.0 mV by its clamp and RBL precharged. A column's cells add up, because the shared WBL and RBL do not move. The leak bench gives 15.8 and 4.21 pW for one cell on ideal sources ("Standby power" in `doc/cell_sizing.md`), and `standby-against-leak` in `tests/cell_benches.test` holds the two benches within 5 % of each other, and the bench's WWL driver within 1 % of `benches/wwl_leak.sp`. A block storing all "0" therefore draws 4.04 nW in its cells on top of the 21.8 nW of its periphery, against the 1.0 nW of the stretch row. The RWL drivers also push 146 pA each into VCC, so a VCC regulator must sink 2.3 nA for the 16 rows less what the cells draw from it.
+
+The WWL drivers are 69 % of the periphery's standby power. What each cell would cost if it were made to leak less:
+
+| Cell | Lever | Cost |
+|---|---|---|
+| `wwl_driver` | a header PMOS that cuts VDD from the 16 WWL drivers and the write delay while the block sleeps, turned on by the sequencer a cycle before a write | no time on the write arc, which starts at WWL. The first write after sleep waits for the header, and the header must carry one row's 1.6 mA at the level that `wwl_level` holds, so it is about as wide as one driver's output. Not drawn or simulated yet. A narrower output PMOS is no lever, because 16 um is the first width that holds the far cell at 90 % of VDD (write path study) |
+| `rwl_driver` | a longer or stacked output PMOS, or a header inside the wake arc | the wake. The review's schematic runs gave 1.82 to 2.43 ns at ss -40 C for the low-leakage stages tried, against 1.685 ns now and 2.0 ns allowed, and only the slowest of them came near the cells' own power (finding 16) |
+| `sense_inverter` | a narrower or longer PMOS | the wake. A weaker PMOS lowers the trip point, so RBL must fall further before DOUT rises. The RBL part is 1.40 ns of the 1.685 ns at ss -40 C, for a swing from VDD to the trip of about 0.5 V |
+| `wbl_driver` | its data inverter and tri-state stack on the write header | nothing on the write arc. The WEN inverter must stay on the unswitched VDD, because its output ENB holds the clamp on, and a floating WBL loses a stored "1" at fs 125 C (finding 19) |
+| `rbl_precharge` | none | RBL must stay precharged, because a floating RBL drives the sense inverters to microamps (finding 4) |
+| `write_delay` | the write header | nothing, and it is 0.2 % of the total |
+
+The block figure itself, `block_nw`, comes with the whole block.
+
+### Fault: RWL driver source on VSS
+
+`tests/faults/rwl_source_vss.patch` moves the source of every RWL driver's output NMOS from VCC to VSS, in the generator and in the netlister, so that both the layout and the netlist of the fault's copy carry it. The VCC port and its Metal3 track stay in the cell. The entries `rwl_source_standby` and `rwl_source_isolation` simulate `standby_hold` and `isolation` on the copy.
+
+`signoff run` at commit d367077 catches both. Under the fault every RWL sits within 0.04 mV of 0 in standby (`rwl_standby_mv`, against 300.0 mV in the design), so the cells keep their values only as charge on N1 and N2. At -40 C the leakage is too small to move that charge far in 2 us, so nothing is lost and the margin stays at 222 to 297 mV. At 125 C the charge leaks away and the cells wake at random. `standby_hold` then loses values at every corner but ss, and `isolation` counts errors at all five.
+
+| Corner | `hold_errors`, -40 C | `hold_errors`, 125 C | `hold_margin_mv`, 125 C | Isolation `errors`, -40 C | Isolation `errors`, 125 C |
+|---|---|---|---|---|---|
+| ss | 0 | 0 | 129.3 | 0 | 15 |
+| sf | 0 | 16 | -16.3 | 0 | 47 |
+| tt | 0 | 11 | -51.5 | 0 | 39 |
+| fs | 0 | 15 | -99.4 | 0 | 46 |
+| ff | 0 | 16 | -83.4 | 0 | 47 |
+
+The review expected the stored "1" to survive at -40 C because WBL at VCC feeds N1 through MW. On the extracted slice the stored "0" survives there too, which the charge alone would explain. We did not run the two causes apart.
+
+## Isolation
+
+`benches/isolation.sp` runs on the extracted cross slice in two cases, one for each start value. Row 15 and the other 15 cells of column 15 start from an operating point at the start value. Row 15 is written with the opposite word through the real WWL, WBL and RWL drivers and the write delay, left in standby for 2 us and read through the sense inverters. It is then written back to the start value one cycle after the read, left in standby for 2 us again and read with RWL15 high for 1 us, the longest read window of the sequencer (`doc/cell_sizing.md`, section "Read disturb"). Last, the other rows are woken together and the cells of column 15 are compared with the start value. `errors` counts the wrong DOUT bits of both reads and the cells of column 15 that changed, 47 values for each case.
+
+The case that starts at "1" covers the three conditions of the plan. Its first write is a word of "0" over a row of "1" while the other 15 cells of the column hold "1", the opposite value, and the bench prints `wwl_far_v`, the lowest WWL at the far cell over the last nanosecond of that write, while RWL is high. Its long read holds RBL15 low under 16 cells of "1", and the bench prints `rbl_long_read_v`, the highest RBL15 from 10 ns into that read to its end. The case that starts at "0" writes a "1" over the other 15 cells holding "0".
+
+`signoff run signoff/lcsram.toml` at commit d367077 gives no error at any corner point. Each corner runs at its own supply, so ff and fs are at 1.32 V.
+
+| Corner | `errors`, -40 C | `errors`, 125 C | `wwl_far_v`, -40 C (V) | `wwl_far_v`, 125 C (V) |
+|---|---|---|---|---|
+| ss | 0 | 0 | 0.985 | 0.990 |
+| sf | 0 | 0 | 1.004 | 1.002 |
+| tt | 0 | 0 | 1.086 | 1.086 |
+| fs | 0 | 0 | 1.157 | 1.169 |
+| ff | 0 | 0 | 1.187 | 1.209 |
+
+RBL15 stays within 2.4 mV of VCC over the long read at every corner (`rbl_long_read_v`, 0.300 to 0.302 V), so the unselected cells of column 15 see the full disturb that finding 6 of the review describes for the whole 1 us.
+
+At ff -40 C 1.32 V WWL at the far cell stays at 1.187 V while the row's MN1 current flows, 89.9 % of VDD, against 1.192 V (90.3 %) in the write bench's run of the same word. The write bench starts that write 7 ns after its operating point and takes its steps at 20 ps at most, and the isolation bench starts at 1 ns with steps of up to 20 ns. We did not run the two apart. Neither level is a limit, and the cells write and keep their values in both.
+
 ## Wake study
 
 `studies/wake_study.sh NAME READ_W/OUTPUT_W/FINGERS` sets the read device's width and the RWL output PMOS in a copy of the project, builds it and runs the wake bench on the extracted cross slice at ss -40 C 1.08 V and at tt, and the leak bench on the extracted cell at tt. The six lines below were run from commit 7c804b1. The power is that of a cell with RBL precharged, which is how the block sleeps.
@@ -190,7 +275,7 @@ MW's width is the first lever on the write, checked against the standby power of
 | 1.20 | 4.00, 4 | 1.239 | 0.509 | 268.6 | 16.32 | 8.99 | 4.03 x 4.28 |
 | 1.20 | 8.00, 8 | 1.100 | 0.434 | 280.3 | 16.32 | 8.99 | 4.03 x 4.28 |
 
-The read device is the stronger lever on the wake, because the RBL discharge is most of it. It is also the one that costs standby power, because a stored "1" leaks from the precharged RBL through MR into VCC. The 0.90 um device saves 0.28 ns at ss -40 C and costs 2.3 pW for every stored "1", which is 0.6 nW for a block of ones against the 1.0 nW of the block's stretch row, and 0.20 um of cell height. The output stage saves 0.12 ns from 4 to 8 um and loses 0.30 ns from 4 to 2 um. Its standby leakage grows with its width, and the standby bench will put a figure on it.
+The read device is the stronger lever on the wake, because the RBL discharge is most of it. It is also the one that costs standby power, because a stored "1" leaks from the precharged RBL through MR into VCC. The 0.90 um device saves 0.28 ns at ss -40 C and costs 2.3 pW for every stored "1", which is 0.6 nW for a block of ones against the 1.0 nW of the block's stretch row, and 0.20 um of cell height. The output stage saves 0.12 ns from 4 to 8 um and loses 0.30 ns from 4 to 2 um. Its standby leakage grows with its width, and at 4 um the RWL driver draws 239.6 pW at tt 27 C (section "Standby power").
 
 We kept the read device at 0.60 um and the output stage at 4.00 um in four fingers. The wake then meets 2.0 ns with 0.36 ns to spare at its worst corner, the cell keeps its size, and the standby power of the cells does not change. The standby ratio is 8.48x in every line, because it is taken with RBL floating.
 
