@@ -24,6 +24,8 @@ The write path adds the two largest benches. On this machine, `signoff run signo
 
 The standby and isolation benches add 21 transients of the slice, and their two fault entries add 20 more on a rebuilt copy. To make room, the slice decks stopped taking an operating point of their own before each transient. They did so only to read their times back from sources, and an operating point of the slice alone took 6.8 to 9.3 s of CPU (sample 30 of `write_mc` at ss -40 C, timed with ngspice's `rusage`). Since commit 04c96c5 the times reach the control section through `.csparam`, and each transient still starts from its own operating point. The figures did not move: sample 30 of `write_mc` still gives 2.12407 ns, and the nominal write at ss -40 C 1.54983 ns. `signoff run signoff/lcsram.toml` at commit d367077 took 616 s for spec and 171 s for the four faults on eight threads, against 744 s for spec at aacd2eb.
 
+In a fresh clone of commit dd1b9ac, with an empty HOME and pinned to two cores (`taskset -c 0,1`), `.ci/run` took 2684 s (44 min 44 s) of wall time and 4380 s of user CPU, and ended with exit 0 and "428 passed, 3 failed", the three failures being the listed misses `drv-check-tt`, `drv-check-fs` and `rbl-hand`. Within it the LCSRAM sign-off took 28 s for drc, 14 s each for lvs and pex, 1863 s for spec and 460 s for the four faults, and ended SIGNOFF OPEN on `pattern` and `write_time_mc`, which are listed. The spec check took 2454 s in the clean-clone run at 60e5d29, before the standby and isolation benches and beside a second clean clone on two other cores. The drop fits the operating points that the slice decks no longer take, but the two runs were not made under the same load, and we did not time the change on its own. The whole run is 15 minutes inside the 60 minutes. The LCSRAM sign-off alone is about 40 minutes (2379 s), still over its 30-minute share of the plan, while the CAM's share is not yet used.
+
 ## CPU per bench run
 
 `tools/bench_times.sh` reruns each run that the last `signoff run signoff/lcsram.toml` left, one at a time on one core, and sums the mismatch samples of each corner. The corner points of one bench differ by less than 20 %, so the table gives the range.
