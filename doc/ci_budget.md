@@ -26,6 +26,8 @@ The standby and isolation benches add 21 transients of the slice, and their two 
 
 In a fresh clone of commit dd1b9ac, with an empty HOME and pinned to two cores (`taskset -c 0,1`), `.ci/run` took 2684 s (44 min 44 s) of wall time and 4380 s of user CPU, and ended with exit 0 and "428 passed, 3 failed", the three failures being the listed misses `drv-check-tt`, `drv-check-fs` and `rbl-hand`. Within it the LCSRAM sign-off took 28 s for drc, 14 s each for lvs and pex, 1863 s for spec and 460 s for the four faults, and ended SIGNOFF OPEN on `pattern` and `write_time_mc`, which are listed. The spec check took 2454 s in the clean-clone run at 60e5d29, before the standby and isolation benches and beside a second clean clone on two other cores. The drop fits the operating points that the slice decks no longer take, but the two runs were not made under the same load, and we did not time the change on its own. The whole run is 15 minutes inside the 60 minutes. The LCSRAM sign-off alone is about 40 minutes (2379 s), still over its 30-minute share of the plan, while the CAM's share is not yet used.
 
+The same command in a fresh clone of commit 262629f, which changes only this file, ran right after on the same two cores. It took 3262 s (54 min 23 s) of wall time and 5388 s of user CPU, with exit 0, the same "428 passed, 3 failed" and the same verdicts. Within it spec took 2292 s and the faults 534 s, and lvs, pex and drc each took about 1.5 times as long as in the first run. The work was the same, so the machine was slower, and the user CPU of the whole run varied by 23 % between the two. That run left 5.6 minutes of the 60. The next bench on the slice has to make room in the budget before it is added.
+
 ## CPU per bench run
 
 `tools/bench_times.sh` reruns each run that the last `signoff run signoff/lcsram.toml` left, one at a time on one core, and sums the mismatch samples of each corner. The corner points of one bench differ by less than 20 %, so the table gives the range.
