@@ -5,7 +5,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
 CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16 wwl_driver rwl_driver write_delay rbl_precharge sense_inverter wbl_driver \
-    lcsram16x16_cross
+    lcsram16x16_cross wwl_hold lcsram16x16_write_cross
 # drawn for the tiler, with no devices of their own to netlist or match
 PARTS := lcsram_tap lcsram_bit_wire
 LAYOUTS := $(CELLS) $(PARTS)
@@ -23,11 +23,13 @@ build/gds/lcsram_array16x16.gds: build/gds/lcsram_bit.gds build/gds/lcsram_tap.g
 build/gds/rwl_driver.gds build/gds/wwl_driver.gds build/gds/rbl_precharge.gds build/gds/sense_inverter.gds \
     build/gds/wbl_driver.gds: build/gds/lcsram_bit.gds
 build/gds/wwl_driver.gds: blocks/rwl_driver.tcl
+build/gds/wwl_hold.gds: build/gds/lcsram_bit.gds blocks/rwl_driver.tcl blocks/wwl_driver.tcl
 build/gds/sense_inverter.gds: blocks/rbl_precharge.tcl
 build/gds/wbl_driver.gds: blocks/rbl_precharge.tcl blocks/sense_inverter.tcl
 build/gds/lcsram16x16_cross.gds: build/gds/lcsram_bit.gds build/gds/lcsram_bit_wire.gds build/gds/lcsram_tap.gds \
     build/gds/wwl_driver.gds build/gds/rwl_driver.gds build/gds/write_delay.gds build/gds/rbl_precharge.gds \
     build/gds/sense_inverter.gds build/gds/wbl_driver.gds
+build/gds/lcsram16x16_write_cross.gds: build/gds/lcsram16x16_cross.gds build/gds/wwl_hold.gds blocks/lcsram16x16_cross.tcl
 
 build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layout.tcl
 	@mkdir -p build
@@ -61,7 +63,7 @@ klayout-lvs: layout netlist
 # taps on every tile. A tile is written NAME:PITCH with its tap pitch in um.
 CHECK_CELLS ?= $(LAYOUTS)
 # 8 columns of 4.03 um and one 1.20 um strip
-TILES ?= lcsram_array16x16:33.44 lcsram16x16_cross:33.44
+TILES ?= lcsram_array16x16:33.44 lcsram16x16_cross:33.44 lcsram16x16_write_cross:33.44
 TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
 .PHONY: check
 check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)
@@ -112,15 +114,19 @@ update-netlist: netlist
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# Own tests, then every sign-off configuration, whole
+# Own tests, layout checks and KLayout LVS beside every sign-off configuration,
+# whole. The own work runs on one core, so it goes alongside the sign-off,
+# which fills the cores with simulations, and its log is printed after it.
 .PHONY: test test-own
 test: all
-	$(MAKE) test-own; own=$$?; \
-	$(MAKE) check; check=$$?; \
-	$(MAKE) klayout-lvs; klvs=$$?; \
+	@mkdir -p build
+	{ status=0; $(MAKE) test-own || status=1; $(MAKE) check || status=1; \
+	    $(MAKE) klayout-lvs || status=1; exit $$status; } >build/own.log 2>&1 & own=$$!; \
 	signoff run signoff/lcsram.toml; lcsram=$$?; \
 	signoff run signoff/cam.toml; cam=$$?; \
-	test $$own -eq 0 -a $$check -eq 0 -a $$klvs -eq 0 -a $$lcsram -eq 0 -a $$cam -eq 0
+	wait $$own; own=$$?; \
+	echo; echo "own tests, checks and KLayout LVS (build/own.log):"; cat build/own.log; \
+	test $$own -eq 0 -a $$lcsram -eq 0 -a $$cam -eq 0
 
 test-own: all
 	tclsh tests/run.tcl

@@ -20,6 +20,8 @@ Vwen WEN 0 PWL(0 0 {step} 0 {step + edge} {vdd})
 Vfall FALL 0 PWL(0 {vdd} {step} {vdd} {step + edge} 0)
 Rforce FALL xdut.xwrite_delay.d1 {force}
 
+.include slice_standby.sp
+
 * the rails of the extracted slice factor far faster with KLU
 .options klu
 

@@ -4,7 +4,7 @@
 * row and column numbers add up to an odd number. After hold the precharge
 * is released, row 15 is read through the sense inverters and the other rows
 * are woken together, so that a value lost in standby shows at full supply.
-.param edge=50p hold=2u width=3n largest=20n
+.param edge=50p hold=2u width=3n largest=50n
 .param read={hold + 1n}
 .param wake={read + width + 1n}
 .param check={wake + 2n}
@@ -67,7 +67,9 @@ Vsense_in SENSE_IN 0 {vdd}
 
 * Three columns of 16 cells in standby, all 0 (A), all 1 (B) and alternating
 * (C), each on its own drivers. The word and bit lines reach the cells
-* through 0 V sources, so the power into the cells' own pins is known.
+* through 0 V sources, so the power into the cells' own pins is known. The
+* patterns are set by .ic, because the gmin stepping that the slice's
+* operating point can fall back on drops every nodeset.
 Xcola_r0 WBLA WWLA RBLA RWLA VCCA VDDA VSS lcsram_bit
 Xcola_r1 WBLA WWLA RBLA RWLA VCCA VDDA VSS lcsram_bit
 Xcola_r2 WBLA WWLA RBLA RWLA VCCA VDDA VSS lcsram_bit
@@ -116,7 +118,7 @@ Xcolc_r12 WBLC WWLC RBLC RWLC VCCC VDDC VSS lcsram_bit
 Xcolc_r13 WBLC WWLC RBLC RWLC VCCC VDDC VSS lcsram_bit
 Xcolc_r14 WBLC WWLC RBLC RWLC VCCC VDDC VSS lcsram_bit
 Xcolc_r15 WBLC WWLC RBLC RWLC VCCC VDDC VSS lcsram_bit
-.nodeset v(xcola_r0.n1)=0 v(xcola_r0.n2)={vcc} v(xcola_r1.n1)=0 v(xcola_r1.n2)={vcc}
+.ic v(xcola_r0.n1)=0 v(xcola_r0.n2)={vcc} v(xcola_r1.n1)=0 v(xcola_r1.n2)={vcc}
 + v(xcola_r2.n1)=0 v(xcola_r2.n2)={vcc} v(xcola_r3.n1)=0 v(xcola_r3.n2)={vcc} v(xcola_r4.n1)=0
 + v(xcola_r4.n2)={vcc} v(xcola_r5.n1)=0 v(xcola_r5.n2)={vcc} v(xcola_r6.n1)=0 v(xcola_r6.n2)={vcc}
 + v(xcola_r7.n1)=0 v(xcola_r7.n2)={vcc} v(xcola_r8.n1)=0 v(xcola_r8.n2)={vcc} v(xcola_r9.n1)=0
@@ -124,14 +126,14 @@ Xcolc_r15 WBLC WWLC RBLC RWLC VCCC VDDC VSS lcsram_bit
 + v(xcola_r11.n2)={vcc} v(xcola_r12.n1)=0 v(xcola_r12.n2)={vcc} v(xcola_r13.n1)=0
 + v(xcola_r13.n2)={vcc} v(xcola_r14.n1)=0 v(xcola_r14.n2)={vcc} v(xcola_r15.n1)=0
 + v(xcola_r15.n2)={vcc}
-.nodeset v(xcolb_r0.n1)={vcc} v(xcolb_r0.n2)=0 v(xcolb_r1.n1)={vcc} v(xcolb_r1.n2)=0
+.ic v(xcolb_r0.n1)={vcc} v(xcolb_r0.n2)=0 v(xcolb_r1.n1)={vcc} v(xcolb_r1.n2)=0
 + v(xcolb_r2.n1)={vcc} v(xcolb_r2.n2)=0 v(xcolb_r3.n1)={vcc} v(xcolb_r3.n2)=0 v(xcolb_r4.n1)={vcc}
 + v(xcolb_r4.n2)=0 v(xcolb_r5.n1)={vcc} v(xcolb_r5.n2)=0 v(xcolb_r6.n1)={vcc} v(xcolb_r6.n2)=0
 + v(xcolb_r7.n1)={vcc} v(xcolb_r7.n2)=0 v(xcolb_r8.n1)={vcc} v(xcolb_r8.n2)=0 v(xcolb_r9.n1)={vcc}
 + v(xcolb_r9.n2)=0 v(xcolb_r10.n1)={vcc} v(xcolb_r10.n2)=0 v(xcolb_r11.n1)={vcc} v(xcolb_r11.n2)=0
 + v(xcolb_r12.n1)={vcc} v(xcolb_r12.n2)=0 v(xcolb_r13.n1)={vcc} v(xcolb_r13.n2)=0
 + v(xcolb_r14.n1)={vcc} v(xcolb_r14.n2)=0 v(xcolb_r15.n1)={vcc} v(xcolb_r15.n2)=0
-.nodeset v(xcolc_r0.n1)=0 v(xcolc_r0.n2)={vcc} v(xcolc_r1.n1)={vcc} v(xcolc_r1.n2)=0
+.ic v(xcolc_r0.n1)=0 v(xcolc_r0.n2)={vcc} v(xcolc_r1.n1)={vcc} v(xcolc_r1.n2)=0
 + v(xcolc_r2.n1)=0 v(xcolc_r2.n2)={vcc} v(xcolc_r3.n1)={vcc} v(xcolc_r3.n2)=0 v(xcolc_r4.n1)=0
 + v(xcolc_r4.n2)={vcc} v(xcolc_r5.n1)={vcc} v(xcolc_r5.n2)=0 v(xcolc_r6.n1)=0 v(xcolc_r6.n2)={vcc}
 + v(xcolc_r7.n1)={vcc} v(xcolc_r7.n2)=0 v(xcolc_r8.n1)=0 v(xcolc_r8.n2)={vcc} v(xcolc_r9.n1)={vcc}
@@ -182,6 +184,8 @@ Vvcc_d VCC_D 0 {vcc}
 .csparam at_width={width}
 .csparam at_check={check}
 .csparam supply={vdd}
+
+.include slice_standby.sp
 
 * SPARSE factors the dense rails of the extracted slice many times slower
 .options klu
@@ -330,5 +334,23 @@ foreach tag a b c
   let wbl_level = 1000 * wbl_level
   echo "wbl_standby_mv_$tag = $&wbl_level"
 end
+
+* cells of the three columns that no longer hold their pattern when the power is taken
+let column_errors = 0
+let row = 0
+while row lt 16
+  let odd = row - 2 * floor(row / 2)
+  let pattern = v(xcola_r{$&row}.n1) - v(xcola_r{$&row}.n2)
+  meas tran level find pattern at=$&settle
+  let column_errors = column_errors + (level gt 0)
+  let pattern = v(xcolb_r{$&row}.n1) - v(xcolb_r{$&row}.n2)
+  meas tran level find pattern at=$&settle
+  let column_errors = column_errors + (level lt 0)
+  let pattern = v(xcolc_r{$&row}.n1) - v(xcolc_r{$&row}.n2)
+  meas tran level find pattern at=$&settle
+  let column_errors = column_errors + ((level gt 0) ne odd)
+  let row = row + 1
+end
+echo "column_errors = $&column_errors"
 .endc
 .end

@@ -26,11 +26,20 @@ proc power_lines {figures} {
     set row [drawn $figures $row_supplies]
     set column [drawn $figures $column_supplies]
     set block [expr {(16 * $row + 16 * $column + [drawn $figures write_delay_vdd_pw]) / 1000.0}]
-    return [list \
+    set lines [list \
         [format "driver_pw_per_row = %.4g" $row] \
         [format "column_pw = %.4g" $column] \
-        [format "periphery_nw = %.4g" $block] \
-        "cell_pw_column = [greatest $figures $column_patterns]"]
+        [format "periphery_nw = %.4g" $block]]
+
+    # A column whose cells left their pattern gives no power figure, so a
+    # row that needs it fails for want of it.
+    set lost [figure $figures column_errors]
+    if {$lost != 0} {
+        puts stderr "standby_power: $lost cells of the column patterns lost their value, so cell_pw_column is not printed"
+    } else {
+        lappend lines "cell_pw_column = [greatest $figures $column_patterns]"
+    }
+    return $lines
 }
 
 if {[info script] eq $argv0} {

@@ -49,6 +49,8 @@ Vin RWL_IN 0 PWL(0 0 {read} 0 {read + edge} {vdd} {read + width} {vdd} {read + w
 .csparam supply={vdd}
 .csparam regulator={vcc}
 
+.include slice_standby.sp
+
 * SPARSE factors the dense VDD, VSS and VCC rows of the extracted slice
 * about 30 times slower than KLU, with the same figures.
 .options klu
@@ -56,6 +58,7 @@ Vin RWL_IN 0 PWL(0 0 {read} 0 {read + edge} {vdd} {read + width} {vdd} {read + w
 .control
 let start = 0
 let stop = 0
+let fence = 0
 let rail = 0
 let half = 0
 let middle = 0
@@ -64,19 +67,22 @@ let stop = start + at_window
 let rail = supply
 let half = rail / 2
 let middle = (regulator + rail) / 2
-tran 2p $&stop 0 10p
+* 20 ps keeps the wake within 0.2 % of a 5 ps run (studies/step_study.sh)
+tran 2p $&stop 0 20p
 
-* the output is forced past half swing at the window end, so the crossing
-* always exists and a dead read gives the window end
+* The output is forced past half swing 0.1 ns before the window end, so the
+* crossing always exists, and one within two of those fences (more than a
+* time step) gives the window end for a dead read.
+let fence = 0.1n
 meas tran input_at when v(rwl_in)=$&half rise=1
-let probe = v(dout15) * (time lt stop - 1p) + rail * (time ge stop - 1p)
+let probe = v(dout15) * (time lt stop - fence) + rail * (time ge stop - fence)
 meas tran output_at when probe=$&half rise=1 from=$&start
-let output_at = (output_at lt stop - 5p) * output_at + (output_at ge stop - 5p) * stop
+let output_at = (output_at lt stop - 2 * fence) * output_at + (output_at ge stop - 2 * fence) * stop
 let wake = 1e9 * (output_at - input_at)
 echo "wake_to_read_ns = $&wake"
 
 * N1 of the read cell at half its swing, then the RBL part of the delay
-let probe = v(xdut.xbit_r15_c15.n1) * (time lt stop - 1p) + rail * (time ge stop - 1p)
+let probe = v(xdut.xbit_r15_c15.n1) * (time lt stop - fence) + rail * (time ge stop - fence)
 meas tran n1_at when probe=$&middle rise=1 from=$&start
 let rbl = 1e9 * (output_at - n1_at)
 echo "rbl_ns = $&rbl"

@@ -17,6 +17,7 @@ proc esktile::lcsram16x16_cross_defaults {} {
         cell lcsram_bit wire_cell lcsram_bit_wire tap_cell lcsram_tap tap_every 8
         ring 0 ring_gap 0.80 ring_width 0.30 pin_length 0.60
         leaf {} strip {} wwl {} driver {} delay {} precharge {} sense {} writer {} delay_space 0.50
+        idle_wwl wwl_driver
     }]
 }
 
@@ -64,6 +65,9 @@ proc esktile::lcsram16x16_cross_check {parameters} {
     }
     if {[dict get $parameters ring]} {
         error "lcsram16x16_cross: the ring goes round the periphery too, so the tiler draws none"
+    }
+    if {[dict get $parameters idle_wwl] ni {wwl_driver wwl_hold}} {
+        error "lcsram16x16_cross: idle_wwl = [dict get $parameters idle_wwl] is not wwl_driver or wwl_hold"
     }
     lassign [dict get $parameters pitch] width height
     foreach {name side size} [list wwl height $height driver height $height precharge width $width \
@@ -117,10 +121,12 @@ proc esktile::lcsram16x16_cross_draw {parameters} {
     # WWL and RWL drivers left of the first strip, mirrored with their rows
     set driver_left [snap [expr {$array_left - $driver_width}]]
     set wwl_left [snap [expr {$driver_left - $wwl_width}]]
+    lassign [lcsram16x16_cross_sites $rows $columns] cross_row
     set row 0
     foreach row_place [dict get $layout rows] {
         lassign $row_place y flip
-        tiler_place wwl_driver wwl_driver_r$row $wwl_left $y $wwl_width $height 0 $flip
+        set wwl_cell [expr {$row == $cross_row ? "wwl_driver" : $idle_wwl}]
+        tiler_place $wwl_cell wwl_driver_r$row $wwl_left $y $wwl_width $height 0 $flip
         tiler_place rwl_driver rwl_driver_r$row $driver_left $y $driver_width $height 0 $flip
         incr row
     }

@@ -8,12 +8,13 @@ namespace eval esktile {}
 # and source name a pin and the span it sits on. write is empty for an
 # inverter first stage, or names the strobe pin, the row pin and its track
 # for an AOI21 first stage. A track named nowhere is kept free of Metal3.
+# with_pull_up 0 leaves the output pull-up out, in the same footprint.
 proc esktile::word_driver_defaults {} {
     return {
         in_p {} in_n {} wr_p {} wr_n {} out_p {} out_n {}
         height {} vss_rail {} vdd_rail {} ptie_row {} ntie_row {} nwell {}
         vcc_track {} wwl_track {} rwl_track {} tie_inset {}
-        input {} output {} source {} write {}
+        input {} output {} source {} write {} with_pull_up 1
     }
 }
 
@@ -173,6 +174,9 @@ proc esktile::word_driver_check {owner parameters} {
         if {[llength $value] != 2 || [lindex $value 1] ni $spans} {
             error "$owner: $key = {$value} is not a pin name and one of [join $spans {, }]"
         }
+    }
+    if {$with_pull_up ni {0 1}} {
+        error "$owner: with_pull_up = $with_pull_up is not 0 or 1"
     }
     if {[llength $write] ni {0 3} || ([llength $write] == 3 && [lindex $write 2] ni {vcc_track wwl_track rwl_track})} {
         error "$owner: write = {$write} is not empty or a strobe pin, a row pin and its track"
@@ -393,7 +397,7 @@ proc esktile::word_driver_draw {parameters} {
     set po_slots [lmap x [dict get $pull_up contact_x] {expr {$x_po + $x}}]
     set no_slots [lmap x [dict get $pull_down contact_x] {expr {$x_no + $x}}]
     set gate_x [lsort -real -unique [concat \
-        [lmap x [dict get $pull_up gate_x] {snap [expr {$x_po + $x}]}] \
+        [expr {$with_pull_up ? [lmap x [dict get $pull_up gate_x] {snap [expr {$x_po + $x}]}] : {}}] \
         [lmap x [dict get $pull_down gate_x] {snap [expr {$x_no + $x}]}]]]
     set y_po_cut [expr {$y_po + [dict get $pull_up contact_y]}]
     set y_no_cut [expr {$n_bottom + [dict get $pull_down contact_y]}]
@@ -414,7 +418,11 @@ proc esktile::word_driver_draw {parameters} {
     begin
 
     # devices
-    foreach {kind device x y} [concat $stage [list folded_device $mpo $x_po $y_po folded_device $mno $x_no $n_bottom]] {
+    set outputs [list folded_device $mno $x_no $n_bottom]
+    if {$with_pull_up} {
+        lappend outputs folded_device $mpo $x_po $y_po
+    }
+    foreach {kind device x y} [concat $stage $outputs] {
         place $x $y $x $y
         ${kind}_draw $device
     }
@@ -440,8 +448,10 @@ proc esktile::word_driver_draw {parameters} {
     foreach x $vdd_x {
         rect m1 $x [expr {$y_pi_cut - $m1_end}] [expr {$x + $cut}] $y_vdd
     }
-    foreach {x drain} $po_slots {
-        rect m1 $x [expr {$y_po_cut - $m1_end}] [expr {$x + $cut}] $y_vdd
+    if {$with_pull_up} {
+        foreach {x drain} $po_slots {
+            rect m1 $x [expr {$y_po_cut - $m1_end}] [expr {$x + $cut}] $y_vdd
+        }
     }
 
     # input: pad contact to the left part of its track
@@ -497,6 +507,9 @@ proc esktile::word_driver_draw {parameters} {
     }
     set plate_bottom [expr {$source_top + $wide1}]
     rect m1 $plate_left $plate_bottom $plate_right $plate_top
+    if {!$with_pull_up} {
+        set drains_p {}
+    }
     foreach x $drains_p {
         rect m1 $x $plate_top [expr {max($x, $plate_left) + $cut}] [expr {$y_po_cut + $cut + $m1_end}]
     }

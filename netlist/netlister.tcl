@@ -81,6 +81,17 @@ namespace eval netlister {
             ".ends wwl_driver"]
     }
 
+    # The WWL driver without its output pull-up, for idle rows
+    proc wwl_hold {block} {
+        set sizes [dict get $block periphery]
+        return [list \
+            ".subckt wwl_hold WWL_IN WWL VDD VSS" \
+            [device MPI X WWL_IN VDD VDD [dict get $sizes wwl_in_p]] \
+            [device MNI X WWL_IN VSS VSS [dict get $sizes wwl_in_n]] \
+            [device MNO WWL X VSS VSS [dict get $sizes wwl_out_n]] \
+            ".ends wwl_hold"]
+    }
+
     # An even chain of inverters from WEN to WR; D1 to D(n-1) between them
     proc write_delay {block} {
         set sizes [dict get $block periphery]
@@ -134,6 +145,16 @@ namespace eval netlister {
     # Every driver, precharge, sense and write cell, and bit cells only in the
     # cross of the last row and the last column
     proc lcsram16x16_cross {block} {
+        return [cross_slice lcsram16x16_cross wwl_driver $block]
+    }
+
+    # The same with the idle rows' WWL drivers drawn without their pull-ups
+    proc lcsram16x16_write_cross {block} {
+        return [cross_slice lcsram16x16_write_cross wwl_hold $block]
+    }
+
+    # The slice NAME, with IDLE_WWL for the WWL drivers of the rows without devices
+    proc cross_slice {name idle_wwl block} {
         variable prefix
         set rows [dict get $block rows]
         set columns [dict get $block columns]
@@ -142,13 +163,15 @@ namespace eval netlister {
 
         # CDL is read on its own, so it carries the cells too.
         if {$prefix eq "M"} {
-            foreach cell {lcsram_bit wwl_driver rwl_driver write_delay rbl_precharge sense_inverter wbl_driver} {
+            foreach cell [lsort -unique [list lcsram_bit wwl_driver $idle_wwl rwl_driver write_delay rbl_precharge \
+                    sense_inverter wbl_driver]] {
                 lappend lines {*}[$cell $block]
             }
         }
-        lappend lines ".subckt lcsram16x16_cross [join [esktile::lcsram16x16_cross_ports $rows $columns]]"
+        lappend lines ".subckt $name [join [esktile::lcsram16x16_cross_ports $rows $columns]]"
         for {set row 0} {$row < $rows} {incr row} {
-            lappend lines "Xwwl_driver_r$row WWL_IN$row WWL$row VDD VSS wwl_driver"
+            set cell [expr {$row == $cross_row ? "wwl_driver" : $idle_wwl}]
+            lappend lines "Xwwl_driver_r$row WWL_IN$row WWL$row VDD VSS $cell"
         }
         for {set row 0} {$row < $rows} {incr row} {
             lappend lines "Xdriver_r$row RWL_IN$row WR WWL$row RWL$row VCC VDD VSS rwl_driver"
@@ -166,7 +189,7 @@ namespace eval netlister {
             lappend lines "Xsense_c$column RBL$column DOUT$column VDD VSS sense_inverter"
             lappend lines "Xwbl_driver_c$column DIN$column WEN WBL$column VCC VDD VSS wbl_driver"
         }
-        lappend lines ".ends lcsram16x16_cross"
+        lappend lines ".ends $name"
         return $lines
     }
 

@@ -3,6 +3,26 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
+# The deck lines LINES with their own includes from benches/ written in,
+# because the decks run in the scratch folder. The slice's standby nodesets
+# are left out: the stand-in slices lack its lines or drive them from
+# sources, which ngspice refuses a nodeset on.
+proc from_benches {lines} {
+    global root
+    set kept {}
+    foreach line $lines {
+        if {[regexp {^\.include (\S+)$} $line -> name] && [file pathtype $name] eq "relative"} {
+            if {$name eq "slice_standby.sp"} continue
+            set channel [open [file join $root benches $name]]
+            lappend kept {*}[from_benches [split [read $channel] \n]]
+            close $channel
+            continue
+        }
+        lappend kept $line
+    }
+    return $kept
+}
+
 # Runs BENCH with the stand-in cell CASE and returns its "name = value" figures.
 # PARAMETERS are written as .param lines ahead of the cell.
 proc figures {bench case {vdd 1.08} {parameters {}}} {
@@ -22,7 +42,7 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
         puts $out [read $cell]
         close $cell
     }
-    puts $out [join [lrange $lines 1 end] \n]
+    puts $out [join [from_benches [lrange $lines 1 end]] \n]
     close $out
     set here [pwd]
     cd [temporaryDirectory]
@@ -362,7 +382,7 @@ test wake-no-cell {a deck with no cell prints no figure} -body {
 # and wakes it to full supply. Its drivers and cells are resistors and
 # current sources of the powers written in it, at 1.2 V.
 proc standby {parameters} {
-    set defaults {lost_row -1 dip_row -1 dip 5m wrong_column -1}
+    set defaults {lost_row -1 dip_row -1 dip 5m wrong_column -1 column_flip 0}
     figures standby fake_standby_cross 1.2 [dict merge $defaults $parameters]
 }
 
@@ -403,6 +423,16 @@ test standby-power {the powers by supply and their sums match the stand-in's res
         wbl_driver_vcc_pw rbl_precharge_vdd_pw sense_inverter_vdd_pw driver_pw_per_row column_pw periphery_nw
         cell_pw_column_a cell_pw_column_b cell_pw_column_c cell_pw_column} {dict get $result $name}
 } -result {1200 -30 600 120 60 30 12 132 1800 234 32.66 492 492 492 492}
+
+test standby-columns-held {the three columns of the power figures keep their patterns} -body {
+    dict get [standby {}] column_errors
+} -result 0
+
+# column A all 0 and the 8 cells of 0 in column C turn to 1
+test standby-columns-flipped {cells that leave their pattern are counted and give no column power} -body {
+    set result [standby {column_flip 1}]
+    list [dict get $result column_errors] [dict exists $result cell_pw_column] [dict exists $result cell_pw_column_a]
+} -result {24 0 1}
 
 test standby-no-cell {a deck with no cell prints no figure} -body {
     figures standby ""
@@ -479,23 +509,20 @@ test write-block-wwl-dip {a WWL15 held 0.15 V low while RWL15 is high is the far
     dict get [block_write {dip 0.15}] wwl_far_v
 } -result 0.93
 
-# write_mc includes write.sp and then picks the write of 1 after a read
+# write_mc runs the six writes' deck on the full cross slice and picks the
+# write of 1 after a read
 test write-mc-single {the mismatch deck runs the write of 1 after a read alone and prints it as write_ns} -body {
     set channel [open [file join $root benches write_mc.sp]]
     set lines [split [read $channel] \n]
     close $channel
-    set body [lsearch -all -inline -not -regexp $lines {^\.include}]
-    set channel [open [file join $root benches write.sp]]
-    set included [lsearch -all -inline -not -exact [lrange [split [read $channel] \n] 1 end] .end]
-    close $channel
     set channel [open [file join $root tests cases fake_write_cross.sp]]
-    set fake [read $channel]
+    set fake [string map {lcsram16x16_write_cross lcsram16x16_cross} [read $channel]]
     close $channel
     set deck [file join [temporaryDirectory] write_mc.sp]
     set out [open $deck w]
-    puts $out [join [list [lindex $body 0] ".param vdd=1.08 vcc=0.3" \
+    puts $out [join [list [lindex $lines 0] ".param vdd=1.08 vcc=0.3" \
         ".param td_wwl=0.1n td_wr=0.5n td_rwl=0.6n td_n2=1.3n lost=0 dip=0 dead=0" $fake \
-        {*}$included {*}[lrange $body 1 end] .end] \n]
+        {*}[from_benches [lrange $lines 1 end]]] \n]
     close $out
     set here [pwd]
     cd [temporaryDirectory]

@@ -76,6 +76,43 @@ proc retention_check {corner temp hold} {
         strong_held [dict get $check held${strong}_below]]
 }
 
+# The drv bench's bisection against a walk down every 5 mV step of the same
+# deck, on the extracted cell at fs 125 C
+test drv-bisection-agrees {the bisection finds the retention voltage and lobes of the step-by-step walk in fewer runs} -body {
+    set bisected [sim drv fs --at temp=125]
+    set folder [run_folder drv]
+    set channel [open [file join $folder run.sp]]
+    set deck [read $channel]
+    close $channel
+    if {![regsub -line {^\.param bisect=1$} $deck {.param bisect=0} deck]} {
+        return "the run's deck has no bisect parameter"
+    }
+    set walk [file join $folder walk.sp]
+    set channel [open $walk w]
+    puts $channel $deck
+    close $channel
+    file copy -force [file join $root build signoff lcsram.sim.drv spice .spiceinit] [file join $folder .spiceinit]
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $walk 2>@1} log
+    cd $here
+    set walked [dict create]
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        dict set walked $name $value
+    }
+    set result {}
+    foreach name {retention_v lobe0_270_mv lobe1_270_mv lobe0_retention_mv lobe1_retention_mv} {
+        if {![dict exists $walked $name]} {
+            return "the walk printed no $name"
+        }
+        # signoff sim prints five digits
+        set a [dict get $walked $name]
+        set b [dict get $bisected $name]
+        lappend result $name [expr {abs($a - $b) <= 1e-4 * max(abs($a), abs($b)) ? "same" : "walk $a, bisection $b"}]
+    }
+    lappend result fewer [expr {[dict get $bisected drv_runs] < [dict get $walked drv_runs]}]
+} -result {retention_v same lobe0_270_mv same lobe1_270_mv same lobe0_retention_mv same lobe1_retention_mv same fewer 1}
+
 test drv-check-fs {over 2 us at fs 125 C both values are kept above the retention voltage and the weaker is lost below} -body {
     retention_check fs 125 2u
 } -result {above 1 1 weak_below 0 0 strong_held 1}
@@ -164,6 +201,42 @@ test rbl-hand {the RBL fall with the row awake agrees within a third with C time
     set off [expr {abs($hand - $simulated) / $simulated}]
     expr {$off < 1.0 / 3 ? "agrees" : "differs: simulated $simulated ns, hand $hand ns"}
 } -result agrees
+
+# The write bench runs on lcsram16x16_write_cross, whose idle rows' WWL
+# drivers have no pull-up. The write of 1 after a read at ss -40 C, the
+# mismatch deck's case on the full slice, must take the same time on it
+# within 1 ps.
+test write-cross-as-full {the write of 1 after a read is the same on the write bench's slice and on the full slice} -body {
+    set full [dict get [sim write_mc ss --at temp=-40 --at vdd=1.08] write_ns]
+    set folder [run_folder write_mc]
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract signoff/lcsram.toml lcsram16x16_write_cross 2>@1} log]
+    cd $here
+    set netlist [file join $root build extracted lcsram16x16_write_cross.spice]
+    if {$failed || ![file readable $netlist]} {
+        return "signoff extract gave no write slice\n$log"
+    }
+    set channel [open [file join $folder run.sp]]
+    set deck [read $channel]
+    close $channel
+    if {![regsub -line {^\.include cells\.spice$} $deck ".include $netlist" deck]
+            || ![regsub -line {^(Xdut .*) lcsram16x16_cross$} $deck {\1 lcsram16x16_write_cross} deck]} {
+        return "the run's deck has no cells include or no Xdut line of the full slice"
+    }
+    set trimmed_deck [file join $folder trimmed.sp]
+    set channel [open $trimmed_deck w]
+    puts $channel $deck
+    close $channel
+    file copy -force [file join $root build signoff lcsram.sim.write_mc spice .spiceinit] [file join $folder .spiceinit]
+    cd $folder
+    catch {exec ngspice -b $trimmed_deck 2>@1} log
+    cd $here
+    if {![regexp -line {^write_ns = (\S+)$} $log -> trimmed]} {
+        return "the write slice printed no write_ns"
+    }
+    expr {abs($full - $trimmed) <= 0.001 ? "same" : "full slice $full ns, write slice $trimmed ns"}
+} -result same
 
 # The write delay at tt 27 C against the stage count times the one-stage
 # delays: the first stage timed from a sharp WEN to D1, the last from D1

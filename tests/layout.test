@@ -192,9 +192,11 @@ test layout-unknown-cell {a cell with no generator stops the build} -body {
     list $failed $files
 } -result {1 {}}
 
+# make test runs the target on every cell, so these cases take the bit cells alone
 proc klayout_lvs {cdl_dir} {
     global root
-    set failed [catch {exec make -C $root --no-print-directory klayout-lvs CDL_DIR=$cdl_dir 2>@1} log]
+    set failed [catch {exec make -C $root --no-print-directory klayout-lvs CDL_DIR=$cdl_dir \
+        "CELLS=lcsram_bit lcsram_bit_alt" 2>@1} log]
     return [list $failed [regexp {klayout-lvs: lcsram_bit PASS} $log] [regexp {klayout-lvs: lcsram_bit_alt PASS} $log]]
 }
 

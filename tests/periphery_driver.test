@@ -39,6 +39,7 @@ set driver {
     height 3.78 vss_rail {-0.12 0.12} vdd_rail {3.66 3.9} ptie_row {-0.15 0.15} ntie_row {3.63 3.93}
     nwell {1.49 4.17} vcc_track {0.68 0.88} wwl_track {1.48 1.68} rwl_track {2.55 2.75} tie_inset 0.25
     input {RWL_IN rwl_track} output {RWL rwl_track} source {VCC vcc_track} write {WR WWL wwl_track}
+    with_pull_up 1
 }
 
 # folded_device

@@ -9,7 +9,7 @@ proc complaint {script} {
     return $message
 }
 
-set supplies "rwl_driver_vdd_pw = 150\nrwl_driver_vcc_pw = -40\nwwl_driver_vdd_pw = 900\nwrite_delay_vdd_pw = 30\nwbl_driver_vdd_pw = 20\nwbl_driver_vcc_pw = 5\nrbl_precharge_vdd_pw = 1\nsense_inverter_vdd_pw = 100"
+set supplies "rwl_driver_vdd_pw = 150\nrwl_driver_vcc_pw = -40\nwwl_driver_vdd_pw = 900\nwrite_delay_vdd_pw = 30\nwbl_driver_vdd_pw = 20\nwbl_driver_vcc_pw = 5\nrbl_precharge_vdd_pw = 1\nsense_inverter_vdd_pw = 100\ncolumn_errors = 0"
 
 proc run_power {text} {
     set log [makeFile $text standby.log]
@@ -50,6 +50,16 @@ test power-missing-pattern {a log without a column pattern fails} -body {
 test power-missing-supply {a log without one driver's supply fails} -body {
     run_power "[join [lrange [split $supplies \n] 1 end] \n]\ncell_pw_column_a = 19.1\ncell_pw_column_b = 1.2\ncell_pw_column_c = 10.2"
 } -match glob -result {1 {standby_power: no figure rwl_driver_vdd_pw*}}
+
+test power-column-lost {one cell out of its column pattern withholds the column power} -body {
+    lassign [run_power "[string map {{column_errors = 0} {column_errors = 1}} $supplies]\ncell_pw_column_a = 19.1\ncell_pw_column_b = 1.2\ncell_pw_column_c = 10.2"] status output
+    list $status [regexp -line {^periphery_nw = 18.85$} $output] [regexp {cell_pw_column =} $output] \
+        [regexp {1 cells of the column patterns lost their value} $output]
+} -result {0 1 0 1}
+
+test power-column-unchecked {a log without the pattern count fails} -body {
+    run_power "[string map {{column_errors = 0} {}} $supplies]\ncell_pw_column_a = 19.1\ncell_pw_column_b = 1.2\ncell_pw_column_c = 10.2"
+} -match glob -result {1 {standby_power: no figure column_errors*}}
 
 test power-garbled {a power that is not a number fails} -body {
     complaint {drawn [log_figures "a = nan"] {a}}

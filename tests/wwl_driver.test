@@ -6,6 +6,7 @@ set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.mag
 lappend auto_path $root
 package require esktile
 source [file join $root blocks wwl_driver.tcl]
+source [file join $root blocks wwl_hold.tcl]
 
 # Outside Magic the kit's ruleset is missing, so the pure geometry runs on a
 # copy of the numbers it needs, which wwl-kit-rules holds to the kit.
@@ -30,6 +31,7 @@ set driver {
     height 3.78 vss_rail {-0.12 0.12} vdd_rail {3.66 3.9} ptie_row {-0.15 0.15} ntie_row {3.63 3.93}
     nwell {1.49 4.17} vcc_track {0.68 0.88} wwl_track {1.48 1.68} rwl_track {2.55 2.75} tie_inset 0.25
     input {WWL_IN wwl_track} output {WWL wwl_track} source {VSS vss_rail} write {}
+    with_pull_up 1
 }
 
 # checks
@@ -179,6 +181,22 @@ test wwl-devices {MPO is drawn as sixteen fingers and MNO folded into two, so Ma
         [list MAG [file join $scratch mag] CELLS wwl_driver]]
     regexp -all -inline -line {^extract_devices: .*$} $log
 } -result {{extract_devices: wwl_driver 20}}
+
+# wwl_hold, the idle rows' driver of the write benches' slice
+
+test hold-check {the driver without its pull-up passes its check, and a pull-up flag other than 0 or 1 stops the draw} -body {
+    list [driver_complaint {esktile::wwl_hold_check [dict replace $driver with_pull_up 0]}] \
+        [driver_complaint {esktile::wwl_hold_check [dict replace $driver with_pull_up 2]}]
+} -result {ok {wwl_hold: with_pull_up = 2 is not 0 or 1}}
+
+test hold-drawn {wwl_hold has the driver's footprint and ports, and Magic extracts MPI, MNI and the two MNO fingers} -setup driver_cells -body {
+    lassign [driver_make wwl_hold] failed log
+    regexp {make_layout: wwl_hold (.*) um, magic drc (\d+)} $log -> extents count
+    set devices [driver_magic [file join $root tests cases extract_devices.tcl] \
+        [list MAG [file join $scratch mag] CELLS wwl_hold]]
+    list $failed $extents $count [regexp -all -inline -line {^extract_devices: .*$} $devices] \
+        [expr {[dict get [driver_shapes wwl_hold] labels] eq [dict get [driver_shapes wwl_driver] labels]}]
+} -result {0 {0.000 0.000 9.285 3.780} 0 {{extract_devices: wwl_hold 4}} 1}
 
 test wwl-ports {the ports are in netlist order on their metal, WWL out to the right edge} -setup driver_cells -body {
     dict get [driver_shapes wwl_driver] labels

@@ -1,7 +1,8 @@
 * stand-in lcsram16x16_cross and periphery for the standby bench: the
 * checkerboard of row 15 and column 15 at VCC, then woken to full supply at
 * wake_at; the cell of column 15 in lost_row flips at 1 us, the cell in
-* dip_row is held at only dip volts, and DOUT of wrong_column reads wrong
+* dip_row is held at only dip volts, and DOUT of wrong_column reads wrong;
+* column_flip=1 turns every cell of the bench's own three columns to a 1
 .param wake_at=2.005u
 .subckt fake_cell VSS stored=1 lost=0 dipped=0
 .param final={stored + lost - 2 * stored * lost}
@@ -117,6 +118,12 @@ Rrbl RBL VSS 12G
 Rvdd VDD VSS 120G
 Rvcc VCC VSS 3G
 Rwwl WWL VSS 1G
+* the nodes keep what the bench's .ic gives them, unless column_flip pulls
+* every cell to a stored 1 within a few nanoseconds
 R1 n1 VSS 1G
 R2 n2 VSS 1G
+C1 n1 VSS 1p
+C2 n2 VSS 1p
+B1 VSS n1 I = {column_flip} * 1m * ({vcc} - V(n1))
+B2 n2 VSS I = {column_flip} * 1m * V(n2)
 .ends

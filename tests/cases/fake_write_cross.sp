@@ -1,4 +1,4 @@
-* stand-in lcsram16x16_cross for the write bench: after the write strobe
+* stand-in lcsram16x16_write_cross for the write bench: after the write strobe
 * WWL15 rises td_wwl later, WR td_wr later and RWL15 td_rwl later, and N2 of
 * cell (15,15) reaches the written value td_n2 after WWL15; lost=1 leaves
 * the value that the access left at the check, and dip lowers WWL15 while
@@ -18,7 +18,7 @@ Vn1 s1 VSS PWL(0 {old * vcc} {tw + td_wwl + td_n2} {old * vcc} {tw + td_wwl + td
 Vn2 s2 VSS PWL(0 {(1 - old) * vcc} {tw + td_wwl + td_n2} {(1 - old) * vcc}
 + {tw + td_wwl + td_n2 + 0.1p} {(1 - new) * vdd} {tf} {(1 - new) * vdd} {tf + 1p} {(1 - new) * vcc})
 .ends
-.subckt lcsram16x16_cross RWL_IN0 RWL_IN1 RWL_IN2 RWL_IN3 RWL_IN4 RWL_IN5 RWL_IN6 RWL_IN7 RWL_IN8
+.subckt lcsram16x16_write_cross RWL_IN0 RWL_IN1 RWL_IN2 RWL_IN3 RWL_IN4 RWL_IN5 RWL_IN6 RWL_IN7 RWL_IN8
 + RWL_IN9 RWL_IN10 RWL_IN11 RWL_IN12 RWL_IN13 RWL_IN14 RWL_IN15 WWL_IN0 WWL_IN1 WWL_IN2 WWL_IN3
 + WWL_IN4 WWL_IN5 WWL_IN6 WWL_IN7 WWL_IN8 WWL_IN9 WWL_IN10 WWL_IN11 WWL_IN12 WWL_IN13 WWL_IN14
 + WWL_IN15 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0

@@ -1,0 +1,23 @@
+# wwl_hold: an idle row's WWL driver without its output pull-up, for the write benches' slice
+
+source [file join [file dirname [file normalize [info script]]] wwl_driver.tcl]
+
+# The pull-up is left out and its room kept, so the cell has the driver's
+# footprint, ports and first stage, and its pull-down holds WWL at VSS.
+proc esktile::wwl_hold_defaults {} {
+    return [dict merge [wwl_driver_defaults] {with_pull_up 0}]
+}
+
+proc esktile::wwl_hold_params {block} {
+    return [word_driver_params [wwl_hold_defaults] $block {
+        in_p wwl_in_p in_n wwl_in_n out_p wwl_out_p out_n wwl_out_n
+    }]
+}
+
+proc esktile::wwl_hold_check {parameters} {
+    return [word_driver_check wwl_hold $parameters]
+}
+
+proc esktile::wwl_hold_draw {parameters} {
+    return [word_driver_draw $parameters]
+}
