@@ -5,7 +5,7 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
 CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16 wwl_driver rwl_driver write_delay rbl_precharge sense_inverter wbl_driver \
-    lcsram16x16_cross wwl_hold lcsram16x16_write_cross
+    lcsram16x16_cross lcsram16x16_cross_full wwl_hold
 # drawn for the tiler, with no devices of their own to netlist or match
 PARTS := lcsram_tap lcsram_bit_wire
 LAYOUTS := $(CELLS) $(PARTS)
@@ -28,8 +28,8 @@ build/gds/sense_inverter.gds: blocks/rbl_precharge.tcl
 build/gds/wbl_driver.gds: blocks/rbl_precharge.tcl blocks/sense_inverter.tcl
 build/gds/lcsram16x16_cross.gds: build/gds/lcsram_bit.gds build/gds/lcsram_bit_wire.gds build/gds/lcsram_tap.gds \
     build/gds/wwl_driver.gds build/gds/rwl_driver.gds build/gds/write_delay.gds build/gds/rbl_precharge.gds \
-    build/gds/sense_inverter.gds build/gds/wbl_driver.gds
-build/gds/lcsram16x16_write_cross.gds: build/gds/lcsram16x16_cross.gds build/gds/wwl_hold.gds blocks/lcsram16x16_cross.tcl
+    build/gds/sense_inverter.gds build/gds/wbl_driver.gds build/gds/wwl_hold.gds
+build/gds/lcsram16x16_cross_full.gds: build/gds/lcsram16x16_cross.gds blocks/lcsram16x16_cross.tcl
 
 build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layout.tcl
 	@mkdir -p build
@@ -60,15 +60,18 @@ klayout-lvs: layout netlist
 	done; exit $$status
 
 # Own layout checks. LU.b and wide metal run on every cell, the guard ring and
-# taps on every tile. A tile is written NAME:PITCH with its tap pitch in um.
+# taps on every tile; check-rings runs the last alone. A tile is written
+# NAME:PITCH with its tap pitch in um.
 CHECK_CELLS ?= $(LAYOUTS)
 # 8 columns of 4.03 um and one 1.20 um strip
-TILES ?= lcsram_array16x16:33.44 lcsram16x16_cross:33.44 lcsram16x16_write_cross:33.44
+TILES ?= lcsram_array16x16:33.44 lcsram16x16_cross:33.44 lcsram16x16_cross_full:33.44
 TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
-.PHONY: check
-check: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)
+.PHONY: check check-rings
+check: CHECKED_CELLS = $(CHECK_CELLS)
+check-rings: CHECKED_CELLS =
+check check-rings: $(CHECK_CELLS:%=build/gds/%.gds) $(TILE_CELLS:%=build/gds/%.gds)
 	@runs=0; failed=0; \
-	for cell in $(CHECK_CELLS); do \
+	for cell in $(CHECKED_CELLS); do \
 	    for script in latchup_check wide_metal_check; do \
 	        runs=$$((runs + 1)); \
 	        $(PYTHON_EXE) checks/$$script.py build/gds/$$cell.gds $$cell || failed=$$((failed + 1)); \

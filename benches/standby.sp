@@ -4,7 +4,7 @@
 * row and column numbers add up to an odd number. After hold the precharge
 * is released, row 15 is read through the sense inverters and the other rows
 * are woken together, so that a value lost in standby shows at full supply.
-.param edge=50p hold=2u width=3n largest=50n
+.param edge=50p hold=2u width=3n largest=200n
 .param read={hold + 1n}
 .param wake={read + width + 1n}
 .param check={wake + 2n}

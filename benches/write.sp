@@ -1,11 +1,334 @@
 * write: each value written over the opposite one in row 15 of the cross slice, from three starts
 
-* The write benches' slice, whose idle rows' WWL drivers have no pull-up;
-* the writes of row 15 never turn those on.
+* The word of row 15 is written through the real WWL, WBL and RWL drivers and
+* the write delay, and cell (15,15) at the far end of WWL15 is watched.
+* start 0: settled standby; 1: a read of the row ending one cycle before the
+* write; 2: a write of the opposite word ending one cycle before the write
+.param edge=50p cycle=2n pulse={2 * cycle}
+.param value=1 start=0
+* cases first_case to last_case of the six, value 1 then 0, each from the three starts
+.param first_case=0 last_case=5
+* A run whose write time lies within refine_band of refine_at is run again at
+* the 20 ps step where it first took the coarser coarse_step (ns).
+.param coarse_step=20p refine_at=0 refine_band=0
+.param stored={start == 2 ? value : 1 - value}
+.param pre_read={start == 1 ? vdd : 0}
+.param pre_write={start == 2 ? vdd : 0}
+.param pre_data={start == 0 ? 0 : (1 - value) * vdd}
+.param data={value * vdd}
+
+* access from ta to te, write from tw to tf, stored value checked at tc; a
+* write from standby has no access and starts at ta
+.param ta=1n
+.param te={ta + pulse}
+.param tw={start == 0 ? ta : te + cycle}
+.param tf={tw + pulse}
+.param tc={tf + cycle}
+
 Xdut IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE RIN IDLE IDLE IDLE
 + IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE WIN DIN DIN DIN DIN DIN DIN DIN DIN DIN
 + DIN DIN DIN DIN DIN DIN DIN DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
-+ DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 WEN PCHN VCC VDD VSS lcsram16x16_write_cross
++ DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 WEN PCHN VCC VDD VSS lcsram16x16_cross
+Vvdd VDD 0 {vdd}
+Vvss VSS 0 0
+* VCC regulator with its rail resistance
+Vreg VREG 0 {vcc}
+Rreg VREG VCC 10
+Vidle IDLE 0 0
 
-.include write_cases.sp
+* RBL precharged but for the read
+Vpchn PCHN 0 PWL(0 0 {ta - cycle / 4} 0 {ta - cycle / 4 + edge} {pre_read} {te} {pre_read} {te + edge} 0)
+Vrin RIN 0 PWL(0 0 {ta} 0 {ta + edge} {pre_read} {te} {pre_read} {te + edge} 0)
+* The access and the write are two sources in series, so that a write from
+* standby may start before the empty access window ends.
+Vwin WIN WIN_WRITE PWL(0 0 {ta} 0 {ta + edge} {pre_write} {te} {pre_write} {te + edge} 0)
+Vwin_write WIN_WRITE 0 PWL(0 0 {tw} 0 {tw + edge} {vdd} {tf} {vdd} {tf + edge} 0)
+Vwen WEN WEN_WRITE PWL(0 0 {ta} 0 {ta + edge} {pre_write} {te} {pre_write} {te + edge} 0)
+Vwen_write WEN_WRITE 0 PWL(0 0 {tw} 0 {tw + edge} {vdd} {tf} {vdd} {tf + edge} 0)
+* the data is set a quarter cycle ahead of the strobe and held as long after it
+Vdin DIN DIN_WRITE PWL(0 0 {ta - cycle / 4} 0 {ta - cycle / 4 + edge} {pre_data} {te + cycle / 4} {pre_data}
++ {te + cycle / 4 + edge} 0)
+Vdin_write DIN_WRITE 0 PWL(0 0 {tw - cycle / 4} 0 {tw - cycle / 4 + edge} {data} {tf + cycle / 4} {data}
++ {tf + cycle / 4 + edge} 0)
+
+* row 15 holds the opposite of what the access leaves, column 15 holds 1 elsewhere
+.ic v(xdut.xbit_r15_c0.n1)={stored * vcc} v(xdut.xbit_r15_c0.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c1.n1)={stored * vcc} v(xdut.xbit_r15_c1.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c2.n1)={stored * vcc} v(xdut.xbit_r15_c2.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c3.n1)={stored * vcc} v(xdut.xbit_r15_c3.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c4.n1)={stored * vcc} v(xdut.xbit_r15_c4.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c5.n1)={stored * vcc} v(xdut.xbit_r15_c5.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c6.n1)={stored * vcc} v(xdut.xbit_r15_c6.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c7.n1)={stored * vcc} v(xdut.xbit_r15_c7.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c8.n1)={stored * vcc} v(xdut.xbit_r15_c8.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c9.n1)={stored * vcc} v(xdut.xbit_r15_c9.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c10.n1)={stored * vcc} v(xdut.xbit_r15_c10.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c11.n1)={stored * vcc} v(xdut.xbit_r15_c11.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c12.n1)={stored * vcc} v(xdut.xbit_r15_c12.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c13.n1)={stored * vcc} v(xdut.xbit_r15_c13.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c14.n1)={stored * vcc} v(xdut.xbit_r15_c14.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r15_c15.n1)={stored * vcc} v(xdut.xbit_r15_c15.n2)={(1 - stored) * vcc}
++ v(xdut.xbit_r0_c15.n1)={vcc} v(xdut.xbit_r0_c15.n2)=0 v(xdut.xbit_r1_c15.n1)={vcc}
++ v(xdut.xbit_r1_c15.n2)=0 v(xdut.xbit_r2_c15.n1)={vcc} v(xdut.xbit_r2_c15.n2)=0
++ v(xdut.xbit_r3_c15.n1)={vcc} v(xdut.xbit_r3_c15.n2)=0 v(xdut.xbit_r4_c15.n1)={vcc}
++ v(xdut.xbit_r4_c15.n2)=0 v(xdut.xbit_r5_c15.n1)={vcc} v(xdut.xbit_r5_c15.n2)=0
++ v(xdut.xbit_r6_c15.n1)={vcc} v(xdut.xbit_r6_c15.n2)=0 v(xdut.xbit_r7_c15.n1)={vcc}
++ v(xdut.xbit_r7_c15.n2)=0 v(xdut.xbit_r8_c15.n1)={vcc} v(xdut.xbit_r8_c15.n2)=0
++ v(xdut.xbit_r9_c15.n1)={vcc} v(xdut.xbit_r9_c15.n2)=0 v(xdut.xbit_r10_c15.n1)={vcc}
++ v(xdut.xbit_r10_c15.n2)=0 v(xdut.xbit_r11_c15.n1)={vcc} v(xdut.xbit_r11_c15.n2)=0
++ v(xdut.xbit_r12_c15.n1)={vcc} v(xdut.xbit_r12_c15.n2)=0 v(xdut.xbit_r13_c15.n1)={vcc}
++ v(xdut.xbit_r13_c15.n2)=0 v(xdut.xbit_r14_c15.n1)={vcc} v(xdut.xbit_r14_c15.n2)=0
+
+* The times reach the control section as parameters, because an operating
+* point of the slice alone takes several seconds.
+.csparam at_access={ta}
+.csparam at_access_end={te}
+.csparam at_write={tw}
+.csparam at_fall={tf}
+.csparam at_check={tc}
+.csparam at_coarse={coarse_step}
+.csparam at_refine={refine_at}
+.csparam at_band={refine_band}
+.csparam at_first={first_case}
+.csparam at_last={last_case}
+.csparam supply={vdd}
+.csparam regulator={vcc}
+
+.include slice_standby.sp
+
+* SPARSE factors the dense rails of the extracted slice many times slower
+.options klu
+
+.control
+* loop state in the const plot, so it outlives the runs' plots
+let case = 0
+let measured = 0
+let partner = 0
+let parts = 0
+let part = 0
+let value = 0
+let start = 0
+let tw = 0
+let tf = 0
+let tc = 0
+let stop = 0
+let rail = 0
+let half = 0
+let middle = 0
+let level = 0
+let n1_start = 0
+let n2_start = 0
+let written = 0
+let opposite = 0
+let write_ns = 0
+let input_ns = 0
+let low = 0
+let lag = 0
+let strobe = 0
+let from = 0
+let reference = 0
+let first = 0
+let last = 0
+let single = 0
+let step = 0
+let pass = 0
+let again = 0
+let near = 0
+let ns_0 = 0
+let ns_1 = 0
+let input_0 = 0
+let input_1 = 0
+let n2_0 = 0
+let n2_1 = 0
+let low_0 = 0
+let low_1 = 0
+let lag_0 = 0
+let lag_1 = 0
+let strobe_0 = 0
+let strobe_1 = 0
+let measured_0 = 0
+let measured_1 = 0
+let runs = 0
+
+* The access of a start-2 case is the start-0 write of the other value, the
+* same operating point and edges, so it is measured in the same transient
+* as that case (0 in 5, 3 in 2) and checked as the second write begins.
+let first = at_first
+let last = at_last
+let single = first eq last
+let case = first
+while case le last
+  let value = 1 - floor(case / 3)
+  let start = case - 3 * floor(case / 3)
+  let partner = (start eq 2) * (5 - case) + (start eq 0) * (5 - case)
+  let parts = 1 + (start eq 2) * (partner ge first) * (partner le last)
+  if (start eq 0) * (partner ge first) * (partner le last)
+    let parts = 0
+  end
+  let step = at_coarse
+  let pass = 0
+  let again = parts gt 0
+  while again
+    if parts gt 0
+      alterparam value=$&value
+      alterparam start=$&start
+      reset
+      let rail = supply
+      let half = rail / 2
+      let middle = (regulator + rail) / 2
+      let stop = at_check + 0.1n
+      tran 5p $&stop 0 $&step
+    end
+
+    let near = 0
+    let part = 0
+    while part lt parts
+      if part eq 0
+        let measured = case
+        let tw = at_write
+        let tf = at_fall
+        let tc = at_check
+      else
+        let measured = partner
+        let tw = at_access
+        let tf = at_access_end
+        let tc = at_write
+      end
+      let value = 1 - floor(measured / 3)
+
+      meas tran n1_at find v(xdut.xbit_r15_c15.n1) at=$&tw
+      meas tran n2_at find v(xdut.xbit_r15_c15.n2) at=$&tw
+      meas tran n1_end find v(xdut.xbit_r15_c15.n1) at=$&tc
+      meas tran n2_end find v(xdut.xbit_r15_c15.n2) at=$&tc
+      let n1_start = n1_at
+      let n2_start = n2_at
+      * each edge is forced across its level at the check, so that a dead
+      * driver gives a late edge and not a failed measure
+      meas tran input_at when v(win)=$&half rise=1 from=$&tw
+      let probe = v(xdut.wwl15) * (time lt tc) + rail * (time ge tc)
+      meas tran wwl_at when probe=$&half rise=1 from=$&tw
+      meas tran wen_at when v(wen)=$&half rise=1 from=$&tw
+      let probe = v(xdut.wr) * (time lt tc) + rail * (time ge tc)
+      meas tran wr_at when probe=$&half rise=1 from=$&tw
+      let probe = v(xdut.rwl15) * (time lt tc) + rail * (time ge tc)
+      meas tran rwl_at when probe=$&middle rise=1 from=$&tw
+
+      * the arc starts at WWL, or at the strobe where WWL never rose
+      let reference = (wwl_at lt tf) * wwl_at + (wwl_at ge tf) * input_at
+
+      * N2 past its rail level; the probe is forced across the level at the
+      * window end, so the crossing always exists
+      if value eq 1
+        let level = 0.1 * rail
+        let probe = v(xdut.xbit_r15_c15.n2) * (time lt tc)
+        meas tran cross when probe=$&level fall=1 from=$&reference
+        let opposite = n1_start lt n2_start
+        let written = n1_end gt n2_end
+      else
+        let level = 0.9 * rail
+        let probe = v(xdut.xbit_r15_c15.n2) * (time lt tf) + rail * (time ge tc)
+        meas tran cross when probe=$&level rise=1 from=$&reference
+        let opposite = n1_start gt n2_start
+        let written = n1_end lt n2_end
+        * WWL while it feeds MN1 of the whole row, from the RWL edge to its fall
+        let from = rwl_at + 0.2n
+        let from = (from lt tf - 0.2n) * from + (from ge tf - 0.2n) * (tf - 0.2n)
+        meas tran wwl_low min v(xdut.wwl15) from=$&from to=$&tf
+        let low = wwl_low
+      end
+      let written = written * opposite
+      let cross = (cross lt tc) * cross + (cross ge tc) * tc
+      let written = written * (wwl_at lt tf)
+      let write_ns = 1e9 * (written * (cross - reference) + (1 - written) * (tc - reference))
+      let input_ns = write_ns + 1e9 * (reference - input_at)
+      let lag = 1e9 * (rwl_at - wwl_at)
+      let strobe = 1e9 * (wr_at - wen_at)
+      let near = near + (abs(write_ns - at_refine) lt at_band)
+      if part eq 0
+        let measured_0 = measured
+        let ns_0 = write_ns
+        let input_0 = input_ns
+        let n2_0 = n2_start
+        let low_0 = low
+        let lag_0 = lag
+        let strobe_0 = strobe
+      else
+        let measured_1 = measured
+        let ns_1 = write_ns
+        let input_1 = input_ns
+        let n2_1 = n2_start
+        let low_1 = low
+        let lag_1 = lag
+        let strobe_1 = strobe
+      end
+      let part = part + 1
+    end
+    let runs = runs + (parts gt 0)
+    let again = (near gt 0) * (pass eq 0) * (step gt 20p)
+    let step = 20p
+    let pass = pass + 1
+  end
+
+  * the figures of the last pass
+  let part = 0
+  while part lt parts
+    if part eq 0
+      let measured = measured_0
+      let write_ns = ns_0
+      let input_ns = input_0
+      let n2_start = n2_0
+      let low = low_0
+      let lag = lag_0
+      let strobe = strobe_0
+    else
+      let measured = measured_1
+      let write_ns = ns_1
+      let input_ns = input_1
+      let n2_start = n2_1
+      let low = low_1
+      let lag = lag_1
+      let strobe = strobe_1
+    end
+    if measured eq 0
+      echo "write1_standby_ns = $&write_ns"
+      echo "write1_standby_from_input_ns = $&input_ns"
+      echo "write1_standby_n2_v = $&n2_start"
+      echo "wwl_to_rwl_ns = $&lag"
+      echo "write_delay_ns = $&strobe"
+    end
+    if measured eq 1
+      echo "write1_after_read_ns = $&write_ns"
+      echo "write1_after_read_from_input_ns = $&input_ns"
+      echo "write1_after_read_n2_v = $&n2_start"
+    end
+    if measured eq 2
+      echo "write1_after_write_ns = $&write_ns"
+      echo "write1_after_write_from_input_ns = $&input_ns"
+      echo "write1_after_write_n2_v = $&n2_start"
+    end
+    if measured eq 3
+      echo "write0_standby_ns = $&write_ns"
+      echo "write0_standby_from_input_ns = $&input_ns"
+      echo "write0_standby_wwl_v = $&low"
+    end
+    if measured eq 4
+      echo "write0_after_read_ns = $&write_ns"
+      echo "write0_after_read_from_input_ns = $&input_ns"
+      echo "write0_after_read_wwl_v = $&low"
+    end
+    if measured eq 5
+      echo "write0_after_write_ns = $&write_ns"
+      echo "write0_after_write_from_input_ns = $&input_ns"
+      echo "write0_after_write_wwl_v = $&low"
+    end
+    if single
+      echo "write_ns = $&write_ns"
+      echo "write_from_input_ns = $&input_ns"
+    end
+    let part = part + 1
+  end
+  let case = case + 1
+end
+echo "write_runs = $&runs"
+.endc
 .end

@@ -1,12 +1,7 @@
 * write_mc: the write of 1 one cycle after a read of the row, alone, for the mismatch samples
-
-* The full cross slice, so that every sample draws the mismatch of the
-* committed slice's devices
-Xdut IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE RIN IDLE IDLE IDLE
-+ IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE WIN DIN DIN DIN DIN DIN DIN DIN DIN DIN
-+ DIN DIN DIN DIN DIN DIN DIN DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
-+ DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 WEN PCHN VCC VDD VSS lcsram16x16_cross
-
-.include write_cases.sp
+.include write.sp
 .param first_case=1 last_case=1
-.end
+* A 40 ps step gives every sample within 3.4 ps of its 20 ps figure, so a
+* sample within 20 ps of the 2.0 ns limit is run again at 20 ps and the
+* verdict is always that of the 20 ps step (doc/periphery.md).
+.param coarse_step=40p refine_at=2 refine_band=0.02

@@ -17,12 +17,16 @@ proc esktile::lcsram16x16_cross_defaults {} {
         cell lcsram_bit wire_cell lcsram_bit_wire tap_cell lcsram_tap tap_every 8
         ring 0 ring_gap 0.80 ring_width 0.30 pin_length 0.60
         leaf {} strip {} wwl {} driver {} delay {} precharge {} sense {} writer {} delay_space 0.50
-        idle_wwl wwl_driver
+        idle_wwl wwl_hold idle {}
     }]
 }
 
-proc esktile::lcsram16x16_cross_params {block} {
+# No bench raises the WWL of a row without devices, so by default those rows
+# take wwl_hold, the WWL driver without its 16 pull-up fingers, which would
+# only add devices to every time step. IDLE_WWL wwl_driver draws them whole.
+proc esktile::lcsram16x16_cross_params {block {idle_wwl wwl_hold}} {
     set parameters [lcsram16x16_cross_defaults]
+    dict set parameters idle_wwl $idle_wwl
     set rows [dict get $block rows]
     set columns [dict get $block columns]
     dict set parameters rows $rows
@@ -50,6 +54,7 @@ proc esktile::lcsram16x16_cross_params {block} {
     dict set parameters leaf $leaf
     dict set parameters strip [dict create straps [tap_strip_straps [dict create width [dict get $parameters tap_width]]]]
     dict set parameters wwl [cell_frame wwl_driver {WWL_IN WWL VDD VSS} {}]
+    dict set parameters idle [cell_frame $idle_wwl {WWL_IN WWL VDD VSS} {}]
     dict set parameters driver [cell_frame rwl_driver {RWL_IN WR WWL RWL VCC VDD VSS} {}]
     dict set parameters delay [cell_frame write_delay {WEN WR VDD VSS} {}]
     dict set parameters precharge [cell_frame rbl_precharge {RBL PCHN VDD VSS} {}]
@@ -68,6 +73,10 @@ proc esktile::lcsram16x16_cross_check {parameters} {
     }
     if {[dict get $parameters idle_wwl] ni {wwl_driver wwl_hold}} {
         error "lcsram16x16_cross: idle_wwl = [dict get $parameters idle_wwl] is not wwl_driver or wwl_hold"
+    }
+    if {[frame_size [dict get $parameters idle]] ne [frame_size [dict get $parameters wwl]]} {
+        error "lcsram16x16_cross: [dict get $parameters idle_wwl] is [frame_size [dict get $parameters idle]] um,\
+            not the WWL driver's [frame_size [dict get $parameters wwl]] um"
     }
     lassign [dict get $parameters pitch] width height
     foreach {name side size} [list wwl height $height driver height $height precharge width $width \

@@ -1,4 +1,4 @@
-# wwl_hold: an idle row's WWL driver without its output pull-up, for the write benches' slice
+# wwl_hold: the WWL driver without its output pull-up, for the rows of the cross slice without devices
 
 source [file join [file dirname [file normalize [info script]]] wwl_driver.tcl]
 

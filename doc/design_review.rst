@@ -372,3 +372,99 @@ below are ``signoff run signoff/lcsram.toml`` at the commits given.
        standby ratio (doc/periphery.md, section "Over mismatch").
      - ``write_time`` (met); ``write_time_mc`` misses and is listed in
        ``signoff/pending``
+
+Review of the block, gating and CI plan
+---------------------------------------
+
+After the read, write, standby and isolation benches of the cross slice, the
+plan gained the gated periphery, the whole block, the sequencer's phases and a
+CI budget for what is still to come. Findings 21 to 25 came from one reviewer
+with the requirements and the changed plan, who showed each case with small
+schematic ngspice runs on the kit's models, and finding 21 was rerun on the
+extracted cross slice. Findings 26 and 27 came from own runs on the cross
+slice with a seed that CI never uses, 40 samples at ss -40 C 1.08 V. No limit
+was eased.
+
+.. list-table:: Review of the block, gating and CI plan
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The far cell written "1" while the other 15 bits of the row are
+       written "0", one cycle after a read, ss -40 C. Those cells' MN1 draw
+       from WWL as they flip, WWL sags and the far cell's N1 with it. On the
+       extracted slice the write took 1.61 ns after a read and 1.68 ns after
+       a write, against 1.55 ns for a uniform word, and 3 of 40 samples passed
+       2.0 ns. The write bench writes uniform words only.
+     - high
+     - The write bench is to write the mixed word from each start, and the
+       mismatch row to run the slowest nominal case. Not built yet, because
+       the asymmetric latch of finding 27 changes the case, and the two are
+       judged together.
+     - ``write``, ``write_time_mc``; ``esktile:review:21`` in
+       ``signoff/pending``
+   * - 22
+     - WBL drivers on the write header's rail. When WEN rises the header
+       charges 16 WBLs and WWL at once, VDDW sags to 0.83 V under a 32 um
+       header and the write of "1" after a read slows from 1.20 to 1.70 ns.
+     - high
+     - The WBL drivers stay on VDD. The header is not drawn yet.
+     - ``write`` with the header; ``esktile:review:22`` in
+       ``signoff/pending``
+   * - 23
+     - A read header switched by the OR of RWL_IN alone is off during every
+       write, since the written row's RWL rises through the AOI from WR and
+       WWL. RWL then peaked at 0.60 V and a written "0" never reached 90 %.
+     - high
+     - A read-path header is switched by the OR of RWL_IN and WEN. No read
+       header is drawn yet.
+     - ``write``, ``wake_to_read`` with the read-path variant;
+       ``esktile:review:23`` in ``signoff/pending``
+   * - 24
+     - The header pair of the plan holds only 84.2 % of VDD at the far cell
+       at ff -40 C 1.32 V against the 90 % rule, and the pairs that hold it
+       draw 1.07 to 2.42 nA at tt 27 C.
+     - medium
+     - The header and output are sized against both cases and their standby
+       current reported. The periphery's goal is at most 6 nW at tt 27 C.
+     - gating study, ``standby``; ``esktile:review:24`` in
+       ``signoff/pending``
+   * - 25
+     - The CI budget does not close: about 68 minutes in a slow run once the
+       block's benches come, and the own tests, checks and KLayout LVS were
+       left out of it.
+     - medium
+     - The present CI comes down first, with every corner point, sample and
+       fault kept. The slice's operating point starts from the lines'
+       standby levels, the drv bench bisects at the same 5 mV resolution,
+       the write bench runs on a slice whose idle rows' WWL drivers have no
+       pull-up, the holds of the standby and isolation benches and the wake
+       take larger steps within a stated tolerance, and the own work runs
+       beside the sign-off (doc/ci_budget.md).
+     - ``doc/ci_budget.md``, three clean-clone runs
+   * - 26
+     - The wake over mismatch on the extracted slice: 1.47 to 1.99 ns,
+       sigma 0.13 ns, so the mean plus three sigma is 2.08 ns, while the row
+       is judged at the corners only.
+     - high
+     - An own row holds the mean plus three sigma of 40 samples at ss -40 C
+       to 2.0 ns, with the read device's width as the first lever. Not built
+       yet.
+     - ``wake_to_read_mc``; ``esktile:review:26`` in ``signoff/pending``
+   * - 27
+     - The write tail over mismatch is the latch, not the drivers: an 8 um
+       RWL output, four delay stages and a slower RWL on the write path were
+       all worse. MN2 at 0.45 um with MN1 at 0.30 um narrowed the schematic
+       slice's samples from 0.99 to 2.01 ns down to 0.91 to 1.64 ns. The
+       leaf's latch contacts cap the pull-down at 0.30 um.
+     - high
+     - The latch becomes asymmetric, MN1 and MN2 sized apart in the dict and
+       the leaf redrawn, chosen with MW against the write tail, retention
+       and the standby ratio. Not built yet.
+     - ``write_time_mc``, ``retention_mc``, ``standby_ratio``;
+       ``esktile:review:27`` in ``signoff/pending``

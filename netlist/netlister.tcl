@@ -143,14 +143,15 @@ namespace eval netlister {
     }
 
     # Every driver, precharge, sense and write cell, and bit cells only in the
-    # cross of the last row and the last column
+    # cross of the last row and the last column; the rows without devices
+    # have their WWL drivers without the pull-ups
     proc lcsram16x16_cross {block} {
-        return [cross_slice lcsram16x16_cross wwl_driver $block]
+        return [cross_slice lcsram16x16_cross wwl_hold $block]
     }
 
-    # The same with the idle rows' WWL drivers drawn without their pull-ups
-    proc lcsram16x16_write_cross {block} {
-        return [cross_slice lcsram16x16_write_cross wwl_hold $block]
+    # The same with every WWL driver whole
+    proc lcsram16x16_cross_full {block} {
+        return [cross_slice lcsram16x16_cross_full wwl_driver $block]
     }
 
     # The slice NAME, with IDLE_WWL for the WWL drivers of the rows without devices

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Usage: studies/step_study.sh NAME BENCH CORNER TEMP VDD LABEL=SED ...
 # For each variant, a copy of the project at REV (default HEAD) in
-# build/study/NAME/LABEL has benches/BENCH.sp edited by the sed expression
-# SED (an empty one keeps the deck), runs BENCH with signoff sim at CORNER,
+# build/study/NAME/LABEL has benches/BENCH.sp, or DECK where it is set, edited
+# by the sed expression SED (an empty one keeps the deck), runs BENCH with signoff sim at CORNER,
 # TEMP and VDD (SAMPLES mismatch samples, default none) and prints the
 # figures of every run and the user CPU seconds of the whole signoff sim.
 set -euo pipefail
@@ -26,8 +26,8 @@ for variant in "$@"; do
     rm -rf "$work"
     mkdir -p "$work"
     git -C "$root" archive "$rev" | tar -x -C "$work"
-    deck=$work/benches/$bench.sp
-    [ -f "$deck" ] || { echo "step_study: no deck benches/$bench.sp" >&2; exit 1; }
+    deck=$work/${DECK:-benches/$bench.sp}
+    [ -f "$deck" ] || { echo "step_study: no deck ${DECK:-benches/$bench.sp}" >&2; exit 1; }
     if [ -n "$edit" ]; then
         cp "$deck" "$work/build.deck.orig"
         sed -i -e "$edit" "$deck"

@@ -509,19 +509,20 @@ test write-block-wwl-dip {a WWL15 held 0.15 V low while RWL15 is high is the far
     dict get [block_write {dip 0.15}] wwl_far_v
 } -result 0.93
 
-# write_mc runs the six writes' deck on the full cross slice and picks the
-# write of 1 after a read
-test write-mc-single {the mismatch deck runs the write of 1 after a read alone and prints it as write_ns} -body {
+# write_mc includes write.sp and then picks the write of 1 after a read;
+# returns its figures with N2 td_n2 after WWL15
+proc write_mc {td_n2} {
+    global root
     set channel [open [file join $root benches write_mc.sp]]
     set lines [split [read $channel] \n]
     close $channel
     set channel [open [file join $root tests cases fake_write_cross.sp]]
-    set fake [string map {lcsram16x16_write_cross lcsram16x16_cross} [read $channel]]
+    set fake [read $channel]
     close $channel
     set deck [file join [temporaryDirectory] write_mc.sp]
     set out [open $deck w]
     puts $out [join [list [lindex $lines 0] ".param vdd=1.08 vcc=0.3" \
-        ".param td_wwl=0.1n td_wr=0.5n td_rwl=0.6n td_n2=1.3n lost=0 dip=0 dead=0" $fake \
+        ".param td_wwl=0.1n td_wr=0.5n td_rwl=0.6n td_n2=$td_n2 lost=0 dip=0 dead=0" $fake \
         {*}[from_benches [lrange $lines 1 end]]] \n]
     close $out
     set here [pwd]
@@ -533,8 +534,17 @@ test write-mc-single {the mismatch deck runs the write of 1 after a read alone a
     foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         lappend result $name [format %.4g $value]
     }
-    set result
-} -result {write1_after_read_ns 1.3 write1_after_read_from_input_ns 1.375 write1_after_read_n2_v 0.3 write_ns 1.3 write_from_input_ns 1.375}
+    return $result
+}
+
+test write-mc-single {the mismatch deck runs the write of 1 after a read alone and prints it as write_ns} -body {
+    write_mc 1.3n
+} -result {write1_after_read_ns 1.3 write1_after_read_from_input_ns 1.375 write1_after_read_n2_v 0.3 write_ns 1.3 write_from_input_ns 1.375 write_runs 1}
+
+# a write within 20 ps of 2.0 ns, on either side, is run a second time
+test write-mc-refined {writes 19 ps either side of the limit are run twice and 21 ps off it once} -body {
+    lmap td {1.979n 1.981n 2.019n 2.021n} {dict get [write_mc $td] write_runs}
+} -result {1 2 2 1}
 
 test write-block-no-cell {a deck with no cell prints no figure} -body {
     figures write ""

@@ -202,40 +202,40 @@ test rbl-hand {the RBL fall with the row awake agrees within a third with C time
     expr {$off < 1.0 / 3 ? "agrees" : "differs: simulated $simulated ns, hand $hand ns"}
 } -result agrees
 
-# The write bench runs on lcsram16x16_write_cross, whose idle rows' WWL
-# drivers have no pull-up. The write of 1 after a read at ss -40 C, the
-# mismatch deck's case on the full slice, must take the same time on it
-# within 1 ps.
-test write-cross-as-full {the write of 1 after a read is the same on the write bench's slice and on the full slice} -body {
-    set full [dict get [sim write_mc ss --at temp=-40 --at vdd=1.08] write_ns]
+# The benches run on lcsram16x16_cross, whose idle rows' WWL drivers have no
+# pull-up. The write of 1 after a read at ss -40 C, the mismatch deck's case,
+# must take the same time within 1 ps on lcsram16x16_cross_full, where every
+# WWL driver is whole.
+test slice-as-full {the write of 1 after a read is the same on the bench slice and on the slice with every WWL driver whole} -body {
+    set slice [dict get [sim write_mc ss --at temp=-40 --at vdd=1.08] write_ns]
     set folder [run_folder write_mc]
     set here [pwd]
     cd $root
-    set failed [catch {exec signoff extract signoff/lcsram.toml lcsram16x16_write_cross 2>@1} log]
+    set failed [catch {exec signoff extract signoff/lcsram.toml lcsram16x16_cross_full 2>@1} log]
     cd $here
-    set netlist [file join $root build extracted lcsram16x16_write_cross.spice]
+    set netlist [file join $root build extracted lcsram16x16_cross_full.spice]
     if {$failed || ![file readable $netlist]} {
-        return "signoff extract gave no write slice\n$log"
+        return "signoff extract gave no full slice\n$log"
     }
     set channel [open [file join $folder run.sp]]
     set deck [read $channel]
     close $channel
     if {![regsub -line {^\.include cells\.spice$} $deck ".include $netlist" deck]
-            || ![regsub -line {^(Xdut .*) lcsram16x16_cross$} $deck {\1 lcsram16x16_write_cross} deck]} {
-        return "the run's deck has no cells include or no Xdut line of the full slice"
+            || ![regsub -line {^(Xdut .*) lcsram16x16_cross$} $deck {\1 lcsram16x16_cross_full} deck]} {
+        return "the run's deck has no cells include or no Xdut line of the slice"
     }
-    set trimmed_deck [file join $folder trimmed.sp]
-    set channel [open $trimmed_deck w]
+    set full_deck [file join $folder full.sp]
+    set channel [open $full_deck w]
     puts $channel $deck
     close $channel
     file copy -force [file join $root build signoff lcsram.sim.write_mc spice .spiceinit] [file join $folder .spiceinit]
     cd $folder
-    catch {exec ngspice -b $trimmed_deck 2>@1} log
+    catch {exec ngspice -b $full_deck 2>@1} log
     cd $here
-    if {![regexp -line {^write_ns = (\S+)$} $log -> trimmed]} {
-        return "the write slice printed no write_ns"
+    if {![regexp -line {^write_ns = (\S+)$} $log -> full]} {
+        return "the full slice printed no write_ns"
     }
-    expr {abs($full - $trimmed) <= 0.001 ? "same" : "full slice $full ns, write slice $trimmed ns"}
+    expr {abs($full - $slice) <= 0.001 ? "same" : "full slice $full ns, bench slice $slice ns"}
 } -result same
 
 # The write delay at tt 27 C against the stage count times the one-stage

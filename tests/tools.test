@@ -95,6 +95,18 @@ test recovery-study-one-sample {signoff sim takes no single sample} -body {
     tool studies/recovery_study.sh HEAD --samples 1
 } -result {2 {recovery_study: --samples takes 0 or a count of 2 or more, not 1}}
 
+test step-study-no-variant {a study with no variant stops} -body {
+    tool studies/step_study.sh test_step wake ss -40 1.08
+} -result {2 {step_study: no variant given}}
+
+test step-study-bad-variant {a variant that is not LABEL=SED stops} -body {
+    tool studies/step_study.sh test_step wake ss -40 1.08 fine
+} -result {2 {step_study: fine is not LABEL=SED}}
+
+test step-study-no-change {a sed expression that leaves the deck as it was stops the study} -body {
+    tool studies/step_study.sh test_step wake ss -40 1.08 {same=s/no such text/none/}
+} -result {1 {step_study: same leaves the deck as it was}}
+
 test mw-study-bad-size {a size that is not W/L stops the study} -body {
     tool studies/mw_study.sh test_mw 0.5x0.5
 } -result {2 {mw_study: 0.5x0.5 is not W/L}}

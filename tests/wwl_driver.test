@@ -182,7 +182,7 @@ test wwl-devices {MPO is drawn as sixteen fingers and MNO folded into two, so Ma
     regexp -all -inline -line {^extract_devices: .*$} $log
 } -result {{extract_devices: wwl_driver 20}}
 
-# wwl_hold, the idle rows' driver of the write benches' slice
+# wwl_hold, the WWL driver of the cross slice's idle rows
 
 test hold-check {the driver without its pull-up passes its check, and a pull-up flag other than 0 or 1 stops the draw} -body {
     list [driver_complaint {esktile::wwl_hold_check [dict replace $driver with_pull_up 0]}] \

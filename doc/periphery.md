@@ -84,6 +84,12 @@ No bench holds a word line or a bit line with a source any more. The tile is 85.
 | Kit's KLayout LVS (`make klayout-lvs`) | PASS for the seven cells and the cross slice |
 | Own checks (`make check`) | LU.b, wide metal and the guard ring with taps at 33.44 um pass on every cell and on both tiles |
 
+### The write bench's slice
+
+No bench raises the WWL of rows 0 to 14, so the 16 output pull-up fingers of their WWL drivers never conduct, yet they are 240 of the slice's 942 devices and cost a quarter of every time step. `lcsram16x16_write_cross` is the slice that the write bench runs on. The same generator draws it with `wwl_hold` in rows 0 to 14, which is the WWL driver drawn by the same code without its output PMOS, in the same footprint and with the same ports, first stage and two pull-down fingers. Every line of the slice keeps its load, and the idle WWL is held at 0 as before. Row 15 keeps its full WWL driver, so the written row is driven as in the block. The extracted write slice holds 702 devices. It passes the kit's DRC, LVS and extraction in `signoff` and the kit's KLayout LVS, and `make check` runs the ring and tap check on it as a third tile.
+
+The mismatch row stays on the full slice, because each sample draws its mismatch device by device in netlist order, so the same seed on the write slice gives other samples. `write-cross-as-full` in `tests/cell_benches.test` runs the mismatch deck's case, the write of "1" one cycle after a read at ss -40 C, on both slices and requires the same time within 1 ps. At ss -40 C 1.08 V the six writes of the write bench agreed within 0.16 ps between the two slices, in one-off runs of a draft of the deck that took the writes of "1" at a 40 ps step, on both extracted slices.
+
 ## Wake
 
 `benches/wake.sp` runs on the extracted cross slice. Row 15 holds "1" in every column, which is the heaviest RWL load, and the other 15 cells of column 15 hold "0". RBL is precharged with PCHN low from the operating point, PCHN rises at 1 ns, and RWL_IN15 rises at 1.5 ns with a 50 ps edge. VCC is a 0.3 V source behind 10 ohm, and the idle RWL_IN, WWL_IN, DIN and WEN inputs are held at 0, so every WWL is at 0 and every WBL is clamped to VCC by its driver. The bench prints `wake_to_read_ns` from RWL_IN15 at 50 % to DOUT15 at 50 %, or the window end (4.975 ns) where DOUT never rises. It prints `rbl_ns` from N1 of the read cell at the middle of its swing to DOUT15 at 50 %, and `row_energy_fj`, the energy drawn from VDD and VCC from the read edge over the 3 ns read and the return of RWL. VCC mostly sinks the charge of RWL and RBL, and what it sinks (`vcc_sunk_fj`) is burnt in the regulator, so only what it delivers counts.
@@ -129,7 +135,7 @@ The wake bench's own `rbl_ns` is longer (0.43 ns at tt), because the read device
 
 A write raises WWL_IN of the row and WEN together for two sequencer cycles. The WWL driver raises WWL, which turns on MW in every cell of the row and moves MN1's source to VDD, and the WBL drivers drive every WBL to its DIN. WEN also starts the write delay, and when WR arrives the RWL driver of the one row whose WWL is high raises RWL to VDD, which finishes the flip at full supply. When WWL_IN and WEN fall, RWL returns to VCC after the RWL driver's delay and every WBL returns to VCC through its clamp.
 
-`benches/write.sp` runs on the extracted cross slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the six writes as `write_ns` and on the arc from the WWL driver input as `write_from_input_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
+`benches/write.sp` runs on the extracted write slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. A write from standby has no access to wait for, so it starts 1 ns after its operating point. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the six writes as `write_ns` and on the arc from the WWL driver input as `write_from_input_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
 
 `signoff run signoff/lcsram.toml` at commit aacd2eb gives these figures at 1.08 V.
 
@@ -154,7 +160,7 @@ The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2
 
 ### Over mismatch
 
-The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs only the write of "1" one cycle after a read, the slowest write in the corner runs, at ss and sf -40 C over 40 samples each. The six writes of the full bench took 116 s of CPU per run on the extracted slice, which 80 samples could not afford in CI. At commit aacd2eb the 40 sf samples all write within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples miss it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). The write of "1" after a read ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the read left (0.48 V at ss -40 C), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with this figure.
+The own row `write_time_mc` runs `benches/write_mc.sp`, which runs the write bench's cases (`benches/write_cases.sp`) on the full cross slice and only the write of "1" one cycle after a read, the slowest write in the corner runs, at ss and sf -40 C over 40 samples each. The six writes of the full bench took 116 s of CPU per run on the extracted slice, which 80 samples could not afford in CI. At commit aacd2eb the 40 sf samples all write within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples miss it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). The write of "1" after a read ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the read left (0.48 V at ss -40 C), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with this figure.
 
 ### Write path study
 
@@ -181,7 +187,7 @@ MW's width is the first lever on the write, checked against the standby power of
 
 In standby every RWL_IN, WWL_IN, DIN and WEN input is low and PCHN is low. Each RWL driver holds its row at VCC through its output NMOS, each WWL driver holds WWL at 0, each WBL driver clamps WBL to VCC and each precharge holds RBL at VDD, so the sense inverters stay at a defined DOUT of 0.
 
-`benches/standby.sp` runs on the extracted cross slice. Row 15 and column 15 start from an operating point with a checkerboard stored, a "1" wherever the row and column numbers add up to an odd number, so each of the two lines of cells holds both values. The rows then stay in standby on their own RWL drivers for 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell of column 15 that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of column 15 that differ from what was stored, 31 values in all. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of a watched cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 20 ns. In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
+`benches/standby.sp` runs on the extracted cross slice. Row 15 and column 15 start from an operating point with a checkerboard stored, a "1" wherever the row and column numbers add up to an odd number, so each of the two lines of cells holds both values. The rows then stay in standby on their own RWL drivers for 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell of column 15 that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of column 15 that differ from what was stored, 31 values in all. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of a watched cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 50 ns (20 ns before commit 191aafe, see `doc/ci_budget.md`). In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
 
 `signoff run signoff/lcsram.toml` at commit d367077 gives no value lost at any corner point. The margin is the full VCC less the few mV that leakage takes at 125 C, and RWL15 stays at 300.00 to 300.03 mV on its driver.
 
@@ -195,7 +201,7 @@ In standby every RWL_IN, WWL_IN, DIN and WEN input is low and PCHN is low. Each 
 
 ### Standby power
 
-The same deck holds one of each periphery cell in standby, on supplies of its own and with no load, and prints the power that each supply delivers to it. It also holds three columns of 16 extracted cells, all "0", all "1" and alternating, each on its own RWL, WWL, WBL and precharge drivers in standby, and prints the power into the cells' own pins per cell (`cell_pw_column_a`, `_b` and `_c`). The word and bit lines reach the cells through 0 V sources, which is how the cells' share is kept apart from the drivers'. `benches/standby_power.tcl` sums a row (RWL and WWL driver), a column (WBL driver, precharge and sense inverter) and 16 of each with the write delay, and picks the column pattern that leaks most (`cell_pw_column`). What a supply sinks is not taken off, because it is burnt in the regulator and has already been drawn from VDD.
+The same deck holds one of each periphery cell in standby, on supplies of its own and with no load, and prints the power that each supply delivers to it. It also holds three columns of 16 extracted cells, all "0", all "1" and alternating, each on its own RWL, WWL, WBL and precharge drivers in standby, and prints the power into the cells' own pins per cell (`cell_pw_column_a`, `_b` and `_c`). The patterns are set by `.ic`. Until commit 191aafe they were nodesets, which the gmin stepping of the slice's operating point at -40 C dropped, so at every -40 C point all three columns came out in one state and printed the same power (0.967 pW a cell at sf -40 C for every pattern, against 0.156, 0.108 and 0.132 pW now). The figure at tt 27 C, the only one a row reads, was right. The bench now also counts the column cells that are out of their pattern when the power is taken (`column_errors`), and `standby_power.tcl` prints no `cell_pw_column` unless that count is 0. The word and bit lines reach the cells through 0 V sources, which is how the cells' share is kept apart from the drivers'. `benches/standby_power.tcl` sums a row (RWL and WWL driver), a column (WBL driver, precharge and sense inverter) and 16 of each with the write delay, and picks the column pattern that leaks most (`cell_pw_column`). What a supply sinks is not taken off, because it is burnt in the regulator and has already been drawn from VDD.
 
 At tt 27 C (the stretch rows `driver_standby`, `column_standby`, `periphery_standby` and `cell_standby_column`, commit d367077):
 
@@ -260,7 +266,7 @@ The case that starts at "1" covers the three conditions of the plan. Its first w
 
 RBL15 stays within 2.4 mV of VCC over the long read at every corner (`rbl_long_read_v`, 0.300 to 0.302 V), so the unselected cells of column 15 see the full disturb that finding 6 of the review describes for the whole 1 us.
 
-At ff -40 C 1.32 V WWL at the far cell stays at 1.187 V while the row's MN1 current flows, 89.9 % of VDD, against 1.192 V (90.3 %) in the write bench's run of the same word. The write bench starts that write 7 ns after its operating point and takes its steps at 20 ps at most, and the isolation bench starts at 1 ns with steps of up to 20 ns. We did not run the two apart. Neither level is a limit, and the cells write and keep their values in both.
+At ff -40 C 1.32 V WWL at the far cell stays at 1.187 V while the row's MN1 current flows, 89.9 % of VDD, against 1.192 V (90.3 %) in the write bench's run of the same word. The write bench takes its steps at 20 ps at most, and the isolation bench takes steps of up to 50 ns in its holds. We did not run the two apart. Neither level is a limit, and the cells write and keep their values in both.
 
 ## Wake study
 
