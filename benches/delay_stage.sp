@@ -31,10 +31,14 @@ let half = 0
 let chain = 0
 let first = 0
 let last = 0
+* the netlist as read serves the first part, because reloading the slice
+* costs about a second
 while part lt 3
-  alterparam part=$&part
-  reset
-  tran 1p 2n 0 5p
+  if part gt 0
+    alterparam part=$&part
+    reset
+  end
+  tran 1p 2n 0 10p
   let half = v(vdd) / 2
   meas tran wen_at when v(wen)=$&half rise=1
   meas tran fall_at when v(fall)=$&half fall=1

@@ -117,9 +117,13 @@ let low = 0
 let largest = 0
 
 * start 1 first, with the word of 0 over a row of 1, then start 0
+* reloading the slice costs about a second, so the first case runs on the
+* netlist as read
 while start ge 0
-  alterparam start=$&start
-  reset
+  if start ne 1
+    alterparam start=$&start
+    reset
+  end
   let rail = supply
   let half = rail / 2
   let first_at = at_read1 + at_width - 0.1n

@@ -93,11 +93,17 @@ let trip = sense_at
 let middle = (rail + trip) / 2
 echo "trip_v = $&trip"
 
-* read current with the row awake and RBL15 held at the middle of its swing
+* Read current with the row awake and RBL15 held at the middle of its swing.
+* A plain operating point honours only nodesets, which gmin stepping drops,
+* and could then find the read cell at 0, so the current is taken from a
+* transient that starts from the stored values. The trapezoidal rule rings
+* in the current through the 1 S hold, step by step about its true value,
+* so it is averaged over a nanosecond.
 alterparam level=$&middle
 reset
-op
-let read = -i(vmeter)
+tran 10p 1.5n 0 20p
+meas tran held_current avg i(vmeter) from=0.5n to=1.5n
+let read = -held_current
 let read_ua = 1e6 * read
 echo "read_ua = $&read_ua"
 

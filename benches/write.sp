@@ -5,12 +5,13 @@
 * start 0: settled standby; 1: a read of the row ending one cycle before the
 * write; 2: a write of the opposite word ending one cycle before the write
 .param edge=50p cycle=2n pulse={2 * cycle}
-.param value=1 start=0
+.param value=1 start=1
 * cases first_case to last_case of the six, value 1 then 0, each from the three starts
 .param first_case=0 last_case=5
-* A run whose write time lies within refine_band of refine_at is run again at
-* the 20 ps step where it first took the coarser coarse_step (ns).
-.param coarse_step=20p refine_at=0 refine_band=0
+* Each run takes 40 ps steps, which keep a write time within 12 ps of its
+* figure at 20 ps, and a run whose write time lies within 20 ps of the 2.0 ns
+* limit is run again at 20 ps, so no verdict rests on the coarser step.
+.param coarse_step=40p refine_at=2 refine_band=0.02
 .param stored={start == 2 ? value : 1 - value}
 .param pre_read={start == 1 ? vdd : 0}
 .param pre_write={start == 2 ? vdd : 0}
@@ -89,6 +90,8 @@ Vdin_write DIN_WRITE 0 PWL(0 0 {tw - cycle / 4} 0 {tw - cycle / 4 + edge} {data}
 .csparam at_coarse={coarse_step}
 .csparam at_refine={refine_at}
 .csparam at_band={refine_band}
+.csparam at_loaded_value={value}
+.csparam at_loaded_start={start}
 .csparam at_first={first_case}
 .csparam at_last={last_case}
 .csparam supply={vdd}
@@ -149,6 +152,8 @@ let strobe_1 = 0
 let measured_0 = 0
 let measured_1 = 0
 let runs = 0
+let loaded_value = 0
+let loaded_start = 0
 
 * The access of a start-2 case is the start-0 write of the other value, the
 * same operating point and edges, so it is measured in the same transient
@@ -157,6 +162,10 @@ let first = at_first
 let last = at_last
 let single = first eq last
 let case = first
+* reloading the slice costs about a second, so the netlist as read serves
+* the first case whose values it already has
+let loaded_value = at_loaded_value
+let loaded_start = at_loaded_start
 while case le last
   let value = 1 - floor(case / 3)
   let start = case - 3 * floor(case / 3)
@@ -169,10 +178,16 @@ while case le last
   let pass = 0
   let again = parts gt 0
   while again
+    * the measurement below takes value over for the case it measures
+    let value = 1 - floor(case / 3)
     if parts gt 0
-      alterparam value=$&value
-      alterparam start=$&start
-      reset
+      if (value ne loaded_value) + (start ne loaded_start)
+        alterparam value=$&value
+        alterparam start=$&start
+        reset
+        let loaded_value = value
+        let loaded_start = start
+      end
       let rail = supply
       let half = rail / 2
       let middle = (regulator + rail) / 2

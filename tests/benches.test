@@ -51,7 +51,7 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
     file delete -force [file join [temporaryDirectory] read_vtc.txt] [file join [temporaryDirectory] hold_vtc.txt]
     file delete $deck
     # figures picked after the run, as signoff's post does
-    set posts {write_cell write_worst.tcl leak leak_ratio.tcl write write_block.tcl standby standby_power.tcl}
+    set posts {write_cell write_worst.tcl leak leak_ratio.tcl write write_block.tcl standby_power standby_power.tcl}
     if {[dict exists $posts $bench] && $case ne ""} {
         set saved [file join [temporaryDirectory] $bench-$case.log]
         set channel [open $saved w]
@@ -386,6 +386,12 @@ proc standby {parameters} {
     figures standby fake_standby_cross 1.2 [dict merge $defaults $parameters]
 }
 
+# The power bench on the same stand-in's periphery cells and lcsram_bit
+proc standby_power {parameters} {
+    set defaults {lost_row -1 dip_row -1 dip 5m wrong_column -1 column_flip 0}
+    figures standby_power fake_standby_cross 1.2 [dict merge $defaults $parameters]
+}
+
 test standby-held {every value kept gives no error, the full 300 mV between the nodes and RWL15 at VCC} -body {
     set result [standby {}]
     lmap name {hold_errors hold_margin_mv rwl_standby_mv} {dict get $result $name}
@@ -418,24 +424,28 @@ test standby-dip-last {the least margin is found in the last cell of column 15} 
 # (16 * 1800 + 16 * 234 + 120) / 1000 = 32.664 nW. Each cell 300 + 30 + 120
 # + 12 + 30 = 492 pW in every pattern.
 test standby-power {the powers by supply and their sums match the stand-in's resistors} -body {
-    set result [standby {}]
+    set result [standby_power {}]
     lmap name {rwl_driver_vdd_pw rwl_driver_vcc_pw wwl_driver_vdd_pw write_delay_vdd_pw wbl_driver_vdd_pw
         wbl_driver_vcc_pw rbl_precharge_vdd_pw sense_inverter_vdd_pw driver_pw_per_row column_pw periphery_nw
         cell_pw_column_a cell_pw_column_b cell_pw_column_c cell_pw_column} {dict get $result $name}
 } -result {1200 -30 600 120 60 30 12 132 1800 234 32.66 492 492 492 492}
 
 test standby-columns-held {the three columns of the power figures keep their patterns} -body {
-    dict get [standby {}] column_errors
+    dict get [standby_power {}] column_errors
 } -result 0
 
 # column A all 0 and the 8 cells of 0 in column C turn to 1
 test standby-columns-flipped {cells that leave their pattern are counted and give no column power} -body {
-    set result [standby {column_flip 1}]
+    set result [standby_power {column_flip 1}]
     list [dict get $result column_errors] [dict exists $result cell_pw_column] [dict exists $result cell_pw_column_a]
 } -result {24 0 1}
 
 test standby-no-cell {a deck with no cell prints no figure} -body {
     figures standby ""
+} -result {}
+
+test standby-power-no-cell {the power deck with no cells prints no figure} -body {
+    figures standby_power ""
 } -result {}
 
 # The isolation stand-in reads back what each case wrote, in both cases:
@@ -490,6 +500,13 @@ test write-block-time {N2 1.2 ns after WWL15 gives 1.2 ns for all six writes and
 test write-block-just-over {N2 2.01 ns after WWL15 gives 2.01 ns} -body {
     dict get [block_write {td_n2 2.01n}] write_ns
 } -result 2.01
+
+# four transients hold the six writes; near the limit each is run again
+test write-block-refined {writes far from the limit run once and within 20 ps of it twice, with the figures of the second run} -body {
+    set far [block_write {td_n2 1.2n}]
+    set near [block_write {td_n2 2.01n}]
+    list [dict get $far write_runs] [dict get $near write_runs] [dict get $near write_ns] [dict get $near write1_after_write_ns]
+} -result {4 8 2.01 2.01}
 
 test write-block-lost {a word not kept at the check gives the window end, two cycles of strobe and one of wait less td_wwl} -body {
     dict get [block_write {lost 1}] write_ns

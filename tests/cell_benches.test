@@ -269,11 +269,11 @@ test leak-hand {the floating power of a stored 0 agrees within 5 % with 0.3 V ti
     expr {$off < 0.05 ? "agrees" : "differs: bench $bench pW, hand $hand pW"}
 } -result agrees
 
-# The standby bench's columns of stored 0s and of stored 1s, each cell on the
-# real drivers, against the leak bench's one cell on sources, and its own WWL
-# driver against wwl_leak, on the extracted cells at tt 27 C
+# The standby power bench's columns of stored 0s and of stored 1s, each cell
+# on the real drivers, against the leak bench's one cell on sources, and its
+# own WWL driver against wwl_leak, on the extracted cells at tt 27 C
 test standby-against-leak {the standby column's power per cell agrees within 5 % with the leak bench, and its WWL driver within 1 %} -body {
-    set standby [sim standby tt --at temp=27]
+    set standby [sim standby_power tt --at temp=27]
     set leak [sim leak tt --at temp=27]
     set wwl [sim wwl_leak tt --at temp=27]
     set result {}

@@ -75,7 +75,7 @@ The tile paints the lines between the cells. RWL_IN runs on Metal3 over the WWL 
 | VCC, VDD | Metal2 | bottom edge, on the straps of the first strip |
 | VSS | Metal1 | the left side of the ring |
 
-No bench holds a word line or a bit line with a source any more. The tile is 85.13 x 71.92 um with its pins (5818.6 um2 in `signoff`), and the extracted netlist holds 942 devices and 1440 fF of wiring (commit aacd2eb).
+No bench holds a word line or a bit line with a source any more. The tile is 85.13 x 71.92 um with its pins (5818.6 um2 in `signoff`), and the extracted netlist held 942 devices and 1440 fF of wiring at commit aacd2eb, before the idle rows took `wwl_hold` (below).
 
 | Check | Result |
 |---|---|
@@ -84,11 +84,9 @@ No bench holds a word line or a bit line with a source any more. The tile is 85.
 | Kit's KLayout LVS (`make klayout-lvs`) | PASS for the seven cells and the cross slice |
 | Own checks (`make check`) | LU.b, wide metal and the guard ring with taps at 33.44 um pass on every cell and on both tiles |
 
-### The write bench's slice
+### Idle rows
 
-No bench raises the WWL of rows 0 to 14, so the 16 output pull-up fingers of their WWL drivers never conduct, yet they are 240 of the slice's 942 devices and cost a quarter of every time step. `lcsram16x16_write_cross` is the slice that the write bench runs on. The same generator draws it with `wwl_hold` in rows 0 to 14, which is the WWL driver drawn by the same code without its output PMOS, in the same footprint and with the same ports, first stage and two pull-down fingers. Every line of the slice keeps its load, and the idle WWL is held at 0 as before. Row 15 keeps its full WWL driver, so the written row is driven as in the block. The extracted write slice holds 702 devices. It passes the kit's DRC, LVS and extraction in `signoff` and the kit's KLayout LVS, and `make check` runs the ring and tap check on it as a third tile.
-
-The mismatch row stays on the full slice, because each sample draws its mismatch device by device in netlist order, so the same seed on the write slice gives other samples. `write-cross-as-full` in `tests/cell_benches.test` runs the mismatch deck's case, the write of "1" one cycle after a read at ss -40 C, on both slices and requires the same time within 1 ps. At ss -40 C 1.08 V the six writes of the write bench agreed within 0.16 ps between the two slices, in one-off runs of a draft of the deck that took the writes of "1" at a 40 ps step, on both extracted slices.
+No bench raises the WWL of rows 0 to 14, so the 16 output pull-up fingers of their WWL drivers never conduct, yet with them they were 240 of the slice's 942 devices and a quarter of every time step. The tile therefore places `wwl_hold` in rows 0 to 14. It is the WWL driver drawn by the same generator without its output PMOS (`with_pull_up 0`), in the same footprint and with the same ports, first stage and two pull-down fingers, so every line keeps its wiring and the idle WWL is held at 0 by the same device. Row 15 keeps the whole driver, so the written row is driven as in the block. The extracted slice holds 702 devices. `lcsram16x16_cross_full` is the same tile with every WWL driver whole. It passes the same checks and is kept only to compare with: `slice-as-full` in `tests/cell_benches.test` runs the mismatch deck's case, the write of "1" one cycle after a read at ss -40 C, on both and requires the same time within 1 ps. The six writes of the write bench at ss -40 C 1.08 V come out within 0.16 ps of the full slice's figures before this change (`signoff sim` of the write bench at commit 0b43a4c, against the write bench of `signoff run` at commit 42aa92e), so neither the idle pull-ups nor the shared transients of the section "Write" move them.
 
 ## Wake
 
@@ -135,7 +133,7 @@ The wake bench's own `rbl_ns` is longer (0.43 ns at tt), because the read device
 
 A write raises WWL_IN of the row and WEN together for two sequencer cycles. The WWL driver raises WWL, which turns on MW in every cell of the row and moves MN1's source to VDD, and the WBL drivers drive every WBL to its DIN. WEN also starts the write delay, and when WR arrives the RWL driver of the one row whose WWL is high raises RWL to VDD, which finishes the flip at full supply. When WWL_IN and WEN fall, RWL returns to VCC after the RWL driver's delay and every WBL returns to VCC through its clamp.
 
-`benches/write.sp` runs on the extracted write slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. A write from standby has no access to wait for, so it starts 1 ns after its operating point. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the six writes as `write_ns` and on the arc from the WWL driver input as `write_from_input_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
+`benches/write.sp` runs on the extracted cross slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. The write of the opposite word that precedes a write from the third start is itself the write from standby of that word, from the same operating point with the same edges, so the bench times both in one transient (the write of "1" from standby in the run of the write of "0" after a write, and the other way round) and checks the first one cycle after it, as the second begins. The six writes take four transients. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the six writes as `write_ns` and on the arc from the WWL driver input as `write_from_input_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
 
 `signoff run signoff/lcsram.toml` at commit aacd2eb gives these figures at 1.08 V.
 
