@@ -90,7 +90,7 @@ No bench raises the WWL of rows 0 to 14, so the 16 output pull-up fingers of the
 
 ## Wake
 
-`benches/wake.sp` runs on the extracted cross slice. Row 15 holds "1" in every column, which is the heaviest RWL load, and the other 15 cells of column 15 hold "0". RBL is precharged with PCHN low from the operating point, PCHN rises at 1 ns, and RWL_IN15 rises at 1.5 ns with a 50 ps edge. VCC is a 0.3 V source behind 10 ohm, and the idle RWL_IN, WWL_IN, DIN and WEN inputs are held at 0, so every WWL is at 0 and every WBL is clamped to VCC by its driver. The bench prints `wake_to_read_ns` from RWL_IN15 at 50 % to DOUT15 at 50 %, or the window end (4.975 ns) where DOUT never rises. It prints `rbl_ns` from N1 of the read cell at the middle of its swing to DOUT15 at 50 %, and `row_energy_fj`, the energy drawn from VDD and VCC from the read edge over the 3 ns read and the return of RWL. VCC mostly sinks the charge of RWL and RBL, and what it sinks (`vcc_sunk_fj`) is burnt in the regulator, so only what it delivers counts.
+`benches/wake.sp` runs on the extracted cross slice. Row 15 holds "1" in every column, which is the heaviest RWL load, and the other 15 cells of column 15 hold "0". RBL is precharged with PCHN low from the operating point, PCHN rises at 1 ns, and RWL_IN15 rises at 1.5 ns with a 50 ps edge. VCC is a 0.3 V source behind 10 ohm, and the idle RWL_IN, WWL_IN, DIN and WEN inputs are held at 0, so every WWL is at 0 and every WBL is clamped to VCC by its driver. The bench prints `wake_to_read_ns` from RWL_IN15 at 50 % to DOUT15 at 50 %, or the window end (4.975 ns) where DOUT never rises. The bench forces DOUT past half swing 0.1 ns before the window end and counts a crossing within 0.2 ns of it as the window end, so that no step size turns a dead read into a figure. It takes steps of at most 20 ps (10 ps before commit 191aafe, see `doc/ci_budget.md`). It prints `rbl_ns` from N1 of the read cell at the middle of its swing to DOUT15 at 50 %, and `row_energy_fj`, the energy drawn from VDD and VCC from the read edge over the 3 ns read and the return of RWL. VCC mostly sinks the charge of RWL and RBL, and what it sinks (`vcc_sunk_fj`) is burnt in the regulator, so only what it delivers counts.
 
 The deck uses ngspice's KLU solver. The extracted slice couples about 600 nodes to each of VDD, VSS and VCC, and SPARSE spent 64 of the 72 s of a run factoring those rows, against 2 s with KLU and the same figures to the last printed digit.
 
@@ -113,15 +113,15 @@ The row `wake_to_read` is met, with 1.685 ns at ss -40 C against 2.0 ns. The rea
 
 ### RBL against a hand figure
 
-`benches/rbl_hand.sp` takes three figures from the extracted slice at one corner. It finds the sense trip on the empty column 0, the read current of the awake row with RBL15 held at the middle of its swing to the trip (an operating point), and the RBL15 capacitance from the time a 10 uA sink takes to pull it from VDD to the trip with the row asleep. It then releases RBL15 from VDD with the row already awake and times its fall to the trip. The hand figure is C times the swing over the read current. `rbl-hand` in `tests/cell_benches.test` requires the two to agree within a third at tt 27 C. With the write path in the slice, the operating point that the bench takes after its sense-trip sweep settles the read cell at "0", so the test now fails and is a listed miss in `signoff/pending`. A debug run of the same deck with the operating point taken before the sweep gave 66.9 uA and a hand figure of 0.221 ns against the simulated 0.209 ns (commit aacd2eb).
+`benches/rbl_hand.sp` takes three figures from the extracted slice at one corner. It finds the sense trip on the empty column 0, the read current of the awake row with RBL15 held at the middle of its swing to the trip, and the RBL15 capacitance from the time a 10 uA sink takes to pull it from VDD to the trip with the row asleep. It then releases RBL15 from VDD with the row already awake and times its fall to the trip. The hand figure is C times the swing over the read current. `rbl-hand` in `tests/cell_benches.test` requires the two to agree within a third at tt 27 C. The read current was first taken from an operating point, which honours only nodesets. Whenever the slice's operating point fell back on gmin stepping, the read cell came out at "0" and the current at -15 nA, so the test failed and stood as a listed miss. The bench now takes the current from a 1.5 ns transient that starts from the stored values, averaged over its last nanosecond, because the trapezoidal rule rings in the current through the 1 S hold from step to step. At tt 27 C that gives 67.4 uA, a hand figure of 0.219 ns and a simulated fall of 0.209 ns (`signoff sim signoff/lcsram.toml rbl_hand --corner tt --at temp=27` at commit 7c31fc6).
 
 | Figure, tt 27 C, extracted slice | Value |
 |---|---|
 | Sense trip | 0.677 V |
 | Read current at RBL = 0.94 V | 67.4 uA |
-| RBL15 capacitance, VDD to the trip | 28.5 fF |
-| Hand figure, 28.5 fF x 0.52 V / 67.4 uA | 0.221 ns |
-| Simulated fall with the row awake | 0.219 ns |
+| RBL15 capacitance, VDD to the trip | 28.2 fF |
+| Hand figure, 28.2 fF x 0.52 V / 67.4 uA | 0.219 ns |
+| Simulated fall with the row awake | 0.209 ns |
 
 The wake bench's own `rbl_ns` is longer (0.43 ns at tt), because the read device's current only reaches its full value as N1 finishes rising, and it includes the sense inverter.
 
@@ -133,7 +133,7 @@ The wake bench's own `rbl_ns` is longer (0.43 ns at tt), because the read device
 
 A write raises WWL_IN of the row and WEN together for two sequencer cycles. The WWL driver raises WWL, which turns on MW in every cell of the row and moves MN1's source to VDD, and the WBL drivers drive every WBL to its DIN. WEN also starts the write delay, and when WR arrives the RWL driver of the one row whose WWL is high raises RWL to VDD, which finishes the flip at full supply. When WWL_IN and WEN fall, RWL returns to VCC after the RWL driver's delay and every WBL returns to VCC through its clamp.
 
-`benches/write.sp` runs on the extracted cross slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. The write of the opposite word that precedes a write from the third start is itself the write from standby of that word, from the same operating point with the same edges, so the bench times both in one transient (the write of "1" from standby in the run of the write of "0" after a write, and the other way round) and checks the first one cycle after it, as the second begins. The six writes take four transients. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the six writes as `write_ns` and on the arc from the WWL driver input as `write_from_input_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
+`benches/write.sp` runs on the extracted cross slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. The write of the opposite word that precedes a write from the third start is itself the write from standby of that word, from the same operating point with the same edges, so the bench times both in one transient (the write of "1" from standby in the run of the write of "0" after a write, and the other way round) and checks the first one cycle after it, as the second begins. The six writes take four transients. Each takes steps of at most 40 ps, and a write that comes within 20 ps of the 2.0 ns limit is run again at 20 ps (`write_runs` counts the transients), so no verdict rests on the coarser step. The step study in `doc/ci_budget.md` gives the error of the 40 ps step. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the six writes as `write_ns` and on the arc from the WWL driver input as `write_from_input_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
 
 `signoff run signoff/lcsram.toml` at commit aacd2eb gives these figures at 1.08 V.
 
@@ -185,7 +185,7 @@ MW's width is the first lever on the write, checked against the standby power of
 
 In standby every RWL_IN, WWL_IN, DIN and WEN input is low and PCHN is low. Each RWL driver holds its row at VCC through its output NMOS, each WWL driver holds WWL at 0, each WBL driver clamps WBL to VCC and each precharge holds RBL at VDD, so the sense inverters stay at a defined DOUT of 0.
 
-`benches/standby.sp` runs on the extracted cross slice. Row 15 and column 15 start from an operating point with a checkerboard stored, a "1" wherever the row and column numbers add up to an odd number, so each of the two lines of cells holds both values. The rows then stay in standby on their own RWL drivers for 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell of column 15 that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of column 15 that differ from what was stored, 31 values in all. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of a watched cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 50 ns (20 ns before commit 191aafe, see `doc/ci_budget.md`). In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
+`benches/standby.sp` runs on the extracted cross slice. Row 15 and column 15 start from an operating point with a checkerboard stored, a "1" wherever the row and column numbers add up to an odd number, so each of the two lines of cells holds both values. The rows then stay in standby on their own RWL drivers for 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell of column 15 that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of column 15 that differ from what was stored, 31 values in all. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of a watched cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 200 ns (20 ns before commit 191aafe, see `doc/ci_budget.md`). In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
 
 `signoff run signoff/lcsram.toml` at commit d367077 gives no value lost at any corner point. The margin is the full VCC less the few mV that leakage takes at 125 C, and RWL15 stays at 300.00 to 300.03 mV on its driver.
 
@@ -199,7 +199,7 @@ In standby every RWL_IN, WWL_IN, DIN and WEN input is low and PCHN is low. Each 
 
 ### Standby power
 
-The same deck holds one of each periphery cell in standby, on supplies of its own and with no load, and prints the power that each supply delivers to it. It also holds three columns of 16 extracted cells, all "0", all "1" and alternating, each on its own RWL, WWL, WBL and precharge drivers in standby, and prints the power into the cells' own pins per cell (`cell_pw_column_a`, `_b` and `_c`). The patterns are set by `.ic`. Until commit 191aafe they were nodesets, which the gmin stepping of the slice's operating point at -40 C dropped, so at every -40 C point all three columns came out in one state and printed the same power (0.967 pW a cell at sf -40 C for every pattern, against 0.156, 0.108 and 0.132 pW now). The figure at tt 27 C, the only one a row reads, was right. The bench now also counts the column cells that are out of their pattern when the power is taken (`column_errors`), and `standby_power.tcl` prints no `cell_pw_column` unless that count is 0. The word and bit lines reach the cells through 0 V sources, which is how the cells' share is kept apart from the drivers'. `benches/standby_power.tcl` sums a row (RWL and WWL driver), a column (WBL driver, precharge and sense inverter) and 16 of each with the write delay, and picks the column pattern that leaks most (`cell_pw_column`). What a supply sinks is not taken off, because it is burnt in the regulator and has already been drawn from VDD.
+`benches/standby_power.sp` holds one of each periphery cell in standby, on supplies of its own and with no load, and prints the power that each supply delivers to it, 1 us into a transient from the operating point. Until commit 7c31fc6 these cells sat in the standby deck beside the slice and were simulated with it at every corner point, though only the tt 27 C figures are read, so the rows now run the power deck at tt alone. It also holds three columns of 16 extracted cells, all "0", all "1" and alternating, each on its own RWL, WWL, WBL and precharge drivers in standby, and prints the power into the cells' own pins per cell (`cell_pw_column_a`, `_b` and `_c`). The patterns are set by `.ic`. Until commit 191aafe they were nodesets, which the gmin stepping of the slice's operating point at -40 C dropped, so at every -40 C point all three columns came out in one state and printed the same power (0.967 pW a cell at sf -40 C for every pattern, against 0.156, 0.108 and 0.132 pW with the patterns set, in the clean-clone CI run at commit 191aafe). The figure at tt 27 C, the only one a row reads, was right. The bench now also counts the column cells that are out of their pattern when the power is taken (`column_errors`), and `standby_power.tcl` prints no `cell_pw_column` unless that count is 0. The word and bit lines reach the cells through 0 V sources, which is how the cells' share is kept apart from the drivers'. `benches/standby_power.tcl` sums a row (RWL and WWL driver), a column (WBL driver, precharge and sense inverter) and 16 of each with the write delay, and picks the column pattern that leaks most (`cell_pw_column`). What a supply sinks is not taken off, because it is burnt in the regulator and has already been drawn from VDD.
 
 At tt 27 C (the stretch rows `driver_standby`, `column_standby`, `periphery_standby` and `cell_standby_column`, commit d367077):
 
@@ -264,7 +264,7 @@ The case that starts at "1" covers the three conditions of the plan. Its first w
 
 RBL15 stays within 2.4 mV of VCC over the long read at every corner (`rbl_long_read_v`, 0.300 to 0.302 V), so the unselected cells of column 15 see the full disturb that finding 6 of the review describes for the whole 1 us.
 
-At ff -40 C 1.32 V WWL at the far cell stays at 1.187 V while the row's MN1 current flows, 89.9 % of VDD, against 1.192 V (90.3 %) in the write bench's run of the same word. The write bench takes its steps at 20 ps at most, and the isolation bench takes steps of up to 50 ns in its holds. We did not run the two apart. Neither level is a limit, and the cells write and keep their values in both.
+At ff -40 C 1.32 V WWL at the far cell stays at 1.187 V while the row's MN1 current flows, 89.9 % of VDD, against 1.192 V (90.3 %) in the write bench's run of the same word. The write bench takes its steps at 20 ps at most, and the isolation bench takes steps of up to 200 ns in its holds. We did not run the two apart. Neither level is a limit, and the cells write and keep their values in both.
 
 ## Wake study
 
