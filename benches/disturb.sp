@@ -44,7 +44,9 @@ while stored ge 0
     let woken = v(at_wake)
     let check = woken + 15n
     let stop = check + 1n
-    tran 10p $&stop 0 2n
+    * the windows hold nothing but leakage and the edges are breakpoints, so
+    * 20 ns steps give the figures of 2 ns steps (doc/ci_budget.md)
+    tran 10p $&stop 0 20n
     meas tran n1_end find v(xbit.n1) at=$&check
     meas tran n2_end find v(xbit.n2) at=$&check
     meas tran n1_low min v(xbit.n1) from=0 to=$&woken
