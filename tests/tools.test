@@ -107,6 +107,10 @@ test step-study-no-change {a sed expression that leaves the deck as it was stops
     tool studies/step_study.sh test_step wake ss -40 1.08 {same=s/no such text/none/}
 } -result {1 {step_study: same leaves the deck as it was}}
 
+test slice-draws-one-sample {a single sample gives no spread and stops the study} -body {
+    tool studies/slice_draws.sh test_draws 1
+} -result {2 {slice_draws: SAMPLES is a count of 2 or more}}
+
 test mw-study-bad-size {a size that is not W/L stops the study} -body {
     tool studies/mw_study.sh test_mw 0.5x0.5
 } -result {2 {mw_study: 0.5x0.5 is not W/L}}
