@@ -8,10 +8,10 @@
 .param value=1 start=1
 * cases first_case to last_case of the six, value 1 then 0, each from the three starts
 .param first_case=0 last_case=5
-* Each run takes 40 ps steps, which keep a write time within 12 ps of its
-* figure at 20 ps, and a run whose write time lies within 20 ps of the 2.0 ns
+* Each run takes 40 ps steps, which keep a write time within 18 ps of its
+* figure at 20 ps, and a run whose write time lies within 40 ps of the 2.0 ns
 * limit is run again at 20 ps, so no verdict rests on the coarser step.
-.param coarse_step=40p refine_at=2 refine_band=0.02
+.param coarse_step=40p refine_at=2 refine_band=0.04
 .param stored={start == 2 ? value : 1 - value}
 .param pre_read={start == 1 ? vdd : 0}
 .param pre_write={start == 2 ? vdd : 0}

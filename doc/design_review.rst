@@ -368,8 +368,10 @@ below are ``signoff run signoff/lcsram.toml`` at the commits given.
        sf -40 C. With MW at 0.70/0.30 um the cell's worst of 80 samples is
        1.63 ns. With the real drivers the slowest write is 1.55 ns at ss
        -40 C, and 5 of the 40 ss samples of the write of "1" after a read
-       miss 2.0 ns (worst 2.12 ns). A 0.80 um MW did not help and breaks the
-       standby ratio (doc/periphery.md, section "Over mismatch").
+       miss 2.0 ns (worst 2.12 ns). On the slice whose idle rows have no WWL
+       pull-up, which draws other samples from the same seeds, 1 of 40 misses
+       (2.08 ns). A 0.80 um MW did not help and breaks the standby ratio
+       (doc/periphery.md, section "Over mismatch").
      - ``write_time`` (met); ``write_time_mc`` misses and is listed in
        ``signoff/pending``
 

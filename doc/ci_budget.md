@@ -1,63 +1,100 @@
 # CI budget
 
-CI must finish within 60 minutes on a two-core machine. The plan splits that into 5 minutes to build, 5 minutes of own tests, 30 minutes for `signoff run signoff/lcsram.toml` and 15 minutes for `signoff run signoff/cam.toml`. Every ngspice run uses one thread and its own folder, and every search is bounded by a step count.
+CI must finish within 60 minutes on a two-core machine. The benches still to come (the whole block's DRC, LVS and extraction, three pattern runs of the extracted block, its standby point, the wake's own mismatch row, Liberty at three corners and the CAM) need about 37 minutes in a slow run, so the present CI is held to at most 23 minutes, taken as the slowest of three clean-clone runs on two pinned cores:
 
-## Measured
+```
+d=$(mktemp -d) && git clone -q . $d && cd $d && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'
+```
 
-The figures below were taken on this machine (8 cores) in a fresh clone of commit b268929 with a copy of the shared folder beside it, while other study runs used three further cores. The whole of `.ci/run`, pinned to two cores (`taskset -c 0,1 bash -c 'time (HOME=$(mktemp -d) CI=true bash .ci/run)'`), took 530 s of wall time and 665 s of user CPU, and ended with exit 0 and "266 passed, 2 failed", the two failures being the listed misses `drv-check-tt` and `drv-check-fs`. The run printed 3 s for the build and 527 s for the own tests and both sign-off runs.
+Every corner point, temperature, mismatch sample and fault stays in, and every figure stays within the tolerance stated below. Every ngspice run uses one thread and its own folder, and every search and simulation length is bounded by a count or a fixed window.
 
-The same command in a fresh clone of commit bc7ae69, which adds the N-curve, leak and disturb benches and their tests, took 611 s of wall time and 792 s of user CPU (4 s to build, 607 s for the tests and both sign-off runs), and ended with exit 0 and "302 passed, 2 failed", the same two listed misses. `make mc` ran on the other six cores at the same time.
+## Clean-clone runs
 
-In a fresh clone of commit 0b160ea, which adds the read path and the cross slice, the same command took 900 s of wall time and 1210 s of user CPU (9 s to build, 891 s for the tests and both sign-off runs), and ended with exit 0 and "346 passed, 2 failed", the same two listed misses. Within it the LCSRAM sign-off took 39 s for drc, 15 s each for lvs and pex, 518 s for spec and 83 s for the two faults, so it stays inside its 30-minute share with about 18 minutes to spare.
+All runs were made on this machine, a virtual machine with 8 cores whose host load varies, pinned with `taskset -c 0,1`, with nothing else of ours running beside them unless noted.
 
-Within the LCSRAM sign-off of that run, `signoff` reported these check times:
-
-| Check | Seconds |
-|---|---|
-| drc (kit's KLayout deck on `lcsram_bit`, `lcsram_bit_alt` and `lcsram_array16x16`) | 27 |
-| lvs | 16 |
-| pex | 16 |
-| spec (benches `snm`, `drv`, `write_cell`, `leak` and `wbl_hold`) | 334 |
-| faults (the guard-ring gap: a copy of the project, `make layout` and `make check` twice) | 20 |
-
-The write path adds the two largest benches. On this machine, `signoff run signoff/lcsram.toml` at commit aacd2eb took 13 min 59 s of wall time and 86 min of user CPU on eight threads, while a study used one more core, and its spec check took 744 s. That is about 70 minutes of CPU more than the run at 0b160ea, nearly all of it the write benches below. On two cores this is about 43 minutes for the LCSRAM sign-off alone, over its 30-minute share of the plan but inside the 60 minutes of the whole CI while the CAM is not built. The clean-clone run that checks this is reported with the issue that added the write path.
-
-The standby and isolation benches add 21 transients of the slice, and their two fault entries add 20 more on a rebuilt copy. To make room, the slice decks stopped taking an operating point of their own before each transient. They did so only to read their times back from sources, and an operating point of the slice alone took 6.8 to 9.3 s of CPU (sample 30 of `write_mc` at ss -40 C, timed with ngspice's `rusage`). Since commit 04c96c5 the times reach the control section through `.csparam`, and each transient still starts from its own operating point. The figures did not move: sample 30 of `write_mc` still gives 2.12407 ns, and the nominal write at ss -40 C 1.54983 ns. `signoff run signoff/lcsram.toml` at commit d367077 took 616 s for spec and 171 s for the four faults on eight threads, against 744 s for spec at aacd2eb.
-
-In a fresh clone of commit dd1b9ac, with an empty HOME and pinned to two cores (`taskset -c 0,1`), `.ci/run` took 2684 s (44 min 44 s) of wall time and 4380 s of user CPU, and ended with exit 0 and "428 passed, 3 failed", the three failures being the listed misses `drv-check-tt`, `drv-check-fs` and `rbl-hand`. Within it the LCSRAM sign-off took 28 s for drc, 14 s each for lvs and pex, 1863 s for spec and 460 s for the four faults, and ended SIGNOFF OPEN on `pattern` and `write_time_mc`, which are listed. The spec check took 2454 s in the clean-clone run at 60e5d29, before the standby and isolation benches and beside a second clean clone on two other cores. The drop fits the operating points that the slice decks no longer take, but the two runs were not made under the same load, and we did not time the change on its own. The whole run is 15 minutes inside the 60 minutes. The LCSRAM sign-off alone is about 40 minutes (2379 s), still over its 30-minute share of the plan, while the CAM's share is not yet used.
-
-The same command in a fresh clone of commit 262629f, which changes only this file, ran right after on the same two cores. It took 3262 s (54 min 23 s) of wall time and 5388 s of user CPU, with exit 0, the same "428 passed, 3 failed" and the same verdicts. Within it spec took 2292 s and the faults 534 s, and lvs, pex and drc each took about 1.5 times as long as in the first run. The work was the same, so the machine was slower, and the user CPU of the whole run varied by 23 % between the two. That run left 5.6 minutes of the 60. The next bench on the slice has to make room in the budget before it is added.
-
-## CPU per bench run
-
-`tools/bench_times.sh` reruns each run that the last `signoff run signoff/lcsram.toml` left, one at a time on one core, and sums the mismatch samples of each corner. The corner points of one bench differ by less than 20 %, so the table gives the range.
-
-| Bench | Runs in the sign-off | CPU per run (s) | CPU in all (s) |
+| Commit | Wall time | User CPU | Result |
 |---|---|---|---|
-| `snm` (read and hold butterfly, 201 points each) | 15 corner points, 40 samples at tt | 0.34 to 0.37 | 19 |
-| `drv` (up to 71 supply steps, two butterflies each) | 15 corner points, 40 samples each at tt and fs | 4.3 to 6.1 | 496 |
-| `write_cell` (six transients of 10.8 ns, one for each value and start, and a DC sweep for the trip point) | 10 corner points, 40 samples each at ss and sf -40 C | 0.58 to 1.06 | 61 |
-| `leak` (six operating points and the ratio post script) | 1, at tt | 0.27 | 0.3 |
-| `ncurve` (four DC sweeps of 1,081 points) | 10 corner points | 0.37 to 0.52 | 4 |
-| `disturb` (four transients of up to 17 us) | 40 samples at tt | 1.6 | 64 |
-| `wake` (one 6.5 ns transient of the extracted `lcsram16x16_cross`, KLU) | 10 corner points for `wake_to_read`, 5 for `row_energy`, and 10 more in the quarter-width fault | 11.5 to 20.2 | 219 and about 150 in the fault |
-| `sense_trip` (one DC sweep of `sense_inverter`) | 10 corner points | 0.19 to 0.32 | 2.5 |
-| `wbl_hold` (a 1.1 us and a 50 us transient and one operating point) | 1, at fs | 0.38 | 0.4 |
-| `write` (six transients of 13.1 ns of the extracted `lcsram16x16_cross`, KLU) | 10 corner points for `write_time`, one more at ff -40 C 1.32 V | 98.8 at ss -40 C | about 1,090 |
-| `write_mc` (one 13.1 ns transient of the extracted slice) | 40 samples each at ss and sf -40 C | 16.2 (sf sample 1) and 19.7 (ss sample 30) | about 1,450 |
-| `wwl_leak` (one operating point of the extracted `wwl_driver`) | 1, at tt | under 1 | under 1 |
-| `standby` (a 2.006 us transient of the extracted slice with a 20 ns largest step, and the standby periphery and three columns of cells beside it) | 10 corner points for `standby_hold` and `hold_margin`, one at tt 27 C for the power rows, and 10 more in the `rwl_source_standby` fault | 9.4 to 14.7 | 128 and about 120 in the fault |
-| `isolation` (two transients of 5.02 us of the extracted slice with a 20 ns largest step) | 10 corner points, and 10 more in the `rwl_source_isolation` fault | 25.0 to 44.8 | 353 and about 350 in the fault |
-| `delay_stage` (three 2 ns transients of the extracted slice, own test only) | 1, at tt 27 C, in `tests/cell_benches.test` | 41 | 41 |
+| dd1b9ac | 2684 s (44 min 44 s) | 4380 s | exit 0, 428 passed, 3 listed misses |
+| 262629f (only this file changed) | 3262 s (54 min 23 s) | 5388 s | exit 0, the same |
+| 191aafe | 1608 s (26 min 48 s) | 2932 s | exit 0, 436 passed, 3 listed misses |
+| 0b43a4c | 1434 s (23 min 54 s) | 2593 s | exit 1: `rbl-hand`, a listed miss, passed |
+| 7c31fc6 | 1341 s (22 min 21 s) | 2396 s | exit 0, 443 passed, 2 listed misses |
+| RUNS | | | |
 
-`drv` is about 85 % of the spec CPU. Its time follows the points of each sweep, and going from 401 to 201 points halved it. The own tests also run `drv_check` (0.2 s for the 2 us hold, 2.6 s for the 200 us hold, four cases each) and `tools/snm_square.py` (1.6 s per VTC table) through `tests/cell_benches.test`, which took about 40 s in all on this machine.
+The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time.
 
-## Outlook
+## Where the time goes
 
-The write and WBL-hold figures come from `tools/bench_times.sh write_cell leak wbl_hold` after `signoff run signoff/lcsram.toml` at commit 6467ae8, and the leak, N-curve and disturb figures from `tools/bench_times.sh ncurve disturb leak` after the run at commit bde5a9a; the others are from the earlier run. `write_cell` also runs `benches/write_worst.tcl` after each run, which takes 8 ms.
+`make test` runs the own tests, `make check` and `make klayout-lvs` on one core beside `signoff run signoff/lcsram.toml`, which keeps both cores busy with simulations, and prints their log after it. The table gives the wall time of each bench's runs in the clean-clone run at 7c31fc6, from the times of each run's deck and log, so a run that shared its core with the own tests counts its waiting too. The own tests, checks and KLayout LVS took 300 s of CPU in all (`make test-own`, `make check` and `make klayout-lvs` on one core in the clone of 191aafe).
 
-The wake and sense-trip figures come from `tools/bench_times.sh wake sense_trip` after the run at commit f8748b0. The quarter-width fault simulates the wake row once more on a copy, and `signoff` reported 48 s for both faults. The own tests run `benches/rbl_hand.sp` once on the extracted slice at tt (about 20 s) and the tests of the three periphery cells and the slice (`tests/periphery_driver.test`, `tests/periphery_column.test`).
+| Bench | Runs | Wall time (s) | Per run (s) |
+|---|---|---|---|
+| `write_mc` | 80 | 759 | 9.5 |
+| `write` | 11 | 499 | 45.3 |
+| `isolation` | 10 | 215 | 21.5 |
+| `drv` | 95 | 215 | 2.3 |
+| `wake` | 15 | 153 | 10.2 |
+| `disturb` | 40 | 114 | 2.9 |
+| `standby` | 11 | 72 | 6.5 |
+| `write_cell` | 90 | 69 | 0.8 |
+| `snm` | 55 | 46 | 0.8 |
+| the rest | 34 | 11 | |
 
-The cell benches of the N-curve, the floating leakage and the read disturb added about 70 s of CPU, most of it the 40 disturb samples. The own tests run the N-curve and the write bench once more on the paper topology and the leak bench with `benches/leak_parts.sp` on the schematic, a few seconds in all. The transients of the cross slice and the pattern runs of the full block are the large items, and their CPU time per run is recorded here as each bench is added.
+The faults took 230 s of wall time in that run, DRC 42 s, LVS and extraction 34 s each.
 
-The `wake`, `standby` and `isolation` figures come from `tools/bench_times.sh standby isolation wake` after the run at commit d367077, and the `write` and `write_mc` figures from one run and two samples of that sign-off rerun alone, each on its own core with `taskset`. The fault runs were not timed, and their figures assume the same time as the design's runs. The write figures at commit 95bfd42 and aacd2eb below are kept for the record: earlier, the `write` figure was the wall time of `signoff sim signoff/lcsram.toml write --corner ss --at temp=-40 --at vdd=1.08 --samples 0` alone on one thread at commit 95bfd42. The `write_mc` range runs from a sixth of that run, for one write of six, to the 35 s that the samples of the sign-off at aacd2eb took while eight ran at once; a sample was not timed alone. The mismatch row runs only the write of "1" after a read, because all six writes took 116 s a sample, and 80 samples of that would not fit the budget. In a one-off rerun of the deck of that run with the maximum step at 100 ps instead of 20 ps, the run took half the time but two of the six write times moved by 6 to 8 %, so the bench keeps 20 ps.
+## What was changed
+
+| Change | Saves | Figures |
+|---|---|---|
+| The slice decks include `benches/slice_standby.sp`, nodesets of every word and bit line at its standby level. At -40 C the slice's operating point failed the plain Newton iteration and took about 600 iterations of gmin stepping; from these levels it takes about 40. | 2 to 3 s of every slice run at -40 C | the same operating point. Gmin stepping had dropped the standby bench's own nodesets, which is how the -40 C column powers came out wrong (`doc/periphery.md`, section "Standby power") |
+| `drv` finds the lowest open supply by bisection at the same 5 mV steps, with 0.27 V run second for its lobes, 7 or 8 points against 50 to 62. | 85 % of `drv` | the same. `drv-bisection-agrees` runs the step-by-step walk on the same deck at fs 125 C and compares every figure |
+| The idle rows of the slice take `wwl_hold`, the WWL driver without its output pull-up, 702 devices against 942 (`doc/periphery.md`, section "Idle rows"). `lcsram16x16_cross_full` keeps every driver whole for comparison. | a quarter of every slice run | within 0.16 ps for the six writes at ss -40 C; `slice-as-full` holds the write of "1" after a read to 1 ps. The mismatch samples draw other numbers, see below |
+| The write bench times the write from standby in the same transient as the write after a write of the other value, whose access it is, and starts a write from standby 1 ns after its operating point instead of after an empty access window. | four transients for six writes | the same stimulus and operating point |
+| Writes take 40 ps steps, and a write within 40 ps of the 2.0 ns limit is run again at 20 ps. | a quarter of `write` and `write_mc` | see "Step limits" |
+| The wake takes 20 ps steps instead of 10 ps, the standby and isolation holds 200 ns instead of 20 ns, and the disturb windows 20 ns instead of 2 ns. | 40 % of `wake`, 70 % of `disturb`, some of the holds | see "Step limits" |
+| A deck whose first case matches the netlist as read runs it without `reset`, which reloads the slice in about a second. | one reload in each `write`, `write_mc` and `isolation` run | the same |
+| The standby power of the periphery cells and the three cell columns moved to `benches/standby_power.sp`, which runs at tt 27 C alone. Before, they were simulated in every standby run and in its fault. | a third of every standby run | within 0.2 % at tt 27 C |
+| The own tests, `make check` and `make klayout-lvs` run beside the sign-off instead of before it. `klayout-lvs-good` and its two failing cases take the two bit cells, since `make test` runs the target on every cell, and the guard-ring fault runs `make check-rings`. | about 5 minutes of one idle core | none |
+
+## Step limits
+
+`studies/step_study.sh` reruns a bench at one corner point with its deck changed by a sed expression, once per variant, and prints the figures and the user CPU. The runs below were made at commit 9e747bd, whose decks are those of this release but for the band of the write rerun, which was 20 ps then. CPU is that of the whole `signoff sim`, extraction included.
+
+| Bench, corner | Variant | Figures | CPU (s) |
+|---|---|---|---|
+| `wake`, ss -40 C 1.08 V | 5 ps | `wake_to_read_ns` 1.6858, `rbl_ns` 1.4033, `row_energy_fj` 202.48 | 25.3 |
+| | 10 ps (before) | 1.6854, 1.4033, 202.47 | 16.8 |
+| | 20 ps (chosen) | 1.6835, 1.4028, 202.49 | 14.0 |
+| `write`, ss -40 C 1.08 V | 20 ps | slowest 1.5498 ns (write of "1" after a write); write of "0" after a write 1.2940 ns; `wwl_far_v` 0.99394 V | 52.3 |
+| | 40 ps (chosen) | slowest 1.5486 ns; write of "0" after a write 1.2764 ns; 0.99383 V | 43.1 |
+| `write`, ff -40 C 1.08 V | 20 ps | slowest 0.6048 ns; write of "1" from standby 0.4583 ns | 57.4 |
+| | 40 ps (chosen) | slowest 0.6023 ns; write of "1" from standby 0.4473 ns | 31.1 |
+| `write_mc`, ss -40 C 1.08 V, 40 samples | 20 ps | worst 2.0849 ns, 1 over 2.0 ns | 543.5 |
+| | 40 ps and the rerun (chosen) | worst 2.0840 ns, 1 over, one sample rerun; no sample moved by more than 2.7 ps | 354.1 |
+| `isolation`, ss -40 C 1.08 V | 20 ns (before) | 0 errors, `wwl_far_v` 0.984735 V, `rbl_long_read_v` 0.301691 V | 32.4 |
+| | 200 ns (chosen) | 0 errors, 0.984735 V, 0.301696 V | 23.5 |
+| `isolation`, fs 125 C 1.32 V | 20 ns (before) | 0 errors, 1.16853 V, 0.302347 V | 24.5 |
+| | 200 ns (chosen) | 0 errors, 1.16853 V, 0.302308 V | 17.1 |
+| `standby`, fs 125 C 1.32 V | 20 ns (before) | 0 lost, `hold_margin_mv` 296.602 | 7.6 |
+| | 200 ns (chosen) | 0 lost, 296.600 | 7.2 |
+| `disturb`, tt 27 C | 2 ns (before) | no flip, lowest N1 of a stored 1 234.713 mV, highest of a stored 0 63.849 mV | 2.7 |
+| | 20 ns (chosen) | the same to the last printed digit | 2.2 |
+
+The stated tolerance follows from these runs. A write time moves by at most 18 ps at 40 ps steps (the write of "0" after a write at ss -40 C; the write of "1" from standby at ff -40 C moves by 11 ps), the slowest write, which the row reads, by 2.5 ps, and a sample of the mismatch row by 2.7 ps. The wake moves by 2 ps, the levels by 0.3 mV at most (the far-cell WWL at ff -40 C), and no count of errors, flips or lost values changes.
+
+Over the 80 samples of the mismatch row on the full slice the 40 ps step moved no sample by more than 3.4 ps (one-off reruns of the decks of the sign-off run at 42aa92e). A write whose figure at 40 ps lies within 40 ps of the limit, twice the largest error seen, is run again at 20 ps, so no verdict rests on the coarser step. Without that rerun, sample 6 of the full slice would have passed at 1.99977 ns against 2.00144 ns at 20 ps. A 100 ps step, tried first, moved the write of "1" after a read by 57 ps, and trtol, reltol and Gear integration bought nothing at 40 ps.
+
+## The mismatch samples on the bench slice
+
+Each device of the kit draws its own mismatch, in netlist order, so the same seeds give other samples once the idle rows lose their pull-ups. On the same draws the two slices agree: with the mismatch of the idle pull-ups switched off in the full slice, which then draws as the bench slice does, samples 1 to 12 at ss -40 C came out within 5 ps of the bench slice's (one-off reruns of the study's full-slice decks at 15da9f1, against the clean-clone run at 7c31fc6). The row `write_time_mc` misses 2.0 ns in 1 of its 80 samples on the bench slice (ss sample 11, 2.084 ns) against 5 of 80 on the full slice at 42aa92e. Over 120 samples at ss -40 C, `studies/slice_draws.sh` at commit 15da9f1 gave:
+
+| Slice | Mean (ns) | Sigma (ns) | Worst (ns) | Over 2.0 ns |
+|---|---|---|---|---|
+| `lcsram16x16_cross` | 1.496 | 0.240 | 2.368 | 4 of 120 |
+| `lcsram16x16_cross_full` | 1.585 | 0.272 | 2.382 | 10 of 120 |
+
+Since the slices agree on the same draws, the difference lies in the draws themselves. The two means are 2.7 standard errors apart, which is unusual for two draws of one distribution, and we have not looked further. The row stays unmet either way and is listed in `signoff/pending` with both figures.
+
+## Still to come
+
+The items of the block, gating and sequencer steps were estimated at about 30 minutes of two cores in a fast run and 37 in a slow one, scaled from the slice and not yet measured on the block. Each issue that adds a bench records the CPU time of its runs here and holds the whole run to 60 minutes.

@@ -158,7 +158,7 @@ The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2
 
 ### Over mismatch
 
-The own row `write_time_mc` runs `benches/write_mc.sp`, which runs the write bench's cases (`benches/write_cases.sp`) on the full cross slice and only the write of "1" one cycle after a read, the slowest write in the corner runs, at ss and sf -40 C over 40 samples each. The six writes of the full bench took 116 s of CPU per run on the extracted slice, which 80 samples could not afford in CI. At commit aacd2eb the 40 sf samples all write within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples miss it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). The write of "1" after a read ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the read left (0.48 V at ss -40 C), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with this figure.
+The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs only the write of "1" one cycle after a read, the slowest write in the corner runs, at ss and sf -40 C over 40 samples each. At commit aacd2eb, on the slice with every WWL driver whole, the 40 sf samples all wrote within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples missed it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). Since commit 0b43a4c the row runs on the slice whose idle rows have no WWL pull-up, where the same seeds draw other samples (`doc/ci_budget.md`, section "The mismatch samples on the bench slice"). In the clean-clone CI run at commit 7c31fc6 the sf samples take 0.714 to 1.013 ns (mean 0.815 ns, sigma 0.074 ns) and the ss samples 1.129 to 2.084 ns (mean 1.469 ns, sigma 0.225 ns), and sample 11 at ss misses 2.0 ns. The write of "1" after a read ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the read left (0.48 V at ss -40 C), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with these figures.
 
 ### Write path study
 
