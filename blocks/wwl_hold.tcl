@@ -9,9 +9,7 @@ proc esktile::wwl_hold_defaults {} {
 }
 
 proc esktile::wwl_hold_params {block} {
-    return [word_driver_params [wwl_hold_defaults] $block {
-        in_p wwl_in_p in_n wwl_in_n out_p wwl_out_p out_n wwl_out_n
-    }]
+    return [dict replace [wwl_driver_params $block] with_pull_up 0]
 }
 
 proc esktile::wwl_hold_check {parameters} {

@@ -83,13 +83,8 @@ namespace eval netlister {
 
     # The WWL driver without its output pull-up, for idle rows
     proc wwl_hold {block} {
-        set sizes [dict get $block periphery]
-        return [list \
-            ".subckt wwl_hold WWL_IN WWL VDD VSS" \
-            [device MPI X WWL_IN VDD VDD [dict get $sizes wwl_in_p]] \
-            [device MNI X WWL_IN VSS VSS [dict get $sizes wwl_in_n]] \
-            [device MNO WWL X VSS VSS [dict get $sizes wwl_out_n]] \
-            ".ends wwl_hold"]
+        set lines [lsearch -all -inline -not -regexp [wwl_driver $block] {^[XM]MPO}]
+        return [string map {wwl_driver wwl_hold} $lines]
     }
 
     # An even chain of inverters from WEN to WR; D1 to D(n-1) between them
