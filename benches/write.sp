@@ -4,10 +4,14 @@
 * the write delay, and cell (15,15) at the far end of WWL15 is watched.
 * start 0: settled standby; 1: a read of the row ending one cycle before the
 * write; 2: a write of the opposite word ending one cycle before the write
+* Cases 0 to 5 write a uniform word, value 1 then 0, each from the three
+* starts. Cases 6 to 8 write the mixed word, 1 into the far cell and 0 into
+* the other 15 bits of the row, from the three starts: as the 15 bits flip,
+* their MN1 draw current from WWL15 and the far cell's write slows.
 .param edge=50p cycle=2n pulse={2 * cycle}
-.param value=1 start=1
-* cases first_case to last_case of the six, value 1 then 0, each from the three starts
-.param first_case=0 last_case=5
+.param value=1 start=1 mixed=0
+* cases first_case to last_case of the nine
+.param first_case=0 last_case=8
 * Each run takes 40 ps steps, which keep a write time within 18 ps of its
 * figure at 20 ps, and a run whose write time lies within 40 ps of the 2.0 ns
 * limit is run again at 20 ps, so no verdict rests on the coarser step.
@@ -17,6 +21,11 @@
 .param pre_write={start == 2 ? vdd : 0}
 .param pre_data={start == 0 ? 0 : (1 - value) * vdd}
 .param data={value * vdd}
+* bits 0 to 14 of row 15 take the far cell's value, or its opposite in the mixed word
+.param rest={mixed ? 1 - value : value}
+.param stored_rest={mixed ? 1 - stored : stored}
+.param pre_data_rest={start == 0 ? 0 : (1 - rest) * vdd}
+.param data_rest={rest * vdd}
 
 * access from ta to te, write from tw to tf, stored value checked at tc; a
 * write from standby has no access and starts at ta
@@ -27,8 +36,8 @@
 .param tc={tf + cycle}
 
 Xdut IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE RIN IDLE IDLE IDLE
-+ IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE WIN DIN DIN DIN DIN DIN DIN DIN DIN DIN
-+ DIN DIN DIN DIN DIN DIN DIN DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
++ IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE WIN DINR DINR DINR DINR DINR DINR DINR DINR DINR
++ DINR DINR DINR DINR DINR DINR DIN DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10
 + DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 WEN PCHN VCC VDD VSS lcsram16x16_cross
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
@@ -51,23 +60,28 @@ Vdin DIN DIN_WRITE PWL(0 0 {ta - cycle / 4} 0 {ta - cycle / 4 + edge} {pre_data}
 + {te + cycle / 4 + edge} 0)
 Vdin_write DIN_WRITE 0 PWL(0 0 {tw - cycle / 4} 0 {tw - cycle / 4 + edge} {data} {tf + cycle / 4} {data}
 + {tf + cycle / 4 + edge} 0)
+* DIN0 to DIN14
+Vdinr DINR DINR_WRITE PWL(0 0 {ta - cycle / 4} 0 {ta - cycle / 4 + edge} {pre_data_rest} {te + cycle / 4}
++ {pre_data_rest} {te + cycle / 4 + edge} 0)
+Vdinr_write DINR_WRITE 0 PWL(0 0 {tw - cycle / 4} 0 {tw - cycle / 4 + edge} {data_rest} {tf + cycle / 4}
++ {data_rest} {tf + cycle / 4 + edge} 0)
 
 * row 15 holds the opposite of what the access leaves, column 15 holds 1 elsewhere
-.ic v(xdut.xbit_r15_c0.n1)={stored * vcc} v(xdut.xbit_r15_c0.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c1.n1)={stored * vcc} v(xdut.xbit_r15_c1.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c2.n1)={stored * vcc} v(xdut.xbit_r15_c2.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c3.n1)={stored * vcc} v(xdut.xbit_r15_c3.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c4.n1)={stored * vcc} v(xdut.xbit_r15_c4.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c5.n1)={stored * vcc} v(xdut.xbit_r15_c5.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c6.n1)={stored * vcc} v(xdut.xbit_r15_c6.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c7.n1)={stored * vcc} v(xdut.xbit_r15_c7.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c8.n1)={stored * vcc} v(xdut.xbit_r15_c8.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c9.n1)={stored * vcc} v(xdut.xbit_r15_c9.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c10.n1)={stored * vcc} v(xdut.xbit_r15_c10.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c11.n1)={stored * vcc} v(xdut.xbit_r15_c11.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c12.n1)={stored * vcc} v(xdut.xbit_r15_c12.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c13.n1)={stored * vcc} v(xdut.xbit_r15_c13.n2)={(1 - stored) * vcc}
-+ v(xdut.xbit_r15_c14.n1)={stored * vcc} v(xdut.xbit_r15_c14.n2)={(1 - stored) * vcc}
+.ic v(xdut.xbit_r15_c0.n1)={stored_rest * vcc} v(xdut.xbit_r15_c0.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c1.n1)={stored_rest * vcc} v(xdut.xbit_r15_c1.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c2.n1)={stored_rest * vcc} v(xdut.xbit_r15_c2.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c3.n1)={stored_rest * vcc} v(xdut.xbit_r15_c3.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c4.n1)={stored_rest * vcc} v(xdut.xbit_r15_c4.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c5.n1)={stored_rest * vcc} v(xdut.xbit_r15_c5.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c6.n1)={stored_rest * vcc} v(xdut.xbit_r15_c6.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c7.n1)={stored_rest * vcc} v(xdut.xbit_r15_c7.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c8.n1)={stored_rest * vcc} v(xdut.xbit_r15_c8.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c9.n1)={stored_rest * vcc} v(xdut.xbit_r15_c9.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c10.n1)={stored_rest * vcc} v(xdut.xbit_r15_c10.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c11.n1)={stored_rest * vcc} v(xdut.xbit_r15_c11.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c12.n1)={stored_rest * vcc} v(xdut.xbit_r15_c12.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c13.n1)={stored_rest * vcc} v(xdut.xbit_r15_c13.n2)={(1 - stored_rest) * vcc}
++ v(xdut.xbit_r15_c14.n1)={stored_rest * vcc} v(xdut.xbit_r15_c14.n2)={(1 - stored_rest) * vcc}
 + v(xdut.xbit_r15_c15.n1)={stored * vcc} v(xdut.xbit_r15_c15.n2)={(1 - stored) * vcc}
 + v(xdut.xbit_r0_c15.n1)={vcc} v(xdut.xbit_r0_c15.n2)=0 v(xdut.xbit_r1_c15.n1)={vcc}
 + v(xdut.xbit_r1_c15.n2)=0 v(xdut.xbit_r2_c15.n1)={vcc} v(xdut.xbit_r2_c15.n2)=0
@@ -92,6 +106,7 @@ Vdin_write DIN_WRITE 0 PWL(0 0 {tw - cycle / 4} 0 {tw - cycle / 4 + edge} {data}
 .csparam at_band={refine_band}
 .csparam at_loaded_value={value}
 .csparam at_loaded_start={start}
+.csparam at_loaded_mixed={mixed}
 .csparam at_first={first_case}
 .csparam at_last={last_case}
 .csparam supply={vdd}
@@ -154,6 +169,8 @@ let measured_1 = 0
 let runs = 0
 let loaded_value = 0
 let loaded_start = 0
+let loaded_mixed = 0
+let mixed = 0
 
 * The access of a start-2 case is the start-0 write of the other value, the
 * same operating point and edges, so it is measured in the same transient
@@ -166,12 +183,15 @@ let case = first
 * the first case whose values it already has
 let loaded_value = at_loaded_value
 let loaded_start = at_loaded_start
+let loaded_mixed = at_loaded_mixed
 while case le last
-  let value = 1 - floor(case / 3)
+  let mixed = case ge 6
+  let value = 1 - floor(case / 3) + 2 * mixed
   let start = case - 3 * floor(case / 3)
-  let partner = (start eq 2) * (5 - case) + (start eq 0) * (5 - case)
-  let parts = 1 + (start eq 2) * (partner ge first) * (partner le last)
-  if (start eq 0) * (partner ge first) * (partner le last)
+  * the access of a mixed word's start-2 case is no case of its own
+  let partner = (1 - mixed) * ((start eq 2) * (5 - case) + (start eq 0) * (5 - case))
+  let parts = 1 + (1 - mixed) * (start eq 2) * (partner ge first) * (partner le last)
+  if (1 - mixed) * (start eq 0) * (partner ge first) * (partner le last)
     let parts = 0
   end
   let step = at_coarse
@@ -179,14 +199,16 @@ while case le last
   let again = parts gt 0
   while again
     * the measurement below takes value over for the case it measures
-    let value = 1 - floor(case / 3)
+    let value = 1 - floor(case / 3) + 2 * mixed
     if parts gt 0
-      if (value ne loaded_value) + (start ne loaded_start)
+      if (value ne loaded_value) + (start ne loaded_start) + (mixed ne loaded_mixed)
         alterparam value=$&value
         alterparam start=$&start
+        alterparam mixed=$&mixed
         reset
         let loaded_value = value
         let loaded_start = start
+        let loaded_mixed = mixed
       end
       let rail = supply
       let half = rail / 2
@@ -209,7 +231,7 @@ while case le last
         let tf = at_access_end
         let tc = at_write
       end
-      let value = 1 - floor(measured / 3)
+      let value = 1 - floor(measured / 3) + 2 * (measured ge 6)
 
       meas tran n1_at find v(xdut.xbit_r15_c15.n1) at=$&tw
       meas tran n2_at find v(xdut.xbit_r15_c15.n2) at=$&tw
@@ -231,6 +253,12 @@ while case le last
       * the arc starts at WWL, or at the strobe where WWL never rose
       let reference = (wwl_at lt tf) * wwl_at + (wwl_at ge tf) * input_at
 
+      * WWL while it feeds MN1 of the whole row, from the RWL edge to its fall
+      let from = rwl_at + 0.2n
+      let from = (from lt tf - 0.2n) * from + (from ge tf - 0.2n) * (tf - 0.2n)
+      meas tran wwl_low min v(xdut.wwl15) from=$&from to=$&tf
+      let low = wwl_low
+
       * N2 past its rail level; the probe is forced across the level at the
       * window end, so the crossing always exists
       if value eq 1
@@ -245,11 +273,6 @@ while case le last
         meas tran cross when probe=$&level rise=1 from=$&reference
         let opposite = n1_start gt n2_start
         let written = n1_end lt n2_end
-        * WWL while it feeds MN1 of the whole row, from the RWL edge to its fall
-        let from = rwl_at + 0.2n
-        let from = (from lt tf - 0.2n) * from + (from ge tf - 0.2n) * (tf - 0.2n)
-        meas tran wwl_low min v(xdut.wwl15) from=$&from to=$&tf
-        let low = wwl_low
       end
       let written = written * opposite
       let cross = (cross lt tc) * cross + (cross ge tc) * tc
@@ -335,6 +358,24 @@ while case le last
       echo "write0_after_write_ns = $&write_ns"
       echo "write0_after_write_from_input_ns = $&input_ns"
       echo "write0_after_write_wwl_v = $&low"
+    end
+    if measured eq 6
+      echo "write1_mixed_standby_ns = $&write_ns"
+      echo "write1_mixed_standby_from_input_ns = $&input_ns"
+      echo "write1_mixed_standby_n2_v = $&n2_start"
+      echo "write1_mixed_standby_wwl_v = $&low"
+    end
+    if measured eq 7
+      echo "write1_mixed_after_read_ns = $&write_ns"
+      echo "write1_mixed_after_read_from_input_ns = $&input_ns"
+      echo "write1_mixed_after_read_n2_v = $&n2_start"
+      echo "write1_mixed_after_read_wwl_v = $&low"
+    end
+    if measured eq 8
+      echo "write1_mixed_after_write_ns = $&write_ns"
+      echo "write1_mixed_after_write_from_input_ns = $&input_ns"
+      echo "write1_mixed_after_write_n2_v = $&n2_start"
+      echo "write1_mixed_after_write_wwl_v = $&low"
     end
     if single
       echo "write_ns = $&write_ns"

@@ -501,12 +501,24 @@ test write-block-just-over {N2 2.01 ns after WWL15 gives 2.01 ns} -body {
     dict get [block_write {td_n2 2.01n}] write_ns
 } -result 2.01
 
-# four transients hold the six writes; near the limit each is run again
+# four transients hold the six uniform writes and three the mixed ones;
+# near the limit each is run again
 test write-block-refined {writes far from the limit run once and within 40 ps of it twice, with the figures of the second run} -body {
     set far [block_write {td_n2 1.2n}]
     set near [block_write {td_n2 2.01n}]
-    list [dict get $far write_runs] [dict get $near write_runs] [dict get $near write_ns] [dict get $near write1_after_write_ns]
-} -result {4 8 2.01 2.01}
+    list [dict get $far write_runs] [dict get $near write_runs] [dict get $near write_ns] [dict get $near write1_after_write_ns] \
+        [dict get $near write1_mixed_after_read_ns]
+} -result {7 14 2.01 2.01 2.01}
+
+# The stand-in writes every bit alike, so the mixed word's three writes take
+# the stand-in's time, each from its own start, and are printed apart.
+test write-block-mixed {the mixed word's three writes are printed apart, with the slowest of each word} -body {
+    set result [block_write {td_n2 1.2n}]
+    lmap name {write1_mixed_standby_ns write1_mixed_after_read_ns write1_mixed_after_write_ns
+        write1_mixed_after_read_from_input_ns write1_mixed_after_read_n2_v write_uniform_ns write_mixed_ns} {
+        dict get $result $name
+    }
+} -result {1.2 1.2 1.2 1.275 0.3 1.2 1.2}
 
 test write-block-lost {a word not kept at the check gives the window end, two cycles of strobe and one of wait less td_wwl} -body {
     dict get [block_write {lost 1}] write_ns
@@ -526,7 +538,7 @@ test write-block-wwl-dip {a WWL15 held 0.15 V low while RWL15 is high is the far
     dict get [block_write {dip 0.15}] wwl_far_v
 } -result 0.93
 
-# write_mc includes write.sp and then picks the write of 1 after a read;
+# write_mc includes write.sp and then picks the mixed word after a write;
 # returns its figures with N2 td_n2 after WWL15
 proc write_mc {td_n2} {
     global root
@@ -554,9 +566,9 @@ proc write_mc {td_n2} {
     return $result
 }
 
-test write-mc-single {the mismatch deck runs the write of 1 after a read alone and prints it as write_ns} -body {
+test write-mc-single {the mismatch deck runs the mixed word after a write alone and prints it as write_ns} -body {
     write_mc 1.3n
-} -result {write1_after_read_ns 1.3 write1_after_read_from_input_ns 1.375 write1_after_read_n2_v 0.3 write_ns 1.3 write_from_input_ns 1.375 write_runs 1}
+} -result {write1_mixed_after_write_ns 1.3 write1_mixed_after_write_from_input_ns 1.375 write1_mixed_after_write_n2_v 0.3 write1_mixed_after_write_wwl_v 1.08 write_ns 1.3 write_from_input_ns 1.375 write_runs 1}
 
 # a write within 40 ps of 2.0 ns, on either side, is run a second time
 test write-mc-refined {writes 39 ps either side of the limit are run twice and 41 ps off it once} -body {

@@ -203,10 +203,10 @@ test rbl-hand {the RBL fall with the row awake agrees within a third with C time
 } -result agrees
 
 # The benches run on lcsram16x16_cross, whose idle rows' WWL drivers have no
-# pull-up. The write of 1 after a read at ss -40 C, the mismatch deck's case,
+# pull-up. The mismatch deck's case at ss -40 C, the mixed word after a write,
 # must take the same time within 1 ps on lcsram16x16_cross_full, where every
 # WWL driver is whole.
-test slice-as-full {the write of 1 after a read is the same on the bench slice and on the slice with every WWL driver whole} -body {
+test slice-as-full {the mismatch deck's write is the same on the bench slice and on the slice with every WWL driver whole} -body {
     set slice [dict get [sim write_mc ss --at temp=-40 --at vdd=1.08] write_ns]
     set folder [run_folder write_mc]
     set here [pwd]
@@ -237,6 +237,21 @@ test slice-as-full {the write of 1 after a read is the same on the bench slice a
     }
     expr {abs($full - $slice) <= 0.001 ? "same" : "full slice $full ns, bench slice $slice ns"}
 } -result same
+
+# The mixed word written one cycle after a write of the opposite word, the
+# write bench's case 8 as write_mc runs it, against benches/write_plain.sp,
+# which builds the same two writes with a source for each DIN pin, .ic lines
+# of its own and plain .meas lines, at ss -40 C 1.08 V. Both take 40 ps
+# steps, so they must agree to the picosecond.
+test write-mixed-plain {the mixed write after a write agrees within 1 ps with the same writes built a second way} -body {
+    set bench [dict get [sim write_mc ss --at temp=-40 --at vdd=1.08] write_ns]
+    set plain [sim write_plain ss --at temp=-40 --at vdd=1.08]
+    set second [dict get $plain plain_ns]
+    if {[dict get $plain plain_n1_end_v] <= [dict get $plain plain_n2_end_v]} {
+        return "the second construction did not write the far cell"
+    }
+    expr {abs($bench - $second) <= 0.001 ? "agrees" : "bench $bench ns, second construction $second ns"}
+} -result agrees
 
 # The write delay at tt 27 C against the stage count times the one-stage
 # delays: the first stage timed from a sharp WEN to D1, the last from D1

@@ -77,6 +77,8 @@ test script-no-log {a missing log fails} -body {
 source [file join $root benches write_block.tcl]
 set inputs "write1_standby_from_input_ns = 1.03\nwrite1_after_read_from_input_ns = 1.31\nwrite1_after_write_from_input_ns = 1.29\nwrite0_standby_from_input_ns = 0.75\nwrite0_after_read_from_input_ns = 0.77\nwrite0_after_write_from_input_ns = 0.76"
 set levels "write0_standby_wwl_v = 1.19\nwrite0_after_read_wwl_v = 1.17\nwrite0_after_write_wwl_v = 1.18"
+# the mixed word, each write faster than the slowest uniform one, 1.21 ns
+set mixed "write1_mixed_standby_ns = 1.01\nwrite1_mixed_after_read_ns = 1.15\nwrite1_mixed_after_write_ns = 1.2\nwrite1_mixed_standby_from_input_ns = 1.11\nwrite1_mixed_after_read_from_input_ns = 1.25\nwrite1_mixed_after_write_from_input_ns = 1.3"
 
 proc run_block {text} {
     set log [makeFile $text block.log]
@@ -85,26 +87,38 @@ proc run_block {text} {
     list $status $output
 }
 
-test block-lines {the slowest write from WWL and from the input, and the lowest WWL} -body {
-    run_block "$six\n$inputs\n$levels"
+test block-lines {the slowest write from WWL and from the input, each word apart, and the lowest WWL} -body {
+    run_block "$six\n$inputs\n$levels\n$mixed"
 } -result {0 {write_ns = 1.21
+write_uniform_ns = 1.21
+write_mixed_ns = 1.2
 write_from_input_ns = 1.31
 wwl_far_v = 1.17}}
 
 test block-least-later {the lower WWL listed last is the one printed} -body {
-    block_lines [log_figures "$six\n$inputs\nwrite0_standby_wwl_v = 1.19\nwrite0_after_read_wwl_v = 1.18\nwrite0_after_write_wwl_v = 1.15"]
-} -result {{write_ns = 1.21} {write_from_input_ns = 1.31} {wwl_far_v = 1.15}}
-
-test block-least-earlier {the lower WWL listed first is the one printed} -body {
-    lindex [block_lines [log_figures "$six\n$inputs\nwrite0_standby_wwl_v = 1.15\nwrite0_after_read_wwl_v = 1.18\nwrite0_after_write_wwl_v = 1.19"]] 2
+    lindex [block_lines [log_figures "$six\n$inputs\n$mixed\nwrite0_standby_wwl_v = 1.19\nwrite0_after_read_wwl_v = 1.18\nwrite0_after_write_wwl_v = 1.15"]] 4
 } -result {wwl_far_v = 1.15}
 
+test block-least-earlier {the lower WWL listed first is the one printed} -body {
+    lindex [block_lines [log_figures "$six\n$inputs\n$mixed\nwrite0_standby_wwl_v = 1.15\nwrite0_after_read_wwl_v = 1.18\nwrite0_after_write_wwl_v = 1.19"]] 4
+} -result {wwl_far_v = 1.15}
+
+# a mixed write 10 ps slower than the slowest uniform one sets both arcs
+test block-mixed-slowest {a mixed write slower than every uniform one is the row's figure} -body {
+    set slow [string map {"after_write_ns = 1.2\n" "after_write_ns = 1.22\n" "after_write_from_input_ns = 1.3" "after_write_from_input_ns = 1.32"} $mixed]
+    lrange [block_lines [log_figures "$six\n$inputs\n$levels\n$slow"]] 0 3
+} -result {{write_ns = 1.22} {write_uniform_ns = 1.21} {write_mixed_ns = 1.22} {write_from_input_ns = 1.32}}
+
+test block-no-mixed {a log without the mixed word fails} -body {
+    run_block "$six\n$inputs\n$levels"
+} -match glob -result {1 {write_block: no figure write1_mixed_standby_ns*}}
+
 test block-no-input-arc {a log without the arcs from the input fails} -body {
-    run_block "$six\n$levels"
+    run_block "$six\n$levels\n$mixed"
 } -match glob -result {1 {write_block: no figure write1_standby_from_input_ns*}}
 
 test block-garbled-level {a WWL level that is not a number fails} -body {
-    run_block "$six\n$inputs\nwrite0_standby_wwl_v = nan\nwrite0_after_read_wwl_v = 1.17\nwrite0_after_write_wwl_v = 1.18"
+    run_block "$six\n$inputs\n$mixed\nwrite0_standby_wwl_v = nan\nwrite0_after_read_wwl_v = 1.17\nwrite0_after_write_wwl_v = 1.18"
 } -match glob -result {1 {write_block: write0_standby_wwl_v = nan is not a number*}}
 
 cleanupTests
