@@ -12,10 +12,9 @@
 .param value=1 start=1 mixed=0
 * cases first_case to last_case of the nine
 .param first_case=0 last_case=8
-* Each run takes 40 ps steps, which keep a write time within 18 ps of its
-* figure at 20 ps, and a run whose write time lies within 40 ps of the 2.0 ns
-* limit is run again at 20 ps, so no verdict rests on the coarser step.
-.param coarse_step=40p refine_at=2 refine_band=0.04
+* Steps of at most 20 ps: 40 ps moved single writes by up to 18 ps
+* (doc/ci_budget.md, section "Step limits")
+.param step_limit=20p
 .param stored={start == 2 ? value : 1 - value}
 .param pre_read={start == 1 ? vdd : 0}
 .param pre_write={start == 2 ? vdd : 0}
@@ -101,9 +100,7 @@ Vdinr_write DINR_WRITE 0 PWL(0 0 {tw - cycle / 4} 0 {tw - cycle / 4 + edge} {dat
 .csparam at_write={tw}
 .csparam at_fall={tf}
 .csparam at_check={tc}
-.csparam at_coarse={coarse_step}
-.csparam at_refine={refine_at}
-.csparam at_band={refine_band}
+.csparam at_step={step_limit}
 .csparam at_loaded_value={value}
 .csparam at_loaded_start={start}
 .csparam at_loaded_mixed={mixed}
@@ -149,9 +146,6 @@ let first = 0
 let last = 0
 let single = 0
 let step = 0
-let pass = 0
-let again = 0
-let near = 0
 let ns_0 = 0
 let ns_1 = 0
 let input_0 = 0
@@ -194,120 +188,111 @@ while case le last
   if (1 - mixed) * (start eq 0) * (partner ge first) * (partner le last)
     let parts = 0
   end
-  let step = at_coarse
-  let pass = 0
-  let again = parts gt 0
-  while again
-    * the measurement below takes value over for the case it measures
-    let value = 1 - floor(case / 3) + 2 * mixed
-    if parts gt 0
-      if (value ne loaded_value) + (start ne loaded_start) + (mixed ne loaded_mixed)
-        alterparam value=$&value
-        alterparam start=$&start
-        alterparam mixed=$&mixed
-        reset
-        let loaded_value = value
-        let loaded_start = start
-        let loaded_mixed = mixed
-      end
-      let rail = supply
-      let half = rail / 2
-      let middle = (regulator + rail) / 2
-      let stop = at_check + 0.1n
-      tran 5p $&stop 0 $&step
+  let step = at_step
+  * the measurement below takes value over for the case it measures
+  let value = 1 - floor(case / 3) + 2 * mixed
+  if parts gt 0
+    if (value ne loaded_value) + (start ne loaded_start) + (mixed ne loaded_mixed)
+      alterparam value=$&value
+      alterparam start=$&start
+      alterparam mixed=$&mixed
+      reset
+      let loaded_value = value
+      let loaded_start = start
+      let loaded_mixed = mixed
     end
-
-    let near = 0
-    let part = 0
-    while part lt parts
-      if part eq 0
-        let measured = case
-        let tw = at_write
-        let tf = at_fall
-        let tc = at_check
-      else
-        let measured = partner
-        let tw = at_access
-        let tf = at_access_end
-        let tc = at_write
-      end
-      let value = 1 - floor(measured / 3) + 2 * (measured ge 6)
-
-      meas tran n1_at find v(xdut.xbit_r15_c15.n1) at=$&tw
-      meas tran n2_at find v(xdut.xbit_r15_c15.n2) at=$&tw
-      meas tran n1_end find v(xdut.xbit_r15_c15.n1) at=$&tc
-      meas tran n2_end find v(xdut.xbit_r15_c15.n2) at=$&tc
-      let n1_start = n1_at
-      let n2_start = n2_at
-      * each edge is forced across its level at the check, so that a dead
-      * driver gives a late edge and not a failed measure
-      meas tran input_at when v(win)=$&half rise=1 from=$&tw
-      let probe = v(xdut.wwl15) * (time lt tc) + rail * (time ge tc)
-      meas tran wwl_at when probe=$&half rise=1 from=$&tw
-      meas tran wen_at when v(wen)=$&half rise=1 from=$&tw
-      let probe = v(xdut.wr) * (time lt tc) + rail * (time ge tc)
-      meas tran wr_at when probe=$&half rise=1 from=$&tw
-      let probe = v(xdut.rwl15) * (time lt tc) + rail * (time ge tc)
-      meas tran rwl_at when probe=$&middle rise=1 from=$&tw
-
-      * the arc starts at WWL, or at the strobe where WWL never rose
-      let reference = (wwl_at lt tf) * wwl_at + (wwl_at ge tf) * input_at
-
-      * WWL while it feeds MN1 of the whole row, from the RWL edge to its fall
-      let from = rwl_at + 0.2n
-      let from = (from lt tf - 0.2n) * from + (from ge tf - 0.2n) * (tf - 0.2n)
-      meas tran wwl_low min v(xdut.wwl15) from=$&from to=$&tf
-      let low = wwl_low
-
-      * N2 past its rail level; the probe is forced across the level at the
-      * window end, so the crossing always exists
-      if value eq 1
-        let level = 0.1 * rail
-        let probe = v(xdut.xbit_r15_c15.n2) * (time lt tc)
-        meas tran cross when probe=$&level fall=1 from=$&reference
-        let opposite = n1_start lt n2_start
-        let written = n1_end gt n2_end
-      else
-        let level = 0.9 * rail
-        let probe = v(xdut.xbit_r15_c15.n2) * (time lt tf) + rail * (time ge tc)
-        meas tran cross when probe=$&level rise=1 from=$&reference
-        let opposite = n1_start gt n2_start
-        let written = n1_end lt n2_end
-      end
-      let written = written * opposite
-      let cross = (cross lt tc) * cross + (cross ge tc) * tc
-      let written = written * (wwl_at lt tf)
-      let write_ns = 1e9 * (written * (cross - reference) + (1 - written) * (tc - reference))
-      let input_ns = write_ns + 1e9 * (reference - input_at)
-      let lag = 1e9 * (rwl_at - wwl_at)
-      let strobe = 1e9 * (wr_at - wen_at)
-      let near = near + (abs(write_ns - at_refine) lt at_band)
-      if part eq 0
-        let measured_0 = measured
-        let ns_0 = write_ns
-        let input_0 = input_ns
-        let n2_0 = n2_start
-        let low_0 = low
-        let lag_0 = lag
-        let strobe_0 = strobe
-      else
-        let measured_1 = measured
-        let ns_1 = write_ns
-        let input_1 = input_ns
-        let n2_1 = n2_start
-        let low_1 = low
-        let lag_1 = lag
-        let strobe_1 = strobe
-      end
-      let part = part + 1
-    end
-    let runs = runs + (parts gt 0)
-    let again = (near gt 0) * (pass eq 0) * (step gt 20p)
-    let step = 20p
-    let pass = pass + 1
+    let rail = supply
+    let half = rail / 2
+    let middle = (regulator + rail) / 2
+    let stop = at_check + 0.1n
+    tran 5p $&stop 0 $&step
   end
 
-  * the figures of the last pass
+  let part = 0
+  while part lt parts
+    if part eq 0
+      let measured = case
+      let tw = at_write
+      let tf = at_fall
+      let tc = at_check
+    else
+      let measured = partner
+      let tw = at_access
+      let tf = at_access_end
+      let tc = at_write
+    end
+    let value = 1 - floor(measured / 3) + 2 * (measured ge 6)
+
+    meas tran n1_at find v(xdut.xbit_r15_c15.n1) at=$&tw
+    meas tran n2_at find v(xdut.xbit_r15_c15.n2) at=$&tw
+    meas tran n1_end find v(xdut.xbit_r15_c15.n1) at=$&tc
+    meas tran n2_end find v(xdut.xbit_r15_c15.n2) at=$&tc
+    let n1_start = n1_at
+    let n2_start = n2_at
+    * each edge is forced across its level at the check, so that a dead
+    * driver gives a late edge and not a failed measure
+    meas tran input_at when v(win)=$&half rise=1 from=$&tw
+    let probe = v(xdut.wwl15) * (time lt tc) + rail * (time ge tc)
+    meas tran wwl_at when probe=$&half rise=1 from=$&tw
+    meas tran wen_at when v(wen)=$&half rise=1 from=$&tw
+    let probe = v(xdut.wr) * (time lt tc) + rail * (time ge tc)
+    meas tran wr_at when probe=$&half rise=1 from=$&tw
+    let probe = v(xdut.rwl15) * (time lt tc) + rail * (time ge tc)
+    meas tran rwl_at when probe=$&middle rise=1 from=$&tw
+
+    * the arc starts at WWL, or at the strobe where WWL never rose
+    let reference = (wwl_at lt tf) * wwl_at + (wwl_at ge tf) * input_at
+
+    * WWL while it feeds MN1 of the whole row, from the RWL edge to its fall
+    let from = rwl_at + 0.2n
+    let from = (from lt tf - 0.2n) * from + (from ge tf - 0.2n) * (tf - 0.2n)
+    meas tran wwl_low min v(xdut.wwl15) from=$&from to=$&tf
+    let low = wwl_low
+
+    * N2 past its rail level; the probe is forced across the level at the
+    * window end, so the crossing always exists
+    if value eq 1
+      let level = 0.1 * rail
+      let probe = v(xdut.xbit_r15_c15.n2) * (time lt tc)
+      meas tran cross when probe=$&level fall=1 from=$&reference
+      let opposite = n1_start lt n2_start
+      let written = n1_end gt n2_end
+    else
+      let level = 0.9 * rail
+      let probe = v(xdut.xbit_r15_c15.n2) * (time lt tf) + rail * (time ge tc)
+      meas tran cross when probe=$&level rise=1 from=$&reference
+      let opposite = n1_start gt n2_start
+      let written = n1_end lt n2_end
+    end
+    let written = written * opposite
+    let cross = (cross lt tc) * cross + (cross ge tc) * tc
+    let written = written * (wwl_at lt tf)
+    let write_ns = 1e9 * (written * (cross - reference) + (1 - written) * (tc - reference))
+    let input_ns = write_ns + 1e9 * (reference - input_at)
+    let lag = 1e9 * (rwl_at - wwl_at)
+    let strobe = 1e9 * (wr_at - wen_at)
+    if part eq 0
+      let measured_0 = measured
+      let ns_0 = write_ns
+      let input_0 = input_ns
+      let n2_0 = n2_start
+      let low_0 = low
+      let lag_0 = lag
+      let strobe_0 = strobe
+    else
+      let measured_1 = measured
+      let ns_1 = write_ns
+      let input_1 = input_ns
+      let n2_1 = n2_start
+      let low_1 = low
+      let lag_1 = lag
+      let strobe_1 = strobe
+    end
+    let part = part + 1
+  end
+  let runs = runs + (parts gt 0)
+
+  * the figures of the run
   let part = 0
   while part lt parts
     if part eq 0

@@ -3,7 +3,7 @@
 * Row 15 of the cross slice holds 0x8000 (bit 15 is the far cell), is
 * written 0x7FFF from 1 to 5 ns and 0x8000 from 7 to 11 ns, each DIN pin from
 * its own source, and the far cell is timed from WWL15 at half swing to its
-* N2 under 10 % of VDD with plain .meas lines, at 40 ps steps as the write
+* N2 under 10 % of VDD with plain .meas lines, at 20 ps steps as the write
 * bench takes. The levels are those of 1.08 V.
 Xdut IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE RIN IDLE IDLE IDLE
 + IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE WIN DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6
@@ -58,7 +58,7 @@ Vd15 DIN15 0 PWL(0 0 6.5n 0 6.55n {vdd} 11.5n {vdd} 11.55n 0)
 .include slice_standby.sp
 .options klu
 .control
-tran 5p 13.1n 0 40p
+tran 5p 13.1n 0 20p
 meas tran wwl_at when v(xdut.wwl15)=0.54 rise=1 from=7n
 meas tran n2_at when v(xdut.xbit_r15_c15.n2)=0.108 fall=1 from=7n
 meas tran n1_end find v(xdut.xbit_r15_c15.n1) at=13n

@@ -404,12 +404,15 @@ was eased.
        a write, against 1.55 ns for a uniform word, and 3 of 40 samples passed
        2.0 ns. The write bench writes uniform words only.
      - high
-     - The write bench is to write the mixed word from each start, and the
-       mismatch row to run the slowest nominal case. Not built yet, because
-       the asymmetric latch of finding 27 changes the case, and the two are
-       judged together.
-     - ``write``, ``write_time_mc``; ``esktile:review:21`` in
-       ``signoff/pending``
+     - The write bench writes the mixed word from each start (cases 6 to
+       8), prints its figures apart and counts them in ``write_ns``. The
+       mixed word after a write of the opposite word is the slowest write
+       at ss and sf -40 C 1.08 V (1.674 and 0.928 ns nominal), so the
+       mismatch deck runs it. ``write-mixed-plain`` builds that write a
+       second way and agrees within 1 ps (doc/periphery.md, section "The
+       mixed word").
+     - ``write``, ``write_time_mc`` (listed as unmet in ``signoff/pending``),
+       ``write-mixed-plain``
    * - 22
      - WBL drivers on the write header's rail. When WEN rises the header
        charges 16 WBLs and WWL at once, VDDW sags to 0.83 V under a 32 um

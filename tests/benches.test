@@ -501,14 +501,10 @@ test write-block-just-over {N2 2.01 ns after WWL15 gives 2.01 ns} -body {
     dict get [block_write {td_n2 2.01n}] write_ns
 } -result 2.01
 
-# four transients hold the six uniform writes and three the mixed ones;
-# near the limit each is run again
-test write-block-refined {writes far from the limit run once and within 40 ps of it twice, with the figures of the second run} -body {
-    set far [block_write {td_n2 1.2n}]
-    set near [block_write {td_n2 2.01n}]
-    list [dict get $far write_runs] [dict get $near write_runs] [dict get $near write_ns] [dict get $near write1_after_write_ns] \
-        [dict get $near write1_mixed_after_read_ns]
-} -result {7 14 2.01 2.01 2.01}
+# four transients hold the six uniform writes and three the mixed ones
+test write-block-runs {the nine writes take seven transients, near the limit as far from it} -body {
+    list [dict get [block_write {td_n2 1.2n}] write_runs] [dict get [block_write {td_n2 2.01n}] write_runs]
+} -result {7 7}
 
 # The stand-in writes every bit alike, so the mixed word's three writes take
 # the stand-in's time, each from its own start, and are printed apart.
@@ -570,10 +566,6 @@ test write-mc-single {the mismatch deck runs the mixed word after a write alone 
     write_mc 1.3n
 } -result {write1_mixed_after_write_ns 1.3 write1_mixed_after_write_from_input_ns 1.375 write1_mixed_after_write_n2_v 0.3 write1_mixed_after_write_wwl_v 1.08 write_ns 1.3 write_from_input_ns 1.375 write_runs 1}
 
-# a write within 40 ps of 2.0 ns, on either side, is run a second time
-test write-mc-refined {writes 39 ps either side of the limit are run twice and 41 ps off it once} -body {
-    lmap td {1.959n 1.961n 2.039n 2.041n} {dict get [write_mc $td] write_runs}
-} -result {1 2 2 1}
 
 test write-block-no-cell {a deck with no cell prints no figure} -body {
     figures write ""

@@ -241,7 +241,7 @@ test slice-as-full {the mismatch deck's write is the same on the bench slice and
 # The mixed word written one cycle after a write of the opposite word, the
 # write bench's case 8 as write_mc runs it, against benches/write_plain.sp,
 # which builds the same two writes with a source for each DIN pin, .ic lines
-# of its own and plain .meas lines, at ss -40 C 1.08 V. Both take 40 ps
+# of its own and plain .meas lines, at ss -40 C 1.08 V. Both take 20 ps
 # steps, so they must agree to the picosecond.
 test write-mixed-plain {the mixed write after a write agrees within 1 ps with the same writes built a second way} -body {
     set bench [dict get [sim write_mc ss --at temp=-40 --at vdd=1.08] write_ns]

@@ -151,6 +151,209 @@ test mw-summary-garbled {a table line with too few fields fails} -setup {
     catch {exec python3 [file join $root studies mw_summary.py] [file join $root build study test_mw_summary] 2>@1}
 } -result 1
 
+# tools/compare_reports.py on a configuration of six rows, one of each kind,
+# and two reports written here. Each report is a list of row value where;
+# a row left out of the list is missing from that report, and a value of
+# "none" is a row with no figure.
+set compare_config {
+[[spec]]
+name = "t"
+figure = "b.t_ns"
+unit = "ns"
+[[spec]]
+name = "v"
+figure = "b.v_v"
+unit = "V"
+[[spec]]
+name = "m"
+figure = "b.m_mv"
+unit = "mV"
+[[spec]]
+name = "p"
+figure = "b.p_pw"
+unit = "pW"
+[[spec]]
+name = "r"
+figure = "b.leak_ratio"
+[[spec]]
+name = "c"
+figure = "b.errors"
+}
+
+proc fake_report {path rows} {
+    set figures {}
+    set items {}
+    foreach {name value where} $rows {
+        lappend items "{\"name\": \"$name\", \"status\": \"pass\", \"text\": \"$value (at most 9) at $where; 2 values\"}"
+        if {$value ne "none"} {
+            lappend figures "\"spec.$name\": {\"value\": $value, \"recorded\": false, \"scale\": null}"
+        }
+    }
+    set channel [open $path w]
+    puts $channel "{\"checks\": {\"spec\": {\"figures\": {[join $figures ,]}, \"items\": \[[join $items ,]\], \"notes\": \[\]}}}"
+    close $channel
+}
+
+# the default rows of both reports, each at tt
+set compare_rows {t 1.0 tt v 1.192 tt m 79.89 tt p 100 tt r 8.481 tt c 0 tt}
+
+# Runs the comparison with BEFORE and AFTER as row lists, or as a file's text
+# where one starts with "text:"; returns the exit code and the verdict of each
+# row named in SHOW, or the last line printed
+proc compare {before after {show {}}} {
+    global root compare_config
+    set work [file join [temporaryDirectory] compare]
+    file delete -force $work
+    file mkdir [file join $work signoff]
+    set channel [open [file join $work signoff c.toml] w]
+    puts $channel $compare_config
+    close $channel
+    foreach {side rows} [list before $before after $after] {
+        if {[string match text:* $rows]} {
+            set channel [open [file join $work $side.json] w]
+            puts $channel [string range $rows 5 end]
+            close $channel
+        } elseif {$rows ne "absent"} {
+            fake_report [file join $work $side.json] $rows
+        }
+    }
+    set code 0
+    if {[catch {exec python3 [file join $root tools compare_reports.py] [file join $work before.json] \
+            [file join $work after.json] --config [file join $work signoff c.toml] 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid status
+        set code [expr {$kind eq "CHILDSTATUS" ? $status : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    file delete -force $work
+    if {$show eq ""} {
+        return [list $code [lindex [split $output \n] end]]
+    }
+    set verdicts {}
+    foreach name $show {
+        regexp -line "^\\| `$name` \\|.*\\| (\[^|\]*) \\|$" $output -> verdict
+        lappend verdicts [string trim $verdict]
+    }
+    list $code $verdicts
+}
+
+proc with {rows name value} {
+    set index [expr {[lsearch -exact $rows $name] + 1}]
+    lreplace $rows $index $index $value
+}
+
+test compare-same {equal reports agree in every row} -body {
+    compare $compare_rows $compare_rows
+} -result {0 {compare_reports: 6 rows agree, 0 do not, 0 have no figure in either}}
+
+# 1 % of 1.0 ns is 10 ps, over the 5 ps floor
+test compare-time-percent {a time 9.9 ps slower agrees and 10.1 ps slower or faster does not} -body {
+    list [compare $compare_rows [with $compare_rows t 1.0099] t] [compare $compare_rows [with $compare_rows t 1.0101] t] \
+        [compare $compare_rows [with $compare_rows t 0.9899] t]
+} -result {{0 {{yes (time)}}} {1 {{no (time)}}} {1 {{no (time)}}}}
+
+# 1 % of 0.3 ns is 3 ps, under the 5 ps floor
+test compare-time-floor {a time of 0.3 ns 4.9 ps slower agrees and 5.1 ps slower or faster does not} -body {
+    set base [with $compare_rows t 0.3]
+    list [compare $base [with $base t 0.3049] t] [compare $base [with $base t 0.3051] t] [compare $base [with $base t 0.2949] t]
+} -result {{0 {{yes (time)}}} {1 {{no (time)}}} {1 {{no (time)}}}}
+
+test compare-volts {1.9 mV off agrees and 2.1 mV off, either way, does not, in V and in mV} -body {
+    list [compare $compare_rows [with $compare_rows v 1.1939] v] [compare $compare_rows [with $compare_rows v 1.1941] v] \
+        [compare $compare_rows [with $compare_rows v 1.1899] v] [compare $compare_rows [with $compare_rows m 81.78] m] \
+        [compare $compare_rows [with $compare_rows m 77.78] m]
+} -result {{0 {{yes (voltage)}}} {1 {{no (voltage)}}} {1 {{no (voltage)}}} {0 {{yes (voltage)}}} {1 {{no (voltage)}}}}
+
+test compare-power {0.99 % more power agrees and 1.01 % more or less does not} -body {
+    list [compare $compare_rows [with $compare_rows p 100.99] p] [compare $compare_rows [with $compare_rows p 101.01] p] \
+        [compare $compare_rows [with $compare_rows p 98.99] p]
+} -result {{0 {{yes (power)}}} {1 {{no (power)}}} {1 {{no (power)}}}}
+
+test compare-ratio {a ratio 0.99 % up agrees and 1.01 % down does not} -body {
+    list [compare $compare_rows [with $compare_rows r 8.565] r] [compare $compare_rows [with $compare_rows r 8.395] r]
+} -result {{0 {{yes (ratio)}}} {1 {{no (ratio)}}}}
+
+test compare-count {a count of 1 against 0 does not agree, in both orders} -body {
+    list [compare $compare_rows [with $compare_rows c 1] c] [compare [with $compare_rows c 1] $compare_rows c]
+} -result {{1 {{no (count)}}} {1 {{no (count)}}}}
+
+test compare-missing-before {a row missing from the earlier report fails} -body {
+    compare [lrange $compare_rows 0 end-3] $compare_rows c
+} -result {1 {{no: missing from the report before}}}
+
+test compare-missing-after {a row missing from the later report fails} -body {
+    compare $compare_rows [lrange $compare_rows 3 end] t
+} -result {1 {{no: missing from the report after}}}
+
+test compare-one-figure {a figure in one report and not in the other fails} -body {
+    compare $compare_rows [with $compare_rows p none] p
+} -result {1 {{no: a figure in one report only}}}
+
+test compare-no-figure {a row with no figure in either report is printed as such and fails nothing} -body {
+    set rows [with $compare_rows p none]
+    compare $rows $rows
+} -result {0 {compare_reports: 5 rows agree, 0 do not, 1 have no figure in either}}
+
+test compare-not-json {a report that is not JSON cannot be read} -body {
+    lindex [compare $compare_rows "text:checks = spec"] 0
+} -result 2
+
+test compare-no-spec {a report without a spec check cannot be read} -body {
+    compare $compare_rows "text:{\"checks\": {\"drc\": {}}}"
+} -match glob -result {2 {compare_reports: *after.json: no spec check with figures and items*}}
+
+test compare-garbled-value {a figure that is not a number cannot be read} -body {
+    compare "text:{\"checks\": {\"spec\": {\"figures\": {\"spec.t\": {\"value\": \"1.0 ns\"}}, \"items\": \[\]}}}" $compare_rows
+} -match glob -result {2 {compare_reports: *before.json: spec.t = '1.0 ns' is not a number}}
+
+test compare-no-file {a missing report cannot be read} -body {
+    lindex [compare $compare_rows absent] 0
+} -result 2
+
+test compare-where {the place of each worst figure is printed from the row's text} -body {
+    set code [catch {exec python3 -c "import sys; sys.path.insert(0, '[file join $root tools]'); import compare_reports as c; print(c.where('2.12 ns (at most 2) at ss temp=-40 sample 30; 80 values'))"} output]
+    list $code $output
+} -result {0 {ss temp=-40 sample 30}}
+
+# tools/run_times.py on run folders whose deck and log times are set here
+proc run_times {runs} {
+    global root
+    set spec [file join [temporaryDirectory] run_times spec]
+    file delete -force [file join [temporaryDirectory] run_times]
+    foreach {run deck log} $runs {
+        file mkdir [file join $spec $run]
+        foreach {name time} [list run.sp $deck run.log $log] {
+            if {$time ne "none"} {
+                close [open [file join $spec $run $name] w]
+                file mtime [file join $spec $run $name] $time
+            }
+        }
+    }
+    set code [catch {exec python3 [file join $root tools run_times.py] $spec 2>@1} output]
+    regsub {\n?child process exited abnormally$} $output {} output
+    file delete -force [file join [temporaryDirectory] run_times]
+    list $code $output
+}
+
+test run-times {each bench's runs add up, the longest bench first} -body {
+    run_times {a/tt 1000 1010 a/ss 1000 1030 b/tt 1000 1050}
+} -result {0 {| Bench | Runs | Total (s) | Per run (s) |
+|---|---|---|---|
+| `b` | 1 | 50 | 50.0 |
+| `a` | 2 | 40 | 20.0 |
+| all | 3 | 90 | |}}
+
+test run-times-no-log {a run without its log fails} -body {
+    run_times {a/tt 1000 1010 a/ss 1000 none}
+} -result {1 {run_times: a/ss: no run.sp or no run.log}}
+
+test run-times-log-first {a log older than its deck fails} -body {
+    run_times {a/tt 1000 990}
+} -result {1 {run_times: a/tt: run.log is older than run.sp}}
+
+test run-times-no-folder {a spec folder that does not exist fails} -body {
+    lindex [run_times {}] 0
+} -result 1
+
 file delete -force [file join $root build study test_mw_summary]
 file delete -force [file join $root build signoff lcsram.sim.fake]
 file delete -force [file join $root build study test_bad_key] [file join $root build study test_bad_role]

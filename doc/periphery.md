@@ -86,7 +86,7 @@ No bench holds a word line or a bit line with a source any more. The tile is 85.
 
 ### Idle rows
 
-No bench raises the WWL of rows 0 to 14, so the 16 output pull-up fingers of their WWL drivers never conduct, yet with them they were 240 of the slice's 942 devices and a quarter of every time step. The tile therefore places `wwl_hold` in rows 0 to 14. It is the WWL driver drawn by the same generator without its output PMOS (`with_pull_up 0`), in the same footprint and with the same ports, first stage and two pull-down fingers, so every line keeps its wiring and the idle WWL is held at 0 by the same device. Row 15 keeps the whole driver, so the written row is driven as in the block. The extracted slice holds 702 devices. `lcsram16x16_cross_full` is the same tile with every WWL driver whole. It passes the same checks and is kept only to compare with: `slice-as-full` in `tests/cell_benches.test` runs the mismatch deck's case, the write of "1" one cycle after a read at ss -40 C, on both and requires the same time within 1 ps. The six writes of the write bench at ss -40 C 1.08 V come out within 0.16 ps of the full slice's figures before this change (`signoff sim` of the write bench at commit 0b43a4c, against the write bench of `signoff run` at commit 42aa92e), so neither the idle pull-ups nor the shared transients of the section "Write" move them.
+No bench raises the WWL of rows 0 to 14, so the 16 output pull-up fingers of their WWL drivers never conduct, yet with them they were 240 of the slice's 942 devices and a quarter of every time step. The tile therefore places `wwl_hold` in rows 0 to 14. It is the WWL driver drawn by the same generator without its output PMOS (`with_pull_up 0`), in the same footprint and with the same ports, first stage and two pull-down fingers, so every line keeps its wiring and the idle WWL is held at 0 by the same device. Row 15 keeps the whole driver, so the written row is driven as in the block. The extracted slice holds 702 devices. `lcsram16x16_cross_full` is the same tile with every WWL driver whole. It passes the same checks and is kept only to compare with: `slice-as-full` in `tests/cell_benches.test` runs the mismatch deck's case at ss -40 C on both (the write of "1" one cycle after a read until commit c76cab5, the mixed word after a write since) and requires the same time within 1 ps. The six writes of the write bench at ss -40 C 1.08 V come out within 0.16 ps of the full slice's figures before this change (`signoff sim` of the write bench at commit 0b43a4c, against the write bench of `signoff run` at commit 42aa92e), so neither the idle pull-ups nor the shared transients of the section "Write" move them.
 
 ## Wake
 
@@ -133,7 +133,7 @@ The wake bench's own `rbl_ns` is longer (0.43 ns at tt), because the read device
 
 A write raises WWL_IN of the row and WEN together for two sequencer cycles. The WWL driver raises WWL, which turns on MW in every cell of the row and moves MN1's source to VDD, and the WBL drivers drive every WBL to its DIN. WEN also starts the write delay, and when WR arrives the RWL driver of the one row whose WWL is high raises RWL to VDD, which finishes the flip at full supply. When WWL_IN and WEN fall, RWL returns to VCC after the RWL driver's delay and every WBL returns to VCC through its clamp.
 
-`benches/write.sp` runs on the extracted cross slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. The write of the opposite word that precedes a write from the third start is itself the write from standby of that word, from the same operating point with the same edges, so the bench times both in one transient (the write of "1" from standby in the run of the write of "0" after a write, and the other way round) and checks the first one cycle after it, as the second begins. The six writes take four transients. Each takes steps of at most 40 ps, and a write that comes within 20 ps of the 2.0 ns limit is run again at 20 ps (`write_runs` counts the transients), so no verdict rests on the coarser step. The step study in `doc/ci_budget.md` gives the error of the 40 ps step. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the six writes as `write_ns` and on the arc from the WWL driver input as `write_from_input_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
+`benches/write.sp` runs on the extracted cross slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. The write of the opposite word that precedes a write from the third start is itself the write from standby of that word, from the same operating point with the same edges, so the bench times both in one transient (the write of "1" from standby in the run of the write of "0" after a write, and the other way round) and checks the first one cycle after it, as the second begins. The six writes take four transients. The bench also writes the mixed word, "1" into the far cell and "0" into the other 15 bits of the row, from the same three starts, in three transients of their own (section "The mixed word" below). Each transient takes steps of at most 20 ps (`write_runs` counts the transients). The step study in `doc/ci_budget.md` found that 40 ps moves single writes by up to 18 ps, more than the tolerance that CI's changes were held to, so the write benches keep 20 ps. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the nine writes as `write_ns`, the figure of the row `write_time`, and on the arc from the WWL driver input as `write_from_input_ns`, with the slowest uniform and mixed writes apart as `write_uniform_ns` and `write_mixed_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
 
 `signoff run signoff/lcsram.toml` at commit aacd2eb gives these figures at 1.08 V.
 
@@ -152,13 +152,35 @@ A write raises WWL_IN of the row and WEN together for two sequencer cycles. The 
 
 The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2.0 ns, where the write of "1" one cycle after a write and after a read are the slowest. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps is weighed in the section "Standby power" below and is not drawn yet.
 
+### The mixed word
+
+A uniform word writes every cell of the row alike. The mixed word writes "1" into the far cell (15,15) and "0" into the other 15 bits of row 15, whose DIN pins the bench drives from a source of their own, and the bench writes it from the same three starts as the uniform words: over 0x7FFF from standby, one cycle after a read of 0x7FFF, and one cycle after a write of 0x7FFF over 0x8000 (cases 6 to 8 of `benches/write.sp`). The opposite word's write before the third is no case of its own, so each mixed case takes a transient. Each prints its write time, its arc from the input, N2 at the write start and the lowest WWL at the far cell from 0.2 ns after the RWL edge to the fall of WWL (`write1_mixed_standby_ns` and so on), and `write_ns`, the figure of `write_time`, is the slowest of all nine. The clean-clone CI run at commit c76cab5 gave at 1.08 V (1.32 V where noted):
+
+| Corner | Temperature (C) | From standby (ns) | After a read (ns) | After a write (ns) | Slowest uniform write (ns) | `write_ns` | WWL at the far cell, mixed word after a write (V) |
+|---|---|---|---|---|---|---|---|
+| ss | -40 | 1.205 | 1.607 | 1.674 | 1.549 | 1.674 | 1.000 |
+| ss | 125 | 0.754 | 0.805 | 0.813 | 1.028 | 1.028 | 0.999 |
+| sf | -40 | 0.806 | 0.912 | 0.928 | 0.830 | 0.928 | 1.013 |
+| sf | 125 | 0.583 | 0.597 | 0.599 | 0.735 | 0.735 | 1.013 |
+| tt | -40 | 0.774 | 0.850 | 0.857 | 0.820 | 0.857 | 0.995 |
+| tt | 125 | 0.400 | 0.419 | 0.422 | 0.777 | 0.777 | 0.996 |
+| fs | -40 | 0.626 | 0.714 | 0.716 | 0.884 | 0.884 | 0.975 |
+| fs | 125 | 0.334 | 0.353 | 0.355 | 0.831 | 0.831 | 0.979 |
+| ff | -40 | 0.429 | 0.467 | 0.468 | 0.602 | 0.602 | 0.996 |
+| ff | 125 | 0.258 | 0.261 | 0.261 | 0.589 | 0.589 | 1.001 |
+| ff, 1.32 V | -40 | 0.172 | 0.191 | 0.191 | 0.395 | 0.395 | 1.200 |
+
+The mixed word is the slowest write at -40 C at ss, sf and tt, and at ss -40 C it takes 1.674 ns after a write and 1.607 ns after a read against 1.549 ns for the slowest uniform write, as finding 21 of `doc/design_review.rst` found (1.68 and 1.61 against 1.55 ns). The row `write_time` is met at every point. WWL at the far cell with RWL high is no lower in the mixed word than in the uniform word of "0" (1.000 against 0.994 V at ss -40 C), so the sag in that window is not what slows it. We have not traced which part of the flip the mixed word lengthens.
+
+The mixed word after a write is the slowest of the nine writes at both nominal points of `write_time_mc`, ss and sf -40 C, so `benches/write_mc.sp` runs it alone since commit c76cab5. `write-mixed-plain` in `tests/cell_benches.test` checks the bench's construction of that case against `benches/write_plain.sp`, which builds the same two writes a second way, with a source for each DIN pin, its own .ic lines and plain .meas lines. At ss -40 C 1.08 V both give 1.67379 ns (`signoff sim` of `write_mc` and `write_plain` at commit c76cab5), and the test requires them to agree within 1 ps.
+
 ### Write delay against its stages
 
 `benches/delay_stage.sp` runs the write delay of the extracted slice three times at one corner. It times the chain from a sharp WEN edge to WR, then the first stage alone from WEN to D1, and then the last stage alone, with D1 forced through 1 mohm by the same sharp fall, from D1 to WR. Every stage but the last drives one stage like itself, and the last drives WR into all 16 RWL drivers, so the estimate is the stage count less one times the first stage's delay, plus the last stage's. `write-delay-hand` in `tests/cell_benches.test` requires the chain to agree with that within a third at tt 27 C. At tt 27 C 1.2 V the chain takes 0.276 ns, the first stage 0.020 ns and the last 0.247 ns, so the estimate is 0.267 ns, 3 % under the chain (`signoff sim signoff/lcsram.toml delay_stage --corner tt --at temp=27` at commit 5a44a2f). Nearly all of the delay is the second stage charging WR, and the count of stages moves it little, as the study below found.
 
 ### Over mismatch
 
-The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs only the write of "1" one cycle after a read, the slowest write in the corner runs, at ss and sf -40 C over 40 samples each. At commit aacd2eb, on the slice with every WWL driver whole, the 40 sf samples all wrote within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples missed it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). Since commit 0b43a4c the row runs on the slice whose idle rows have no WWL pull-up, where the same seeds draw other samples (`doc/ci_budget.md`, section "The mismatch samples on the bench slice"). In the clean-clone CI run at commit 7c31fc6 the sf samples take 0.714 to 1.013 ns (mean 0.815 ns, sigma 0.074 ns) and the ss samples 1.129 to 2.084 ns (mean 1.469 ns, sigma 0.225 ns), and sample 11 at ss misses 2.0 ns. The write of "1" after a read ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the read left (0.48 V at ss -40 C), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with these figures.
+The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs one write alone at ss and sf -40 C over 40 samples each. Until commit c76cab5 that write was the write of "1" one cycle after a read, the slowest uniform write. At commit aacd2eb, on the slice with every WWL driver whole, the 40 sf samples all wrote within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples missed it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). From commit 0b43a4c the row ran on the slice whose idle rows have no WWL pull-up, where the same seeds draw other samples (`doc/ci_budget.md`, section "The mismatch samples on the bench slice"); in the clean-clone CI run at commit 7c31fc6 the ss samples took 1.129 to 2.084 ns (mean 1.469 ns, sigma 0.225 ns) and sample 11 missed 2.0 ns. Since commit c76cab5 the row runs the mixed word after a write, the slowest write at both points (section "The mixed word"). In the clean-clone CI run at that commit the sf samples take 0.858 to 1.030 ns (mean 0.921 ns, sigma 0.042 ns) and the ss samples 1.380 to 2.344 ns (mean 1.655 ns, sigma 0.203 ns), and samples 11 (2.344 ns) and 35 (2.167 ns) at ss miss 2.0 ns. The write of "1" ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the access left (0.55 V at ss -40 C after the write of the opposite word), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with these figures.
 
 ### Write path study
 
