@@ -9,7 +9,7 @@ Xdut IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDL
 + IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN
 + IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN IDLE_IN
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14
-+ DOUT15 IDLE_IN PCHN VCC VDD VSS lcsram16x16_cross
++ DOUT15 IDLE_IN PCHN VCC VDD VSS lcsram16x16_cross_full
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
 * VCC regulator with its rail resistance

@@ -28,6 +28,10 @@ test lobe-sensitivity-garbled {sizes that ngspice cannot read give no lobes and 
     lindex [tool studies/lobe_sensitivity.sh "0.60/0.13 0.15/0.13 0.60/0.13 0.15/0.13 half/0.50"] 0
 } -result 1
 
+test lever-cpu-usage {the lever study without its corner stops with its usage} -body {
+    lindex [tool studies/lever_cpu.sh test_lever ss -40] 0
+} -result 1
+
 test bench-times-unknown {a bench with no runs fails} -body {
     lindex [tool tools/bench_times.sh no_such_bench] 0
 } -result 1
