@@ -26,7 +26,7 @@ Xdut WAKE WAKE WAKE WAKE WAKE WAKE WAKE WAKE WAKE WAKE WAKE WAKE WAKE WAKE WAKE 
 + IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE IDLE WIN
 + DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN DIN
 + DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
-+ WEN PCHN VCC VDD VSS lcsram16x16_cross_full
++ WEN PCHN VCC VDD VSS lcsram16x16_cross
 Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
 * VCC regulator with its rail resistance

@@ -358,6 +358,79 @@ test run-times-no-folder {a spec folder that does not exist fails} -body {
     lindex [run_times {}] 0
 } -result 1
 
+# tools/compare_runs.py on two spec folders written here: RUNS is a list of
+# side (before or after), run folder and the text of its run.log
+proc compare_runs {runs} {
+    global root
+    set work [file join [temporaryDirectory] compare_runs]
+    file delete -force $work
+    file mkdir [file join $work before] [file join $work after]
+    foreach {side run text} $runs {
+        file mkdir [file join $work $side $run]
+        if {$text ne "none"} {
+            set channel [open [file join $work $side $run run.log] w]
+            puts $channel $text
+            close $channel
+        }
+    }
+    set code 0
+    if {[catch {exec python3 [file join $root tools compare_runs.py] [file join $work before] [file join $work after] 2>@1} \
+            output options]} {
+        lassign [dict get $options -errorcode] kind pid status
+        set code [expr {$kind eq "CHILDSTATUS" ? $status : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    file delete -force $work
+    list $code [split $output \n]
+}
+
+# one run of bench b at tt on each side, the figure NAME at BEFORE and AFTER
+proc one_figure {name before after} {
+    lindex [compare_runs [list before b/tt "$name = $before" after b/tt "$name = $after"]] 0
+}
+
+test compare-runs-time {a time 9.9 ps off 1 ns is inside and 10.1 ps off, either way, is not} -body {
+    list [one_figure a_ns 1.0 1.0099] [one_figure a_ns 1.0 1.0101] [one_figure a_ns 1.0 0.9899] \
+        [one_figure a_ns 0.3 0.3049] [one_figure a_ns 0.3 0.2949]
+} -result {0 1 1 0 1}
+
+test compare-runs-volts {1.9 mV off is inside and 2.1 mV off is not, in V and in mV} -body {
+    list [one_figure a_v 1.0 1.0019] [one_figure a_v 1.0 0.9979] [one_figure a_mv 80 81.9] [one_figure a_mv 80 82.1]
+} -result {0 1 0 1}
+
+test compare-runs-power {0.99 % more power or energy is inside and 1.01 % less is not} -body {
+    list [one_figure a_pw 100 100.99] [one_figure a_pw 100 98.99] [one_figure a_fj 300 302.9] [one_figure a_fj 300 296.9] \
+        [one_figure a_ratio 8.0 8.079] [one_figure a_ratio 8.0 7.919]
+} -result {0 1 0 1 0 1}
+
+test compare-runs-count {one more error is outside, in both orders} -body {
+    list [one_figure errors 0 1] [one_figure errors 1 0] [one_figure lost1_reads16 0 0]
+} -result {1 1 0}
+
+test compare-runs-no-kind {a figure of no stated kind is not compared} -body {
+    compare_runs {before b/tt "n1_at = 1e-9" after b/tt "n1_at = 2e-9"}
+} -result {0 {{compare_runs: 0 figures compared, 0 outside, 0 on one side only, 1 of no stated kind}}}
+
+test compare-runs-largest-later {the larger change, in the later run folder, is the one printed} -body {
+    lindex [compare_runs {before b/ss "a_ns = 1.0" before b/tt "a_ns = 1.0" after b/ss "a_ns = 1.1" after b/tt "a_ns = 1.2"}] 1 0
+} -result {b a_ns (time): 2 runs outside, largest b/tt: 1 -> 1.2, +0.2 (+20.00 %)}
+
+test compare-runs-largest-earlier {the larger change, in the earlier run folder, is the one printed} -body {
+    lindex [compare_runs {before b/ss "a_ns = 1.0" before b/tt "a_ns = 1.0" after b/ss "a_ns = 1.2" after b/tt "a_ns = 1.1"}] 1 0
+} -result {b a_ns (time): 2 runs outside, largest b/ss: 1 -> 1.2, +0.2 (+20.00 %)}
+
+test compare-runs-one-side {a run and a figure found on one side only fail} -body {
+    compare_runs {before b/tt "a_ns = 1.0" after b/tt "a_ns = 1.0\nb_ns = 2" after b/ss "a_ns = 1"}
+} -result {1 {{b (run): only in the later run, 1 runs} {b b_ns: only in the later run, 1 runs} {compare_runs: 1 figures compared, 0 outside, 2 on one side only, 0 of no stated kind}}}
+
+test compare-runs-no-log {a run folder without its log cannot be read} -body {
+    lindex [compare_runs {before b/tt none after b/tt "a_ns = 1"}] 0
+} -result 2
+
+test compare-runs-no-folder {a spec folder with no run cannot be read} -body {
+    lindex [compare_runs {}] 0
+} -result 2
+
 file delete -force [file join $root build study test_mw_summary]
 file delete -force [file join $root build signoff lcsram.sim.fake]
 file delete -force [file join $root build study test_bad_key] [file join $root build study test_bad_role]
