@@ -3,9 +3,10 @@
 
 BEFORE and AFTER are spec folders of signoff runs (build/signoff/NAME/spec).
 Each run folder found in both is read: its "name = value" lines in run.log and
-post.log. A figure is compared where its name tells its kind: _ns a time
-(within 1 % or 5 ps, whichever is looser), _v or _mv a voltage (2 mV), _pw,
-_nw, _uw, _fj or _pj a power or energy (1 %), _ratio a ratio (1 %), and
+post.log. A figure is compared where its name tells its kind, with the tolerance of
+compare_reports.py: _ns a time (within 1 % or 5 ps, whichever is looser), _v
+or _mv a voltage (2 mV), _pw, _nw, _uw, _fj or _pj a power or energy (1 %),
+_ratio a ratio (1 %), and
 errors, flips and lost a count (equal). Other names, such as the raw
 measures in seconds and the counts of transients a search took, are counted
 as not compared. Prints one line for each bench and figure with runs outside
@@ -19,6 +20,8 @@ import pathlib
 import re
 import sys
 
+from compare_reports import within
+
 LINE = re.compile(r"^(\w+) = (\S+)$", re.M)
 COUNT = re.compile(r"(^|_)(errors|error|flips|lost)(_|$)")
 
@@ -28,32 +31,22 @@ class Garbled(Exception):
 
 
 def kind(name):
+    """(kind, unit) of a figure from its name, in compare_reports' terms, or None."""
     if name.endswith("_ns"):
-        return "time"
+        return "time", "ns"
     if name.endswith("_mv"):
-        return "mV"
+        return "voltage", "mV"
     if name.endswith("_v"):
-        return "V"
-    if re.search(r"_(pw|nw|uw|fj|pj)$", name):
-        return "power"
+        return "voltage", "V"
+    if re.search(r"_(pw|nw|uw)$", name):
+        return "power", ""
+    if re.search(r"_(fj|pj)$", name):
+        return "energy", ""
     if name.endswith("_ratio"):
-        return "ratio"
+        return "ratio", ""
     if COUNT.search(name):
-        return "count"
+        return "count", ""
     return None
-
-
-def within(kind_, before, after):
-    difference = abs(after - before)
-    if kind_ == "time":
-        return difference <= max(0.01 * abs(before), 0.005) + 1e-12
-    if kind_ == "V":
-        return difference <= 0.002 + 1e-12
-    if kind_ == "mV":
-        return difference <= 2.0 + 1e-9
-    if kind_ in ("power", "ratio"):
-        return difference <= 0.01 * abs(before) + 1e-15
-    return after == before
 
 
 def run_figures(folder):
@@ -111,8 +104,8 @@ def main(argv):
                     one_side.setdefault((bench, name, "later" if name in new else "earlier"), []).append(key)
                     continue
                 compared += 1
-                if not within(kind_, old[name], new[name]):
-                    outside.setdefault((bench, name, kind_), []).append((new[name] - old[name], old[name], new[name], key))
+                if not within(kind_[0], kind_[1], old[name], new[name]):
+                    outside.setdefault((bench, name, kind_[0]), []).append((new[name] - old[name], old[name], new[name], key))
     except (Garbled, OSError) as error:
         print(f"compare_runs: {error}", file=sys.stderr)
         return 2
