@@ -407,7 +407,7 @@ was eased.
      - The write bench writes the mixed word from each start (cases 6 to
        8), prints its figures apart and counts them in ``write_ns``. The
        mixed word after a write of the opposite word is the slowest write
-       at ss and sf -40 C 1.08 V (1.674 and 0.928 ns nominal), so the
+       at ss and sf -40 C 1.08 V (1.684 and 0.930 ns nominal), so the
        mismatch deck runs it. ``write-mixed-plain`` builds that write a
        second way and agrees within 1 ps (doc/periphery.md, section "The
        mixed word").
@@ -445,13 +445,16 @@ was eased.
        left out of it.
      - medium
      - The present CI comes down first, with every corner point, sample and
-       fault kept. The slice's operating point starts from the lines'
-       standby levels, the drv bench bisects at the same 5 mV resolution,
-       the write bench runs on a slice whose idle rows' WWL drivers have no
-       pull-up, the holds of the standby and isolation benches and the wake
-       take larger steps within a stated tolerance, and the own work runs
-       beside the sign-off (doc/ci_budget.md).
-     - ``doc/ci_budget.md``, three clean-clone runs
+       fault kept. The drv bench bisects at the same 5 mV resolution, the
+       write benches run on a slice whose idle rows' WWL drivers have no
+       pull-up and share transients, the holds of the standby and isolation
+       benches and the wake take larger steps within the stated tolerance,
+       the faults run the longest first and the own work runs beside the
+       sign-off. Three clean-clone runs side by side at commit 66b8f6f took
+       1282, 1275 and 1272 s on two cores each, against 23 minutes, and every row's worst
+       figure is within the tolerance of the run at 42aa92e but for the two
+       that the mixed word of finding 21 changed (doc/ci_budget.md).
+     - ``doc/ci_budget.md``, three clean-clone runs, ``tools/compare_reports.py``
    * - 26
      - The wake over mismatch on the extracted slice: 1.47 to 1.99 ns,
        sigma 0.13 ns, so the mean plus three sigma is 2.08 ns, while the row

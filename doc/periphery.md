@@ -63,7 +63,7 @@ The folded NMOS of both drivers are forced by the height. The room under the lea
 
 ## lcsram16x16_cross
 
-`lcsram16x16_cross` is the trimmed block that the block benches run on. The tiler draws the 16x16 array with its three tap strips as in `lcsram_array16x16`, with `lcsram_bit` in row 15 and in column 15 and `lcsram_bit_wire` everywhere else, so every word line and bit line carries its full wiring while only 31 cells hold devices. The 16 WWL drivers and, right of them, the 16 RWL drivers stand left of the first strip. The precharge, sense and WBL driver cells stand under every column, in that order from the array down. The write delay sits in the corner under the driver columns, 0.50 um left of the first strip, with its VSS rail on the sense row's. Under each strip the periphery rails, PCHN, WEN and the WBL drivers' VCC rail are painted through the 1.20 um gap, and the strip's VSS, VDD and VCC straps run down to the bottom rail, joined to the periphery rails by Via1 and to the VCC rail by Via2. One guard ring surrounds the whole tile. The cross is row 15 and column 15, the far ends of WWL and RWL from their drivers and of RBL from its sense.
+`lcsram16x16_cross` and `lcsram16x16_cross_full` are the trimmed blocks that the block benches run on (section "Idle rows" below). The tiler draws the 16x16 array with its three tap strips as in `lcsram_array16x16`, with `lcsram_bit` in row 15 and in column 15 and `lcsram_bit_wire` everywhere else, so every word line and bit line carries its full wiring while only 31 cells hold devices. The 16 WWL drivers and, right of them, the 16 RWL drivers stand left of the first strip. The precharge, sense and WBL driver cells stand under every column, in that order from the array down. The write delay sits in the corner under the driver columns, 0.50 um left of the first strip, with its VSS rail on the sense row's. Under each strip the periphery rails, PCHN, WEN and the WBL drivers' VCC rail are painted through the 1.20 um gap, and the strip's VSS, VDD and VCC straps run down to the bottom rail, joined to the periphery rails by Via1 and to the VCC rail by Via2. One guard ring surrounds the whole tile. The cross is row 15 and column 15, the far ends of WWL and RWL from their drivers and of RBL from its sense.
 
 The tile paints the lines between the cells. RWL_IN runs on Metal3 over the WWL driver into the RWL driver, and WWL runs from the WWL driver over the RWL driver, which takes its second input from it, into the array. WEN comes in at the left on the WBL drivers' WEN track, runs under all 16 of them, and climbs on Metal3 at the left end of the write delay to its input track. WR leaves the write delay on Metal2, jogs over the corner and climbs into the column of RWL drivers, where each driver carries it on to the next. WBL runs from its driver up through the sense and precharge cells into the array.
 
@@ -86,7 +86,11 @@ No bench holds a word line or a bit line with a source any more. The tile is 85.
 
 ### Idle rows
 
-No bench raises the WWL of rows 0 to 14, so the 16 output pull-up fingers of their WWL drivers never conduct, yet with them they were 240 of the slice's 942 devices and a quarter of every time step. The tile therefore places `wwl_hold` in rows 0 to 14. It is the WWL driver drawn by the same generator without its output PMOS (`with_pull_up 0`), in the same footprint and with the same ports, first stage and two pull-down fingers, so every line keeps its wiring and the idle WWL is held at 0 by the same device. Row 15 keeps the whole driver, so the written row is driven as in the block. The extracted slice holds 702 devices. `lcsram16x16_cross_full` is the same tile with every WWL driver whole. It passes the same checks and is kept only to compare with: `slice-as-full` in `tests/cell_benches.test` runs the mismatch deck's case at ss -40 C on both (the write of "1" one cycle after a read until commit c76cab5, the mixed word after a write since) and requires the same time within 1 ps. The six writes of the write bench at ss -40 C 1.08 V come out within 0.16 ps of the full slice's figures before this change (`signoff sim` of the write bench at commit 0b43a4c, against the write bench of `signoff run` at commit 42aa92e), so neither the idle pull-ups nor the shared transients of the section "Write" move them.
+No bench raises the WWL of rows 0 to 14, so the 16 output pull-up fingers of their WWL drivers never conduct, yet with them they were 240 of the slice's 942 devices and a quarter of every time step. `lcsram16x16_cross` therefore places `wwl_hold` in rows 0 to 14. It is the WWL driver drawn by the same generator without its output PMOS (`with_pull_up 0`), in the same footprint and with the same ports, first stage and two pull-down fingers, so every line keeps its wiring and the idle WWL is held at 0 by the same device. Row 15 keeps the whole driver, so the written row is driven as in the block. The extracted slice holds 702 devices. `lcsram16x16_cross_full` is the same tile with every WWL driver whole, 942 devices.
+
+The write, standby and isolation benches run on `lcsram16x16_cross`. The idle pull-ups load none of the lines that these benches move or watch: the nine writes at ss -40 C 1.08 V come out within 0.1 ps on both slices (`studies/lever_cpu.sh` at commit b21de2c), and the standby and isolation runs at ss and tt -40 C gave the same errors, hold margins within 0.01 mV and levels within 0.03 mV (one-off reruns of the decks of the clean-clone runs at commits bad02d7 and dee2d15, where those two benches ran on one slice and then on the other). `slice-as-full` in `tests/cell_benches.test` runs the mismatch deck's case at ss -40 C on both (the write of "1" one cycle after a read until commit c76cab5, the mixed word after a write since) and requires the same time within 1 ps. `doc/ci_budget.md` gives the CPU that each slice takes.
+
+The wake runs on `lcsram16x16_cross_full`, because the off pull-ups leak from VDD within its window and its energy counts that leakage. With the idle pull-ups left out, `row_energy_fj` at ff 125 C 1.08 V fell from 317.30 fJ (`signoff run` at commit 42aa92e) to 300.62 fJ (clean-clone CI run at commit bad02d7), 5.3 %, while on the whole slice it is 317.17 fJ (`signoff sim` at commit dee2d15). From commit 0b43a4c to bad02d7 the wake ran on the slice without the idle pull-ups; the comparison of every figure in `doc/ci_budget.md` found the energy, and since commit dee2d15 it runs on the whole slice again.
 
 ## Wake
 
@@ -109,7 +113,7 @@ The deck uses ngspice's KLU solver. The extracted slice couples about 600 nodes 
 | ff | -40 | 0.705 | 0.542 | 216.8 | 0.606 |
 | ff | 125 | 0.566 | 0.405 | 317.3 | 0.643 |
 
-The row `wake_to_read` is met, with 1.685 ns at ss -40 C against 2.0 ns. The read path alone gave 1.639 ns there (commit f8748b0). The 0.05 ns more comes with the larger load on X, from the 2.00 um output NMOS and the drains of the AOI21, which we did not run apart. The stretch row `row_energy` is 273.8 fJ at tt 1.2 V 27 C, and 210 to 398 fJ over the corners at their own supplies. Most of the delay is the RBL discharge, 83 % of it at ss -40 C, as the plan expected.
+The row `wake_to_read` is met, with 1.685 ns at ss -40 C against 2.0 ns. The wake has taken 20 ps steps instead of 10 ps since commit 7c31fc6; against `signoff run` at commit 42aa92e every wake figure of the clean-clone runs at commit 66b8f6f is within 5 ps or 1 % (1.683 ns at ss -40 C, `doc/ci_budget.md`). The read path alone gave 1.639 ns there (commit f8748b0). The 0.05 ns more comes with the larger load on X, from the 2.00 um output NMOS and the drains of the AOI21, which we did not run apart. The stretch row `row_energy` is 273.8 fJ at tt 1.2 V 27 C, and 210 to 398 fJ over the corners at their own supplies. Most of the delay is the RBL discharge, 83 % of it at ss -40 C, as the plan expected.
 
 ### RBL against a hand figure
 
@@ -150,29 +154,29 @@ A write raises WWL_IN of the row and WEN together for two sequencer cycles. The 
 | ff | -40 | 0.605 | 0.742 | 0.267 | 0.433 | 0.990 |
 | ff | 125 | 0.590 | 0.726 | 0.269 | 0.381 | 0.996 |
 
-The row `write_time` is met at every corner, with 1.550 ns at ss -40 C against 2.0 ns, where the write of "1" one cycle after a write and after a read are the slowest. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps is weighed in the section "Standby power" below and is not drawn yet.
+The six uniform writes take at most 1.550 ns at ss -40 C, where the write of "1" one cycle after a write and after a read are the slowest; with the mixed word of the section below, `write_ns` and the row `write_time` come to 1.684 ns there against 2.0 ns, met at every corner. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps is weighed in the section "Standby power" below and is not drawn yet.
 
 ### The mixed word
 
-A uniform word writes every cell of the row alike. The mixed word writes "1" into the far cell (15,15) and "0" into the other 15 bits of row 15, whose DIN pins the bench drives from a source of their own, and the bench writes it from the same three starts as the uniform words: over 0x7FFF from standby, one cycle after a read of 0x7FFF, and one cycle after a write of 0x7FFF over 0x8000 (cases 6 to 8 of `benches/write.sp`). The opposite word's write before the third is no case of its own, so each mixed case takes a transient. Each prints its write time, its arc from the input, N2 at the write start and the lowest WWL at the far cell from 0.2 ns after the RWL edge to the fall of WWL (`write1_mixed_standby_ns` and so on), and `write_ns`, the figure of `write_time`, is the slowest of all nine. The clean-clone CI run at commit c76cab5 gave at 1.08 V (1.32 V where noted):
+A uniform word writes every cell of the row alike. The mixed word writes "1" into the far cell (15,15) and "0" into the other 15 bits of row 15, whose DIN pins the bench drives from a source of their own, and the bench writes it from the same three starts as the uniform words: over 0x7FFF from standby, one cycle after a read of 0x7FFF, and one cycle after a write of 0x7FFF over 0x8000 (cases 6 to 8 of `benches/write.sp`). The opposite word's write before the third is no case of its own, so each mixed case takes a transient. Each prints its write time, its arc from the input, N2 at the write start and the lowest WWL at the far cell from 0.2 ns after the RWL edge to the fall of WWL (`write1_mixed_standby_ns` and so on), and `write_ns`, the figure of `write_time`, is the slowest of all nine. The clean-clone CI run at commit bad02d7, at 20 ps steps, gave at 1.08 V (1.32 V where noted):
 
 | Corner | Temperature (C) | From standby (ns) | After a read (ns) | After a write (ns) | Slowest uniform write (ns) | `write_ns` | WWL at the far cell, mixed word after a write (V) |
 |---|---|---|---|---|---|---|---|
-| ss | -40 | 1.205 | 1.607 | 1.674 | 1.549 | 1.674 | 1.000 |
-| ss | 125 | 0.754 | 0.805 | 0.813 | 1.028 | 1.028 | 0.999 |
-| sf | -40 | 0.806 | 0.912 | 0.928 | 0.830 | 0.928 | 1.013 |
-| sf | 125 | 0.583 | 0.597 | 0.599 | 0.735 | 0.735 | 1.013 |
-| tt | -40 | 0.774 | 0.850 | 0.857 | 0.820 | 0.857 | 0.995 |
-| tt | 125 | 0.400 | 0.419 | 0.422 | 0.777 | 0.777 | 0.996 |
-| fs | -40 | 0.626 | 0.714 | 0.716 | 0.884 | 0.884 | 0.975 |
-| fs | 125 | 0.334 | 0.353 | 0.355 | 0.831 | 0.831 | 0.979 |
-| ff | -40 | 0.429 | 0.467 | 0.468 | 0.602 | 0.602 | 0.996 |
-| ff | 125 | 0.258 | 0.261 | 0.261 | 0.589 | 0.589 | 1.001 |
-| ff, 1.32 V | -40 | 0.172 | 0.191 | 0.191 | 0.395 | 0.395 | 1.200 |
+| ss | -40 | 1.206 | 1.612 | 1.684 | 1.550 | 1.684 | 1.000 |
+| ss | 125 | 0.754 | 0.805 | 0.812 | 1.030 | 1.030 | 0.999 |
+| sf | -40 | 0.805 | 0.917 | 0.930 | 0.831 | 0.930 | 1.013 |
+| sf | 125 | 0.585 | 0.600 | 0.602 | 0.734 | 0.734 | 1.013 |
+| tt | -40 | 0.775 | 0.852 | 0.859 | 0.822 | 0.859 | 0.995 |
+| tt | 125 | 0.399 | 0.416 | 0.419 | 0.777 | 0.777 | 0.997 |
+| fs | -40 | 0.624 | 0.712 | 0.713 | 0.895 | 0.895 | 0.975 |
+| fs | 125 | 0.331 | 0.350 | 0.353 | 0.831 | 0.831 | 0.979 |
+| ff | -40 | 0.431 | 0.466 | 0.467 | 0.605 | 0.605 | 0.996 |
+| ff | 125 | 0.255 | 0.258 | 0.259 | 0.590 | 0.590 | 1.001 |
+| ff, 1.32 V | -40 | 0.172 | 0.189 | 0.189 | 0.395 | 0.395 | 1.201 |
 
-The mixed word is the slowest write at -40 C at ss, sf and tt, and at ss -40 C it takes 1.674 ns after a write and 1.607 ns after a read against 1.549 ns for the slowest uniform write, as finding 21 of `doc/design_review.rst` found (1.68 and 1.61 against 1.55 ns). The row `write_time` is met at every point. WWL at the far cell with RWL high is no lower in the mixed word than in the uniform word of "0" (1.000 against 0.994 V at ss -40 C), so the sag in that window is not what slows it. We have not traced which part of the flip the mixed word lengthens.
+The mixed word is the slowest write at -40 C at ss, sf and tt, and at ss -40 C it takes 1.684 ns after a write and 1.612 ns after a read against 1.550 ns for the slowest uniform write, as finding 21 of `doc/design_review.rst` found (1.68 and 1.61 against 1.55 ns). The row `write_time` is met at every point. WWL at the far cell with RWL high is no lower in the mixed word than in the uniform word of "0" (1.000 against 0.994 V at ss -40 C), so the sag in that window is not what slows it. We have not traced which part of the flip the mixed word lengthens.
 
-The mixed word after a write is the slowest of the nine writes at both nominal points of `write_time_mc`, ss and sf -40 C, so `benches/write_mc.sp` runs it alone since commit c76cab5. `write-mixed-plain` in `tests/cell_benches.test` checks the bench's construction of that case against `benches/write_plain.sp`, which builds the same two writes a second way, with a source for each DIN pin, its own .ic lines and plain .meas lines. At ss -40 C 1.08 V both give 1.67379 ns (`signoff sim` of `write_mc` and `write_plain` at commit c76cab5), and the test requires them to agree within 1 ps.
+The mixed word after a write is the slowest of the nine writes at both nominal points of `write_time_mc`, ss and sf -40 C, so `benches/write_mc.sp` runs it alone since commit c76cab5. `write-mixed-plain` in `tests/cell_benches.test` checks the bench's construction of that case against `benches/write_plain.sp`, which builds the same two writes a second way, with a source for each DIN pin, its own .ic lines and plain .meas lines. At ss -40 C 1.08 V both gave 1.67379 ns at 40 ps steps (`signoff sim` of `write_mc` and `write_plain` at commit c76cab5), and the test passed at 20 ps in the clean-clone CI runs at commit bad02d7, and the test requires them to agree within 1 ps.
 
 ### Write delay against its stages
 
@@ -180,7 +184,7 @@ The mixed word after a write is the slowest of the nine writes at both nominal p
 
 ### Over mismatch
 
-The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs one write alone at ss and sf -40 C over 40 samples each. Until commit c76cab5 that write was the write of "1" one cycle after a read, the slowest uniform write. At commit aacd2eb, on the slice with every WWL driver whole, the 40 sf samples all wrote within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples missed it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). From commit 0b43a4c the row ran on the slice whose idle rows have no WWL pull-up, where the same seeds draw other samples (`doc/ci_budget.md`, section "The mismatch samples on the bench slice"); in the clean-clone CI run at commit 7c31fc6 the ss samples took 1.129 to 2.084 ns (mean 1.469 ns, sigma 0.225 ns) and sample 11 missed 2.0 ns. Since commit c76cab5 the row runs the mixed word after a write, the slowest write at both points (section "The mixed word"). In the clean-clone CI run at that commit the sf samples take 0.858 to 1.030 ns (mean 0.921 ns, sigma 0.042 ns) and the ss samples 1.380 to 2.344 ns (mean 1.655 ns, sigma 0.203 ns), and samples 11 (2.344 ns) and 35 (2.167 ns) at ss miss 2.0 ns. The write of "1" ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the access left (0.55 V at ss -40 C after the write of the opposite word), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with these figures.
+The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs one write alone at ss and sf -40 C over 40 samples each. Until commit c76cab5 that write was the write of "1" one cycle after a read, the slowest uniform write. At commit aacd2eb, on the slice with every WWL driver whole, the 40 sf samples all wrote within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples missed it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). From commit 0b43a4c the row ran on the slice whose idle rows have no WWL pull-up, where the same seeds draw other samples (`doc/ci_budget.md`, section "The mismatch samples on the bench slice"); in the clean-clone CI run at commit 7c31fc6 the ss samples took 1.129 to 2.084 ns (mean 1.469 ns, sigma 0.225 ns) and sample 11 missed 2.0 ns. Since commit c76cab5 the row runs the mixed word after a write, the slowest write at both points (section "The mixed word"). In the clean-clone CI runs at commit bad02d7, at 20 ps steps, the sf samples take 0.863 to 1.035 ns (mean 0.924 ns, sigma 0.043 ns) and the ss samples 1.390 to 2.350 ns (mean 1.666 ns, sigma 0.202 ns), and samples 11 (2.350 ns) and 35 (2.174 ns) at ss miss 2.0 ns. The write of "1" ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the access left (0.55 V at ss -40 C after the write of the opposite word), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with these figures.
 
 ### Write path study
 

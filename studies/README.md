@@ -16,7 +16,8 @@ This folder holds the one-off studies of the bit cell, which neither the build n
 | `wake_study.sh` | How do the read device's width and the RWL output stage trade the wake at ss -40 C against the cells' standby power? | 7c804b1 | `doc/periphery.md`, section "Wake study" |
 | `write_path_study.sh` | Which WWL output width, write delay stage count and RWL output NMOS write fastest through the real drivers, and what does the WWL driver cost in standby? | c0d230b | `doc/periphery.md`, section "Write path study" |
 | `mw_write_study.sh` | Does a wider MW save the write of "1" after a read over mismatch at ss -40 C, and what does it do to the standby ratio? | 08a0a3c | `doc/periphery.md`, section "Write path study" |
-| `step_study.sh` | Which step limits of the slice benches keep every figure within the stated tolerance of a finer step, and what does each save? | 9e747bd | `doc/ci_budget.md`, section "Step limits" |
+| `step_study.sh` | Which step limits of the slice benches keep every figure within the stated tolerance of a finer step, and what does each save? Also the drv bisection and the slice's standby nodesets, each against its absence | 9e747bd (ss, ff and fs), c76cab5 (tt), b21de2c (drv at ss, nodesets) | `doc/ci_budget.md`, sections "The levers, each on its own" and "Step limits" |
+| `lever_cpu.sh` | What CPU does each lever of the write bench save on its own, the slice without idle pull-ups and the shared transients, and do the writes keep their figures? | b21de2c | `doc/ci_budget.md`, section "The levers, each on its own" |
 | `slice_draws.sh` | Do the write_mc samples on the slice without idle WWL pull-ups come from the same distribution as on the slice with every driver whole? | 15da9f1 | `doc/ci_budget.md`, section "The mismatch samples on the bench slice" |
 
-The size, variant, recovery, MW, wake, write path, step and draws studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant and MW studies read their runs with the copy's `tools/run_table.py`.
+The size, variant, recovery, MW, wake, write path, step, lever and draws studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant and MW studies read their runs with the copy's `tools/run_table.py`.
