@@ -1,6 +1,6 @@
 # CI budget
 
-CI must finish within 60 minutes on a two-core machine. The benches still to come (the whole block's DRC, LVS and extraction, three pattern runs of the extracted block, its standby point, the wake's own mismatch row, Liberty at three corners and the CAM) need about 37 minutes in a slow run (section "Still to come"), so the present CI is held to at most 23 minutes, taken as the slowest of three clean-clone runs on two pinned cores:
+CI must finish within 60 minutes on a two-core machine. The benches still to come (the whole block's DRC, LVS and extraction, three pattern runs of the extracted block, its standby point, the wake's own mismatch row, Liberty at three corners and the CAM) were put at about 37 minutes in a slow run by the plan, and at 34 minutes here with the wake's mismatch row taken from its measured runs (section "Still to come"), and the present CI is held to the plan's 23 minutes at most, taken as the slowest of three clean-clone runs on two pinned cores:
 
 ```
 d=$(mktemp -d) && git clone -q . $d && cd $d && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'
