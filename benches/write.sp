@@ -146,20 +146,6 @@ let first = 0
 let last = 0
 let single = 0
 let step = 0
-let ns_0 = 0
-let ns_1 = 0
-let input_0 = 0
-let input_1 = 0
-let n2_0 = 0
-let n2_1 = 0
-let low_0 = 0
-let low_1 = 0
-let lag_0 = 0
-let lag_1 = 0
-let strobe_0 = 0
-let strobe_1 = 0
-let measured_0 = 0
-let measured_1 = 0
 let runs = 0
 let loaded_value = 0
 let loaded_start = 0
@@ -271,47 +257,6 @@ while case le last
     let input_ns = write_ns + 1e9 * (reference - input_at)
     let lag = 1e9 * (rwl_at - wwl_at)
     let strobe = 1e9 * (wr_at - wen_at)
-    if part eq 0
-      let measured_0 = measured
-      let ns_0 = write_ns
-      let input_0 = input_ns
-      let n2_0 = n2_start
-      let low_0 = low
-      let lag_0 = lag
-      let strobe_0 = strobe
-    else
-      let measured_1 = measured
-      let ns_1 = write_ns
-      let input_1 = input_ns
-      let n2_1 = n2_start
-      let low_1 = low
-      let lag_1 = lag
-      let strobe_1 = strobe
-    end
-    let part = part + 1
-  end
-  let runs = runs + (parts gt 0)
-
-  * the figures of the run
-  let part = 0
-  while part lt parts
-    if part eq 0
-      let measured = measured_0
-      let write_ns = ns_0
-      let input_ns = input_0
-      let n2_start = n2_0
-      let low = low_0
-      let lag = lag_0
-      let strobe = strobe_0
-    else
-      let measured = measured_1
-      let write_ns = ns_1
-      let input_ns = input_1
-      let n2_start = n2_1
-      let low = low_1
-      let lag = lag_1
-      let strobe = strobe_1
-    end
     if measured eq 0
       echo "write1_standby_ns = $&write_ns"
       echo "write1_standby_from_input_ns = $&input_ns"
@@ -368,6 +313,7 @@ while case le last
     end
     let part = part + 1
   end
+  let runs = runs + (parts gt 0)
   let case = case + 1
 end
 echo "write_runs = $&runs"
