@@ -450,8 +450,8 @@ was eased.
        pull-up and share transients, the holds of the standby and isolation
        benches and the wake take larger steps within the stated tolerance,
        the faults run the longest first and the own work runs beside the
-       sign-off. Three clean-clone runs side by side at commit 66b8f6f took
-       1282, 1275 and 1272 s on two cores each, against 23 minutes, and every row's worst
+       sign-off. Three clean-clone runs side by side at commit eb89bb4 took
+       1226, 1225 and 1222 s on two cores each, against 23 minutes, and every row's worst
        figure is within the tolerance of the run at 42aa92e but for the two
        that the mixed word of finding 21 changed (doc/ci_budget.md).
      - ``doc/ci_budget.md``, three clean-clone runs, ``tools/compare_reports.py``

@@ -25,22 +25,23 @@ All runs were made on this machine, a virtual machine with 8 cores whose host lo
 | bad02d7 (writes back at 20 ps), side by side | 1110 s, 1114 s, 1103 s | 2074 s, 2077 s, 2061 s | exit 0 in each, 467 passed, 2 listed misses |
 | dee2d15 (wake, standby and isolation on the whole slice), side by side | 1300 s, 1305 s, 1316 s | 2436 s, 2436 s, 2461 s | exit 0 in each, 467 passed, 2 listed misses |
 | f34c7a7 (standby and isolation back on the bench slice), side by side | 1276 s, 1281 s, 1287 s | 2358 s, 2369 s, 2386 s | exit 0 in each, 478 passed, 2 listed misses |
-| 66b8f6f (the final code; later commits change only doc/, README.md, studies/README.md and the reasons in signoff/pending), side by side | 1282 s, 1275 s, 1272 s | 2386 s, 2374 s, 2365 s | exit 0 in each, 478 passed, 2 listed misses |
+| 66b8f6f, side by side | 1282 s, 1275 s, 1272 s | 2386 s, 2374 s, 2365 s | exit 0 in each, 478 passed, 2 listed misses |
+| eb89bb4 (the final code: the write bench prints each write as it measures it, the same output; later commits change only doc/ and the reasons in signoff/pending), side by side | 1226 s, 1225 s, 1222 s | 2281 s, 2281 s, 2277 s | exit 0 in each, 478 passed, 2 listed misses |
 
-The slowest of the three runs at 66b8f6f took 1282 s (21 min 22 s), within the 23 minutes. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`).
+The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`).
 
-The three runs at 66b8f6f, each check of `signoff run signoff/lcsram.toml` as it printed its time (the checks overlap), and the whole run:
+The three runs at eb89bb4, each check of `signoff run signoff/lcsram.toml` as it printed its time (the checks overlap), and the whole run:
 
 | Check | Run on cores 0-1 | Run on cores 2-3 | Run on cores 4-5 |
 |---|---|---|---|
-| build (`make all`) | 8 s | 8 s | 8 s |
-| `drc` | 32 s | 35 s | 33 s |
-| `lvs` | 22 s | 23 s | 32 s |
-| `pex` | 22 s | 23 s | 32 s |
-| `spec` | 1106 s | 1101 s | 1096 s |
-| `faults` | 166 s | 165 s | 168 s |
-| tests and sign-off (`make test`) | 1274 s | 1267 s | 1264 s |
-| the whole `.ci/run` | 1282 s | 1275 s | 1272 s |
+| build (`make all`) | 10 s | 10 s | 10 s |
+| `drc` | 31 s | 40 s | 38 s |
+| `lvs` | 36 s | 32 s | 26 s |
+| `pex` | 36 s | 32 s | 26 s |
+| `spec` | 1069 s | 1067 s | 1061 s |
+| `faults` | 146 s | 147 s | 149 s |
+| tests and sign-off (`make test`) | 1216 s | 1215 s | 1212 s |
+| the whole `.ci/run` | 1226 s | 1225 s | 1222 s |
 
 ## Where the time goes
 
@@ -241,6 +242,6 @@ The items still to come, each at the slow rate, 1.23 times a fast run, as the ru
 | The CAM's sign-off | the plan | 5 | 6.2 |
 | All | | 27.6 | 34.0 |
 
-With the slowest present run, 21.4 minutes, CI would take about 55.4 minutes in a slow run once these come, against 60.
+With the slowest present run, 20.4 minutes, CI would take about 54.4 minutes in a slow run once these come, against 60.
 
 Each issue that adds a bench records the CPU of its runs here and holds the whole run to 60 minutes.
