@@ -5,10 +5,11 @@ dict create \
     rails {vdd 1.2 vcc 0.3} \
     mn1_source WWL \
     devices {
-        pull_up   {model sg13_lv_pmos w 1.50 l 0.13}
-        pull_down {model sg13_lv_nmos w 0.30 l 0.13}
-        write     {model sg13_lv_nmos w 0.70 l 0.30}
-        read      {model sg13_lv_nmos w 0.60 l 0.13}
+        pull_up      {model sg13_lv_pmos w 1.50 l 0.13}
+        pull_down_n1 {model sg13_lv_nmos w 0.30 l 0.13}
+        pull_down_n2 {model sg13_lv_nmos w 0.30 l 0.13}
+        write        {model sg13_lv_nmos w 0.70 l 0.30}
+        read         {model sg13_lv_nmos w 0.60 l 0.13}
     } \
     periphery {
         rwl_in_p  {model sg13_lv_pmos w 1.00 l 0.13}

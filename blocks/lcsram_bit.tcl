@@ -3,13 +3,13 @@
 namespace eval esktile {}
 
 proc esktile::lcsram_bit_defaults {} {
-    return {wn 0.15 ln 0.13 wp 0.30 lp 0.13 ww 0.50 lw 0.50 wr 0.60 lr 0.13 mn1_source VSS ties 1 devices 1}
+    return {wn1 0.15 ln1 0.13 wn2 0.15 ln2 0.13 wp 0.30 lp 0.13 ww 0.50 lw 0.50 wr 0.60 lr 0.13 mn1_source VSS ties 1 devices 1}
 }
 
 # Sizes from a checked block dict
 proc esktile::lcsram_bit_params {block} {
     set parameters [lcsram_bit_defaults]
-    foreach {role w l} {pull_down wn ln pull_up wp lp write ww lw read wr lr} {
+    foreach {role w l} {pull_down_n1 wn1 ln1 pull_down_n2 wn2 ln2 pull_up wp lp write ww lw read wr lr} {
         dict set parameters $w [dict get $block devices $role w]
         dict set parameters $l [dict get $block devices $role l]
     }
@@ -29,16 +29,25 @@ proc esktile::lcsram_bit_check {parameters} {
     }
 
     # The latch pair shares two straight gate columns.
-    if {abs($ln - $lp) > 1e-9} {
-        error "lcsram_bit: pull_down l = $ln and pull_up l = $lp differ, and the cell draws both on one gate column"
+    foreach {name length} [list pull_down_n1 $ln1 pull_down_n2 $ln2] {
+        if {abs($length - $lp) > 1e-9} {
+            error "lcsram_bit: $name.l = $length and pull_up.l = $lp differ, and the cell draws both on one gate column"
+        }
     }
     foreach {name value} [list pull_up.w $wp write.w $ww read.w $wr] {
         if {$value < 0.30 - 1e-9} {
             error "lcsram_bit: $name = $value is under 0.30 um, the narrowest this cell draws with a contact inside the device"
         }
     }
-    if {$wn > 0.30 + 1e-9} {
-        error "lcsram_bit: pull_down.w = $wn is over 0.30 um, the height of the latch contacts"
+    # MW continues MN1's diffusion from the N1 contact, whose gap to MN1's
+    # gate leaves no room for a step down.
+    if {$wn1 > $ww + 1e-9} {
+        error "lcsram_bit: pull_down_n1.w = $wn1 is over write.w = $ww, and MW continues MN1's diffusion"
+    }
+    # With MN1's source on VSS the two pull-downs share a strip, which can step
+    # only between two widths that each hold a whole contact.
+    if {$mn1_source eq "VSS" && abs($wn1 - $wn2) > 1e-9 && min($wn1, $wn2) < 0.30 - 1e-9} {
+        error "lcsram_bit: pull_down_n1.w = $wn1 and pull_down_n2.w = $wn2 differ, and on a shared VSS contact both must be at least 0.30 um, the height of a contact"
     }
     return $parameters
 }
@@ -61,26 +70,30 @@ proc esktile::lcsram_bit_draw {parameters} {
     set m2_space [rule mmetal_spacing]
     set half [expr {$diff_space / 2.0}]
     set tap [expr {$cut + 2 * $enc}]
-    set length $ln
+    set length $ln1
 
     # Where the pull-down is narrower than its contact pads or than MW, that
     # diffusion stands out beside the latch gates and must keep the poly spacing.
-    set latch_gap [lindex [strip_gap_minimum $wn 1] 0]
-    if {$wn < $ww - 1e-9} {
+    set narrow [expr {min($wn1, $wn2)}]
+    set latch_gap [lindex [strip_gap_minimum $narrow 1] 0]
+    if {$wn1 < $ww - 1e-9} {
         set latch_gap [expr {max($latch_gap, $enc + [rule diff_poly_space])}]
     }
 
     # rows, bottom to top
     # Without ties the VSS rail is a minimum metal1 line on the edge.
     set m1_min [rule metal1_width]
-    set y_n [expr {$ties ? $tap / 2.0 + $fet_tap : $m1_min / 2.0 + $m1_space + 0.05 - (max($wn, $tap) - $cut) / 2.0}]
-    set h_n [expr {max($wn, $tap)}]
+    set y_n [expr {$ties ? $tap / 2.0 + $fet_tap : $m1_min / 2.0 + $m1_space + 0.05 - (max($narrow, $tap) - $cut) / 2.0}]
+    set h_n [expr {max($wn1, $wn2, $tap)}]
     set n_top [expr {$y_n + max($h_n, $ww, $wr)}]
     set y_pc1 [expr {$y_n + $h_n + $pc_diff}]
     set y_pc2 [expr {$y_pc1 + $cut + 2 * $enc + $poly_space}]
     set y_p [expr {max($y_pc2 + $cut + $pc_diff, $n_top + $nwell_n + $nwell_p)}]
     set y_pcut [snap [expr {$y_p + $wp / 2.0 - $cut / 2.0}]]
-    set y_ncut [snap [expr {$y_n + $h_n / 2.0 - $cut / 2.0}]]
+    # each latch contact centred on its own device, and a shared VSS contact on the narrower
+    set y_ncut1 [snap [expr {$y_n + (max($wn1, $tap) - $cut) / 2.0}]]
+    set y_ncut2 [snap [expr {$y_n + (max($wn2, $tap) - $cut) / 2.0}]]
+    set y_vcut [snap [expr {$y_n + (max($narrow, $tap) - $cut) / 2.0}]]
     set y_wcut [snap [expr {$y_n + $ww / 2.0 - $cut / 2.0}]]
     set y_rcut [snap [expr {$y_n + $wr / 2.0 - $cut / 2.0}]]
     set y_read [expr {$y_n + $wr + $pc_diff}]
@@ -98,17 +111,20 @@ proc esktile::lcsram_bit_draw {parameters} {
         # MN2's VSS contact and MN1's WWL contact, with a diffusion break between them
         set pair_space [expr {2 * ($latch_gap + $cut + $enc) + $diff_space}]
     }
-    set nmos_pair [matched_pair_check [dict create type n w $wn l $ln gate_gap $latch_gap \
-        gate_space $pair_space poly_below $endcap poly_above [expr {$y_p - $y_n - $wn}] contacts {1 1 1}]]
+    set nmos_pair [matched_pair_check [dict create type n w [list $wn2 $wn1] l $length gate_gap $latch_gap \
+        gate_space $pair_space poly_below $endcap poly_above [expr {$y_p - $y_n - max($wn1, $wn2)}] contacts {1 1 1}]]
     set pmos_pair [matched_pair_check [dict replace $nmos_pair type p w $wp l $lp poly_above $endcap]]
     set latch [matched_pair_layout $nmos_pair]
     set latch_strips [list matched_pair $nmos_pair $half $y_n]
     if {$split} {
-        set half_pair [access_stack_check [dict create type n w $wn lengths [list $ln] gate_gap $latch_gap \
-            gate_space $poly_space poly_below $endcap poly_above [expr {$y_p - $y_n - $wn}] contacts {1 1}]]
-        set mn2_right [lindex [dict get [access_stack_layout $half_pair] diffusion] 2]
-        set latch_strips [list access_stack $half_pair $half $y_n \
-            access_stack $half_pair [expr {$half + $mn2_right + $diff_space}] $y_n]
+        foreach name {mn2 mn1} width [list $wn2 $wn1] {
+            set $name [access_stack_check [dict create type n w $width lengths [list $length] gate_gap $latch_gap \
+                gate_space $poly_space poly_below $endcap poly_above [expr {$y_p - $y_n - $width}] contacts {1 1}]]
+        }
+        set mn2_right [lindex [dict get [access_stack_layout $mn2] diffusion] 2]
+        set latch_strips [list access_stack $mn2 $half $y_n \
+            access_stack $mn1 [expr {$half + $mn2_right + $diff_space}] $y_n]
+        set y_vcut $y_ncut2
     }
 
     # columns, left to right
@@ -186,15 +202,15 @@ proc esktile::lcsram_bit_draw {parameters} {
     }
 
     # storage nodes on metal1
-    rect m1 $x_n2 [expr {$y_ncut - 0.05}] [expr {$x_n2 + $cut}] [expr {$y_pcut + $cut + 0.05}]
-    rect m1 $x_n1 [expr {$y_ncut - 0.05}] [expr {$x_n1 + $cut}] [expr {$y_pcut + $cut + 0.05}]
+    rect m1 $x_n2 [expr {$y_ncut2 - 0.05}] [expr {$x_n2 + $cut}] [expr {$y_pcut + $cut + 0.05}]
+    rect m1 $x_n1 [expr {$y_ncut1 - 0.05}] [expr {$x_n1 + $cut}] [expr {$y_pcut + $cut + 0.05}]
     rect m1 [expr {$x_pc1 - 0.05}] $y_pc1 [expr {$x_n1 + $cut}] [expr {$y_pc1 + $cut}]
     rect m1 $x_n2 $y_pc2 [expr {$poly_a + 0.05}] [expr {$y_pc2 + $cut}]
     rect m1 $x_n1 $y_pcut [expr {$x_read + 0.08}] [expr {$y_pcut + $cut}]
     rect m1 [expr {$x_read - 0.08}] [expr {$y_read - 0.05}] [expr {$x_read + 0.08}] [expr {$y_pcut + $cut}]
 
     # pull-down source to the VSS rail
-    rect m1 [expr {$x_vss - 0.05}] 0 [expr {$x_vss + $cut + 0.05}] [expr {$y_ncut + $cut}]
+    rect m1 [expr {$x_vss - 0.05}] 0 [expr {$x_vss + $cut + 0.05}] [expr {$y_vcut + $cut}]
 
     # RWL: pull-up sources up to metal3
     set y_rwl [expr {$y_pcut + 0.08}]
@@ -219,7 +235,7 @@ proc esktile::lcsram_bit_draw {parameters} {
         # The via1 sits low on the contact so that its pad keeps the metal1
         # spacing to the N1 line above, and the pad is widened to the M1.d area.
         set y_top [expr {$y_pc1 - $m1_space}]
-        rect m1 [expr {$x_source - 0.115}] [expr {$y_top - 0.21}] [expr {$x_source + 0.315}] $y_top
+        rect m1 [expr {$x_source - 0.115}] [expr {min($y_top - 0.21, $y_ncut1)}] [expr {$x_source + 0.315}] $y_top
         rect via1 [expr {$x_source - 0.02}] [expr {$y_top - 0.205}] [expr {$x_source + 0.18}] [expr {$y_top - 0.005}]
         rect m2 [expr {$x_source - 0.065}] [expr {$y_top - 0.205}] [expr {$x_wwl + 0.13}] [expr {$y_top - 0.005}]
         rect m2 [expr {$x_wwl - 0.13}] [expr {$y_top - 0.205}] [expr {$x_wwl + 0.13}] [expr {$y_wwl - 0.36}]

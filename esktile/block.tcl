@@ -3,8 +3,9 @@
 namespace eval esktile {
     variable models {sg13_lv_nmos sg13_lv_pmos}
     variable device_roles {
-        pull_up   sg13_lv_pmos
-        pull_down sg13_lv_nmos
+        pull_up      sg13_lv_pmos
+        pull_down_n1 sg13_lv_nmos
+        pull_down_n2 sg13_lv_nmos
         write     sg13_lv_nmos
         read      sg13_lv_nmos
     }

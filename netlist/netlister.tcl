@@ -31,13 +31,12 @@ namespace eval netlister {
     proc bit_cell {cell block mn1_source} {
         set devices [dict get $block devices]
         set pull_up [dict get $devices pull_up]
-        set pull_down [dict get $devices pull_down]
         return [list \
             ".subckt $cell WBL WWL RBL RWL VCC VDD VSS" \
             [device MP1 N1 N2 RWL VDD $pull_up] \
-            [device MN1 N1 N2 $mn1_source VSS $pull_down] \
+            [device MN1 N1 N2 $mn1_source VSS [dict get $devices pull_down_n1]] \
             [device MP2 N2 N1 RWL VDD $pull_up] \
-            [device MN2 N2 N1 VSS VSS $pull_down] \
+            [device MN2 N2 N1 VSS VSS [dict get $devices pull_down_n2]] \
             [device MW WBL WWL N1 VSS [dict get $devices write]] \
             [device MR RBL N1 VCC VSS [dict get $devices read]] \
             ".ends $cell"]

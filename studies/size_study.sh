@@ -36,7 +36,7 @@ mkdir -p build
 make all update-netlist >build/study.make.log 2>&1 || { tail -20 build/study.make.log; exit 1; }
 {
     echo "# $name, $mode, sizes: $*, from $(git -C "$root" rev-parse --short "${REV:-HEAD}")"
-    grep -E "^ *(pull_up|pull_down|write|read) " blocks/lcsram16x16.tcl
+    grep -E "^ *(pull_up|pull_down_n1|pull_down_n2|write|read) " blocks/lcsram16x16.tcl
     for bench in drv snm; do
         # a missed row ends signoff sim with exit 1, which is a result here
         signoff sim signoff/lcsram.toml $bench "${flags[@]}" 2>&1 | grep -E "^($bench |row )" || true

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Draws and checks the LCSRAM cells at the retention study's sizes, outside signoff.
-# usage: size_sweep.sh [SETS]   (a line of SETS: pull_up w l, pull_down w l, write w l)
+# usage: size_sweep.sh [SETS]   (a line of SETS: pull_up w l, both pull-downs w l, write w l)
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 rc=$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -26,7 +26,7 @@ study_sets() {
 write_block() {
     tclsh <<EOF
 set block [source $root/blocks/lcsram16x16.tcl]
-foreach {role w l} {pull_up $2 $3 pull_down $4 $5 write $6 $7} {
+foreach {role w l} {pull_up $2 $3 pull_down_n1 $4 $5 pull_down_n2 $4 $5 write $6 $7} {
     dict set block devices \$role w \$w
     dict set block devices \$role l \$l
 }

@@ -81,12 +81,12 @@ test dict-model-swapped {a pull-up on the nmos model stops the build} -body {
 } -result {test: devices.pull_up.model = sg13_lv_nmos, but the pull_up device must be sg13_lv_pmos}
 
 test dict-not-number {a size that is not a number stops the build} -body {
-    verdict [with {devices pull_down w} wide]
-} -result {test: devices.pull_down.w = wide is not a number}
+    verdict [with {devices pull_down_n1 w} wide]
+} -result {test: devices.pull_down_n1.w = wide is not a number}
 
 test dict-off-grid {a size off the 0.005 um grid stops the build} -body {
-    verdict [with {devices pull_down w} 0.152]
-} -result {test: devices.pull_down.w = 0.152 is off the 0.005 um grid}
+    verdict [with {devices pull_down_n2 w} 0.152]
+} -result {test: devices.pull_down_n2.w = 0.152 is off the 0.005 um grid}
 
 test dict-missing-periphery {a dict without periphery sizes stops the build} -body {
     verdict [without periphery]

@@ -32,17 +32,22 @@ test layout-good {the bit cell is drawn with no Magic rule error} -body {
     list $failed $files [regexp {magic drc 0\M} $log]
 } -result {0 {gds/lcsram_bit.gds mag/lcsram_bit.mag} 1}
 
-# The committed dict with MN1's source set, and optionally the pull-up,
-# pull-down and write device resized (W and L of each)
-proc study_block {name mn1_source {sizes {}}} {
+# The committed dict with MN1's source set, and optionally the pull-up, both
+# pull-downs and the write device resized (W and L of each), and MN2's W apart
+proc study_block {name mn1_source {sizes {}} {mn2_w {}}} {
     global root
     set block [esktile::block_load [file join $root blocks lcsram16x16.tcl]]
     dict set block mn1_source $mn1_source
-    foreach role {pull_up pull_down write} {w l} $sizes {
+    foreach roles {pull_up {pull_down_n1 pull_down_n2} write} {w l} $sizes {
         if {$w ne ""} {
-            dict set block devices $role w $w
-            dict set block devices $role l $l
+            foreach role $roles {
+                dict set block devices $role w $w
+                dict set block devices $role l $l
+            }
         }
+    }
+    if {$mn2_w ne ""} {
+        dict set block devices pull_down_n2 w $mn2_w
     }
     set path [file join [temporaryDirectory] $name.tcl]
     set channel [open $path w]
@@ -169,6 +174,34 @@ test layout-study-mirror {the widest pull-up mirrored 2x2 beside wire-only leave
     }
     set result
 } -result {{7.305 6.11 0} {8.325 6.11 0}}
+
+test layout-asymmetric {a wider MN2 draws in both variants, alone and mirrored 2x2 beside wire-only leaves, with no Magic rule error} -body {
+    # Height with MN2 at 0.50: 0.15 half tie, 0.33 tie to FET, 0.50 MN2, 0.14
+    # to the first poly contact, 0.30 pad, 0.18 poly space, 0.16 second contact
+    # and 0.14 to the PMOS strip, 1.50 pull-up, 0.33 and 0.15 = 3.88. At 0.40
+    # the contacts fit under the 0.70 MW's n-well edge, as at 0.30, and the
+    # height stays 3.78. The width depends on neither.
+    set result {}
+    foreach source {VSS WWL} {
+        foreach mn2 {0.40 0.50} {
+            set name study_asym_[string tolower $source]_[string map {. {}} $mn2]
+            set block [study_block $name $source {} $mn2]
+            lappend result [pitch $block lcsram_bit]
+            draw $block lcsram_bit_wire 0
+            set ::env(MAG) [file join [temporaryDirectory] layout_$name mag]
+            foreach cells {{lcsram_bit lcsram_bit lcsram_bit lcsram_bit} {lcsram_bit lcsram_bit_wire lcsram_bit_wire lcsram_bit}} {
+                set ::env(CELLS) $cells
+                catch {exec magic -dnull -noconsole -rcfile $rcfile \
+                    [file join $root tests cases mixed_2x2.tcl] </dev/null 2>@1} log
+                regexp {mixed_2x2: \S+ \S+ \S+ \S+ drc (\d+)} $log -> count
+                lappend result $count
+            }
+            array unset ::env MAG
+            array unset ::env CELLS
+        }
+    }
+    set result
+} -result {{0 3.520 3.780 0} 0 0 {0 3.520 3.880 0} 0 0 {0 4.030 3.780 0} 0 0 {0 4.030 3.880 0} 0 0}
 
 file delete -force {*}[glob -nocomplain -directory [temporaryDirectory] study_* layout_study_*]
 

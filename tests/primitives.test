@@ -143,6 +143,31 @@ test pair-contacts {the contact flags are three of 0 or 1} -body {
         [complaint {esktile::matched_pair_check [dict replace $latch_pair contacts {1 2 1}]}]
 } -result {{matched_pair: contacts = {1 1} is not 3 flags of 0 or 1} {matched_pair: contacts = {1 2 1} is not 3 flags of 0 or 1}}
 
+test pair-stepped {a pair of two widths steps its strip at the far side of the middle contact} -body {
+    # gates 0.07 + 0.16 + 0.11 = 0.34 and 0.34 + 0.13 + 0.44 = 0.91, strip end
+    # 0.91 + 0.13 + 0.11 + 0.16 + 0.07 = 1.38, middle contact 0.34 + 0.13 + 0.14
+    # = 0.61, so the wide left part ends at 0.61 + 0.16 = 0.77 and the wide right
+    # part starts at 0.61. The outer contact of the wide device sits at
+    # (0.50 - 0.16) / 2 = 0.17 and the others at 0.07, both gates end at 0.68
+    set pair {type n w {0.50 0.30} l 0.13 gate_gap 0.11 gate_space 0.44 poly_below 0.18 poly_above 0.18 contacts {1 1 1}}
+    set result {}
+    foreach w {{0.50 0.30} {0.30 0.50}} {
+        set layout [esktile::matched_pair_layout [esktile::matched_pair_check [dict replace $pair w $w]]]
+        lappend result [formatted [dict get $layout pads]] [formatted [dict get $layout contacts]] \
+            [formatted [lmap box [dict get $layout gates] {lindex $box 3}]] [formatted [dict get $layout extents]]
+    }
+    set result
+} -result {{{0.000 0.000 0.770 0.500}} {{0.070 0.170 0.230 0.330} {0.610 0.070 0.770 0.230} {1.150 0.070 1.310 0.230}} {0.680 0.680} {0.000 -0.180 1.380 0.680} {{0.610 0.000 1.380 0.500}} {{0.070 0.070 0.230 0.230} {0.610 0.070 0.770 0.230} {1.150 0.170 1.310 0.330}} {0.680 0.680} {0.000 -0.180 1.380 0.680}}
+
+test pair-stepped-limits {a stepped pair needs its middle contact and two widths that each hold a contact} -body {
+    set pair {type n w {0.50 0.30} l 0.13 gate_gap 0.11 gate_space 0.44 poly_below 0.18 poly_above 0.18 contacts {1 1 1}}
+    list [complaint {esktile::matched_pair_check [dict replace $pair contacts {1 0 1} gate_space 0.18]}] \
+        [complaint {esktile::matched_pair_check [dict replace $pair w {0.50 0.295}]}] \
+        [complaint {esktile::matched_pair_check [dict replace $pair w {0.30 0.145}]}] \
+        [complaint {esktile::matched_pair_check [dict replace $pair w {0.30 0.40 0.50}]}] \
+        [complaint {esktile::matched_pair_check [dict replace $pair w {0.30 0.30}]}]
+} -result {{matched_pair: w = {0.50 0.30} steps the strip, which needs the middle contact} {matched_pair: w = {0.50 0.295} steps the strip, and both widths must be at least the 0.3 um contact pad} {matched_pair: w item 2 = 0.145 is under the 0.15 um minimum (Act.a)} {matched_pair: w = {0.30 0.40 0.50} is not one width or two} ok}
+
 test stack-defaults {the defaults pass} -body {
     complaint {esktile::access_stack_check [esktile::access_stack_defaults]}
 } -result ok
@@ -205,6 +230,16 @@ test leaf-mn1-source {the leaf draws MN1's source on VSS or WWL only} -body {
     list [complaint {esktile::lcsram_bit_check [dict replace [esktile::lcsram_bit_defaults] mn1_source RWL]}] \
         [complaint {esktile::lcsram_bit_check [dict remove [esktile::lcsram_bit_defaults] mn1_source]}]
 } -result {{lcsram_bit: mn1_source = RWL is not VSS or WWL} {lcsram_bit: missing parameter mn1_source}}
+
+test leaf-pull-downs {the leaf's pull-downs keep one gate length, MN1 no wider than MW, and a shared VSS strip steps only between whole contacts} -body {
+    set leaf [dict replace [esktile::lcsram_bit_defaults] wn1 0.30 wn2 0.50 ww 0.70]
+    list [complaint {esktile::lcsram_bit_check $leaf}] \
+        [complaint {esktile::lcsram_bit_check [dict replace $leaf mn1_source WWL wn1 0.15]}] \
+        [complaint {esktile::lcsram_bit_check [dict replace $leaf wn1 0.15]}] \
+        [complaint {esktile::lcsram_bit_check [dict replace $leaf wn1 0.75]}] \
+        [complaint {esktile::lcsram_bit_check [dict replace $leaf ln2 0.15]}] \
+        [complaint {esktile::lcsram_bit_check [dict replace $leaf ln1 0.15]}]
+} -result {ok ok {lcsram_bit: pull_down_n1.w = 0.15 and pull_down_n2.w = 0.50 differ, and on a shared VSS contact both must be at least 0.30 um, the height of a contact} {lcsram_bit: pull_down_n1.w = 0.75 is over write.w = 0.70, and MW continues MN1's diffusion} {lcsram_bit: pull_down_n2.l = 0.15 and pull_up.l = 0.13 differ, and the cell draws both on one gate column} {lcsram_bit: pull_down_n1.l = 0.15 and pull_up.l = 0.13 differ, and the cell draws both on one gate column}}
 
 # in Magic
 
