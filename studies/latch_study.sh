@@ -1,12 +1,8 @@
 #!/usr/bin/env bash
 # Usage: studies/latch_study.sh NAME MN2_W/MW_W/MW_L ...
-# For each pair of MN2 width and write device size, a copy of the project at
-# REV (default HEAD) in build/study/NAME/MN2_MW_L runs, on the extracted cell
-# and cross slice: the write bench at ss and sf -40 C 1.08 V, the write of "1"
-# after a read over 40 samples at ss -40 C (uniform and mixed word, write_mc
-# with its case changed), the row write_time_mc (mixed word after a write, ss
-# and sf), retention at fs 125 C 1.32 V with 40 samples, the read SNM at every
-# corner and the leak bench at tt. studies/latch_summary.py prints the table.
+# Each pair of MN2 width and write device size runs in a copy of REV (default
+# HEAD) under build/study/NAME, on the extracted cell and cross slice, and
+# studies/latch_summary.py prints one table row a pair.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 name=${1:?usage: studies/latch_study.sh NAME MN2_W/MW_W/MW_L ...}
@@ -44,6 +40,11 @@ for pair in "$@"; do
         signoff sim signoff/lcsram.toml drv --corner fs --at temp=125 --at vdd=1.32 --samples "$samples" >build/drv.log 2>&1 || true
         python3 tools/run_table.py drv retention_v lobe0_270_mv lobe1_270_mv >tables/drv.txt
 
+        for corner in ss sf; do
+            signoff sim signoff/lcsram.toml write_cell --corner $corner --at temp=-40 --at vdd=1.08 --samples "$samples" \
+                >build/write_cell_$corner.log 2>&1 || true
+            python3 tools/run_table.py write_cell write_ns >tables/write_cell_$corner.txt
+        done
         for corner in ss sf; do
             signoff sim signoff/lcsram.toml write --corner $corner --at temp=-40 --at vdd=1.08 --samples 0 \
                 >build/write_$corner.log 2>&1 || true

@@ -33,11 +33,19 @@ def split(rows, samples):
     return rows[nominal[0]], drawn
 
 
-def spread(path, samples):
-    nominal, drawn = split(table(path), samples)
-    values = [sample["write_ns"] for sample in drawn]
+def drawn_only(path, samples):
+    rows = table(path)
+    drawn = [rows[run] for run in rows if "_sample_" in run]
+    if len(drawn) != samples:
+        raise ValueError(f"{path}: {len(drawn)} samples, expected {samples}")
+    return [sample["write_ns"] for sample in drawn]
+
+
+# write_mc runs the samples alone, so the nominal figure is the write bench's
+def spread(path, nominal, samples):
+    values = drawn_only(path, samples)
     over = sum(value > LIMIT_NS for value in values)
-    return (f"{nominal['write_ns']:.3f}; {min(values):.3f} to {max(values):.3f}, "
+    return (f"{nominal:.3f}; {min(values):.3f} to {max(values):.3f}, "
             f"sigma {statistics.stdev(values):.3f}, {over} over")
 
 
@@ -52,9 +60,9 @@ def main(argv):
         return 1
     print("| MN2 W | MW W/L | Commit | Cell (um) | Area (um2) | Write of 1 after a read, ss -40 C: nominal; samples (ns)"
           " | Mixed word after a read, the same | write_time_mc, mixed word after a write, ss and sf: worst, over 2.0 ns"
-          " | Slowest nominal write, ss -40 C | Retention fs 125 C 1.32 V, nominal, worst (V)"
+          " | write_cell_mc worst, ss and sf (ns) | Slowest nominal write, ss -40 C | Retention fs 125 C 1.32 V, nominal, worst (V)"
           " | Stored-0 lobe at 0.27 V: nominal, sigma (mV), sigmas | Standby ratio, stored 0 | Read SNM, worst corner (mV) |")
-    print("|" + "---|" * 12)
+    print("|" + "---|" * 13)
     for folder in folders:
         tables = folder / "tables"
         rev, pair = (tables / "source.txt").read_text().split()
@@ -64,15 +72,18 @@ def main(argv):
             raise ValueError(f"{folder}: no pitch")
         width, height = float(match.group(1)), float(match.group(2))
 
-        read = spread(tables / "read.txt", samples)
-        mixed = spread(tables / "mixed_read.txt", samples)
+        nominal_ss = next(iter(table(tables / "write_ss.txt").values()))
+        read = spread(tables / "read.txt", nominal_ss["write1_after_read_ns"], samples)
+        mixed = spread(tables / "mixed_read.txt", nominal_ss["write1_mixed_after_read_ns"], samples)
         row = []
         for corner in ("ss", "sf"):
-            _, drawn = split(table(tables / f"row_{corner}.txt"), samples)
-            row += [sample["write_ns"] for sample in drawn]
+            row += drawn_only(tables / f"row_{corner}.txt", samples)
         row_text = f"{max(row):.3f}, {sum(value > LIMIT_NS for value in row)} of {len(row)}"
 
-        nominal_ss = next(iter(table(tables / "write_ss.txt").values()))
+        cell = []
+        for corner in ("ss", "sf"):
+            cell += drawn_only(tables / f"write_cell_{corner}.txt", samples)
+
         slowest = max((value, name) for name, value in nominal_ss.items() if name != "write_ns")
         if abs(slowest[0] - nominal_ss["write_ns"]) > 1e-6:
             raise ValueError(f"{folder}: write_ns {nominal_ss['write_ns']} is not the slowest of the nine writes")
@@ -89,7 +100,7 @@ def main(argv):
         corner = " ".join(snm_run.replace("_temp_", " ").replace("_vdd_", " C ").split()[:2]) + " C"
 
         print(f"| {mn2} | {mw_w}/{mw_l} | {rev} | {width:.2f} x {height:.2f} | {width * height:.2f} | {read} | {mixed}"
-              f" | {row_text} | {slowest[0]:.3f} ({slowest[1].replace('_ns', '')})"
+              f" | {row_text} | {max(cell):.3f} | {slowest[0]:.3f} ({slowest[1].replace('_ns', '')})"
               f" | {drv_nominal['retention_v']:.3f}, {worst_retention:.3f}"
               f" | {lobe:.1f}, {sigma:.1f}, {lobe / sigma:.1f} | {leak['ratio_0']:.2f}"
               f" | {snm[snm_run]['read_snm_mv']:.1f} ({corner}) |")
