@@ -40,6 +40,14 @@ The via1 on MN1's source sits low on the contact, because the N1 cross-coupling 
 
 `tests/layout.test` draws both variants at every corner of pull-up W 0.30 and 1.50 um, pull-down W 0.15 and 0.30 um, MW W 0.30 and 0.50 um and MW L 0.20 and 0.50 um, 32 cells in all, and Magic finds no rule error in any of them. The retention figures of the next sections were taken on the VSS cell. While WWL is low the WWL cell is the same circuit, and the DC benches give it the same nominal figures (section "Write").
 
+## Pull-downs of two widths
+
+MN1 and MN2 have their own entries in the block dict (`pull_down_n1` and `pull_down_n2`), so the latch can be asymmetric (section "The asymmetric latch"). Both keep the pull-up's gate length, because each inverter is one straight poly line. In the WWL cell the two pull-downs already sit on separate strips, and each strip simply takes its own width. In the VSS cell they share the VSS contact, so the strip steps. The wider device's diffusion runs on to the far side of the middle contact, which gives it 0.27 um past its gate (Act.c asks for 0.23 um) and keeps 0.11 um (Cnt.f, more than the 0.07 um of Gat.d) from the narrower device's gate. The step sits in a contact, so both widths must be at least 0.30 um, the height of a contact with its enclosure. `matched_pair` takes the two widths as `w {left right}` and draws the step. MN1 may be no wider than MW, because MW continues MN1's diffusion from the N1 contact.
+
+Each latch contact is centred on its own device, and the VSS contact of the VSS cell on the narrower one. The first cross-coupling contact sits 0.14 um (Cnt.e) over the wider pull-down, so a pull-down wider than 0.40 um raises both cross-coupling lines and the PMOS strip. Up to 0.40 um the contacts fit under the n-well edge that the 0.70 um MW sets, and the pitch stays 3.78 um high. At 0.50 um it is 3.88 um, and the width never changes. The pad of MN1's source contact in the WWL cell now reaches down to the contact wherever the N1 line above lifts it.
+
+The old limit, a pull-down no wider than 0.30 um, came from that pad. It hung from the N1 line and left the contact of a wider MN1 uncovered. At the dict's sizes the leaf is unchanged, and `tools/gds_xor.py` finds no difference in `lcsram_bit`, `lcsram_bit_alt`, `lcsram_bit_wire`, the array, both slices and the drivers against the cells drawn before. `tests/layout.test` draws both variants with MN2 at 0.40 and 0.50 um, alone and mirrored 2x2 beside wire-only leaves, with no Magic rule error. With MN2 at 0.60 um and MW at 0.50/0.30 um the kit's `run_drc.py --no_density` finds no violation in either cell, and with MN2 at 0.50 um `signoff run signoff/lcsram.toml --only drc,lvs,pex` passes every cell, the periphery cells following the taller frame.
+
 ## Wide pull-ups
 
 The generator draws pull-ups from 0.30 to 0.80 um with pull-downs from 0.15 to 0.30 um, latch gates of 0.13 and 0.18 um and an MW of 0.50/0.30 um without a rule error (table below). The retention study also drew pull-ups of 1.00, 1.20 and 1.50 um with 0.30 um pull-downs, with no Magic rule error, and at the 1.50 um of the write study `signoff run signoff/lcsram.toml` passes drc, lvs and pex on all three cells. The WWL poly pad is placed 0.07 um (Gat.d) below the PMOS strip at every pull-up width, because the end of the strip at the N1 contact is only 0.04 um to the left of the pad. The pad used to sit one metal1 space below the PMOS contact row, which lifted it beside the strip once the pull-up was wider than 0.30 um, and both Magic and the kit's deck then reported Gat.d. At 0.30 um the two placements coincide, so the GDS at the dict's sizes is unchanged (an empty `tools/gds_xor.py` for all four cells against the cells drawn before the move).
