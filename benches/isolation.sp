@@ -7,7 +7,7 @@
 * woken together and the cells of column 15 are compared with start. With
 * start at 1 the first write is a word of 0 over a row of 1 with the other 15
 * cells of the column at 1, and the long read holds RBL low under 16 cells of 1.
-.param edge=50p cycle=2n pulse={2 * cycle} width=3n hold=2u window=1u largest=100n
+.param edge=50p cycle=2n pulse={2 * cycle} width=3n hold=2u window=1u largest=50n
 .param start=1
 .param first={(1 - start) * vdd}
 .param second={start * vdd}

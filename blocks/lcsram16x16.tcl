@@ -7,7 +7,7 @@ dict create \
     devices {
         pull_up      {model sg13_lv_pmos w 1.50 l 0.13}
         pull_down_n1 {model sg13_lv_nmos w 0.30 l 0.13}
-        pull_down_n2 {model sg13_lv_nmos w 0.50 l 0.13}
+        pull_down_n2 {model sg13_lv_nmos w 0.45 l 0.13}
         write        {model sg13_lv_nmos w 0.70 l 0.30}
         read         {model sg13_lv_nmos w 0.60 l 0.13}
     } \

@@ -160,17 +160,17 @@ test tiler-wire-site {a wire site gets the wire-only leaf, and the small tile is
         file delete $file
     }
     set result
-} -result {{-1.100 -1.100 11.560 8.860 8.860} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
+} -result {{-1.100 -1.100 11.560 8.760 8.760} 0 {lcsram_bit_r0_c0 lcsram_bit_r1_c0 lcsram_bit_r1_c1 lcsram_bit_wire_r0_c1 lcsram_tap_r0_s0 lcsram_tap_r0_s1 lcsram_tap_r1_s0 lcsram_tap_r1_s1} 18}
 
 test array-extents {the array is the tiling, the ring and the pin stubs} -body {
     # left and bottom: 0.80 gap + 0.30 ring + 0.60 pins = 1.70 outside the core;
-    # right 68.08 + 1.10, top 16 x 3.88 = 62.08 + 1.10
+    # right 68.08 + 1.10, top 16 x 3.83 = 61.28 + 1.10
     set channel [open [file join $root build lcsram_array16x16.layout.log]]
     set log [read $channel]
     close $channel
     regexp -line {^make_layout: lcsram_array16x16 (.*) um, magic drc (\d+)$} $log -> extents count
     list $extents $count
-} -result {{-1.700 -1.700 69.180 63.180} 0}
+} -result {{-1.700 -1.700 69.180 62.380} 0}
 
 test cross-extents {the cross slice is the tiling, the driver columns, the periphery rows, the ring and the pin stubs} -body {
     # left: 4.965 RWL and 9.285 WWL driver columns, then 0.80 gap + 0.30 ring
@@ -181,7 +181,7 @@ test cross-extents {the cross slice is the tiling, the driver columns, the perip
     close $channel
     regexp -line {^make_layout: lcsram16x16_cross (.*) um, magic drc (\d+)$} $log -> extents count
     list $extents $count
-} -result {{-15.950 -10.340 69.180 63.180} 0}
+} -result {{-15.950 -10.340 69.180 62.380} 0}
 
 test cross-ports {the cross slice's ports are in netlist order} -body {
     set ports [esktile::lcsram16x16_cross_ports 16 16]

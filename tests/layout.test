@@ -77,11 +77,11 @@ test layout-pitch {the pitch of each variant is the hand sum of the rules at the
     # WWL width: the VSS contact and MN1's WWL contact each keep 0.14 to their
     # gate, 0.07 enclosure and 0.21 diffusion break between them,
     # so the gates stand 0.95 apart and not 0.44, and the cell is 4.03
-    # height of both: 0.15 half tie, 0.33 tie to FET, 0.50 MN2, 0.14 to the
+    # height of both: 0.15 half tie, 0.33 tie to FET, 0.45 MN2, 0.14 to the
     # first poly contact, 0.30 pad, 0.18 poly space, 0.16 second contact, 0.14
-    # to the PMOS strip, 1.50 pull-up, 0.33 FET to tie, 0.15 half tie = 3.88
+    # to the PMOS strip, 1.50 pull-up, 0.33 FET to tie, 0.15 half tie = 3.83
     list [pitch [study_block study_vss VSS] lcsram_bit] [pitch [study_block study_wwl WWL] lcsram_bit]
-} -result {{0 3.520 3.880 0} {0 4.030 3.880 0}}
+} -result {{0 3.520 3.830 0} {0 4.030 3.830 0}}
 
 test layout-alt {lcsram_bit_alt is the bit cell with the other source of MN1} -body {
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
@@ -112,7 +112,7 @@ test layout-mirror {each variant mirrored about X and Y in a 2x2 has no Magic ru
         lappend result [list $x2 $y2 $count]
     }
     set result
-} -result {{7.245 7.91 0} {8.265 7.91 0}}
+} -result {{7.245 7.81 0} {8.265 7.81 0}}
 
 test layout-study-sizes {the retention study's corner sizes draw with no Magic rule error} -body {
     # Only the PMOS strip grows with the pull-up, so the height is 2.48 + (w - 0.30).

@@ -42,7 +42,7 @@ proc devices {text} {
 test netlist-devices {the bit cell has its six devices at the dict's sizes} -body {
     lassign [netlist [block_with_source VSS] lcsram_bit] failed text
     devices $text
-} -result {{XMP1 N1 N2 RWL VDD sg13_lv_pmos w=1.500u l=0.130u} {XMN1 N1 N2 VSS VSS sg13_lv_nmos w=0.300u l=0.130u} {XMP2 N2 N1 RWL VDD sg13_lv_pmos w=1.500u l=0.130u} {XMN2 N2 N1 VSS VSS sg13_lv_nmos w=0.500u l=0.130u} {XMW WBL WWL N1 VSS sg13_lv_nmos w=0.700u l=0.300u} {XMR RBL N1 VCC VSS sg13_lv_nmos w=0.600u l=0.130u}}
+} -result {{XMP1 N1 N2 RWL VDD sg13_lv_pmos w=1.500u l=0.130u} {XMN1 N1 N2 VSS VSS sg13_lv_nmos w=0.300u l=0.130u} {XMP2 N2 N1 RWL VDD sg13_lv_pmos w=1.500u l=0.130u} {XMN2 N2 N1 VSS VSS sg13_lv_nmos w=0.450u l=0.130u} {XMW WBL WWL N1 VSS sg13_lv_nmos w=0.700u l=0.300u} {XMR RBL N1 VCC VSS sg13_lv_nmos w=0.600u l=0.130u}}
 
 test netlist-mn1-source {only MN1's source follows mn1_source, and the second cell takes the other} -body {
     set result {}

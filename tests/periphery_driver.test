@@ -265,7 +265,7 @@ test driver-drawn {the driver is drawn at the leaf's height with no Magic rule e
     lassign [driver_make rwl_driver] failed log
     regexp {make_layout: rwl_driver (.*) um, magic drc (\d+)} $log -> extents count
     list $failed $extents $count [lsort [glob -nocomplain -directory $scratch -tails */rwl_driver.*]]
-} -result {0 {0.000 0.000 4.965 3.880} 0 {gds/rwl_driver.gds mag/rwl_driver.mag}}
+} -result {0 {0.000 0.000 4.965 3.830} 0 {gds/rwl_driver.gds mag/rwl_driver.mag}}
 
 test driver-devices {MNO is folded into four fingers and MPO drawn as four, so Magic extracts fourteen devices} -setup driver_cells -body {
     set log [driver_magic [file join $root tests cases extract_devices.tcl] \
@@ -275,7 +275,7 @@ test driver-devices {MNO is folded into four fingers and MPO drawn as four, so M
 
 test driver-ports {the ports are in netlist order on their metal, WWL and WR across the cell} -setup driver_cells -body {
     dict get [driver_shapes rwl_driver] labels
-} -result {RWL_IN {metal3 0.000 2.650 2.205 2.850} WR {metal2 0.935 0.000 1.135 3.880} WWL {metal3 0.000 1.580 4.965 1.780} RWL {metal3 3.015 2.650 4.965 2.850} VCC {metal3 0.000 0.680 4.965 0.880} VDD {metal1 0.000 3.760 4.965 4.000} VSS {metal1 0.000 -0.120 4.965 0.120}}
+} -result {RWL_IN {metal3 0.000 2.600 2.205 2.800} WR {metal2 0.935 0.000 1.135 3.830} WWL {metal3 0.000 1.530 4.965 1.730} RWL {metal3 3.015 2.600 4.965 2.800} VCC {metal3 0.000 0.680 4.965 0.880} VDD {metal1 0.000 3.710 4.965 3.950} VSS {metal1 0.000 -0.120 4.965 0.120}}
 
 test driver-strobe-line {no other Metal2 of the cell comes within a Metal2 space of WR} -setup driver_cells -body {
     set shapes [driver_shapes rwl_driver]
@@ -299,7 +299,7 @@ test driver-wwl-drop {WWL drops from its track through one via2 and one via1 to 
     set drops {}
     foreach layer {via1 via2} {
         set inside [lmap box [dict get $shapes $layer] {
-            if {[lindex $box 1] < 1.58 || [lindex $box 3] > 1.78} continue
+            if {[lindex $box 1] < 1.53 || [lindex $box 3] > 1.73} continue
             set box
         }]
         set x1 [tcl::mathfunc::min {*}[lmap box $inside {lindex $box 0}]]
@@ -312,7 +312,7 @@ test driver-wwl-drop {WWL drops from its track through one via2 and one via1 to 
 test driver-stack {two drivers mirrored about X have no Magic rule error} -setup driver_cells -body {
     # n-well 0.24 past both sides, tie rows 0.15 past both rails
     driver_rows rwl_driver
-} -result {5.205 7.91 0}
+} -result {5.205 7.81 0}
 
 test driver-mirrored {the driver beside its mirror image about Y, in both rows, has no Magic rule error} -setup driver_cells -body {
     driver_mirrored rwl_driver
@@ -320,18 +320,18 @@ test driver-mirrored {the driver beside its mirror image about Y, in both rows, 
 
 test driver-strip {drivers beside the tap strip and a leaf, both rows and the WWL line, have no Magic rule error} -setup driver_cells -body {
     # 4.965 + 1.20 + 4.03 = 10.195
-    driver_rows {rwl_driver lcsram_tap lcsram_bit} {1.58 1.78}
-} -result {10.195 7.91 0}
+    driver_rows {rwl_driver lcsram_tap lcsram_bit} {1.53 1.73}
+} -result {10.195 7.81 0}
 
 test driver-beside-wwl {the wwl_driver on the left of the rwl_driver, both rows and the RWL_IN feed-through, has no Magic rule error} -setup driver_cells -body {
     # 9.285 + 4.965 and the n-well 0.24 past the right edge
-    list [driver_rows {wwl_driver rwl_driver}] [driver_rows {wwl_driver rwl_driver} {2.65 2.85}]
-} -result {{14.49 7.91 0} {14.49 7.91 0}}
+    list [driver_rows {wwl_driver rwl_driver}] [driver_rows {wwl_driver rwl_driver} {2.60 2.80}]
+} -result {{14.49 7.81 0} {14.49 7.81 0}}
 
 test driver-too-wide {input devices one grid step over the NMOS row stop the build with the device named} -setup driver_cells -body {
-    set block [driver_block too_wide {rwl_in_n w 0.805 rwl_wr_n w 0.805}]
+    set block [driver_block too_wide {rwl_in_n w 0.755 rwl_wr_n w 0.755}]
     lassign [driver_make rwl_driver $block] failed log
-    list $failed [regexp {rwl_driver: in_n.w per finger = 0.805 is over the 0.80 um that the NMOS row holds} $log]
+    list $failed [regexp {rwl_driver: in_n.w per finger = 0.755 is over the 0.75 um that the NMOS row holds} $log]
 } -result {1 1}
 
 file delete -force $scratch

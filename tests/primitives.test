@@ -293,7 +293,7 @@ test wire-drawn {the wire-only leaf is drawn at the leaf's pitch with no Magic r
     lassign [make_cell lcsram_bit_wire] failed log
     regexp {make_layout: lcsram_bit_wire (.*) um, magic drc (\d+)} $log -> extents count
     list $failed $extents $count [lsort [glob -nocomplain -directory $scratch -tails */lcsram_bit_wire.*]]
-} -result {0 {0.000 0.000 4.030 3.880} 0 {gds/lcsram_bit_wire.gds mag/lcsram_bit_wire.mag}}
+} -result {0 {0.000 0.000 4.030 3.830} 0 {gds/lcsram_bit_wire.gds mag/lcsram_bit_wire.mag}}
 
 test wire-no-device {the wire-only leaf extracts to no device, and the leaf to its six} -setup made_cells -body {
     set log [magic_run [file join $root tests cases extract_devices.tcl] \
@@ -306,7 +306,7 @@ test wire-beside-leaf {wire-only and normal leaves mirrored 2x2 have no Magic ru
         [list MAG [file join $scratch mag] CELLS {lcsram_bit lcsram_bit_wire lcsram_bit_wire lcsram_bit}]]
     regexp {mixed_2x2: (\S+) (\S+) (\S+) (\S+) drc (\d+)} $log -> x1 y1 x2 y2 count
     list $x2 $y2 $count
-} -result {8.265 7.91 0}
+} -result {8.265 7.81 0}
 
 test wire-metal {the wire-only leaf has the leaf's metal, n-well and labels, and no poly} -setup made_cells -body {
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]

@@ -174,7 +174,7 @@ test wwl-drawn {the driver is drawn at the leaf's height with no Magic rule erro
     lassign [driver_make wwl_driver] failed log
     regexp {make_layout: wwl_driver (.*) um, magic drc (\d+)} $log -> extents count
     list $failed $extents $count [lsort [glob -nocomplain -directory $scratch -tails */wwl_driver.*]]
-} -result {0 {0.000 0.000 9.285 3.880} 0 {gds/wwl_driver.gds mag/wwl_driver.mag}}
+} -result {0 {0.000 0.000 9.285 3.830} 0 {gds/wwl_driver.gds mag/wwl_driver.mag}}
 
 test wwl-devices {MPO is drawn as sixteen fingers and MNO folded into two, so Magic extracts twenty devices} -setup driver_cells -body {
     set log [driver_magic [file join $root tests cases extract_devices.tcl] \
@@ -196,17 +196,17 @@ test hold-drawn {wwl_hold has the driver's footprint and ports, and Magic extrac
         [list MAG [file join $scratch mag] CELLS wwl_hold]]
     list $failed $extents $count [regexp -all -inline -line {^extract_devices: .*$} $devices] \
         [expr {[dict get [driver_shapes wwl_hold] labels] eq [dict get [driver_shapes wwl_driver] labels]}]
-} -result {0 {0.000 0.000 9.285 3.880} 0 {{extract_devices: wwl_hold 4}} 1}
+} -result {0 {0.000 0.000 9.285 3.830} 0 {{extract_devices: wwl_hold 4}} 1}
 
 test wwl-ports {the ports are in netlist order on their metal, WWL out to the right edge} -setup driver_cells -body {
     dict get [driver_shapes wwl_driver] labels
-} -result {WWL_IN {metal3 0.000 1.580 0.915 1.780} WWL {metal3 1.365 1.580 9.285 1.780} VDD {metal1 0.000 3.760 9.285 4.000} VSS {metal1 0.000 -0.120 9.285 0.120}}
+} -result {WWL_IN {metal3 0.000 1.530 0.915 1.730} WWL {metal3 1.365 1.530 9.285 1.730} VDD {metal1 0.000 3.710 9.285 3.950} VSS {metal1 0.000 -0.120 9.285 0.120}}
 
 test wwl-free-tracks {no Metal3 lies on the RWL or VCC track, for the tile's RWL_IN feed-through} -setup driver_cells -body {
     set crossing {}
     foreach box [dict get [driver_shapes wwl_driver] metal3] {
         lassign $box x1 y1 x2 y2
-        if {$y2 > 0.68 && $y1 < 0.88 || $y2 > 2.65 && $y1 < 2.85} {
+        if {$y2 > 0.68 && $y1 < 0.88 || $y2 > 2.60 && $y1 < 2.80} {
             lappend crossing $box
         }
     }
@@ -220,7 +220,7 @@ test wwl-output-vias {the output plate reaches the WWL track through a row of vi
     lmap layer {via1 via2} {
         llength [lmap box [dict get $shapes $layer] {
             lassign $box x1 y1 x2 y2
-            if {$x1 < 1.255 || $y1 != 1.580 || $y2 != 1.780} continue
+            if {$x1 < 1.255 || $y1 != 1.530 || $y2 != 1.730} continue
             set box
         }]
     }
@@ -229,7 +229,7 @@ test wwl-output-vias {the output plate reaches the WWL track through a row of vi
 test wwl-stack {two drivers mirrored about X have no Magic rule error} -setup driver_cells -body {
     # n-well 0.24 past both sides, tie rows 0.15 past both rails
     driver_rows wwl_driver
-} -result {9.525 7.91 0}
+} -result {9.525 7.81 0}
 
 test wwl-mirrored {the driver beside its mirror image about Y, in both rows, has no Magic rule error} -setup driver_cells -body {
     driver_mirrored wwl_driver
@@ -238,20 +238,20 @@ test wwl-mirrored {the driver beside its mirror image about Y, in both rows, has
 test wwl-beside-rwl {the wwl_driver on the left of the rwl_driver in both rows, with either feed-through, has no Magic rule error} -setup driver_cells -body {
     # 9.285 + 4.965 and the n-well 0.24 past the right edge; RWL_IN over the
     # wwl_driver, then WWL over the rwl_driver
-    list [driver_rows {wwl_driver rwl_driver} {2.65 2.85}] [driver_rows {wwl_driver rwl_driver} {1.58 1.78}]
-} -result {{14.49 7.91 0} {14.49 7.91 0}}
+    list [driver_rows {wwl_driver rwl_driver} {2.60 2.80}] [driver_rows {wwl_driver rwl_driver} {1.53 1.73}]
+} -result {{14.49 7.81 0} {14.49 7.81 0}}
 
 test wwl-too-wide {an input pull-down one grid step too wide for the full-height input pull-up stops the build with the pad named} -setup driver_cells -body {
-    set block [driver_block too_wide {wwl_in_p w 1.50 wwl_in_n w 0.505}]
+    set block [driver_block too_wide {wwl_in_p w 1.45 wwl_in_n w 0.505}]
     lassign [driver_make wwl_driver $block] failed log
     list $failed [regexp {wwl_driver: the PMOS row starts at 1.900 um, under the 1.905 um that the WWL_IN pad} $log] \
         [file exists [file join $scratch mag wwl_driver.mag]]
 } -result {1 1 0}
 
-test wwl-pull-up-too-wide {an input pull-up one grid step over the PMOS row stops the build with the device named} -setup driver_cells -body {
-    set block [driver_block too_wide {wwl_in_p w 1.505}]
+test wwl-pull-up-too-wide {an input pull-up one grid step too wide stops the build with the pad named} -setup driver_cells -body {
+    set block [driver_block too_wide {wwl_in_p w 1.455}]
     lassign [driver_make wwl_driver $block] failed log
-    list $failed [regexp {wwl_driver: in_p.w per finger = 1.505 is over the 1.50 um that the PMOS row holds} $log]
+    list $failed [regexp {wwl_driver: the PMOS row starts at 1.895 um, under the 1.900 um that the WWL_IN pad} $log]
 } -result {1 1}
 
 file delete -force $scratch

@@ -1,13 +1,13 @@
 # lcsram_bit: layout and sizing
 
-`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are held in `blocks/lcsram16x16.tcl`. The plan started from pull-ups of 0.30/0.13 um and pull-downs of 0.15/0.13 um, and the retention study below widened both. The write study moved MN1's source from VSS to the row's WWL and widened the pull-ups once more, to 1.50 um, and the standby study set MW to 0.70/0.30 um.
+`lcsram_bit` is the six-transistor LCSRAM cell of "Leakage Controlled Read Stable Static Random Access Memories" (Section II). The latch is supplied from RWL, a single write device MW connects N1 to WBL, and the read device MR has its gate on N1, its source on VCC and its drain on RBL. The sizes below are held in `blocks/lcsram16x16.tcl`. The plan started from pull-ups of 0.30/0.13 um and pull-downs of 0.15/0.13 um, and the retention study below widened both. The write study moved MN1's source from VSS to the row's WWL and widened the pull-ups once more, to 1.50 um, and the standby study set MW to 0.70/0.30 um. The latch study then widened MN2 alone to 0.50 um, so the latch is asymmetric.
 
 | Device | Model | Drain | Gate | Source | Bulk | W/L (um) |
 |---|---|---|---|---|---|---|
 | MP1 | sg13_lv_pmos | N1 | N2 | RWL | VDD | 1.50/0.13 |
 | MN1 | sg13_lv_nmos | N1 | N2 | WWL (VSS in `lcsram_bit_alt`) | VSS | 0.30/0.13 |
 | MP2 | sg13_lv_pmos | N2 | N1 | RWL | VDD | 1.50/0.13 |
-| MN2 | sg13_lv_nmos | N2 | N1 | VSS | VSS | 0.30/0.13 |
+| MN2 | sg13_lv_nmos | N2 | N1 | VSS | VSS | 0.50/0.13 |
 | MW | sg13_lv_nmos | WBL | WWL | N1 | VSS | 0.70/0.30 |
 | MR | sg13_lv_nmos | RBL | N1 | VCC | VSS | 0.60/0.13 |
 

@@ -14,13 +14,13 @@ writes the per-sample tables (BENCH_CORNER.csv) and the histograms in this folde
 
 | Bench | Corner | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Worst (sample) | Outside the limit | Histogram |
 |---|---|---|---|---|---|---|---|---|---|
-| drv | tt | retention_v | 300 | 0.1446 | 0.0158 | 0.09722 | 0.18 (58) | 0 (at most 0.27) | [plot](drv_tt_retention_v.png) |
-| drv | tt | lobe0_270_mv | 300 | 79.45 | 9.28 | 51.62 | 57.51 (290) |  | [plot](drv_tt_lobe0_270_mv.png) |
-| drv | tt | lobe1_270_mv | 300 | 87.88 | 8.8 | 61.48 | 61.76 (61) |  | [plot](drv_tt_lobe1_270_mv.png) |
-| drv | fs | retention_v | 300 | 0.2053 | 0.0223 | 0.1385 | 0.25 (262) | 0 (at most 0.27) | [plot](drv_fs_retention_v.png) |
-| drv | fs | lobe0_270_mv | 300 | 37.67 | 10.1 | 7.409 | 13.17 (290) |  | [plot](drv_fs_lobe0_270_mv.png) |
-| drv | fs | lobe1_270_mv | 300 | 55.7 | 10.1 | 25.49 | 26.24 (61) |  | [plot](drv_fs_lobe1_270_mv.png) |
-| snm | tt | read_snm_mv | 300 | 423 | 4.53 | 409.4 | 408.4 (191) | 0 (at least 250) | [plot](snm_tt_read_snm_mv.png) |
-| snm | tt | hold_snm_vcc_mv | 300 | 97.13 | 5.99 | 79.16 | 80.29 (290) |  | [plot](snm_tt_hold_snm_vcc_mv.png) |
-| snm | fs | read_snm_mv | 300 | 403.5 | 4.29 | 390.6 | 391.1 (191) | 0 (at least 250) | [plot](snm_fs_read_snm_mv.png) |
-| snm | fs | hold_snm_vcc_mv | 300 | 65.46 | 7.79 | 42.09 | 43.72 (290) |  | [plot](snm_fs_hold_snm_vcc_mv.png) |
+| drv | tt | retention_v | 300 | 0.1562 | 0.0139 | 0.1144 | 0.195 (58) | 0 (at most 0.27) | [plot](drv_tt_retention_v.png) |
+| drv | tt | lobe0_270_mv | 300 | 71.54 | 7.95 | 47.69 | 49.21 (58) |  | [plot](drv_tt_lobe0_270_mv.png) |
+| drv | tt | lobe1_270_mv | 300 | 90.74 | 9.03 | 63.64 | 54.36 (54) |  | [plot](drv_tt_lobe1_270_mv.png) |
+| drv | fs | retention_v | 300 | 0.2227 | 0.0157 | 0.1756 | 0.265 (58) | 0 (at most 0.27) | [plot](drv_fs_retention_v.png) |
+| drv | fs | lobe0_270_mv | 300 | 28.63 | 8.39 | 3.465 | 5.231 (58) |  | [plot](drv_fs_lobe0_270_mv.png) |
+| drv | fs | lobe1_270_mv | 300 | 57.97 | 10.3 | 27.13 | 18.35 (54) |  | [plot](drv_fs_lobe1_270_mv.png) |
+| snm | tt | read_snm_mv | 300 | 420.8 | 6.27 | 401.9 | 402.3 (290) | 0 (at least 250) | [plot](snm_tt_read_snm_mv.png) |
+| snm | tt | hold_snm_vcc_mv | 300 | 92.82 | 6.6 | 73.02 | 73 (58) |  | [plot](snm_tt_hold_snm_vcc_mv.png) |
+| snm | fs | read_snm_mv | 300 | 396.1 | 6.16 | 377.7 | 377.4 (290) | 0 (at least 250) | [plot](snm_fs_read_snm_mv.png) |
+| snm | fs | hold_snm_vcc_mv | 300 | 58.36 | 7.75 | 35.11 | 35.54 (58) |  | [plot](snm_fs_hold_snm_vcc_mv.png) |
