@@ -473,6 +473,8 @@ was eased.
      - high
      - The latch becomes asymmetric, MN1 and MN2 sized apart in the dict and
        the leaf redrawn, chosen with MW against the write tail, retention
-       and the standby ratio. Not built yet.
-     - ``write_time_mc``, ``retention_mc``, ``standby_ratio``;
-       ``esktile:review:27`` in ``signoff/pending``
+       and the standby ratio. Built: MN2 at 0.45/0.13 um with MN1 at
+       0.30/0.13 um and MW at 0.70/0.30 um, chosen by
+       ``studies/latch_study.sh`` at ef8cff8 (``doc/cell_sizing.md``,
+       section "The asymmetric latch").
+     - ``write_time_mc``, ``retention_mc``, ``standby_ratio``

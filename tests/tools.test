@@ -155,6 +155,87 @@ test mw-summary-garbled {a table line with too few fields fails} -setup {
     catch {exec python3 [file join $root studies mw_summary.py] [file join $root build study test_mw_summary] 2>@1}
 } -result 1
 
+test latch-study-bad-pair {a pair that is not MN2_W/MW_W/MW_L stops the study} -body {
+    tool studies/latch_study.sh test_latch 0.45/0.70
+} -result {2 {latch_study: 0.45/0.70 is not MN2_W/MW_W/MW_L}}
+
+test latch-study-no-pair {a study with no pair stops} -body {
+    tool studies/latch_study.sh test_latch
+} -result {2 {latch_study: no pair given}}
+
+# One pair folder with the tables of studies/latch_study.sh at two samples.
+# Row samples of 2.0 and 2.001 ns sit on and just past the limit, and SNM_ORDER
+# lists the two corners' SNM in either order.
+proc fake_latch {root snm_order {drop {}}} {
+    set folder [file join $root build study test_latch_summary 0.45_0.70_0.30 tables]
+    file delete -force [file join $root build study test_latch_summary]
+    file mkdir $folder
+    set names {write1_standby_ns write1_after_read_ns write1_after_write_ns write0_standby_ns write0_after_read_ns
+        write0_after_write_ns write1_mixed_standby_ns write1_mixed_after_read_ns write1_mixed_after_write_ns write_ns}
+    lassign $snm_order first second
+    foreach {name text} [list \
+        source.txt "abc1234 0.45/0.70/0.30" \
+        pitch.txt "make_layout: lcsram_bit 0.000 0.000 4.030 3.830 um, magic drc 0" \
+        leak.txt "run cell_pw_0_float cell_pw_0_vdd ratio_0 ratio_1\ntt 15.6 133.5 8.54 104.0" \
+        snm.txt "run read_snm_mv\n$first\n$second" \
+        drv.txt "run retention_v lobe0_270_mv lobe1_270_mv\nfs 0.22 30 50\nfs_sample_1 0.25 20 40\nfs_sample_2 0.23 40 45" \
+        write_cell_ss.txt "run write_ns\nss 1.0\nss_sample_1 1.2\nss_sample_2 1.4" \
+        write_cell_sf.txt "run write_ns\nsf 0.7\nsf_sample_1 0.8\nsf_sample_2 0.75" \
+        write_ss.txt "run [join $names]\nss 1.0 1.3 1.32 0.98 1.16 1.34 1.12 1.41 1.5 1.5" \
+        write_sf.txt "run [join $names]\nsf 0.7 0.75 0.75 0.7 0.79 0.8 0.76 0.85 0.87 0.87" \
+        row_ss.txt "run write_ns\nss_sample_1 2.0\nss_sample_2 1.5" \
+        row_sf.txt "run write_ns\nsf_sample_1 0.9\nsf_sample_2 2.001" \
+        read.txt "run write_ns\nss_sample_1 1.1\nss_sample_2 1.7" \
+        mixed_read.txt "run write_ns\nss_sample_1 1.9\nss_sample_2 1.3"] {
+        if {$name eq $drop} {
+            continue
+        }
+        set channel [open [file join $folder $name] w]
+        puts $channel $text
+        close $channel
+    }
+}
+
+proc latch_summary {} {
+    global root
+    set code [catch {exec python3 [file join $root studies latch_summary.py] \
+        [file join $root build study test_latch_summary] 2 2>@1} output]
+    list $code [lindex [split $output \n] end]
+}
+
+test latch-summary-row {a pair gives its writes, the row's count just past 2.0 ns, retention, lobe sigma, ratio and the least SNM} -setup {
+    fake_latch $root {{ff_temp_125_vdd_1.08 362.2} {ss_temp_-40_vdd_1.08 400.0}}
+} -body {
+    latch_summary
+} -result {0 {| 0.45 | 0.70/0.30 | abc1234 | 4.03 x 3.83 | 15.43 | 1.300; 1.100 to 1.700, sigma 0.424, 0 over | 1.410; 1.300 to 1.900, sigma 0.424, 0 over | 2.001, 1 of 4 | 1.400 | 1.500 (write1_mixed_after_write) | 0.220, 0.250 | 30.0, 14.1, 2.1 | 8.54 | 362.2 (ff 125 C) |}}
+
+test latch-summary-snm-order {the least read SNM is picked whichever corner comes first} -setup {
+    fake_latch $root {{ss_temp_-40_vdd_1.08 362.1} {ff_temp_125_vdd_1.08 400.0}}
+} -body {
+    lindex [split [lindex [latch_summary] 1] |] end-1
+} -result { 362.1 (ss -40 C) }
+
+test latch-summary-missing {a pair without its row table fails} -setup {
+    fake_latch $root {{ff_temp_125_vdd_1.08 362.2} {ss_temp_-40_vdd_1.08 400.0}} row_sf.txt
+} -body {
+    lindex [latch_summary] 0
+} -result 1
+
+test latch-summary-garbled {a table line with too few fields fails} -setup {
+    fake_latch $root {{ff_temp_125_vdd_1.08 362.2} {ss_temp_-40_vdd_1.08}}
+} -body {
+    lindex [latch_summary] 0
+} -result 1
+
+test latch-summary-samples {a table with fewer samples than the study ran fails} -setup {
+    fake_latch $root {{ff_temp_125_vdd_1.08 362.2} {ss_temp_-40_vdd_1.08 400.0}}
+    set channel [open [file join $root build study test_latch_summary 0.45_0.70_0.30 tables read.txt] w]
+    puts $channel "run write_ns\nss_sample_1 1.1"
+    close $channel
+} -body {
+    lindex [latch_summary] 0
+} -result 1
+
 # tools/compare_reports.py on a configuration of six rows, one of each kind,
 # and two reports written here. Each report is a list of row value where;
 # a row left out of the list is missing from that report, and a value of

@@ -62,4 +62,4 @@ Each generator follows the kit's idiom: `NAME_defaults`, `NAME_check` and `NAME_
 
 ## Status
 
-The bit cell `lcsram_bit` has MN1's source on the row's WWL (the block dict's `mn1_source`), which the write study chose over the paper's VSS source, 1.50/0.13 um pull-ups and a 0.70/0.30 um write device, which the standby study chose (4.03 x 3.78 um, 15.23 um2). `lcsram_bit_alt` keeps the VSS cell buildable (3.52 x 3.78 um). Both cells, the 16x16 bit array `lcsram_array16x16` (tap strips every 8 columns and a guard ring, 16.08 um2 per bit in the tiled core), the periphery cells `wwl_driver`, `rwl_driver`, `write_delay`, `rbl_precharge`, `sense_inverter` and `wbl_driver`, the cross slice `lcsram16x16_cross` (the array with every driver, precharge, sense and write cell, devices only in row 15 and column 15, and the WWL drivers of the other rows without the pull-up that no bench turns on), and `lcsram16x16_cross_full` (the same with every WWL driver whole, on which the wake runs, while the write, standby and isolation benches run on `lcsram16x16_cross`) pass DRC on the kit's KLayout deck, LVS and extraction in `signoff`, and the kit's KLayout LVS in `make klayout-lvs`. `make check` passes on every drawn cell and all three tiles, and the guard-ring gap fault is caught by the ring check. On the extracted cell the retention, read-SNM, standby-ratio, read-disturb, cell-level write, N-curve and WBL-hold rows are met at every corner and over mismatch (`doc/cell_sizing.md`). On the extracted cross slice the wake-to-read row is met (1.685 ns at ss -40 C), the quarter-width read fault is caught (3.09 ns), and the write row is met through the real drivers (1.68 ns at ss -40 C, the far cell written "1" while the other 15 bits of its row are written "0", one cycle after a write of the opposite word), while that write misses 2.0 ns in 2 of its 40 mismatch samples at ss -40 C (2.35 ns, listed in `signoff/pending`). The standby-hold and isolation rows are met at every corner, -40 and 125 C, and both RWL-source faults are caught at 125 C. At tt 27 C the periphery of the block draws 21.8 nW in standby, 69 % of it in the WWL drivers, against the 1.0 nW of the block's stretch row. See `doc/periphery.md`. The whole block is not built yet. Two runs stay outside CI: `make mc` (300 mismatch samples of the drv and snm benches at tt and fs, report in `doc/mc/report.md`) and `make crossings` (retention at fs and ff, 1.32 V and 125 C). Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell, `doc/array.md` for the array, `doc/periphery.md` for the periphery, the cross slice and the read, write, standby and isolation benches, `doc/layout_checks.md` for the own checks, `doc/ci_budget.md` for the time CI takes and `doc/design_review.rst` for the review findings and the runs that cover them.
+The bit cell `lcsram_bit` has MN1's source on the row's WWL (the block dict's `mn1_source`), which the write study chose over the paper's VSS source, 1.50/0.13 um pull-ups, a 0.70/0.30 um write device, which the standby study chose, and an asymmetric latch, MN2 at 0.45/0.13 um against 0.30/0.13 um for MN1, which the latch study chose (4.03 x 3.83 um, 15.43 um2). `lcsram_bit_alt` keeps the VSS cell buildable (3.52 x 3.83 um). Both cells, the 16x16 bit array `lcsram_array16x16` (tap strips every 8 columns and a guard ring, 16.30 um2 per bit in the tiled core), the periphery cells `wwl_driver`, `rwl_driver`, `write_delay`, `rbl_precharge`, `sense_inverter` and `wbl_driver`, the cross slice `lcsram16x16_cross` (the array with every driver, precharge, sense and write cell, devices only in row 15 and column 15, and the WWL drivers of the other rows without the pull-up that no bench turns on), and `lcsram16x16_cross_full` (the same with every WWL driver whole, on which the wake runs, while the write, standby and isolation benches run on `lcsram16x16_cross`) pass DRC on the kit's KLayout deck, LVS and extraction in `signoff`, and the kit's KLayout LVS in `make klayout-lvs`. `make check` passes on every drawn cell and all three tiles, and the guard-ring gap fault is caught by the ring check. On the extracted cell the retention, read-SNM, standby-ratio, read-disturb, cell-level write, N-curve and WBL-hold rows are met at every corner and over mismatch (`doc/cell_sizing.md`). On the extracted cross slice the wake-to-read row is met (1.686 ns at ss -40 C), the quarter-width read fault is caught (3.10 ns), and the write rows are met through the real drivers, nominal (1.50 ns at ss -40 C, the far cell written "1" while the other 15 bits of its row are written "0", one cycle after a write of the opposite word) and over its 40 mismatch samples at ss and at sf -40 C (1.92 ns at worst), while 2 of 80 further samples at ss -40 C, which the row does not run, take up to 2.16 ns (`doc/cell_sizing.md`, section "The asymmetric latch"). The standby-hold and isolation rows are met at every corner, -40 and 125 C, and both RWL-source faults are caught at 125 C. At tt 27 C the periphery of the block draws 21.8 nW in standby, 69 % of it in the WWL drivers, against the 1.0 nW of the block's stretch row. See `doc/periphery.md`. The whole block is not built yet. Two runs stay outside CI: `make mc` (300 mismatch samples of the drv and snm benches at tt and fs, report in `doc/mc/report.md`) and `make crossings` (retention at fs and ff, 1.32 V and 125 C). Every specification row, part, bench, view and fault that is not built or not met yet stands in `signoff/pending` with its reason. See `doc/cell_sizing.md` for the cell, `doc/array.md` for the array, `doc/periphery.md` for the periphery, the cross slice and the read, write, standby and isolation benches, `doc/layout_checks.md` for the own checks, `doc/ci_budget.md` for the time CI takes and `doc/design_review.rst` for the review findings and the runs that cover them.

@@ -4,7 +4,7 @@
 
 ## Floorplan
 
-The tiler places the bit cell on its abutment box (4.03 x 3.78 um). The array always tiles `lcsram_bit`, which is drawn with the source of MN1 that the block dict's `mn1_source` selects, today WWL. Every other row is mirrored about X, so a row pair shares the VDD rail, the n-well and its tie row, and neighbouring pairs share the VSS rail and its substrate tie row. Every other column is mirrored about Y. Columns 0 and 1 then meet on the edge that carries MR's VCC source, and columns 1 and 2 on the edge beside N2.
+The tiler places the bit cell on its abutment box (4.03 x 3.83 um). The array always tiles `lcsram_bit`, which is drawn with the source of MN1 that the block dict's `mn1_source` selects, today WWL. Every other row is mirrored about X, so a row pair shares the VDD rail, the n-well and its tie row, and neighbouring pairs share the VSS rail and its substrate tie row. Every other column is mirrored about Y. Columns 0 and 1 then meet on the edge that carries MR's VCC source, and columns 1 and 2 on the edge beside N2.
 
 A tap strip `lcsram_tap` (1.20 um wide) stands before column 0, between columns 7 and 8, and after column 15, which is a tap pitch of 8 x 4.03 + 1.20 = 33.44 um. The strips always meet the N2 edges of their neighbours, because the tiler refuses an odd strip spacing or column count with mirrored columns. A strip continues the leaf's substrate and n-well tie rows, adds a substrate tie column and an n-well tie column, and carries three Metal2 straps through the array:
 
@@ -27,9 +27,9 @@ A closed guard ring (P+ diffusion with contacts and Metal1, 0.30 um wide) runs 0
 
 | Figure | Value | Run |
 |---|---|---|
-| Tiled core | 68.08 x 60.48 um, 16.08 um2 per bit | `make layout` |
-| Whole tile with ring and pin stubs | 70.88 x 63.28 um, 17.52 um2 per bit | `make layout` |
-| Area that signoff reports | 4489.3 um2 | `signoff run signoff/lcsram.toml` at commit bde5a9a |
+| Tiled core | 68.08 x 61.28 um, 16.30 um2 per bit | `make layout` |
+| Whole tile with ring and pin stubs | 70.88 x 64.08 um, 17.74 um2 per bit | `make layout` |
+| Area that signoff reports | 4546.0 um2 | `signoff run signoff/lcsram.toml` at commit 9727b60 |
 
 ## Magic's pSD between facing n-ties
 

@@ -108,7 +108,7 @@ The benches were checked in three ways.
 | `tools/snm_square.py`, a brute-force search written apart from the bench. It finds the crossings of the two curves, and in the box between each stable point and the metastable point it tries a grid of 800 x 800 corners and halves the side until no square fits | `snm-square-agrees` in `tests/cell_benches.test`, tt 27 C, extracted cell | read 432.84 mV from the bench against 432.69 mV, hold 99.42 against 99.41 mV |
 | `benches/drv_check.sp`, a transient. It stores each value at VDD, holds the supply 10 mV above and 20 mV below the retention voltage, brings the supply back over 200 ns and reads the value. At the end of the hold it also reads which node is higher | `drv-check-*` in `tests/cell_benches.test` | see below |
 
-The transient keeps both values 10 mV above the retention voltage at fs 125 C and at tt 27 C. Below it, the value whose lobe closes first (the stored 0 at both corners) is read back wrong once the supply is restored, as the drv bench predicts. At the end of a 2 us hold, though, it is still held at both corners on the chosen cell. The high node has not come down to the supply yet (0.20 V against a supply of 0.125 V at tt, and 0.094 V over N1 at 0.045 V at fs, with MW at 0.70/0.30 um), because it can only discharge through a pull-up whose gate is at 0. With the 1.20 um pull-ups the fs case had flipped within 2 us. Over 200 us the stored 0 is lost at both corners. The 2 us cases stay in the tests as the listed misses `esktile:test:drv-check-tt` and `esktile:test:drv-check-fs`, and the 200 us cases pass at both corners.
+The transient keeps both values 10 mV above the retention voltage at fs 125 C and at tt 27 C. Below it, the value whose lobe closes first (the stored 0 at both corners) should be lost, as the drv bench predicts. On the present cell (MN2 at 0.45 um) it is lost at fs after 2 us and after 200 us, both at the end of the hold and once the supply is restored. At tt it is still held at the end of a 2 us hold, with N2 at 0.195 V against a supply of 0.13 V and N1 at 0.6 mV, because the high node can only discharge through a pull-up whose gate is at 0, and it reads back wrong once the supply is restored. Over 200 us at tt it is lost in the hold (N1 at 96 mV over N2 at 2 mV), but the return of the supply brings it back to 0. Both tt cases stay in the tests as the listed misses `esktile:test:drv-check-tt` and `esktile:test:drv-check-long-tt` (`tests/cell_benches.test`, run at commit 9727b60). With MN2 at 0.30 um the fs case at 2 us had been held as well (0.094 V over N1 at 0.045 V), and the 200 us cases had passed at both corners.
 
 Bringing the supply back from below the retention voltage is a race of its own. At tt a stored 1 that was still held at 0.13 V at the end of the hold flipped while the supply came back over 200 ns, and with the first cell a 10 ns edge from 0.155 V did the same. We have not traced its cause yet. The check therefore judges the value below the retention voltage at the end of the hold. Whether a row wakes cleanly from VCC is a question for the wake and isolation benches.
 
@@ -159,12 +159,12 @@ Read stability is no concern in this cell. The read butterfly is the hold butter
 
 | Corner | Retention, nominal (V) | Worst of 40 samples (V) | Samples over 0.27 V |
 |---|---|---|---|
-| fs 1.32 V 125 C | 0.205 | 0.24 (sample 7) | 0 |
-| ff 1.32 V 125 C | 0.16 | 0.19 (sample 7) | 0 |
+| fs 1.32 V 125 C | 0.22 | 0.25 (sample 23) | 0 |
+| ff 1.32 V 125 C | 0.165 | 0.20 (sample 23) | 0 |
 
-These are the figures of the present cell with MW at 0.70/0.30 um (the same `signoff sim` commands as `make crossings`, at commit 0008262). The write study's cell (MW 0.50/0.50 um, commit 6467ae8) gave 0.21 and 0.245 V at fs and 0.165 and 0.20 V at ff, and with the 1.20 um pull-ups of the VSS cell they were 0.215 and 0.255 V at fs and 0.17 and 0.21 V at ff.
+These are the figures of the present cell, with MN2 at 0.45 um (`make crossings` at commit 9727b60). With MN2 at 0.30 um and MW at 0.70/0.30 um they were 0.205 and 0.24 V at fs and 0.16 and 0.19 V at ff (the same `signoff sim` commands, at commit 0008262). The write study's cell (MW 0.50/0.50 um, commit 6467ae8) gave 0.21 and 0.245 V at fs and 0.165 and 0.20 V at ff, and with the 1.20 um pull-ups of the VSS cell they were 0.215 and 0.255 V at fs and 0.17 and 0.21 V at ff.
 
-`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell, and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. On the present cell (MW 0.70/0.30 um, `make mc` at commit bc7ae69) no sample at fs 1.32 V 125 C needs more than 0.27 V, and the worst (sample 262) needs 0.25 V. The stored-0 lobe at 0.27 V has a mean of 37.7 mV and a sigma of 10.1 mV, so the nominal 38.5 mV sits at 3.8 sigma, and the smallest lobe (sample 290) is 13.2 mV. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.4 mV at tt and 390.6 mV at fs. The figures that follow are those of the write study's cell (MN1's source on WWL, 1.50 um pull-ups, MW 0.50/0.50 um, commit 6467ae8). At fs 1.32 V 125 C no sample needs more than 0.27 V, and the worst (sample 173) needs 0.255 V and keeps a stored-0 lobe of 11.7 mV at 0.27 V. The lobe's mean is 38.1 mV and its sigma 9.3 mV, so the nominal 37.4 mV sits at 4.0 sigma over 300 samples, against 3.6 sigma from the 40 samples of the MW study. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.6 mV at tt and 391.2 mV at fs, against 150 mV. With the 1.20 um pull-ups of the VSS cell the same run had given a worst sample of exactly 0.27 V and a lobe of 32.6 mV with a sigma of 9.7 mV, 3.3 sigma.
+`make mc` runs 300 samples of the drv and snm benches at tt and fs on the extracted cell, and `doc/mc/report.md` gives the mean, sigma, worst sample and a histogram of each figure. On the present cell (MN2 at 0.45 um, `make mc` at commit 9727b60) no sample at fs 1.32 V 125 C needs more than 0.27 V, and the worst (sample 173) needs 0.26 V. The stored-0 lobe at 0.27 V has a mean of 32.3 mV and a sigma of 7.85 mV, so the nominal 31.7 mV sits at 4.0 sigma, and the smallest lobe (sample 173) is 6.3 mV. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 406.5 mV at tt and 383.4 mV at fs. Before the latch change (MN2 at 0.30 um, MW 0.70/0.30 um, `make mc` at commit bc7ae69) no sample at fs 1.32 V 125 C needs more than 0.27 V, and the worst (sample 262) needs 0.25 V. The stored-0 lobe at 0.27 V has a mean of 37.7 mV and a sigma of 10.1 mV, so the nominal 38.5 mV sits at 3.8 sigma, and the smallest lobe (sample 290) is 13.2 mV. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.4 mV at tt and 390.6 mV at fs. The figures that follow are those of the write study's cell (MN1's source on WWL, 1.50 um pull-ups, MW 0.50/0.50 um, commit 6467ae8). At fs 1.32 V 125 C no sample needs more than 0.27 V, and the worst (sample 173) needs 0.255 V and keeps a stored-0 lobe of 11.7 mV at 0.27 V. The lobe's mean is 38.1 mV and its sigma 9.3 mV, so the nominal 37.4 mV sits at 4.0 sigma over 300 samples, against 3.6 sigma from the 40 samples of the MW study. The read SNM over 300 samples at 1.08 V has a mean less three sigma of 409.6 mV at tt and 391.2 mV at fs, against 150 mV. With the 1.20 um pull-ups of the VSS cell the same run had given a worst sample of exactly 0.27 V and a lobe of 32.6 mV with a sigma of 9.7 mV, 3.3 sigma.
 
 ## Write
 
@@ -280,6 +280,49 @@ The same bench on the chosen cell at tt 27 C gives:
 The stored "0" figure was checked against a hand sum. `benches/leak_parts.sp` prints the drain currents of MW, MP1 and MP2 from an operating point of the schematic netlist, where the devices keep their names, and `leak-hand` in `tests/cell_benches.test` requires 0.3 V times their sum to agree with the bench within 5 %. At tt 27 C MW carries 46.9 pA, MP1 0.52 pA and MP2 2.83 pA, which gives 15.08 pW against the 15.28 pW of the leak bench on the schematic. The n-well junctions and the gates draw the rest. The schematic's ratio is 8.77x, because its junction areas, taken from the device defaults, leak more than the extracted ones with RWL at VDD.
 
 Note that the ratio is the cell's own. A stored "0" at VCC still draws 15.2 pW, and 256 of them come to 3.9 nW, which is more than the 1.0 nW of the block's stretch row before any driver is counted.
+
+## The asymmetric latch
+
+After a read, or after a write of the opposite value, N2 is left high, and a write of "1" must pull it down once RWL rises. MW lifts N1 only to about a threshold under WBL, so N1 stops near 0.65 V at ss -40 C, and the latch then regenerates from there, with MN2 pulling N2 down against MP2. A sample in which N1 stops close to the trip point of the MN2/MP2 inverter regenerates slowly, and that gives the write of "1" its long tail over mismatch. In the study below, on the cell with MN2 at 0.30 um, the write of "1" after a read at ss -40 C took 2.085 ns in sample 11 and 1.298 ns in sample 1. In sample 11 N1 stood at 0.63 to 0.69 V for a nanosecond after RWL rose at 8.1 ns, while N2 came down only from 0.69 to 0.48 V. In sample 1 N2 was under 0.17 V 0.4 ns after RWL rose. (Both runs were repeated from the study's run folders with N1, N2, WWL15 and RWL15 written out.) The drivers are no lever on that tail (finding 27 of `doc/design_review.rst`). MN2 is, because a wider MN2 pulls the trip point of its inverter down.
+
+MN1 and MN2 therefore have their own widths in the dict, and only MN2 is widened. MN1 holds N1 at 0 for a stored "0" against the leakage of MW, and a wider MN1 is no help in a write, because its source rises with WWL.
+
+### Study
+
+`studies/latch_study.sh NAME MN2_W/MW_W/MW_L ...` sets MN2 and MW in a copy of the project and runs on the extracted cell and cross slice: the leak bench at tt, the snm bench at every corner, the drv bench at fs 125 C 1.32 V with 40 samples, `write_cell` and the write bench at ss and sf -40 C 1.08 V, and `write_mc` over 40 samples for three cases. The first two cases are the write of "1" after a read at ss -40 C, as a uniform word and as the mixed word of finding 21 (the study sets the case in the copy's `benches/write_mc.sp`). The third is the row `write_time_mc` itself, the mixed word one cycle after a write of the opposite word, at ss and sf. `studies/latch_summary.py` prints one table row a pair. Every pair ran from commit ef8cff8, whose dict still held MN2 at 0.30 um. The nominal write figures come from the write bench, because `write_mc` runs the samples alone. Sigma is that of the stored-0 lobe at 0.27 V over the 40 samples, and the area is the cell's pitch.
+
+TABLE_PLACEHOLDER
+
+MN2 shortens the write at every MW. From 0.30 to 0.50 um with MW at 0.70/0.30 um, the nominal mixed write after a write at ss -40 C falls from 1.684 to 1.480 ns, and the uniform write after a read from 1.540 to 1.264 ns. The tail, though, is a matter of a few samples in 80, and it does not fall steadily with MN2. Two samples miss 2.0 ns at 0.30, 0.40 and 0.50 um, and none at 0.45 and 0.60 um. The slowest samples are different ones at each size (sample 11 at 0.30 um, 23 at 0.40 um and 32 at 0.50 um), because each layout is extracted with its devices numbered anew, so each size draws its own 80 samples. The mean plus three sigma of the 40 samples of the row at ss is steadier: 2.27, 2.25, 1.92, 2.08 and 2.02 ns at 0.30, 0.40, 0.45, 0.50 and 0.60 um. At 0.45 um the spread is also the smallest of all pairs (sigma 0.133 ns against 0.16 to 0.22 ns at the other widths with MW at 0.70/0.30 um), so part of its margin comes from its draw. Samples 41 to 120 at ss -40 C, which the row does not run, bear this out on the chosen cell: 2 of those 80 miss 2.0 ns (sample 43 with 2.038 ns and sample 77 with 2.159 ns), with a mean of 1.535 ns and a sigma of 0.162 ns (`signoff sim signoff/lcsram.toml write_mc --corner ss --at temp=-40 --at vdd=1.08 --samples 120` at commit 9727b60).
+
+MN2 costs the stored-0 lobe, because a wider MN2 leaks N2 down against MP2 while the cell holds a "0" at VCC. The lobe falls from 38.5 mV at 0.30 um to 31.7 mV at 0.45 um and 26.0 mV at 0.60 um, which is 3.1 sigma and under the 3.6 sigma that `make mc` needs. A narrower MW buys standby ratio (about 11.4x at 0.50/0.30 um against 8.5x at 0.70/0.30 um), but it lengthens the tail at every MN2, and at 0.50/0.30 um with MN2 at 0.30 um `write_cell_mc` itself misses (2.128 ns).
+
+Of the eleven pairs, two meet `write_time_mc` in every sample, MN2 at 0.45 and at 0.60 um, both with MW at 0.70/0.30 um. The 0.60 um MN2 leaves the lobe at 3.1 sigma, so we took MN2 at 0.45/0.13 um and kept MW at 0.70/0.30 um. Its lobe is 3.6 sigma over the study's 40 samples (31.7 mV against a sigma of 8.9 mV), and 4.0 sigma over 300 (sigma 7.85 mV, `signoff sim signoff/lcsram.toml drv --corner fs --samples 300` in the study's copy). The 0.50 um MN2, whose row missed in 2 of 80 samples, reached 3.5 sigma in `make mc` (sigma 8.39 mV over 300 samples, run at commit 5a5fc71).
+
+### What it cost
+
+The cell grows by the 0.05 um that the wider MN2 adds under the cross-coupling contacts, to 4.03 x 3.83 um (15.43 um2 at its pitch, 1.3 % more), and every periphery cell of the row follows it. The tiled core of `lcsram_array16x16` comes to 16.30 um2 per bit. The rows that moved, from `signoff run signoff/lcsram.toml` at commit 7f3cf47 (MN2 at 0.30 um) and at commit 9727b60 (MN2 at 0.45 um), compared by `tools/compare_reports.py`:
+
+| Row | MN2 0.30 um | MN2 0.45 um | Where, after |
+|---|---|---|---|
+| `write_time_mc` | 2.350 ns, 2 of 80 over 2.0 ns | 1.922 ns, met | ss -40 C, sample 2 |
+| `write_time` | 1.684 ns | 1.498 ns | ss -40 C |
+| `write_cell` | 1.202 ns | 1.009 ns | ss -40 C |
+| `write_cell_mc` | 1.633 ns | 1.402 ns | ss -40 C, sample 11 |
+| `retention` | 0.21 V | 0.22 V | fs -40 C |
+| `retention_mc` | 0.24 V | 0.25 V | fs, sample 23 |
+| `read_snm` | 370.1 mV | 362.2 mV | ff 125 C 1.08 V |
+| `read_snm_mc` | 411.1 mV | 404.5 mV | tt 1.08 V, mean less three sigma |
+| `write_trip` | 79.9 mV | 74.7 mV | fs -40 C |
+| `flip_trip` | 426.5 mV | 447.8 mV | sf 125 C |
+| `standby_ratio` | 8.48 | 8.54 | tt |
+| `cell_standby_column` | 15.75 pW | 16.18 pW | tt |
+| `row_energy` | 274.8 fJ | 278.0 fJ | tt |
+| `cell_area` | 18.55 um2 | 18.77 um2 | the bounding box of `lcsram_bit` |
+
+The other 16 rows with a figure, among them the wake, standby hold, isolation and the periphery's standby power, agree within the tolerances of `doc/ci_budget.md`, and all four faults are still caught. `make mc` at commit 9727b60 gives, over 300 samples at fs 1.32 V 125 C, a worst retention voltage of 0.26 V (sample 173) and a stored-0 lobe with a mean of 32.3 mV and a sigma of 7.85 mV, whose smallest sample is 6.3 mV, so the nominal 31.7 mV sits at 4.0 sigma (`doc/mc/report.md`). With MN2 at 0.30 um it was 0.25 V, and 37.7 mV with a sigma of 10.1 mV. `make crossings` at the same commit gives 0.22 V nominal and 0.25 V in the worst of 40 samples at fs, and 0.165 and 0.20 V at ff, all at 1.32 V and 125 C, against 0.205, 0.24, 0.16 and 0.19 V before.
+
+The tail of `write_time_mc` is not gone, only under the limit in the row's samples. The row's 80 samples leave 0.08 ns in the worst, while 2 of the next 80 samples at ss -40 C miss by up to 0.16 ns (above), as 2 to 4 in 80 did at the neighbouring widths. The write of "1" at ss -40 C therefore still misses 2.0 ns in about one sample in 40, and the row passes on its own seeds only. A sequencer that must write in 2.0 ns at ss -40 C should not count on more.
 
 ## N-curve
 

@@ -215,6 +215,8 @@ The write and `write_mc` lines are the two rows above: the mixed word in `write_
 | `disturb`, tt 27 C | 2 ns (before) | no flip, lowest N1 of a stored 1 234.713 mV, highest of a stored 0 63.849 mV | 2.7 |
 | | 20 ns (chosen) | the same to the last printed digit | 2.2 |
 
+With MN2 at 0.45 um the isolation bench aborted at 200 ns: at ff -40 C its start-0 case stopped with "Timestep too small" at 2.0104 us, just after the first read began, with trouble at RWL10, and the isolation fault's copy did the same at ff 125 C at 2.0052 us. At 100 ns the first passed and the second still aborted, and at 50 ns both ran through, so the holds now take steps of up to 50 ns. Against the 200 ns runs of the same cell at the nine points where those ran through, every error count and `wwl_far_v` is the same and `rbl_long_read_v` is within 0.14 mV (`signoff sim signoff/lcsram.toml isolation` at 50 ns against the sign-off run at 200 ns, both on the cell with MN2 at 0.50 um, as the dict of commit 5a5fc71 holds it). The deck of the failing point took 10.9 s at 200 ns until it aborted and 11.0 s at 50 ns.
+
 The same study at tt (commit c76cab5) gave: the wake at -40 C 1.08 V `wake_to_read_ns` 1.0734 at 10 ps and 1.0719 at 20 ps, `row_energy_fj` 207.46 and 207.72; isolation at -40 C 1.2 V 0 errors, `wwl_far_v` 1.0863 V both, `rbl_long_read_v` 0.30053 and 0.30027 V; standby 0 lost, `hold_margin_mv` 299.9 both; disturb at 27 C the same figures at 2 and 20 ns; the drv bench at 27 C `retention_v` 0.145 V both. The write at tt -40 C moved by at most 2.8 ps at 40 ps, but at ss and ff by more, which is why 40 ps was not kept.
 
 ## The mismatch samples on the bench slice

@@ -33,10 +33,10 @@ The WBL driver's data stack is a tri-state pair (MPU and MPW to VDD, MNW and MNU
 
 | Cell | Port | Layer | Place in the cell's frame (um) |
 |---|---|---|---|
-| `wwl_driver` (9.285 x 3.78) | WWL_IN | Metal3 | x 0 to 0.915 on the leaf's WWL track, y 1.48 to 1.68 |
+| `wwl_driver` (9.285 x 3.83) | WWL_IN | Metal3 | x 0 to 0.915 on the leaf's WWL track, y 1.53 to 1.73 |
 | | WWL | Metal3 | from x 1.365 to the right edge on the same track |
 | | VDD, VSS | Metal1 | top and bottom edges, as in the leaf |
-| `rwl_driver` (4.965 x 3.78) | RWL_IN | Metal3 | x 0 to 2.205 on the leaf's RWL track, y 2.55 to 2.75 |
+| `rwl_driver` (4.965 x 3.83) | RWL_IN | Metal3 | x 0 to 2.205 on the leaf's RWL track, y 2.60 to 2.80 |
 | | WR | Metal2 | x 0.935 to 1.135, full height |
 | | WWL | Metal3 | the leaf's WWL track, full width |
 | | RWL | Metal3 | from x 3.015 to the right edge on the RWL track |
@@ -131,7 +131,7 @@ The wake bench's own `rbl_ns` is longer (0.43 ns at tt), because the read device
 
 ### Fault: quarter-width read device
 
-`tests/faults/quarter_width_read.patch` cuts the read device of the cell at row 15, column 15 from 0.60 to 0.15 um, in layout and netlist. The narrow cell keeps its contacts where the full device has them and necks the channel between them, which breaks Gat.d beside the read gate, so only the fault's copy carries it. `signoff run` applies it to a copy and simulates `wake_to_read`, which then misses at ss -40 C with 3.09 ns against 1.685 ns for the design (the sign-off run started at commit aacd2eb and applied the patch as it was brought onto the write path sources in commit 4e41f76). The other nine corner points stay under 2.0 ns, ss 125 C closest with 1.99 ns.
+`tests/faults/quarter_width_read.patch` cuts the read device of the cell at row 15, column 15 from 0.60 to 0.15 um, in layout and netlist. The narrow cell keeps its contacts where the full device has them and necks the channel between them, which breaks Gat.d beside the read gate, so only the fault's copy carries it. `signoff run` applies it to a copy and simulates `wake_to_read`, which then misses at ss -40 C with 3.09 ns against 1.685 ns for the design (the sign-off run started at commit aacd2eb and applied the patch as it was brought onto the write path sources in commit 4e41f76). With the asymmetric latch the patch was brought onto the new leaf's parameters, and `signoff run` at commit 9727b60 gave 3.099 ns against 1.686 ns. The other nine corner points stay under 2.0 ns, ss 125 C closest with 1.99 ns.
 
 ## Write
 
@@ -154,27 +154,27 @@ A write raises WWL_IN of the row and WEN together for two sequencer cycles. The 
 | ff | -40 | 0.605 | 0.742 | 0.267 | 0.433 | 0.990 |
 | ff | 125 | 0.590 | 0.726 | 0.269 | 0.381 | 0.996 |
 
-The six uniform writes take at most 1.550 ns at ss -40 C, where the write of "1" one cycle after a write and after a read are the slowest; with the mixed word of the section below, `write_ns` and the row `write_time` come to 1.684 ns there against 2.0 ns, met at every corner. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps is weighed in the section "Standby power" below and is not drawn yet.
+With the asymmetric latch of `doc/cell_sizing.md` (MN2 at 0.45 um), the six uniform writes take at most 1.345 ns at ss -40 C, where the write of "0" one cycle after a write is now the slowest, just ahead of the write of "1" after a write (1.319 ns). With the mixed word of the section below, `write_ns` and the row `write_time` come to 1.498 ns there against 2.0 ns, met at every corner (`signoff run signoff/lcsram.toml` at commit 9727b60). Before the latch change they were 1.550 and 1.684 ns. The same run writes a word of "0" over a row of "1" at ff -40 C 1.32 V, where MN1 of every cell draws most from WWL while WWL and RWL are both high. WWL at the far cell then stays at 1.192 V, 90.3 % of the supply (the stretch row `wwl_level`). The WWL driver draws 939.7 pW in standby at tt 27 C with its input low (`benches/wwl_leak.sp` on the extracted cell, the stretch row `wwl_standby`), nearly all of it the leakage of its 16 um output PMOS. A header that cuts the WWL and WBL drivers from VDD while the block sleeps is weighed in the section "Standby power" below and is not drawn yet.
 
 ### The mixed word
 
-A uniform word writes every cell of the row alike. The mixed word writes "1" into the far cell (15,15) and "0" into the other 15 bits of row 15, whose DIN pins the bench drives from a source of their own, and the bench writes it from the same three starts as the uniform words: over 0x7FFF from standby, one cycle after a read of 0x7FFF, and one cycle after a write of 0x7FFF over 0x8000 (cases 6 to 8 of `benches/write.sp`). The opposite word's write before the third is no case of its own, so each mixed case takes a transient. Each prints its write time, its arc from the input, N2 at the write start and the lowest WWL at the far cell from 0.2 ns after the RWL edge to the fall of WWL (`write1_mixed_standby_ns` and so on), and `write_ns`, the figure of `write_time`, is the slowest of all nine. The clean-clone CI run at commit bad02d7, at 20 ps steps, gave at 1.08 V (1.32 V where noted):
+A uniform word writes every cell of the row alike. The mixed word writes "1" into the far cell (15,15) and "0" into the other 15 bits of row 15, whose DIN pins the bench drives from a source of their own, and the bench writes it from the same three starts as the uniform words: over 0x7FFF from standby, one cycle after a read of 0x7FFF, and one cycle after a write of 0x7FFF over 0x8000 (cases 6 to 8 of `benches/write.sp`). The opposite word's write before the third is no case of its own, so each mixed case takes a transient. Each prints its write time, its arc from the input, N2 at the write start and the lowest WWL at the far cell from 0.2 ns after the RWL edge to the fall of WWL (`write1_mixed_standby_ns` and so on), and `write_ns`, the figure of `write_time`, is the slowest of all nine. `signoff run signoff/lcsram.toml` at commit 9727b60, on the asymmetric latch at 20 ps steps, gave at 1.08 V (1.32 V where noted):
 
 | Corner | Temperature (C) | From standby (ns) | After a read (ns) | After a write (ns) | Slowest uniform write (ns) | `write_ns` | WWL at the far cell, mixed word after a write (V) |
 |---|---|---|---|---|---|---|---|
-| ss | -40 | 1.206 | 1.612 | 1.684 | 1.550 | 1.684 | 1.000 |
-| ss | 125 | 0.754 | 0.805 | 0.812 | 1.030 | 1.030 | 0.999 |
-| sf | -40 | 0.805 | 0.917 | 0.930 | 0.831 | 0.930 | 1.013 |
-| sf | 125 | 0.585 | 0.600 | 0.602 | 0.734 | 0.734 | 1.013 |
-| tt | -40 | 0.775 | 0.852 | 0.859 | 0.822 | 0.859 | 0.995 |
-| tt | 125 | 0.399 | 0.416 | 0.419 | 0.777 | 0.777 | 0.997 |
-| fs | -40 | 0.624 | 0.712 | 0.713 | 0.895 | 0.895 | 0.975 |
-| fs | 125 | 0.331 | 0.350 | 0.353 | 0.831 | 0.831 | 0.979 |
-| ff | -40 | 0.431 | 0.466 | 0.467 | 0.605 | 0.605 | 0.996 |
-| ff | 125 | 0.255 | 0.258 | 0.259 | 0.590 | 0.590 | 1.001 |
-| ff, 1.32 V | -40 | 0.172 | 0.189 | 0.189 | 0.395 | 0.395 | 1.201 |
+| ss | -40 | 1.120 | 1.407 | 1.498 | 1.345 | 1.498 | 1.000 |
+| ss | 125 | 0.581 | 0.656 | 0.666 | 1.039 | 1.039 | 0.999 |
+| sf | -40 | 0.763 | 0.854 | 0.866 | 0.799 | 0.866 | 1.013 |
+| sf | 125 | 0.437 | 0.460 | 0.462 | 0.737 | 0.737 | 1.013 |
+| tt | -40 | 0.720 | 0.802 | 0.808 | 0.836 | 0.836 | 0.995 |
+| tt | 125 | 0.340 | 0.354 | 0.357 | 0.786 | 0.786 | 0.997 |
+| fs | -40 | 0.495 | 0.613 | 0.615 | 0.926 | 0.926 | 0.975 |
+| fs | 125 | 0.287 | 0.303 | 0.305 | 0.846 | 0.846 | 0.979 |
+| ff | -40 | 0.347 | 0.393 | 0.394 | 0.615 | 0.615 | 0.996 |
+| ff | 125 | 0.221 | 0.224 | 0.225 | 0.597 | 0.597 | 1.001 |
+| ff, 1.32 V | -40 | 0.151 | 0.165 | 0.165 | 0.401 | 0.401 | 1.201 |
 
-The mixed word is the slowest write at -40 C at ss, sf and tt, and at ss -40 C it takes 1.684 ns after a write and 1.612 ns after a read against 1.550 ns for the slowest uniform write, as finding 21 of `doc/design_review.rst` found (1.68 and 1.61 against 1.55 ns). The row `write_time` is met at every point. WWL at the far cell with RWL high is no lower in the mixed word than in the uniform word of "0" (1.000 against 0.994 V at ss -40 C), so the sag in that window is not what slows it. We have not traced which part of the flip the mixed word lengthens.
+The mixed word is the slowest write at -40 C at ss and sf, and at ss -40 C it takes 1.498 ns after a write and 1.407 ns after a read against 1.345 ns for the slowest uniform write. On the symmetric latch before it, it was the slowest at tt -40 C too, and took 1.684 and 1.612 ns against 1.550 ns (the clean-clone CI run at commit bad02d7), as finding 21 of `doc/design_review.rst` found (1.68 and 1.61 against 1.55 ns). The row `write_time` is met at every point. WWL at the far cell with RWL high is no lower in the mixed word than in the uniform word of "0" (1.000 against 0.994 V at ss -40 C), so the sag in that window is not what slows it. We have not traced which part of the flip the mixed word lengthens.
 
 The mixed word after a write is the slowest of the nine writes at both nominal points of `write_time_mc`, ss and sf -40 C, so `benches/write_mc.sp` runs it alone since commit c76cab5. `write-mixed-plain` in `tests/cell_benches.test` checks the bench's construction of that case against `benches/write_plain.sp`, which builds the same two writes a second way, with a source for each DIN pin, its own .ic lines and plain .meas lines. At ss -40 C 1.08 V both gave 1.67379 ns at 40 ps steps (`signoff sim` of `write_mc` and `write_plain` at commit c76cab5), and the test passed at 20 ps in the clean-clone CI runs at commit bad02d7, and the test requires them to agree within 1 ps.
 
@@ -184,7 +184,7 @@ The mixed word after a write is the slowest of the nine writes at both nominal p
 
 ### Over mismatch
 
-The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs one write alone at ss and sf -40 C over 40 samples each. Until commit c76cab5 that write was the write of "1" one cycle after a read, the slowest uniform write. At commit aacd2eb, on the slice with every WWL driver whole, the 40 sf samples all wrote within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples missed it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). From commit 0b43a4c the row ran on the slice whose idle rows have no WWL pull-up, where the same seeds draw other samples (`doc/ci_budget.md`, section "The mismatch samples on the bench slice"); in the clean-clone CI run at commit 7c31fc6 the ss samples took 1.129 to 2.084 ns (mean 1.469 ns, sigma 0.225 ns) and sample 11 missed 2.0 ns. Since commit c76cab5 the row runs the mixed word after a write, the slowest write at both points (section "The mixed word"). In the clean-clone CI runs at commit bad02d7, at 20 ps steps, the sf samples take 0.863 to 1.035 ns (mean 0.924 ns, sigma 0.043 ns) and the ss samples 1.390 to 2.350 ns (mean 1.666 ns, sigma 0.202 ns), and samples 11 (2.350 ns) and 35 (2.174 ns) at ss miss 2.0 ns. The write of "1" ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the access left (0.55 V at ss -40 C after the write of the opposite word), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. We have not yet separated which devices set the spread. The row stays in `signoff/pending` with these figures.
+The own row `write_time_mc` runs `benches/write_mc.sp`, which includes the write bench and runs one write alone at ss and sf -40 C over 40 samples each. Until commit c76cab5 that write was the write of "1" one cycle after a read, the slowest uniform write. At commit aacd2eb, on the slice with every WWL driver whole, the 40 sf samples all wrote within 2.0 ns (mean 0.867 ns, sigma 0.097 ns, worst 1.042 ns), but 5 of the 40 ss samples missed it (mean 1.632 ns, sigma 0.287 ns, worst 2.124 ns in sample 30, against 1.550 ns nominal). From commit 0b43a4c the row ran on the slice whose idle rows have no WWL pull-up, where the same seeds draw other samples (`doc/ci_budget.md`, section "The mismatch samples on the bench slice"); in the clean-clone CI run at commit 7c31fc6 the ss samples took 1.129 to 2.084 ns (mean 1.469 ns, sigma 0.225 ns) and sample 11 missed 2.0 ns. Since commit c76cab5 the row runs the mixed word after a write, the slowest write at both points (section "The mixed word"). In the clean-clone CI runs at commit bad02d7, at 20 ps steps, the sf samples take 0.863 to 1.035 ns (mean 0.924 ns, sigma 0.043 ns) and the ss samples 1.390 to 2.350 ns (mean 1.666 ns, sigma 0.202 ns), and samples 11 (2.350 ns) and 35 (2.174 ns) at ss miss 2.0 ns. The write of "1" ends on MN2, whose gate is the weak N1 that MW sets, while N2 still holds the level that the access left (0.55 V at ss -40 C after the write of the opposite word), so thresholds that differ by a few tens of mV move it by tenths of a nanosecond. The latch study of `doc/cell_sizing.md` (section "The asymmetric latch") widened MN2 to 0.45 um for it. `signoff run signoff/lcsram.toml` at commit 9727b60 then gave 0.791 to 1.922 ns over the 80 samples, the worst at ss (sample 2), and the row is met. Samples 41 to 120 at ss, which the row does not run, still include two over 2.0 ns (2.038 and 2.159 ns), so the row is met on its own seeds and the tail remains.
 
 ### Write path study
 
@@ -241,7 +241,7 @@ At tt 27 C (the stretch rows `driver_standby`, `column_standby`, `periphery_stan
 | A column | 181.4 | | 16 | 2.90 | |
 | Periphery in all | | | | 21.82 | |
 
-The cells of a column draw 15.77 pW per cell when all store "0", 4.21 pW when all store "1" and 9.99 pW alternating, with WBL held at 300.0 mV by its clamp and RBL precharged. A column's cells add up, because the shared WBL and RBL do not move. The leak bench gives 15.8 and 4.21 pW for one cell on ideal sources ("Standby power" in `doc/cell_sizing.md`), and `standby-against-leak` in `tests/cell_benches.test` holds the two benches within 5 % of each other, and the bench's WWL driver within 1 % of `benches/wwl_leak.sp`. A block storing all "0" therefore draws 4.04 nW in its cells on top of the 21.8 nW of its periphery, against the 1.0 nW of the stretch row. The RWL drivers also push 146 pA each into VCC, so a VCC regulator must sink 2.3 nA for the 16 rows less what the cells draw from it.
+The cells of a column draw 16.18 pW per cell when all store "0", 4.21 pW when all store "1" and 10.19 pW alternating, with WBL held at 300.0 mV by its clamp and RBL precharged (`signoff run signoff/lcsram.toml` at commit 9727b60, with MN2 at 0.45 um; 15.77, 4.21 and 9.99 pW before the latch change). A column's cells add up, because the shared WBL and RBL do not move. The leak bench gives 16.2 and 4.21 pW for one cell on ideal sources ("Standby power" in `doc/cell_sizing.md`), and `standby-against-leak` in `tests/cell_benches.test` holds the two benches within 5 % of each other, and the bench's WWL driver within 1 % of `benches/wwl_leak.sp`. A block storing all "0" therefore draws 4.14 nW in its cells on top of the 21.8 nW of its periphery, against the 1.0 nW of the stretch row. The RWL drivers also push 146 pA each into VCC, so a VCC regulator must sink 2.3 nA for the 16 rows less what the cells draw from it.
 
 The WWL drivers are 69 % of the periphery's standby power. What each cell would cost if it were made to leak less:
 

@@ -14,13 +14,13 @@ writes the per-sample tables (BENCH_CORNER.csv) and the histograms in this folde
 
 | Bench | Corner | Figure | Samples | Mean | Sigma | Mean - 3 sigma | Worst (sample) | Outside the limit | Histogram |
 |---|---|---|---|---|---|---|---|---|---|
-| drv | tt | retention_v | 300 | 0.1562 | 0.0139 | 0.1144 | 0.195 (58) | 0 (at most 0.27) | [plot](drv_tt_retention_v.png) |
-| drv | tt | lobe0_270_mv | 300 | 71.54 | 7.95 | 47.69 | 49.21 (58) |  | [plot](drv_tt_lobe0_270_mv.png) |
-| drv | tt | lobe1_270_mv | 300 | 90.74 | 9.03 | 63.64 | 54.36 (54) |  | [plot](drv_tt_lobe1_270_mv.png) |
-| drv | fs | retention_v | 300 | 0.2227 | 0.0157 | 0.1756 | 0.265 (58) | 0 (at most 0.27) | [plot](drv_fs_retention_v.png) |
-| drv | fs | lobe0_270_mv | 300 | 28.63 | 8.39 | 3.465 | 5.231 (58) |  | [plot](drv_fs_lobe0_270_mv.png) |
-| drv | fs | lobe1_270_mv | 300 | 57.97 | 10.3 | 27.13 | 18.35 (54) |  | [plot](drv_fs_lobe1_270_mv.png) |
-| snm | tt | read_snm_mv | 300 | 420.8 | 6.27 | 401.9 | 402.3 (290) | 0 (at least 250) | [plot](snm_tt_read_snm_mv.png) |
-| snm | tt | hold_snm_vcc_mv | 300 | 92.82 | 6.6 | 73.02 | 73 (58) |  | [plot](snm_tt_hold_snm_vcc_mv.png) |
-| snm | fs | read_snm_mv | 300 | 396.1 | 6.16 | 377.7 | 377.4 (290) | 0 (at least 250) | [plot](snm_fs_read_snm_mv.png) |
-| snm | fs | hold_snm_vcc_mv | 300 | 58.36 | 7.75 | 35.11 | 35.54 (58) |  | [plot](snm_fs_hold_snm_vcc_mv.png) |
+| drv | tt | retention_v | 300 | 0.1514 | 0.0131 | 0.1122 | 0.2 (173) | 0 (at most 0.27) | [plot](drv_tt_retention_v.png) |
+| drv | tt | lobe0_270_mv | 300 | 74.69 | 7.45 | 52.33 | 47.7 (173) |  | [plot](drv_tt_lobe0_270_mv.png) |
+| drv | tt | lobe1_270_mv | 300 | 89.63 | 8.6 | 63.83 | 62.12 (54) |  | [plot](drv_tt_lobe1_270_mv.png) |
+| drv | fs | retention_v | 300 | 0.2163 | 0.015 | 0.1712 | 0.26 (173) | 0 (at most 0.27) | [plot](drv_fs_retention_v.png) |
+| drv | fs | lobe0_270_mv | 300 | 32.28 | 7.85 | 8.719 | 6.255 (173) |  | [plot](drv_fs_lobe0_270_mv.png) |
+| drv | fs | lobe1_270_mv | 300 | 57.13 | 10 | 27.13 | 25.6 (54) |  | [plot](drv_fs_lobe1_270_mv.png) |
+| snm | tt | read_snm_mv | 300 | 423 | 5.52 | 406.5 | 403.9 (173) | 0 (at least 250) | [plot](snm_tt_read_snm_mv.png) |
+| snm | tt | hold_snm_vcc_mv | 300 | 95.23 | 5.64 | 78.3 | 70.99 (173) |  | [plot](snm_tt_hold_snm_vcc_mv.png) |
+| snm | fs | read_snm_mv | 300 | 400.2 | 5.61 | 383.4 | 381.6 (287) | 0 (at least 250) | [plot](snm_fs_read_snm_mv.png) |
+| snm | fs | hold_snm_vcc_mv | 300 | 61.7 | 6.94 | 40.89 | 36.18 (173) |  | [plot](snm_fs_hold_snm_vcc_mv.png) |
