@@ -34,7 +34,7 @@ The rebuild on the primitives left the GDS unchanged at the dict's sizes. A merg
 
 The block dict's `mn1_source` puts MN1's source either on VSS, as in the paper, or on the row's WWL, which is the first write remedy of the plan. The write study below chose WWL. `lcsram_bit` is drawn and netlisted with the dict's choice and `lcsram_bit_alt` with the other one, so that both variants pass drc, lvs and pex in `signoff run`. Only MN1's source moves. Its bulk stays on VSS, and both cells have the same ports in the same order.
 
-With MN1's source on WWL, MN1 and MN2 no longer share a source. The NMOS latch strip is then drawn as two `access_stack` strips of one gate each. The first holds N2, MN2 and the VSS contact, and the second, after a 0.21 um diffusion break, holds MN1's WWL contact, MN1 and N1. Each contact keeps the latch contact gap to its gate, so the two gates stand 0.95 um apart instead of 0.44 um. The PMOS pair follows them and keeps its shared RWL contact, centred between the gates. The cell becomes 0.51 um wider, or 0.48 um where the latch contacts sit at 0.11 um. With MW at 0.50/0.50 um it was 4.06 x 3.68 um, against 3.55 x 3.68 um for the VSS cell. With the present MW of 0.70/0.30 um the cells are 4.03 x 3.78 um and 3.52 x 3.78 um, because the wider MW raises the NMOS strip by 0.10 um. The height does not depend on MN1's source, so one tap cell serves both.
+With MN1's source on WWL, MN1 and MN2 no longer share a source. The NMOS latch strip is then drawn as two `access_stack` strips of one gate each. The first holds N2, MN2 and the VSS contact, and the second, after a 0.21 um diffusion break, holds MN1's WWL contact, MN1 and N1. Each contact keeps the latch contact gap to its gate, so the two gates stand 0.95 um apart instead of 0.44 um. The PMOS pair follows them and keeps its shared RWL contact, centred between the gates. The cell becomes 0.51 um wider, or 0.48 um where the latch contacts sit at 0.11 um. With MW at 0.50/0.50 um it was 4.06 x 3.68 um, against 3.55 x 3.68 um for the VSS cell. With MW at 0.70/0.30 um the cells were 4.03 x 3.78 um and 3.52 x 3.78 um, because the wider MW raises the NMOS strip by 0.10 um, and the 0.45 um MN2 of the latch study makes them 4.03 x 3.83 um and 3.52 x 3.83 um. The height does not depend on MN1's source, so one tap cell serves both.
 
 The via1 on MN1's source sits low on the contact, because the N1 cross-coupling line runs one metal1 space above its pad. From there a metal2 strap runs to the via stack of the WWL gate beside MW and reaches the WWL line on metal3 through that stack's via2. A via2 of its own above the contact would come within the metal2 spacing of the RWL pad with pull-ups narrower than about 0.65 um. The VSS cell is drawn exactly as before, and `tools/gds_xor.py` finds no difference between `lcsram_bit_alt` and the cell drawn before the change.
 
@@ -44,7 +44,7 @@ The via1 on MN1's source sits low on the contact, because the N1 cross-coupling 
 
 MN1 and MN2 have their own entries in the block dict (`pull_down_n1` and `pull_down_n2`), so the latch can be asymmetric (section "The asymmetric latch"). Both keep the pull-up's gate length, because each inverter is one straight poly line. In the WWL cell the two pull-downs already sit on separate strips, and each strip simply takes its own width. In the VSS cell they share the VSS contact, so the strip steps. The wider device's diffusion runs on to the far side of the middle contact, which gives it 0.27 um past its gate (Act.c asks for 0.23 um) and keeps 0.11 um (Cnt.f, more than the 0.07 um of Gat.d) from the narrower device's gate. The step sits in a contact, so both widths must be at least 0.30 um, the height of a contact with its enclosure. `matched_pair` takes the two widths as `w {left right}` and draws the step. MN1 may be no wider than MW, because MW continues MN1's diffusion from the N1 contact.
 
-Each latch contact is centred on its own device, and the VSS contact of the VSS cell on the narrower one. The first cross-coupling contact sits 0.14 um (Cnt.e) over the wider pull-down, so a pull-down wider than 0.40 um raises both cross-coupling lines and the PMOS strip. Up to 0.40 um the contacts fit under the n-well edge that the 0.70 um MW sets, and the pitch stays 3.78 um high. At 0.50 um it is 3.88 um, and the width never changes. The pad of MN1's source contact in the WWL cell now reaches down to the contact wherever the N1 line above lifts it.
+Each latch contact is centred on its own device, and the VSS contact of the VSS cell on the narrower one. The first cross-coupling contact sits 0.14 um (Cnt.e) over the wider pull-down, so a pull-down wider than 0.40 um raises both cross-coupling lines and the PMOS strip. Up to 0.40 um the contacts fit under the n-well edge that the 0.70 um MW sets, and the pitch stays 3.78 um high. At the chosen 0.45 um it is 3.83 um and at 0.50 um 3.88 um, and the width never changes. The pad of MN1's source contact in the WWL cell now reaches down to the contact wherever the N1 line above lifts it.
 
 The old limit, a pull-down no wider than 0.30 um, came from that pad. It hung from the N1 line and left the contact of a wider MN1 uncovered. At the dict's sizes the leaf is unchanged, and `tools/gds_xor.py` finds no difference in `lcsram_bit`, `lcsram_bit_alt`, `lcsram_bit_wire`, the array, both slices and the drivers against the cells drawn before. `tests/layout.test` draws both variants with MN2 at 0.40 and 0.50 um, alone and mirrored 2x2 beside wire-only leaves, with no Magic rule error. With MN2 at 0.60 um and MW at 0.50/0.30 um the kit's `run_drc.py --no_density` finds no violation in either cell, and with MN2 at 0.50 um `signoff run signoff/lcsram.toml --only drc,lvs,pex` passes every cell, the periphery cells following the taller frame.
 
@@ -92,7 +92,7 @@ The kit's deck checks LU.a and LU.b on every listed cell, so a leaf without ties
 
 The tap column width of 0.75 um in this table is worked out from the rules: a 0.30 um tie diffusion and 0.33 um from the tie to the nearest FET on each side (pSD.j + pSD.c1), less the 0.105 um that each neighbour already keeps from its edge. The strip that the array now uses (`lcsram_tap`, see doc/array.md) is 1.20 um wide, because it also carries the VSS, VDD and VCC straps on Metal2 (three 0.20 um lines at 0.21 um spacing need 1.03 um).
 
-We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 16.08 um2 per bit at the present sizes with MN1's source on WWL, 1.50 um pull-ups and MW at 0.70/0.30 um (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 18.55 um2 for `lcsram_bit` (4.03 x 3.78 um at its pitch, 15.23 um2) and 16.33 um2 for `lcsram_bit_alt` (3.52 x 3.78 um, 13.31 um2), because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
+We chose ties in the leaf. The leaf then signs off alone on the kit's deck, with no tap cell or tiler yet, and the cell benches run on exactly the netlist that the array is built from. Every n+ area is within 1 um of a substrate tie, far inside the 20 um of LU.b. The price is 2.0 um2 per bit (29 % over the tap-strip array), or about 510 um2 over a 16x16 block. The drawn array keeps the strips as well, for the straps and the n-well ties, and its tiled core comes to 16.30 um2 per bit at the present sizes with MN1's source on WWL, 1.50 um pull-ups, MW at 0.70/0.30 um and MN2 at 0.45 um (`make layout`). The stretch row for the leaf (6 um2) is missed in both cases, because the cell without ties is already 6.62 um2. `signoff` reports 18.77 um2 for `lcsram_bit` (4.03 x 3.83 um at its pitch, 15.43 um2) and 16.52 um2 for `lcsram_bit_alt` (3.52 x 3.83 um, 13.48 um2) at commit 9727b60, because it measures the bounding box of the drawn geometry, which includes the halves of the ties and the n-well that belong to the neighbours.
 
 ## Retention and read stability
 
@@ -291,13 +291,27 @@ MN1 and MN2 therefore have their own widths in the dict, and only MN2 is widened
 
 `studies/latch_study.sh NAME MN2_W/MW_W/MW_L ...` sets MN2 and MW in a copy of the project and runs on the extracted cell and cross slice: the leak bench at tt, the snm bench at every corner, the drv bench at fs 125 C 1.32 V with 40 samples, `write_cell` and the write bench at ss and sf -40 C 1.08 V, and `write_mc` over 40 samples for three cases. The first two cases are the write of "1" after a read at ss -40 C, as a uniform word and as the mixed word of finding 21 (the study sets the case in the copy's `benches/write_mc.sp`). The third is the row `write_time_mc` itself, the mixed word one cycle after a write of the opposite word, at ss and sf. `studies/latch_summary.py` prints one table row a pair. Every pair ran from commit ef8cff8, whose dict still held MN2 at 0.30 um. The nominal write figures come from the write bench, because `write_mc` runs the samples alone. Sigma is that of the stored-0 lobe at 0.27 V over the 40 samples, and the area is the cell's pitch.
 
-TABLE_PLACEHOLDER
+| MN2 W | MW W/L | Commit | Cell (um) | Area (um2) | Write of 1 after a read, ss -40 C: nominal; samples (ns) | Mixed word after a read, the same | write_time_mc, mixed word after a write, ss and sf: worst, over 2.0 ns | write_cell_mc worst, ss and sf (ns) | Slowest nominal write, ss -40 C | Retention fs 125 C 1.32 V, nominal, worst (V) | Stored-0 lobe at 0.27 V: nominal, sigma (mV), sigmas | Standby ratio, stored 0 | Read SNM, worst corner (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.30 | 0.50/0.30 | ef8cff8 | 4.03 x 3.68 | 14.83 | 1.653; 1.233 to 2.327, sigma 0.284, 7 over | 1.737; 1.421 to 2.597, sigma 0.288, 8 over | 2.721, 12 of 80 | 2.128 | 1.813 (write1_mixed_after_write) | 0.200, 0.240 | 41.2, 10.6, 3.9 | 11.43 | 370.1 (ff 125 C) |
+| 0.30 | 0.60/0.30 | ef8cff8 | 4.03 x 3.68 | 14.83 | 1.580; 1.081 to 2.410, sigma 0.328, 8 over | 1.658; 1.301 to 2.727, sigma 0.334, 10 over | 2.818, 12 of 80 | 1.951 | 1.730 (write1_mixed_after_write) | 0.205, 0.245 | 39.8, 10.6, 3.7 | 9.74 | 370.1 (ff 125 C) |
+| 0.30 | 0.70/0.30 | ef8cff8 | 4.03 x 3.78 | 15.23 | 1.540; 1.129 to 2.085, sigma 0.225, 1 over | 1.612; 1.325 to 2.255, sigma 0.196, 2 over | 2.350, 2 of 80 | 1.633 | 1.684 (write1_mixed_after_write) | 0.205, 0.240 | 38.5, 9.3, 4.1 | 8.48 | 370.1 (ff 125 C) |
+| 0.40 | 0.50/0.30 | ef8cff8 | 4.03 x 3.78 | 15.23 | 1.475; 1.130 to 1.975, sigma 0.208, 0 over | 1.559; 1.317 to 2.088, sigma 0.177, 1 over | 2.258, 4 of 80 | 1.552 | 1.641 (write1_mixed_after_write) | 0.210, 0.240 | 36.5, 8.4, 4.4 | 11.41 | 364.8 (ff 125 C) |
+| 0.40 | 0.60/0.30 | ef8cff8 | 4.03 x 3.78 | 15.23 | 1.414; 1.041 to 2.011, sigma 0.239, 1 over | 1.496; 1.233 to 2.183, sigma 0.208, 2 over | 2.287, 4 of 80 | 1.443 | 1.576 (write1_mixed_after_write) | 0.210, 0.245 | 35.2, 8.4, 4.2 | 9.76 | 364.8 (ff 125 C) |
+| 0.40 | 0.70/0.30 | ef8cff8 | 4.03 x 3.78 | 15.23 | 1.370; 0.998 to 2.050, sigma 0.238, 1 over | 1.452; 1.204 to 2.277, sigma 0.209, 1 over | 2.342, 2 of 80 | 1.365 | 1.532 (write1_mixed_after_write) | 0.215, 0.245 | 33.9, 8.4, 4.1 | 8.52 | 364.8 (ff 125 C) |
+| 0.45 | 0.50/0.30 | ef8cff8 | 4.03 x 3.83 | 15.43 | 1.410; 1.015 to 1.916, sigma 0.233, 0 over | 1.502; 1.260 to 2.043, sigma 0.181, 1 over | 2.358, 4 of 80 | 1.623 | 1.593 (write1_mixed_after_write) | 0.215, 0.245 | 34.3, 8.8, 3.9 | 11.40 | 362.2 (ff 125 C) |
+| 0.45 | 0.60/0.30 | ef8cff8 | 4.03 x 3.83 | 15.43 | 1.353; 1.086 to 1.675, sigma 0.154, 0 over | 1.446; 1.271 to 1.694, sigma 0.101, 0 over | 2.063, 1 of 80 | 1.492 | 1.536 (write1_mixed_after_write) | 0.215, 0.250 | 33.0, 8.9, 3.7 | 9.77 | 362.2 (ff 125 C) |
+| 0.45 | 0.70/0.30 | ef8cff8 | 4.03 x 3.83 | 15.43 | 1.312; 0.993 to 1.683, sigma 0.163, 0 over | 1.407; 1.204 to 1.714, sigma 0.116, 0 over | 1.922, 0 of 80 | 1.402 | 1.498 (write1_mixed_after_write) | 0.220, 0.250 | 31.7, 8.9, 3.6 | 8.54 | 362.2 (ff 125 C) |
+| 0.50 | 0.50/0.30 | ef8cff8 | 4.03 x 3.88 | 15.64 | 1.357; 0.986 to 2.110, sigma 0.250, 1 over | 1.462; 1.237 to 2.406, sigma 0.213, 1 over | 2.522, 2 of 80 | 1.308 | 1.568 (write1_mixed_after_write) | 0.215, 0.245 | 32.2, 7.6, 4.2 | 11.39 | 359.6 (ff 125 C) |
+| 0.50 | 0.60/0.30 | ef8cff8 | 4.03 x 3.88 | 15.64 | 1.303; 0.989 to 1.898, sigma 0.222, 0 over | 1.411; 1.246 to 2.070, sigma 0.173, 1 over | 2.201, 3 of 80 | 1.209 | 1.514 (write1_mixed_after_write) | 0.220, 0.245 | 30.9, 7.6, 4.0 | 9.78 | 359.6 (ff 125 C) |
+| 0.50 | 0.70/0.30 | ef8cff8 | 4.03 x 3.88 | 15.64 | 1.264; 0.956 to 1.846, sigma 0.187, 0 over | 1.376; 1.172 to 2.020, sigma 0.149, 1 over | 2.130, 2 of 80 | 1.142 | 1.480 (write1_mixed_after_write) | 0.220, 0.250 | 29.7, 7.7, 3.9 | 8.56 | 359.6 (ff 125 C) |
+| 0.60 | 0.70/0.30 | ef8cff8 | 4.03 x 3.98 | 16.04 | 1.192; 0.962 to 1.517, sigma 0.135, 0 over | 1.343; 1.225 to 1.570, sigma 0.074, 0 over | 1.958, 0 of 80 | 1.133 | 1.484 (write0_after_write) | 0.230, 0.260 | 26.0, 8.4, 3.1 | 8.60 | 354.9 (ff 125 C) |
 
-MN2 shortens the write at every MW. From 0.30 to 0.50 um with MW at 0.70/0.30 um, the nominal mixed write after a write at ss -40 C falls from 1.684 to 1.480 ns, and the uniform write after a read from 1.540 to 1.264 ns. The tail, though, is a matter of a few samples in 80, and it does not fall steadily with MN2. Two samples miss 2.0 ns at 0.30, 0.40 and 0.50 um, and none at 0.45 and 0.60 um. The slowest samples are different ones at each size (sample 11 at 0.30 um, 23 at 0.40 um and 32 at 0.50 um), because each layout is extracted with its devices numbered anew, so each size draws its own 80 samples. The mean plus three sigma of the 40 samples of the row at ss is steadier: 2.27, 2.25, 1.92, 2.08 and 2.02 ns at 0.30, 0.40, 0.45, 0.50 and 0.60 um. At 0.45 um the spread is also the smallest of all pairs (sigma 0.133 ns against 0.16 to 0.22 ns at the other widths with MW at 0.70/0.30 um), so part of its margin comes from its draw. Samples 41 to 120 at ss -40 C, which the row does not run, bear this out on the chosen cell: 2 of those 80 miss 2.0 ns (sample 43 with 2.038 ns and sample 77 with 2.159 ns), with a mean of 1.535 ns and a sigma of 0.162 ns (`signoff sim signoff/lcsram.toml write_mc --corner ss --at temp=-40 --at vdd=1.08 --samples 120` at commit 9727b60).
+MN2 shortens the write at every MW. From 0.30 to 0.50 um with MW at 0.70/0.30 um, the nominal mixed write after a write at ss -40 C falls from 1.684 to 1.480 ns, and the uniform write after a read from 1.540 to 1.264 ns. The tail, though, is a matter of a few samples in 80, and it does not fall steadily with MN2. With MW at 0.70/0.30 um, two samples miss 2.0 ns at 0.30, 0.40 and 0.50 um, and none at 0.45 and 0.60 um. The slowest samples are different ones at each size (sample 11 at 0.30 um, 23 at 0.40 um and 32 at 0.50 um), because each layout is extracted with its devices numbered anew, so each size draws its own 80 samples. The mean plus three sigma of the 40 samples of the row at ss is steadier: 2.27, 2.25, 1.92, 2.08 and 2.02 ns at 0.30, 0.40, 0.45, 0.50 and 0.60 um. At 0.45 um the spread is also the smallest of these five (sigma 0.133 ns against 0.16 to 0.22 ns at the other widths), so part of its margin comes from its draw. Samples 41 to 120 at ss -40 C, which the row does not run, bear this out on the chosen cell: 2 of those 80 miss 2.0 ns (sample 43 with 2.038 ns and sample 77 with 2.159 ns), with a mean of 1.535 ns and a sigma of 0.162 ns (`signoff sim signoff/lcsram.toml write_mc --corner ss --at temp=-40 --at vdd=1.08 --samples 120` at commit 9727b60).
 
 MN2 costs the stored-0 lobe, because a wider MN2 leaks N2 down against MP2 while the cell holds a "0" at VCC. The lobe falls from 38.5 mV at 0.30 um to 31.7 mV at 0.45 um and 26.0 mV at 0.60 um, which is 3.1 sigma and under the 3.6 sigma that `make mc` needs. A narrower MW buys standby ratio (about 11.4x at 0.50/0.30 um against 8.5x at 0.70/0.30 um), but it lengthens the tail at every MN2, and at 0.50/0.30 um with MN2 at 0.30 um `write_cell_mc` itself misses (2.128 ns).
 
-Of the eleven pairs, two meet `write_time_mc` in every sample, MN2 at 0.45 and at 0.60 um, both with MW at 0.70/0.30 um. The 0.60 um MN2 leaves the lobe at 3.1 sigma, so we took MN2 at 0.45/0.13 um and kept MW at 0.70/0.30 um. Its lobe is 3.6 sigma over the study's 40 samples (31.7 mV against a sigma of 8.9 mV), and 4.0 sigma over 300 (sigma 7.85 mV, `signoff sim signoff/lcsram.toml drv --corner fs --samples 300` in the study's copy). The 0.50 um MN2, whose row missed in 2 of 80 samples, reached 3.5 sigma in `make mc` (sigma 8.39 mV over 300 samples, run at commit 5a5fc71).
+Of the thirteen pairs, two meet `write_time_mc` in every sample, MN2 at 0.45 and at 0.60 um, both with MW at 0.70/0.30 um. With MN2 at 0.45 um a narrower MW misses again, in 1 of 80 samples at 0.60/0.30 um and in 4 of 80 at 0.50/0.30 um. The 0.60 um MN2 leaves the lobe at 3.1 sigma, so we took MN2 at 0.45/0.13 um and kept MW at 0.70/0.30 um. Its lobe is 3.6 sigma over the study's 40 samples (31.7 mV against a sigma of 8.9 mV), and 4.0 sigma over 300 (sigma 7.85 mV, `signoff sim signoff/lcsram.toml drv --corner fs --samples 300` in the study's copy). The 0.50 um MN2, whose row missed in 2 of 80 samples, reached 3.5 sigma in `make mc` (sigma 8.39 mV over 300 samples, run at commit 5a5fc71).
 
 ### What it cost
 
@@ -320,7 +334,7 @@ The cell grows by the 0.05 um that the wider MN2 adds under the cross-coupling c
 | `row_energy` | 274.8 fJ | 278.0 fJ | tt |
 | `cell_area` | 18.55 um2 | 18.77 um2 | the bounding box of `lcsram_bit` |
 
-The other 16 rows with a figure, among them the wake, standby hold, isolation and the periphery's standby power, agree within the tolerances of `doc/ci_budget.md`, and all four faults are still caught. `make mc` at commit 9727b60 gives, over 300 samples at fs 1.32 V 125 C, a worst retention voltage of 0.26 V (sample 173) and a stored-0 lobe with a mean of 32.3 mV and a sigma of 7.85 mV, whose smallest sample is 6.3 mV, so the nominal 31.7 mV sits at 4.0 sigma (`doc/mc/report.md`). With MN2 at 0.30 um it was 0.25 V, and 37.7 mV with a sigma of 10.1 mV. `make crossings` at the same commit gives 0.22 V nominal and 0.25 V in the worst of 40 samples at fs, and 0.165 and 0.20 V at ff, all at 1.32 V and 125 C, against 0.205, 0.24, 0.16 and 0.19 V before.
+The other 15 rows with a figure, among them the wake, standby hold, isolation and the periphery's standby power, agree within the tolerances of `doc/ci_budget.md`, and all four faults are still caught. `make mc` at commit 9727b60 gives, over 300 samples at fs 1.32 V 125 C, a worst retention voltage of 0.26 V (sample 173) and a stored-0 lobe with a mean of 32.3 mV and a sigma of 7.85 mV, whose smallest sample is 6.3 mV, so the nominal 31.7 mV sits at 4.0 sigma (`doc/mc/report.md`). With MN2 at 0.30 um it was 0.25 V, and 37.7 mV with a sigma of 10.1 mV. `make crossings` at the same commit gives 0.22 V nominal and 0.25 V in the worst of 40 samples at fs, and 0.165 and 0.20 V at ff, all at 1.32 V and 125 C, against 0.205, 0.24, 0.16 and 0.19 V before.
 
 The tail of `write_time_mc` is not gone, only under the limit in the row's samples. The row's 80 samples leave 0.08 ns in the worst, while 2 of the next 80 samples at ss -40 C miss by up to 0.16 ns (above), as 2 to 4 in 80 did at the neighbouring widths. The write of "1" at ss -40 C therefore still misses 2.0 ns in about one sample in 40, and the row passes on its own seeds only. A sequencer that must write in 2.0 ns at ss -40 C should not count on more.
 
