@@ -27,8 +27,9 @@ All runs were made on this machine, a virtual machine with 8 cores whose host lo
 | f34c7a7 (standby and isolation back on the bench slice), side by side | 1276 s, 1281 s, 1287 s | 2358 s, 2369 s, 2386 s | exit 0 in each, 478 passed, 2 listed misses |
 | 66b8f6f, side by side | 1282 s, 1275 s, 1272 s | 2386 s, 2374 s, 2365 s | exit 0 in each, 478 passed, 2 listed misses |
 | eb89bb4 (the final code: the write bench prints each write as it measures it, the same output; later commits change only doc/ and the reasons in signoff/pending), side by side | 1226 s, 1225 s, 1222 s | 2281 s, 2281 s, 2277 s | exit 0 in each, 478 passed, 2 listed misses |
+| 6e9c3ce (the asymmetric latch, MN2 at 0.45 um, and the isolation holds at 50 ns steps), side by side | 1195 s, 1191 s, 1184 s | 2237 s, 2226 s, 2217 s | exit 0 in each, 490 passed, 2 listed misses |
 
-The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`).
+The slowest of the three runs at 6e9c3ce, on the asymmetric latch of `doc/cell_sizing.md`, took 1195 s (19 min 55 s), and later commits change only doc/ and `signoff/pending`. The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`) up to eb89bb4, and `drv-check-tt` and `drv-check-long-tt` from 6e9c3ce on, where the wider MN2 moved the retention checks (`doc/cell_sizing.md`, section "Retention and read stability").
 
 The three runs at eb89bb4, each check of `signoff run signoff/lcsram.toml` as it printed its time (the checks overlap), and the whole run:
 
@@ -229,6 +230,28 @@ Each device of the kit draws its own mismatch, in netlist order, so the same see
 | `lcsram16x16_cross_full` | 1.585 | 0.272 | 2.382 | 10 of 120 |
 
 Since the slices agree on the same draws, the difference lies in the draws themselves. The two means are 2.7 standard errors apart, which is unusual for two draws of one distribution, and we have not looked further. The row stays unmet either way and is listed in `signoff/pending` with its figures.
+
+## The asymmetric latch
+
+The wider MN2 makes the leaf and every periphery cell of a row 0.05 um taller and adds no device, so the slice still holds 702 devices. The isolation holds went from 200 to 50 ns steps (section "Step limits"). In the three clean-clone runs at 6e9c3ce the benches took, from their run folders (`tools/run_times.py`), against the three at eb89bb4:
+
+| Bench | Runs | eb89bb4 (s) | 6e9c3ce (s) |
+|---|---|---|---|
+| `write` | 11 | 769, 758, 762 | 748, 738, 737 |
+| `write_mc` | 80 | 736, 737, 737 | 687, 686, 683 |
+| `isolation` | 10 | 149, 150, 162 | 187, 176, 170 |
+| all | 431 | 2071, 2068, 2057 | 2020, 2001, 2000 |
+
+The isolation bench costs 21 to 38 s more at the finer step, and the writes, which now regenerate faster, save about 70 s together. Each check of `signoff run signoff/lcsram.toml` as it printed its time in the runs at 6e9c3ce:
+
+| Check | Run on cores 0-1 | Run on cores 2-3 | Run on cores 4-5 |
+|---|---|---|---|
+| `drc` | 29 s | 36 s | 40 s |
+| `lvs` | 20 s | 26 s | 33 s |
+| `pex` | 20 s | 26 s | 33 s |
+| `spec` | 1041 s | 1032 s | 1030 s |
+| `faults` | 144 s | 148 s | 143 s |
+| the whole `.ci/run` | 1195 s | 1191 s | 1184 s |
 
 ## Still to come
 
