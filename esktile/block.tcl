@@ -6,8 +6,8 @@ namespace eval esktile {
         pull_up      sg13_lv_pmos
         pull_down_n1 sg13_lv_nmos
         pull_down_n2 sg13_lv_nmos
-        write     sg13_lv_nmos
-        read      sg13_lv_nmos
+        write        sg13_lv_nmos
+        read         sg13_lv_nmos
     }
     variable periphery_roles {
         rwl_in_p  sg13_lv_pmos
