@@ -29,7 +29,7 @@ All runs were made on this machine, a virtual machine with 8 cores whose host lo
 | eb89bb4 (the final code: the write bench prints each write as it measures it, the same output; later commits change only doc/ and the reasons in signoff/pending), side by side | 1226 s, 1225 s, 1222 s | 2281 s, 2281 s, 2277 s | exit 0 in each, 478 passed, 2 listed misses |
 | 6e9c3ce (the asymmetric latch, MN2 at 0.45 um, and the isolation holds at 50 ns steps), side by side | 1195 s, 1191 s, 1184 s | 2237 s, 2226 s, 2217 s | exit 0 in each, 490 passed, 2 listed misses |
 
-The slowest of the three runs at 6e9c3ce, on the asymmetric latch of `doc/cell_sizing.md`, took 1195 s (19 min 55 s), and later commits change only doc/ and `signoff/pending`. The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`) up to eb89bb4, and `drv-check-tt` and `drv-check-long-tt` from 6e9c3ce on, where the wider MN2 moved the retention checks (`doc/cell_sizing.md`, section "Retention and read stability").
+The slowest of the three runs at 6e9c3ce, on the asymmetric latch of `doc/cell_sizing.md`, took 1195 s (19 min 55 s). Later commits change only doc/, `signoff/pending` and the alignment of the role list in `esktile/block.tcl`. The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`) up to eb89bb4, and `drv-check-tt` and `drv-check-long-tt` from 6e9c3ce on, where the wider MN2 moved the retention checks (`doc/cell_sizing.md`, section "Retention and read stability").
 
 The three runs at eb89bb4, each check of `signoff run signoff/lcsram.toml` as it printed its time (the checks overlap), and the whole run:
 
