@@ -5,24 +5,10 @@ import re
 import statistics
 import sys
 
+from mw_summary import runs
+
 LIMIT_NS = 2.0
 PITCH = re.compile(r"^make_layout: lcsram_bit \S+ \S+ (\S+) (\S+) um")
-
-
-def table(path):
-    lines = path.read_text().split("\n")
-    names = lines[0].split()[1:]
-    rows = {}
-    for line in lines[1:]:
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != len(names) + 1:
-            raise ValueError(f"{path}: garbled line '{line}'")
-        rows[fields[0]] = {name: float(value) for name, value in zip(names, fields[1:])}
-    if not rows:
-        raise ValueError(f"{path}: no runs")
-    return rows
 
 
 def split(rows, samples):
@@ -34,7 +20,7 @@ def split(rows, samples):
 
 
 def drawn_only(path, samples):
-    rows = table(path)
+    rows = runs(path)
     drawn = [rows[run] for run in rows if "_sample_" in run]
     if len(drawn) != samples:
         raise ValueError(f"{path}: {len(drawn)} samples, expected {samples}")
@@ -72,7 +58,7 @@ def main(argv):
             raise ValueError(f"{folder}: no pitch")
         width, height = float(match.group(1)), float(match.group(2))
 
-        nominal_ss = next(iter(table(tables / "write_ss.txt").values()))
+        nominal_ss = next(iter(runs(tables / "write_ss.txt").values()))
         read = spread(tables / "read.txt", nominal_ss["write1_after_read_ns"], samples)
         mixed = spread(tables / "mixed_read.txt", nominal_ss["write1_mixed_after_read_ns"], samples)
         row = []
@@ -88,14 +74,14 @@ def main(argv):
         if abs(slowest[0] - nominal_ss["write_ns"]) > 1e-6:
             raise ValueError(f"{folder}: write_ns {nominal_ss['write_ns']} is not the slowest of the nine writes")
 
-        drv_nominal, drv = split(table(tables / "drv.txt"), samples)
+        drv_nominal, drv = split(runs(tables / "drv.txt"), samples)
         worst_retention = max(sample["retention_v"] for sample in drv)
         lobes = [sample["lobe0_270_mv"] for sample in drv]
         sigma = statistics.stdev(lobes)
         lobe = drv_nominal["lobe0_270_mv"]
 
-        leak = next(iter(table(tables / "leak.txt").values()))
-        snm = table(tables / "snm.txt")
+        leak = next(iter(runs(tables / "leak.txt").values()))
+        snm = runs(tables / "snm.txt")
         snm_run = min(snm, key=lambda run: snm[run]["read_snm_mv"])
         corner = " ".join(snm_run.replace("_temp_", " ").replace("_vdd_", " C ").split()[:2]) + " C"
 

@@ -7,7 +7,8 @@ import sys
 WINDOW_END = 4.575
 
 
-def table(path):
+# {run: {figure: value}} of a table that tools/run_table.py wrote
+def runs(path):
     lines = path.read_text().split("\n")
     names = lines[0].split()[1:]
     rows = {}
@@ -18,6 +19,13 @@ def table(path):
         if len(fields) != len(names) + 1:
             raise ValueError(f"{path}: garbled line '{line}'")
         rows[fields[0]] = {name: float(value) for name, value in zip(names, fields[1:])}
+    if not rows:
+        raise ValueError(f"{path}: no runs")
+    return rows
+
+
+def table(path):
+    rows = runs(path)
     nominal = [run for run in rows if "_sample_" not in run]
     if len(nominal) != 1:
         raise ValueError(f"{path}: {len(nominal)} nominal runs")
