@@ -5,13 +5,13 @@ MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 BLOCK := blocks/lcsram16x16.tcl
 CELLS := lcsram_bit lcsram_bit_alt lcsram_array16x16 wwl_driver rwl_driver write_delay rbl_precharge sense_inverter wbl_driver \
-    lcsram16x16_cross lcsram16x16_cross_full wwl_hold
+    lcsram16x16_cross lcsram16x16_cross_full wwl_hold lcsram16x16
 # drawn for the tiler, with no devices of their own to netlist or match
 PARTS := lcsram_tap lcsram_bit_wire
 LAYOUTS := $(CELLS) $(PARTS)
 
 .PHONY: all layout netlist
-all: layout netlist
+all: layout netlist build/benches/block_pattern.sp
 
 layout: $(LAYOUTS:%=build/gds/%.gds)
 
@@ -30,6 +30,8 @@ build/gds/lcsram16x16_cross.gds: build/gds/lcsram_bit.gds build/gds/lcsram_bit_w
     build/gds/wwl_driver.gds build/gds/rwl_driver.gds build/gds/write_delay.gds build/gds/rbl_precharge.gds \
     build/gds/sense_inverter.gds build/gds/wbl_driver.gds build/gds/wwl_hold.gds
 build/gds/lcsram16x16_cross_full.gds: build/gds/lcsram16x16_cross.gds blocks/lcsram16x16_cross.tcl
+# the block's top cell; blocks/lcsram16x16.tcl is its dict, the generator is blocks/lcsram16x16_top.tcl
+build/gds/lcsram16x16.gds: build/gds/lcsram16x16_cross.gds blocks/lcsram16x16_cross.tcl blocks/lcsram16x16_top.tcl
 
 build/gds/%.gds: blocks/%.tcl $(BLOCK) $(wildcard esktile/*.tcl) tools/make_layout.tcl
 	@mkdir -p build
@@ -64,7 +66,7 @@ klayout-lvs: layout netlist
 # NAME:PITCH with its tap pitch in um.
 CHECK_CELLS ?= $(LAYOUTS)
 # 8 columns of 4.03 um and one 1.20 um strip
-TILES ?= lcsram_array16x16:33.44 lcsram16x16_cross:33.44 lcsram16x16_cross_full:33.44
+TILES ?= lcsram_array16x16:33.44 lcsram16x16_cross:33.44 lcsram16x16_cross_full:33.44 lcsram16x16:33.44
 TILE_CELLS = $(foreach tile,$(TILES),$(firstword $(subst :, ,$(tile))))
 .PHONY: check check-rings
 check: CHECKED_CELLS = $(CHECK_CELLS)
@@ -106,6 +108,15 @@ crossings: all
 	    signoff sim signoff/lcsram.toml drv --corner $$corner --samples 40 --at temp=125 --at vdd=1.32; \
 	done; } 2>&1 | tee build/crossings.txt
 	@test "$$(grep -c '^row retention_mc, \(met\|missed\)' build/crossings.txt)" = 2 || { echo "crossings: a run gave no retention figure"; exit 1; }
+
+# the stored pattern of every cell of the block, for the standby bench
+build/benches/block_pattern.sp: tools/block_pattern.tcl
+	@mkdir -p build/benches
+	tclsh tools/block_pattern.tcl 16 16 $@
+
+.PHONY: update-pattern
+update-pattern: build/benches/block_pattern.sp
+	cp $< benches/block_pattern.sp
 
 # Refresh the committed schematic netlists from the dict
 .PHONY: update-netlist

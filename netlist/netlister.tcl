@@ -148,8 +148,14 @@ namespace eval netlister {
         return [cross_slice lcsram16x16_cross_full wwl_driver $block]
     }
 
-    # The slice NAME, with IDLE_WWL for the WWL drivers of the rows without devices
-    proc cross_slice {name idle_wwl block} {
+    # The whole block: a bit cell in every site and every WWL driver whole
+    proc lcsram16x16 {block} {
+        return [cross_slice lcsram16x16 wwl_driver $block 1]
+    }
+
+    # The slice NAME, with IDLE_WWL for the WWL drivers of the rows without
+    # devices; with EVERY_SITE a bit cell in every site, as in the block
+    proc cross_slice {name idle_wwl block {every_site 0}} {
         variable prefix
         set rows [dict get $block rows]
         set columns [dict get $block columns]
@@ -174,7 +180,7 @@ namespace eval netlister {
         lappend lines "Xwrite_delay WEN WR VDD VSS write_delay"
         for {set row 0} {$row < $rows} {incr row} {
             for {set column 0} {$column < $columns} {incr column} {
-                if {$row == $cross_row || $column == $cross_column} {
+                if {$every_site || $row == $cross_row || $column == $cross_column} {
                     lappend lines "Xbit_r${row}_c${column} WBL$column WWL$row RBL$column RWL$row VCC VDD VSS lcsram_bit"
                 }
             }

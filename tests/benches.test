@@ -378,15 +378,16 @@ test wake-no-cell {a deck with no cell prints no figure} -body {
     figures wake ""
 } -result {}
 
-# The standby stand-in holds the checkerboard of row 15 and column 15 at VCC
-# and wakes it to full supply. Its drivers and cells are resistors and
-# current sources of the powers written in it, at 1.2 V.
+# The standby stand-in of the block holds the deck's pattern in every cell at
+# VCC and wakes it to full supply. Each cell draws 10 pA from VDD while it
+# stores 0 and 2 pA while it stores 1, and the block 30 pW from VCC, at 1.2 V.
 proc standby {parameters} {
-    set defaults {lost_row -1 dip_row -1 dip 5m wrong_column -1 column_flip 0}
-    figures standby fake_standby_cross 1.2 [dict merge $defaults $parameters]
+    set defaults {lost_row -1 lost_column -1 dip_row -1 dip_column -1 dip 5m wrong_column -1 flip_at 1.5u
+        zero_pa 10 one_pa 2 sink_pa 0}
+    figures standby fake_standby_block 1.2 [dict merge $defaults $parameters]
 }
 
-# The power bench on the same stand-in's periphery cells and lcsram_bit
+# The power bench on the slice stand-in's periphery cells and lcsram_bit
 proc standby_power {parameters} {
     set defaults {lost_row -1 dip_row -1 dip 5m wrong_column -1 column_flip 0}
     figures standby_power fake_standby_cross 1.2 [dict merge $defaults $parameters]
@@ -394,11 +395,11 @@ proc standby_power {parameters} {
 
 test standby-held {every value kept gives no error, the full 300 mV between the nodes and RWL15 at VCC} -body {
     set result [standby {}]
-    lmap name {hold_errors hold_margin_mv rwl_standby_mv} {dict get $result $name}
-} -result {0 300 300}
+    lmap name {hold_errors hold_margin_mv rwl_standby_mv pattern_errors} {dict get $result $name}
+} -result {0 300 300 0}
 
-test standby-lost {a cell of column 15 that flips in standby is one error} -body {
-    set result [standby {lost_row 3}]
+test standby-lost {a cell woken with the other rows that flips in standby is one error} -body {
+    set result [standby {lost_row 3 lost_column 7}]
     list [dict get $result hold_errors] [dict get $result hold_margin_mv]
 } -result {1 -300}
 
@@ -407,17 +408,49 @@ test standby-wrong-read {a wrong DOUT of row 15 is one error} -body {
 } -result 1
 
 test standby-dip {a cell held at 5 mV and woken right is no error, and sets the margin} -body {
-    set result [standby {dip_row 6 dip 5m}]
+    set result [standby {dip_row 6 dip_column 3 dip 5m}]
     list [dict get $result hold_errors] [dict get $result hold_margin_mv]
 } -result {0 5}
 
-test standby-dip-first {the least margin is found in the first cell of column 15} -body {
-    dict get [standby {dip_row 0 dip 7m}] hold_margin_mv
+test standby-dip-first {the least margin is found in the first cell of the woken rows} -body {
+    dict get [standby {dip_row 0 dip_column 0 dip 7m}] hold_margin_mv
 } -result 7
 
-test standby-dip-last {the least margin is found in the last cell of column 15} -body {
-    dict get [standby {dip_row 14 dip 7m}] hold_margin_mv
+test standby-dip-last {the least margin is found in the last cell of the woken rows} -body {
+    dict get [standby {dip_row 14 dip_column 15 dip 7m}] hold_margin_mv
 } -result 7
+
+test standby-dip-read-row {the least margin is found in the last cell of the row read} -body {
+    dict get [standby {dip_row 15 dip_column 15 dip 7m}] hold_margin_mv
+} -result 7
+
+# All 0: 256 * 10 pA * 1.2 V = 3.072 nW, all 1: 256 * 2 pA * 1.2 V = 0.6144 nW,
+# checkerboard: 128 * 12 pA * 1.2 V = 1.8432 nW, each with 0.03 nW from VCC
+test standby-block-power {the block's power by supply and pattern matches the stand-in's currents, and the greatest is taken} -body {
+    set result [standby {}]
+    lmap name {block_vdd_nw_all0 block_vcc_nw_all0 block_nw_all0 block_vdd_nw_all1 block_nw_all1
+        block_vdd_nw_checker block_nw_checker block_nw} {dict get $result $name}
+} -result {3.072 0.03 3.102 0.6144 0.6444 1.843 1.873 3.102}
+
+test standby-block-power-ones {with the stored 1 leaking more the all-1 pattern is taken} -body {
+    set result [standby {zero_pa 2 one_pa 10}]
+    lmap name {block_nw_all0 block_nw_all1 block_nw} {dict get $result $name}
+} -result {0.6444 3.102 3.102}
+
+# 200 pA pushed into VCC against the 100 pA that Rvcc draws: VCC sinks 0.03 nW
+test standby-block-sink {what VCC sinks is not taken off the block's power} -body {
+    set result [standby {sink_pa 200}]
+    lmap name {block_vcc_nw_all0 block_nw_all0 block_nw} {dict get $result $name}
+} -result {-0.03 3.072 3.072}
+
+test standby-pattern-lost {a cell out of its pattern when the power is taken is counted, and no block figure is printed} -body {
+    set result [standby {lost_row 5 lost_column 9 flip_at 0.5u}]
+    list [dict get $result pattern_errors] [dict exists $result block_nw] [dict exists $result block_nw_all0]
+} -result {3 0 1}
+
+test standby-no-cell {the standby deck with no block prints no figure} -body {
+    figures standby ""
+} -result {}
 
 # RWL driver 1200 pW from VDD and 30 pW sunk into VCC, WWL driver 600: 1800
 # a row. WBL driver 60 + 30, precharge 12, sense 120 + 12: 234 a column.

@@ -303,4 +303,51 @@ test standby-against-leak {the standby column's power per cell agrees within 5 %
     set result
 } -result {agrees agrees agrees}
 
+# The whole block's standby power against the sum of its parts from the
+# standby power bench: 256 cells of the pattern at their column's power per
+# cell, and 16 rows and 16 columns of periphery with the write delay, on the
+# extracted cells at tt 27 C. The sum keeps what the RWL drivers push into
+# VCC, which the block's cells draw again, so the block comes out lower.
+test block-standby-against-parts {the block's standby power agrees within 5 % with the sum of the slice's own figures in each pattern} -body {
+    set block [sim standby tt --at temp=27]
+    set parts [sim standby_power tt --at temp=27]
+    set log [file join [run_folder standby_power] run.log]
+    if {[catch {exec tclsh [file join $root benches standby_power.tcl] $log} summed]
+            || ![regexp -line {^periphery_nw = (\S+)$} $summed -> periphery]} {
+        return "the power bench's post gave no periphery_nw\n$summed"
+    }
+    set result {}
+    foreach {pattern column} {all0 a all1 b checker c} {
+        set value [dict get $block block_nw_$pattern]
+        set sum [expr {256 * [dict get $parts cell_pw_column_$column] / 1000.0 + $periphery}]
+        set off [expr {abs($value - $sum) / $sum}]
+        lappend result [expr {$off <= 0.05 ? "agrees" : "$pattern block $value nW against $sum nW"}]
+    }
+    set result
+} -result {agrees agrees agrees}
+
+# The wake at ss -40 C 1.08 V on the extracted whole block against the bench
+# slice. tools/on_block.tcl reruns the slice's deck on the block with the
+# cells that the slice lacks storing 0.
+test block-wake-as-slice {the wake on the whole block is within 3 % of the slice's} -body {
+    set slice [dict get [sim wake ss --at temp=-40 --at vdd=1.08] wake_to_read_ns]
+    set folder [run_folder wake]
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract signoff/lcsram.toml lcsram16x16 2>@1} log]
+    cd $here
+    set netlist [file join $root build extracted lcsram16x16.spice]
+    if {$failed || ![file readable $netlist]} {
+        return "signoff extract gave no block\n$log"
+    }
+    file copy -force [file join $root build signoff lcsram.sim.wake spice .spiceinit] [file join $folder .spiceinit]
+    if {[catch {exec tclsh [file join $root tools on_block.tcl] $folder $netlist 2>@1} log]} {
+        return "the block's run failed\n[string range $log end-2000 end]"
+    }
+    if {![regexp -line {^wake_to_read_ns = (\S+)$} $log -> block]} {
+        return "the block printed no wake_to_read_ns"
+    }
+    expr {abs($block - $slice) <= 0.03 * $slice ? "agrees" : "block $block ns, slice $slice ns"}
+} -result agrees
+
 cleanupTests

@@ -29,7 +29,12 @@ file delete -force $mag_file $gds_file
 if {[catch {esktile::block_load $::env(BLOCK)} block]} {
     fail $block
 }
+# A block's top cell has the block's name, whose file in blocks/ is the
+# block's dict, so its generator is blocks/NAME_top.tcl.
 set generator [file join $root blocks $cell.tcl]
+if {[file normalize $generator] eq [file normalize $::env(BLOCK)]} {
+    set generator [file join $root blocks ${cell}_top.tcl]
+}
 if {![file readable $generator]} {
     fail "no generator $generator for cell $cell"
 }
