@@ -61,6 +61,13 @@ klayout-lvs: layout netlist
 	    else echo "klayout-lvs: $$cell FAIL (build/klayout_lvs/$$cell.log)"; grep -h "Outcome\|ERROR" build/klayout_lvs/$$cell.log; status=1; fi; \
 	done; exit $$status
 
+# The floorplan picture of the block in the README, with its pins and regions noted
+.PHONY: floorplan
+floorplan: doc/lcsram16x16.png
+
+doc/lcsram16x16.png: build/gds/lcsram16x16.gds tools/floorplan.py
+	$(PYTHON_EXE) tools/floorplan.py build/gds/lcsram16x16.gds lcsram16x16 $@
+
 # Own layout checks. LU.b and wide metal run on every cell, the guard ring and
 # taps on every tile; check-rings runs the last alone. A tile is written
 # NAME:PITCH with its tap pitch in um.

@@ -512,6 +512,136 @@ test compare-runs-no-folder {a spec folder with no run cannot be read} -body {
     lindex [compare_runs {}] 0
 } -result 2
 
+# tools/floorplan.py on a GDS of one cell written here, which holds an Activ
+# box when ACTIV is set and only its boundary otherwise; returns the exit code,
+# the last line printed and whether a picture was left
+proc floorplan {gds cell {activ 1}} {
+    global root
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "/opt/eda/bin/python3"}]
+    set work [file join [temporaryDirectory] floorplan]
+    file delete -force $work
+    file mkdir $work
+    set layer [expr {$activ ? "1, 0" : "189, 4"}]
+    exec $python -c "import klayout.db as db
+layout = db.Layout()
+layout.create_cell('tiny').shapes(layout.layer($layer)).insert(db.Box(0, 0, 1000, 1000))
+layout.write('[file join $work tiny.gds]')"
+
+    set picture [file join $work tiny.png]
+    set code 0
+    if {[catch {exec $python [file join $root tools floorplan.py] [file join $work $gds] $cell $picture 2>@1} \
+            output options]} {
+        lassign [dict get $options -errorcode] kind pid status
+        set code [expr {$kind eq "CHILDSTATUS" ? $status : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set left [file exists $picture]
+    file delete -force $work
+    list $code [lindex [split [string trim $output] \n] end] $left
+}
+
+test floorplan-no-gds {a GDS file that does not exist stops the picture} -body {
+    floorplan no_such_block.gds tiny
+} -match glob -result {1 {floorplan: */floorplan/no_such_block.gds does not exist} 0}
+
+test floorplan-wrong-top {a top cell that is not in the GDS stops the picture} -body {
+    floorplan tiny.gds lcsram16x16
+} -match glob -result {1 {floorplan: top cell lcsram16x16 is not in */floorplan/tiny.gds (top cells: tiny)} 0}
+
+test floorplan-no-layers {a top cell with none of the drawn layers stops the picture} -body {
+    floorplan tiny.gds tiny 0
+} -match glob -result {1 {floorplan: top cell tiny in */floorplan/tiny.gds has no shapes on NWell Activ *} 0}
+
+test floorplan-drawn {a cell with an Activ box gives a picture} -body {
+    floorplan tiny.gds tiny
+} -match glob -result {0 {floorplan: */floorplan/tiny.png, 1600 x * pixels} 1}
+
+# tools/on_block.tcl on a run folder written here: DECK as its run.sp and a
+# block of 256 resistor pairs whose nodes carry the extracted cells' names.
+# Returns the exit code, the figure or error line printed, the added .ic
+# lines and the Xdut line of the block's deck.
+proc on_block {deck {netlist block.spice}} {
+    global root
+    set work [file join [temporaryDirectory] on_block]
+    file delete -force $work
+    file mkdir $work
+    set lines {".subckt lcsram16x16 A B"}
+    for {set row 0} {$row < 16} {incr row} {
+        for {set column 0} {$column < 16} {incr column} {
+            lappend lines "R${row}_${column}a xbit_r${row}_c${column}_n1 B 1k" "R${row}_${column}b xbit_r${row}_c${column}_n2 B 1k"
+        }
+    }
+    lappend lines "Rab A B 1k" ".ends"
+    set channel [open [file join $work block.spice] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set channel [open [file join $work run.sp] w]
+    puts $channel $deck
+    close $channel
+
+    set code 0
+    if {[catch {exec tclsh [file join $root tools on_block.tcl] $work [file join $work $netlist] 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid status
+        set code [expr {$kind eq "CHILDSTATUS" ? $status : -1}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set added 0
+    set instance ""
+    if {[file exists [file join $work block.sp]]} {
+        set channel [open [file join $work block.sp]]
+        foreach line [split [read $channel] \n] {
+            if {[regexp {^\.ic v\(xdut\.xbit_r\d+_c\d+_n1\)=0 } $line]} {
+                incr added
+            }
+            if {[string match "Xdut *" $line]} {
+                set instance $line
+            }
+        }
+        close $channel
+    }
+    file delete -force $work
+    set shown [lsearch -inline -regexp [split $output \n] {^(level = |on_block: )}]
+    list $code $shown $added $instance
+}
+
+set slice_deck {* fake run
+.param vcc=0.3
+.include cells.spice
+Vin A 0 1
+Xdut A 0 lcsram16x16_cross
+.ic v(xdut.xbit_r15_c0_n1)={vcc} v(xdut.xbit_r15_c0_n2)=0
+.ic v(xdut.xbit_r3_c15_n1)={vcc} v(xdut.xbit_r3_c15_n2)=0
+.control
+tran 1n 2n
+let level = v(xdut.xbit_r0_c0_n2)[0]
+echo "level = $&level"
+.endc
+.end}
+
+test on-block-deck {the slice's deck runs on the block, with the 254 cells that it does not set storing 0} -body {
+    on_block $slice_deck
+} -result {0 {level = 0.3} 254 {Xdut A 0 lcsram16x16}}
+
+test on-block-full-slice {the deck of the slice with every WWL driver whole runs on the block too} -body {
+    lrange [on_block [string map {lcsram16x16_cross lcsram16x16_cross_full} $slice_deck]] 2 3
+} -result {254 {Xdut A 0 lcsram16x16}}
+
+test on-block-no-netlist {a block netlist that does not exist stops the run} -body {
+    lrange [on_block $slice_deck no_such_block.spice] 0 1
+} -match glob -result {1 {on_block: no block netlist */no_such_block.spice}}
+
+test on-block-no-include {a deck without its cells include stops the run} -body {
+    lrange [on_block [string map {".include cells.spice" ""} $slice_deck]] 0 1
+} -result {1 {on_block: the run's deck has 0 lines .include cells.spice, not one}}
+
+test on-block-other-cell {a deck whose Xdut is not a cross slice stops the run} -body {
+    lrange [on_block [string map {lcsram16x16_cross lcsram_bit} $slice_deck]] 0 1
+} -result {1 {on_block: the Xdut line does not end in the instance of a cross slice}}
+
+test on-block-no-cell-set {a deck that sets no cell of the extracted slice stops the run} -body {
+    lrange [on_block [regsub -all -line {^\.ic .*$} $slice_deck ""]] 0 1
+} -result {1 {on_block: the run's deck sets no cell of the extracted slice}}
+
 file delete -force [file join $root build study test_mw_summary]
 file delete -force [file join $root build signoff lcsram.sim.fake]
 file delete -force [file join $root build study test_bad_key] [file join $root build study test_bad_role]
