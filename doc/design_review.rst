@@ -66,7 +66,7 @@ covers the case. Where that test is not built yet, the finding has a row
        section "Standby power").
      - ``standby_ratio`` from ``benches/leak.sp``, met; ``leak-hand`` in
        ``tests/cell_benches.test``; ``driver_standby`` (stretch);
-       ``block_nw`` needs the 16x16 block
+       ``block_standby`` (stretch, 25.23 nW on the whole block at tt 27 C)
    * - 4
      - A sleeping bank with RBL floating drifts to mid-rail within a
        millisecond, and the static sense inverter then draws 2 to 22 uA per
@@ -74,11 +74,11 @@ covers the case. Where that test is not built yet, the finding has a row
      - high
      - RBL stays precharged in standby. The floating case is kept only as a
        cell-level leakage figure for the datasheet. The standby bench holds
-       RBL precharged on the cross slice, and each sense inverter then draws
+       RBL precharged on the whole block, and each sense inverter then draws
        116.4 pW at tt 27 C.
-     - ``standby`` with RBL precharged (``column_standby``, stretch);
-       ``block_nw`` needs the 16x16 block, ``esktile:review:4`` in
-       ``signoff/pending``
+     - ``standby`` with RBL precharged on ``lcsram16x16``
+       (``column_standby`` and ``block_standby``, stretch);
+       ``esktile:review:4`` in ``signoff/pending`` for the gated periphery
    * - 5
      - A WWL-to-RWL delay counted in 40 ps sequencer ticks needs a 25 GHz
        clock, which the kit's flip-flop (0.29 ns clock to Q at the slow
@@ -332,10 +332,13 @@ below are ``signoff run signoff/lcsram.toml`` at the commits given.
      - Block standby is budgeted per device and reported with its
        breakdown. The standby bench gives the periphery 21.8 nW at tt
        27 C, 69 % of it the WWL drivers, and cells that all store "0" add
-       4.04 nW (doc/periphery.md, section "Standby power"). The header on the
-       WWL drivers that the plan allows is not drawn yet.
-     - ``driver_standby``, ``column_standby``, ``periphery_standby`` and
-       ``cell_standby_column`` (stretch); ``block_nw`` needs the 16x16 block,
+       4.04 nW (doc/periphery.md, section "Standby power"). The whole
+       block draws 25.23 nW with all cells storing "0", within 3 % of the
+       sum of its parts (section "The whole block in standby"). The header
+       on the WWL drivers that the plan allows is not drawn yet.
+     - ``driver_standby``, ``column_standby``, ``periphery_standby``,
+       ``cell_standby_column`` and ``block_standby`` (stretch);
+       ``block-standby-against-parts`` in ``tests/cell_benches.test``;
        ``esktile:review:17`` in ``signoff/pending``
    * - 18
      - A "0" word written over a "1" word with RWL high draws 1.54 mA from

@@ -8,7 +8,7 @@ The three scripts in `checks/` hold every generated cell and tile to rules that 
 | `wide_metal_check.py GDS TOPCELL` | every cell | M1.e, M1.f, Mn.e and Mn.f on Metal1 to Metal5, TM2.bR on TopMetal2 |
 | `ring_check.py GDS TOPCELL --tap-pitch P` | every tile | a closed substrate guard ring with Metal1 and contacts, and every gate within P/2 of its taps |
 
-`make check` runs the first two on each cell of `CHECK_CELLS` (by default every drawn cell, `LAYOUTS`) and the ring check on each entry of `TILES`, written NAME:PITCH with the tap pitch in um. Today those are `lcsram_array16x16`, `lcsram16x16_cross` and `lcsram16x16_cross_full`, each at 33.44 um, eight columns of 4.03 um and one 1.20 um strip. `make check-rings` runs the ring check on the tiles alone, which is what the guard-ring gap fault runs. Both print every line of every run and fail when any run fails or when there is nothing to run.
+`make check` runs the first two on each cell of `CHECK_CELLS` (by default every drawn cell, `LAYOUTS`) and the ring check on each entry of `TILES`, written NAME:PITCH with the tap pitch in um. Today those are `lcsram_array16x16`, `lcsram16x16_cross`, `lcsram16x16_cross_full` and the whole block `lcsram16x16`, each at 33.44 um, eight columns of 4.03 um and one 1.20 um strip. `make check-rings` runs the ring check on the tiles alone, which is what the guard-ring gap fault runs. That fault (`tests/faults/guard_ring_gap.patch`) cuts a 0.5 um gap across the bottom side of the block's ring, and the check reports `guard ring is open: gap 0.500 um at (26.615, -9.740)` on `lcsram16x16` (a trial at commit 5a60a99). Until then it cut every ring that `guard_ring_draw` drew. Both print every line of every run and fail when any run fails or when there is nothing to run.
 
 ## Output and exit codes
 

@@ -92,6 +92,30 @@ The write, standby and isolation benches run on `lcsram16x16_cross`. The idle pu
 
 The wake runs on `lcsram16x16_cross_full`, because the off pull-ups leak from VDD within its window and its energy counts that leakage. With the idle pull-ups left out, `row_energy_fj` at ff 125 C 1.08 V fell from 317.30 fJ (`signoff run` at commit 42aa92e) to 300.62 fJ (clean-clone CI run at commit bad02d7), 5.3 %, while on the whole slice it is 317.17 fJ (`signoff sim` at commit dee2d15). From commit 0b43a4c to bad02d7 the wake ran on the slice without the idle pull-ups; the comparison of every figure in `doc/ci_budget.md` found the energy, and since commit dee2d15 it runs on the whole slice again.
 
+### The slice against the block
+
+The whole block `lcsram16x16` (`doc/array.md`, section "The whole block") extracts to 2292 devices, against 702 for `lcsram16x16_cross` and 942 for `lcsram16x16_cross_full`, so the benches stay on the slices. `tools/on_block.tcl` reruns a slice run's deck on the extracted block, with the Xdut line and the cells include changed and the cells that the slice lacks storing 0. `studies/block_slice.sh` ran every case of the write bench and the wake at ss -40 C 1.08 V both ways at commit 5a60a99:
+
+| Bench | Figure | Slice (ns) | Block (ns) | Block against slice |
+|---|---|---|---|---|
+| wake | `wake_to_read_ns` | 1.686 | 1.697 | +0.67 % |
+| wake | `rbl_ns` | 1.402 | 1.414 | +0.80 % |
+| write | `write1_standby_ns` | 1.056 | 1.043 | -1.19 % |
+| write | `write0_standby_ns` | 0.976 | 0.976 | +0.02 % |
+| write | `write1_after_read_ns` | 1.312 | 1.270 | -3.20 % |
+| write | `write0_after_read_ns` | 1.164 | 1.163 | -0.10 % |
+| write | `write1_after_write_ns` | 1.319 | 1.275 | -3.31 % |
+| write | `write0_after_write_ns` | 1.345 | 1.354 | +0.66 % |
+| write | `write1_mixed_standby_ns` | 1.120 | 1.121 | +0.04 % |
+| write | `write1_mixed_after_read_ns` | 1.407 | 1.407 | -0.02 % |
+| write | `write1_mixed_after_write_ns` | 1.498 | 1.502 | +0.25 % |
+| write | `write_ns` (the slowest) | 1.498 | 1.502 | +0.25 % |
+| write | `write_from_input_ns` | 1.720 | 1.724 | +0.23 % |
+| write | `wwl_to_rwl_ns` | 0.735 | 0.734 | -0.17 % |
+| write | `write_delay_ns` | 0.432 | 0.431 | -0.12 % |
+
+The slowest write and the wake come out within 0.7 % of the slice's. Where the block is slower, by at most 0.009 ns (the write of "0" after a write), the extra cells load WBL and RBL. The writes of "1" of a uniform word after an access are 0.04 ns faster on the block, which makes the slice the slower and safer vehicle for them. That difference was measured here and not traced further. The wake's energy is 217.4 fJ on the block against 204.5 fJ on the slice (+6.3 %), because the 225 further cells leak within its window, and the VCC regulator sinks 78.7 fJ against 58.1 fJ. The row `row_energy` is a stretch row on the slice. `block-wake-as-slice` in `tests/cell_benches.test` runs the wake at ss -40 C 1.08 V both ways in CI and holds the block within 3 % of the slice. On the block the write bench's run took 210.7 s of CPU and the wake's 18.7 s (the study's output), against about 58 s and 6.4 s a run on the slices (`doc/ci_budget.md`).
+
 ## Wake
 
 `benches/wake.sp` runs on the extracted cross slice. Row 15 holds "1" in every column, which is the heaviest RWL load, and the other 15 cells of column 15 hold "0". RBL is precharged with PCHN low from the operating point, PCHN rises at 1 ns, and RWL_IN15 rises at 1.5 ns with a 50 ps edge. VCC is a 0.3 V source behind 10 ohm, and the idle RWL_IN, WWL_IN, DIN and WEN inputs are held at 0, so every WWL is at 0 and every WBL is clamped to VCC by its driver. The bench prints `wake_to_read_ns` from RWL_IN15 at 50 % to DOUT15 at 50 %, or the window end (4.975 ns) where DOUT never rises. The bench forces DOUT past half swing 0.1 ns before the window end and counts a crossing within 0.2 ns of it as the window end, so that no step size turns a dead read into a figure. It takes steps of at most 20 ps (10 ps before commit 191aafe, see `doc/ci_budget.md`). It prints `rbl_ns` from N1 of the read cell at the middle of its swing to DOUT15 at 50 %, and `row_energy_fj`, the energy drawn from VDD and VCC from the read edge over the 3 ns read and the return of RWL. VCC mostly sinks the charge of RWL and RBL, and what it sinks (`vcc_sunk_fj`) is burnt in the regulator, so only what it delivers counts.
@@ -211,17 +235,11 @@ MW's width is the first lever on the write, checked against the standby power of
 
 In standby every RWL_IN, WWL_IN, DIN and WEN input is low and PCHN is low. Each RWL driver holds its row at VCC through its output NMOS, each WWL driver holds WWL at 0, each WBL driver clamps WBL to VCC and each precharge holds RBL at VDD, so the sense inverters stay at a defined DOUT of 0.
 
-`benches/standby.sp` runs on the extracted cross slice. Row 15 and column 15 start from an operating point with a checkerboard stored, a "1" wherever the row and column numbers add up to an odd number, so each of the two lines of cells holds both values. The rows then stay in standby on their own RWL drivers for 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell of column 15 that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of column 15 that differ from what was stored, 31 values in all. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of a watched cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 200 ns (20 ns before commit 191aafe, see `doc/ci_budget.md`). In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
+`benches/standby.sp` runs on the extracted whole block, `lcsram16x16`. Every cell starts from an operating point with its value set by `.ic` (`benches/block_pattern.sp`, written by `tools/block_pattern.tcl` from the deck's `stored(row, column)`), and the block settles in standby for 1 us, where its power is taken. This is done for three patterns in turn, all "0", all "1" and a checkerboard with a "1" wherever the row and column numbers add up to an odd number, by `alterparam` and `reset` in one deck. The bench prints the power that VDD and the VCC regulator deliver for each pattern (`block_vdd_nw_all0`, `block_vcc_nw_all0` and so on), the block's total for each (`block_nw_all0`, `block_nw_all1`, `block_nw_checker`) and the greatest of the three as `block_nw`, the figure of the stretch row `block_standby`. What VCC sinks is burnt in the regulator, so a negative VCC power is not taken off the total. It also counts the cells that are out of their pattern when the power is taken (`pattern_errors`), and it prints no `block_nw` unless that count is 0.
 
-`signoff run signoff/lcsram.toml` at commit d367077 gives no value lost at any corner point. The margin is the full VCC less the few mV that leakage takes at 125 C, and RWL15 stays at 300.00 to 300.03 mV on its driver.
+From the checkerboard the block then stays in standby on its own RWL drivers until 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of rows 0 to 14 that differ from what was stored, all 256 values. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of any cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 200 ns (20 ns before commit 191aafe, see `doc/ci_budget.md`). The 15 rows are woken over 200 ps, because with the 50 ps edge of the slice's bench the time step collapsed at the wake of the whole block at tt 27 C ("Timestep too small" at N1 of a cell of row 5). In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
 
-| Corner | `hold_errors`, -40 C | `hold_margin_mv`, -40 C | `hold_errors`, 125 C | `hold_margin_mv`, 125 C |
-|---|---|---|---|---|
-| ss | 0 | 299.96 | 0 | 297.69 |
-| sf | 0 | 299.87 | 0 | 297.29 |
-| tt | 0 | 299.91 | 0 | 297.76 |
-| fs | 0 | 299.86 | 0 | 296.60 |
-| ff | 0 | 299.91 | 0 | 297.25 |
+Until commit 5a60a99 the bench ran on `lcsram16x16_cross` and watched the 31 cells of row 15 and column 15. `signoff run signoff/lcsram.toml` at commit d367077 gave no value lost at any corner point there, with margins of 296.60 to 299.96 mV and RWL15 at 300.00 to 300.03 mV. On the whole block at commit 5a60a99 no value of the 256 is lost at any corner point, -40 and 125 C, the least margin over the ten points is 295.75 mV (the stretch row `hold_margin`), and the RWL-source standby fault is still caught.
 
 ### Standby power
 
@@ -254,7 +272,36 @@ The WWL drivers are 69 % of the periphery's standby power. What each cell would 
 | `rbl_precharge` | none | RBL must stay precharged, because a floating RBL drives the sense inverters to microamps (finding 4) |
 | `write_delay` | the write header | nothing, and it is 0.2 % of the total |
 
-The block figure itself, `block_nw`, comes with the whole block.
+### The whole block in standby
+
+The standby bench gives the whole extracted block's power at tt 27 C (`signoff run signoff/lcsram.toml` at commit 5a60a99):
+
+| Pattern | From VDD (nW) | From VCC (nW) | Block (nW) | Sum of the parts (nW) | Block against the sum |
+|---|---|---|---|---|---|
+| all "0" | 22.00 | 3.23 | 25.23 (`block_nw`) | 25.96 | -2.8 % |
+| all "1" | 22.91 | -0.74 (sunk) | 22.91 | 22.90 | +0.05 % |
+| checkerboard | 22.46 | 1.24 | 23.70 | 24.43 | -3.0 % |
+
+All "0" leaks most, so `block_nw` is 25.23 nW against the 1.0 nW of the stretch row `block_standby`. The cells alone draw 4.14 nW in that pattern. The sum of the parts is 256 cells at the power per cell of the standby power bench's column of that pattern, plus the 21.82 nW of 16 rows and 16 columns of periphery and the write delay, and `block-standby-against-parts` in `tests/cell_benches.test` holds each pattern within 5 % of it. The parts count the RWL and WBL drivers' power from VDD in full, though 0.73 nW of it (43.7 and 2.2 pW a driver) is pushed into VCC. In the block the cells draw that current again from VCC in place of the regulator. With all "0" and the checkerboard the block's VCC delivers, so the sum counts those 0.73 nW twice, which is the 0.73 nW by which the block comes out lower in both. With all "1" the block's VCC sinks on balance and nothing is counted twice.
+
+By cell type, with the cells storing all "0", from the cells' own figures:
+
+| Cell type | In the block | Each (pW) | Block (nW) | Share |
+|---|---|---|---|---|
+| `lcsram_bit` | 256 | 16.18 (all "1": 4.21) | 4.14 (all "1": 1.08) | 15.9 % |
+| `wwl_driver` | 16 | 939.7 | 15.04 | 57.9 % |
+| `rwl_driver` | 16 | 239.6, of which 43.7 pushed into VCC | 3.83 | 14.8 % |
+| `sense_inverter` | 16 | 116.4 | 1.86 | 7.2 % |
+| `rbl_precharge` | 16 | 16.3 | 0.26 | 1.0 % |
+| `wbl_driver` | 16 | 48.7, of which 2.2 pushed into VCC | 0.78 | 3.0 % |
+| `write_delay` | 1 | 51.0 | 0.05 | 0.2 % |
+| Sum | | | 25.96 | |
+| Less what the drivers push into VCC and the cells draw again | | | -0.73 | |
+| The block (`block_nw`) | | | 25.23 | |
+
+The WWL drivers alone are 58 % of the block's standby power and the periphery 84 %. The write header and the read-path gating of the plan's "Standby" section are the levers, and the block figure is remeasured with them.
+
+At the other corner points the same bench gives the block's power for the datasheet, for example 2.18 nW at tt -40 C and 1.49 uW at tt 125 C, all "0" again the greatest (`signoff sim signoff/lcsram.toml standby --corner tt` on the tree of commit 5a60a99).
 
 ### Fault: RWL driver source on VSS
 

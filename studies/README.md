@@ -20,5 +20,6 @@ This folder holds the one-off studies of the bit cell, which neither the build n
 | `lever_cpu.sh` | What CPU does each lever of the write bench save on its own, the slice without idle pull-ups and the shared transients, and do the writes keep their figures? | b21de2c | `doc/ci_budget.md`, section "The levers, each on its own" |
 | `slice_draws.sh` | Do the write_mc samples on the slice without idle WWL pull-ups come from the same distribution as on the slice with every driver whole? | 15da9f1 | `doc/ci_budget.md`, section "The mismatch samples on the bench slice" |
 | `latch_study.sh` with `latch_summary.py` | Which MN2 width and MW size write "1" over mismatch through the real drivers with the best standby ratio, while the stored-0 lobe keeps 3.6 sigma? | ef8cff8 | `doc/cell_sizing.md`, section "The asymmetric latch" |
+| `block_slice.sh` | Do the write bench's cases and the wake at ss -40 C 1.08 V give the same figures on the whole block as on the slices they run on? | 5a60a99 | `doc/periphery.md`, section "The slice against the block" |
 
-The size, variant, recovery, MW, wake, write path, step, lever, draws and latch studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant, MW and latch studies read their runs with the copy's `tools/run_table.py`.
+The size, variant, recovery, MW, wake, write path, step, lever, draws, latch and block-slice studies build a copy of a commit under `build/study/` and leave the committed files alone. The copy is of `HEAD` unless `REV`, or the recovery study's first argument, names another commit, so a change that is not committed takes no part in a study. The variant, MW and latch studies read their runs with the copy's `tools/run_table.py`.
