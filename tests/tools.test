@@ -642,6 +642,42 @@ test on-block-no-cell-set {a deck that sets no cell of the extracted slice stops
     lrange [on_block [regsub -all -line {^\.ic .*$} $slice_deck ""]] 0 1
 } -result {1 {on_block: the run's deck sets no cell of the extracted slice}}
 
+# tools/block_pattern.tcl with ARGS into a scratch file; returns its exit
+# code, the .ic lines and the state sources that it wrote
+proc block_pattern {args} {
+    global root
+    set output [file join [temporaryDirectory] block_pattern.sp]
+    file delete -force $output
+    set code 0
+    if {[catch {exec tclsh [file join $root tools block_pattern.tcl] {*}$args $output 2>@1} message options]} {
+        lassign [dict get $options -errorcode] kind pid status
+        set code [expr {$kind eq "CHILDSTATUS" ? $status : -1}]
+    }
+    set ic 0
+    set states 0
+    if {[file exists $output]} {
+        set channel [open $output]
+        set ic [regexp -all -line {^\.ic v\(xdut\.xbit_r\d+_c\d+\.n1\)=\{vcc \* stored\(\d+, \d+\)\}} [read $channel]]
+        seek $channel 0
+        set states [regexp -all -line {^Bstate_r\d+_c\d+ state_r\d+_c\d+ 0 V=} [read $channel]]
+        close $channel
+        file delete $output
+    }
+    list $code $ic $states
+}
+
+test block-pattern-lines {two rows of three columns give six .ic lines and six state sources} -body {
+    block_pattern 2 3
+} -result {0 6 6}
+
+test block-pattern-garbled {a row count that is not a whole number writes nothing} -body {
+    block_pattern two 3
+} -result {2 0 0}
+
+test block-pattern-usage {a missing column count writes nothing} -body {
+    block_pattern 2
+} -result {2 0 0}
+
 file delete -force [file join $root build study test_mw_summary]
 file delete -force [file join $root build signoff lcsram.sim.fake]
 file delete -force [file join $root build study test_bad_key] [file join $root build study test_bad_role]

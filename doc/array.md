@@ -33,7 +33,7 @@ A closed guard ring (P+ diffusion with contacts and Metal1, 0.30 um wide) runs 0
 
 ## The whole block
 
-`lcsram16x16` is the block that the customer integrates. It is drawn by the cross slice's tiler call with `lcsram_bit` in every site and every WWL driver whole, so its pins lie on the same layers and edges as those of `lcsram16x16_cross` (the port table in `doc/periphery.md`) and every bench of the slice runs on it unchanged. The bit array sits in the middle with its three tap strips, the WWL and RWL drivers stand on the left at the row pitch, the precharge, sense and WBL driver cells stand below at the column pitch, and the write delay sits in the corner under the driver columns. One guard ring surrounds it all. Because `blocks/lcsram16x16.tcl` is the block's dict, the top cell's generator is `blocks/lcsram16x16_top.tcl`, and `tools/make_layout.tcl` takes a cell named like the dict from there. The netlister types its schematic from the same dict, 2292 devices.
+`lcsram16x16` is the block that the customer integrates. It is drawn by the cross slice's tiler call with `lcsram_bit` in every site and every WWL driver whole, so its pins lie on the same layers and edges as those of `lcsram16x16_cross` (the port table in `doc/periphery.md`) and every bench of the slice runs on it unchanged. The bit array sits in the middle with its three tap strips, the WWL and RWL drivers stand on the left at the row pitch, the precharge, sense and WBL driver cells stand below at the column pitch, and the write delay sits in the corner under the driver columns. One guard ring surrounds it all. Because `blocks/lcsram16x16.tcl` is the block's dict, the top cell's generator is `blocks/lcsram16x16_top.tcl`, and `tools/make_layout.tcl` takes a cell named like the dict from there. The netlister types its schematic from the same dict. The extracted netlist holds 2292 devices and 1565 fF of wiring, and LVS matches 2228 devices, with parallel fingers merged, and all 69 ports.
 
 ![Floorplan of lcsram16x16](lcsram16x16.png)
 

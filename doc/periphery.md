@@ -94,7 +94,7 @@ The wake runs on `lcsram16x16_cross_full`, because the off pull-ups leak from VD
 
 ### The slice against the block
 
-The whole block `lcsram16x16` (`doc/array.md`, section "The whole block") extracts to 2292 devices, against 702 for `lcsram16x16_cross` and 942 for `lcsram16x16_cross_full`, so the benches stay on the slices. `tools/on_block.tcl` reruns a slice run's deck on the extracted block, with the Xdut line and the cells include changed and the cells that the slice lacks storing 0. `studies/block_slice.sh` ran every case of the write bench and the wake at ss -40 C 1.08 V both ways at commit 5a60a99:
+The whole block `lcsram16x16` (`doc/array.md`, section "The whole block") extracts to 2292 devices, against 702 for `lcsram16x16_cross` and 942 for `lcsram16x16_cross_full`, so the write, wake and isolation benches stay on the slices. `tools/on_block.tcl` reruns a slice run's deck on the extracted block, with the Xdut line and the cells include changed and the cells that the slice lacks storing 0. `studies/block_slice.sh` ran every case of the write bench and the wake at ss -40 C 1.08 V both ways at commit 5a60a99:
 
 | Bench | Figure | Slice (ns) | Block (ns) | Block against slice |
 |---|---|---|---|---|
