@@ -2,8 +2,8 @@
 # Reruns a slice bench's run on the extracted whole block.
 # usage: on_block.tcl RUN_FOLDER BLOCK_NETLIST
 
-# The run's deck with the block in place of the slice. The cells that the
-# slice lacks store 0, as column 15 does in the wake and write benches.
+# The run's deck with the block in place of the slice, and the cells that
+# the slice lacks storing 0
 proc block_deck {deck netlist} {
     set includes [regexp -all -line {^\.include cells\.spice$} $deck]
     if {$includes != 1} {
