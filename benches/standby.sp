@@ -1,11 +1,11 @@
 * standby: the whole block in standby, its power for three stored patterns, and the stored values through a standby on the real RWL drivers
 
-* Each pattern is stored by .ic and settles for 1 us in standby, where the
-* power is taken: all 0, all 1 and a checkerboard, 1 where the row and
-* column numbers add up to an odd number. From the checkerboard the block
-* then stays in standby for 2 us. PCHN rises at the end of the hold, row 15
-* is read through the sense inverters and the other rows are woken
-* together, so that a value lost in standby shows at full supply.
+* A checkerboard, 1 where the row and column numbers add up to an odd
+* number, is stored by .ic and settles for 1 us in standby, where the power
+* is taken, and the block stays in standby until 2 us. PCHN rises at the end
+* of the hold, row 15 is read through the sense inverters and the other rows
+* are woken together, so that a value lost in standby shows at full supply.
+* At 27 C all 0 and all 1 follow, each from its own operating point.
 .param edge=50p wake_edge=200p settle=1u hold=2u width=3n largest=200n
 .param read={hold + 1n}
 .param wake={read + width + 1n}
@@ -71,6 +71,8 @@ let from_vcc = 0
 let total = 0
 let greatest = 0
 let pattern_errors = 0
+let at_room = 0
+let complete = 0
 
 let rail = supply
 let half = rail / 2
@@ -80,15 +82,18 @@ let check = at_check
 let held_at = at_hold
 let largest = at_largest
 
-* The checkerboard runs last and on through the hold, read and wake. What
-* VCC sinks is burnt in the regulator, so it is not taken off the total.
-foreach pattern 0 1 2
+* The checkerboard runs first and on through the hold, read and wake. The
+* two uniform patterns follow only at 27 C, where the standby power is
+* stated, because each costs as much again as the hold. What VCC sinks is
+* burnt in the regulator, so it is not taken off the total.
+foreach pattern 2 0 1
   let code = $pattern
-  alterparam pattern=$pattern
-  reset
   let stop = settle + 1n
   if code eq 2
     let stop = check + 0.1n
+  else
+    alterparam pattern=$pattern
+    reset
   end
   * the standby holds nothing but leakage, so large steps are taken there
   tran 10p $&stop 0 $&largest
@@ -127,54 +132,60 @@ foreach pattern 0 1 2
     echo "block_vdd_nw_checker = $&from_vdd"
     echo "block_vcc_nw_checker = $&from_vcc"
     echo "block_nw_checker = $&total"
+
+    * row 15 read through the sense inverters, DOUT high for a stored 1
+    let least = rail
+    let column = 0
+    while column lt 16
+      let stored = (column + 15) - 2 * floor((column + 15) / 2)
+      meas tran dout find v(dout{$&column}) at=$&sample
+      meas tran held find v(state_r15_c{$&column}) at=$&held_at
+      let high = dout gt half
+      let errors = errors + (high ne stored)
+      let margin = (2 * stored - 1) * held
+      let least = (margin lt least) * margin + (margin ge least) * least
+      let column = column + 1
+    end
+
+    * the other rows, woken together
+    let row = 0
+    while row lt 15
+      let column = 0
+      while column lt 16
+        let stored = (row + column) - 2 * floor((row + column) / 2)
+        meas tran woken find v(state_r{$&row}_c{$&column}) at=$&check
+        meas tran held find v(state_r{$&row}_c{$&column}) at=$&held_at
+        let high = woken gt 0
+        let errors = errors + (high ne stored)
+        let margin = (2 * stored - 1) * held
+        let least = (margin lt least) * margin + (margin ge least) * least
+        let column = column + 1
+      end
+      let row = row + 1
+    end
+    let least = 1000 * least
+    echo "hold_errors = $&errors"
+    echo "hold_margin_mv = $&least"
+
+    * RWL of the row read, as its driver holds it in standby
+    meas tran rwl_held find v(xdut.rwl15) at=$&held_at
+    let rwl_held = 1000 * rwl_held
+    echo "rwl_standby_mv = $&rwl_held"
+
+    let at_room = abs(@rreg[temp] - 27) lt 0.01
+  end
+  if at_room eq 0
+    break
   end
 end
 echo "pattern_errors = $&pattern_errors"
 
 * A pattern that was not held gives no block figure, so the row that
 * needs it fails for want of it.
-if pattern_errors eq 0
+let complete = (pattern_errors eq 0) * at_room
+if complete ne 0
   echo "block_nw = $&greatest"
 end
-
-* row 15 read through the sense inverters, DOUT high for a stored 1
-let least = rail
-let column = 0
-while column lt 16
-  let stored = (column + 15) - 2 * floor((column + 15) / 2)
-  meas tran dout find v(dout{$&column}) at=$&sample
-  meas tran held find v(state_r15_c{$&column}) at=$&held_at
-  let high = dout gt half
-  let errors = errors + (high ne stored)
-  let margin = (2 * stored - 1) * held
-  let least = (margin lt least) * margin + (margin ge least) * least
-  let column = column + 1
-end
-
-* the other rows, woken together
-let row = 0
-while row lt 15
-  let column = 0
-  while column lt 16
-    let stored = (row + column) - 2 * floor((row + column) / 2)
-    meas tran woken find v(state_r{$&row}_c{$&column}) at=$&check
-    meas tran held find v(state_r{$&row}_c{$&column}) at=$&held_at
-    let high = woken gt 0
-    let errors = errors + (high ne stored)
-    let margin = (2 * stored - 1) * held
-    let least = (margin lt least) * margin + (margin ge least) * least
-    let column = column + 1
-  end
-  let row = row + 1
-end
-let least = 1000 * least
-echo "hold_errors = $&errors"
-echo "hold_margin_mv = $&least"
-
-* RWL of the row read, as its driver holds it in standby
-meas tran rwl_held find v(xdut.rwl15) at=$&held_at
-let rwl_held = 1000 * rwl_held
-echo "rwl_standby_mv = $&rwl_held"
 
 .endc
 .end

@@ -24,7 +24,7 @@ proc from_benches {lines} {
 }
 
 # Runs BENCH with the stand-in cell CASE and returns its "name = value" figures.
-# PARAMETERS are written as .param lines ahead of the cell.
+# PARAMETERS are written as .param lines ahead of the cell, temp as .temp.
 proc figures {bench case {vdd 1.08} {parameters {}}} {
     global root
     set deck [file join [temporaryDirectory] $bench-$case.sp]
@@ -35,7 +35,11 @@ proc figures {bench case {vdd 1.08} {parameters {}}} {
     puts $out [lindex $lines 0]
     puts $out ".param vdd=$vdd vcc=0.3"
     foreach {name value} $parameters {
-        puts $out ".param $name=$value"
+        if {$name eq "temp"} {
+            puts $out ".temp $value"
+        } else {
+            puts $out ".param $name=$value"
+        }
     }
     if {$case ne ""} {
         set cell [open [file join $root tests cases $case.sp]]
@@ -447,6 +451,16 @@ test standby-pattern-lost {a cell out of its pattern when the power is taken is 
     set result [standby {lost_row 5 lost_column 9 flip_at 0.5u}]
     list [dict get $result pattern_errors] [dict exists $result block_nw] [dict exists $result block_nw_all0]
 } -result {3 0 1}
+
+test standby-cold {away from 27 C only the checkerboard's power is taken, with the hold, and no block figure is printed} -body {
+    set result [standby {temp -40}]
+    list [dict get $result block_nw_checker] [dict exists $result block_nw_all0] [dict exists $result block_nw] \
+        [dict get $result hold_errors] [dict get $result pattern_errors]
+} -result {1.873 0 0 0 0}
+
+test standby-warm {just off 27 C the uniform patterns are not run} -body {
+    dict exists [standby {temp 27.1}] block_nw_all0
+} -result 0
 
 test standby-no-cell {the standby deck with no block prints no figure} -body {
     figures standby ""

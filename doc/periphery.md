@@ -235,9 +235,9 @@ MW's width is the first lever on the write, checked against the standby power of
 
 In standby every RWL_IN, WWL_IN, DIN and WEN input is low and PCHN is low. Each RWL driver holds its row at VCC through its output NMOS, each WWL driver holds WWL at 0, each WBL driver clamps WBL to VCC and each precharge holds RBL at VDD, so the sense inverters stay at a defined DOUT of 0.
 
-`benches/standby.sp` runs on the extracted whole block, `lcsram16x16`. Every cell starts from an operating point with its value set by `.ic` (`benches/block_pattern.sp`, written by `tools/block_pattern.tcl` from the deck's `stored(row, column)`), and the block settles in standby for 1 us, where its power is taken. This is done for three patterns in turn, all "0", all "1" and a checkerboard with a "1" wherever the row and column numbers add up to an odd number, by `alterparam` and `reset` in one deck. The bench prints the power that VDD and the VCC regulator deliver for each pattern (`block_vdd_nw_all0`, `block_vcc_nw_all0` and so on), the block's total for each (`block_nw_all0`, `block_nw_all1`, `block_nw_checker`) and the greatest of the three as `block_nw`, the figure of the stretch row `block_standby`. What VCC sinks is burnt in the regulator, so a negative VCC power is not taken off the total. It also counts the cells that are out of their pattern when the power is taken (`pattern_errors`), and it prints no `block_nw` unless that count is 0.
+`benches/standby.sp` runs on the extracted whole block, `lcsram16x16`. Every cell starts from an operating point with its value set by `.ic` (`benches/block_pattern.sp`, written by `tools/block_pattern.tcl` from the deck's `stored(row, column)`), and the block settles in standby for 1 us, where its power is taken. The checkerboard, a "1" wherever the row and column numbers add up to an odd number, runs first. At 27 C, where the standby power is stated, all "0" and all "1" follow in the same deck by `alterparam` and `reset`, each from its own operating point. At the other points they are left out, because each costs as much CPU again as the hold (section "The whole block" of `doc/ci_budget.md`). The bench prints the power that VDD and the VCC regulator deliver for each pattern (`block_vdd_nw_all0`, `block_vcc_nw_all0` and so on), the block's total for each (`block_nw_all0`, `block_nw_all1`, `block_nw_checker`) and the greatest of the three as `block_nw`, the figure of the stretch row `block_standby`. What VCC sinks is burnt in the regulator, so a negative VCC power is not taken off the total. It also counts the cells that are out of their pattern when the power is taken (`pattern_errors`), and it prints no `block_nw` unless that count is 0.
 
-From the checkerboard the block then stays in standby on its own RWL drivers until 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of rows 0 to 14 that differ from what was stored, all 256 values. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of any cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 200 ns (20 ns before commit 191aafe, see `doc/ci_budget.md`). The 15 rows are woken over 200 ps, because with the 50 ps edge of the slice's bench the time step collapsed at the wake of the whole block at tt 27 C ("Timestep too small" at N1 of a cell of row 5). In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
+From the checkerboard the block stays in standby on its own RWL drivers until 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of rows 0 to 14 that differ from what was stored, all 256 values. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of any cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 200 ns (20 ns before commit 191aafe, see `doc/ci_budget.md`). The 15 rows are woken over 200 ps, because with the 50 ps edge of the slice's bench the time step collapsed at the wake of the whole block at tt 27 C ("Timestep too small" at N1 of a cell of row 5). In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
 
 Until commit 5a60a99 the bench ran on `lcsram16x16_cross` and watched the 31 cells of row 15 and column 15. `signoff run signoff/lcsram.toml` at commit d367077 gave no value lost at any corner point there, with margins of 296.60 to 299.96 mV and RWL15 at 300.00 to 300.03 mV. On the whole block at commit 5a60a99 no value of the 256 is lost at any corner point, -40 and 125 C, the least margin over the ten points is 295.75 mV (the stretch row `hold_margin`), and the RWL-source standby fault is still caught.
 
@@ -301,7 +301,7 @@ By cell type, with the cells storing all "0", from the cells' own figures:
 
 The WWL drivers alone are 58 % of the block's standby power and the periphery 84 %. The write header and the read-path gating of the plan's "Standby" section are the levers, and the block figure is remeasured with them.
 
-At the other corner points the same bench gives the block's power for the datasheet, for example 2.18 nW at tt -40 C and 1.49 uW at tt 125 C, all "0" again the greatest (`signoff sim signoff/lcsram.toml standby --corner tt` on the tree of commit 5a60a99).
+Before the uniform patterns were kept to 27 C, the same bench gave 2.18 nW at tt -40 C and 1.49 uW at tt 125 C, all "0" again the greatest (`signoff sim signoff/lcsram.toml standby --corner tt` on the tree of commit 5a60a99). At every point the bench still prints the checkerboard's power.
 
 ### Fault: RWL driver source on VSS
 
