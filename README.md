@@ -44,7 +44,7 @@ Every tool and package that the specification names is served on this machine, s
 | `signoff/` | sign-off configurations, the locked limits and the open list |
 | `tests/` | own tests (tcltest), with inputs we write in `tests/cases/` |
 | `checks/` | the own layout checks in KLayout Python, run by `make check` |
-| `tools/` | the Magic driver for `make layout`, the per-run table of a `signoff sim` (`run_table.py`), the brute-force SNM square, the mismatch report of `make mc`, a layer-by-layer GDS XOR, the CPU time of each sign-off run (`bench_times.sh`) and each bench's time from a sign-off run's folders (`run_times.py`), and the comparison of two sign-off runs, row by row (`compare_reports.py`) and run by run (`compare_runs.py`), used for `doc/ci_budget.md` |
+| `tools/` | the Magic driver for `make layout`, the per-run table of a `signoff sim` (`run_table.py`), the brute-force SNM square, the mismatch report of `make mc`, a layer-by-layer GDS XOR, the CPU time of each sign-off run (`bench_times.sh`), each bench's time from a sign-off run's folders (`run_times.py`), the comparison of two sign-off runs, row by row (`compare_reports.py`) and run by run (`compare_runs.py`), used for `doc/ci_budget.md`, the standby bench's stored pattern (`block_pattern.tcl`), a slice run's deck rerun on the whole block (`on_block.tcl`) and the floorplan picture (`floorplan.py`) |
 | `studies/` | the tie study, the write and hold sweeps, the size sweep and sizing study, the lobe sensitivity and the write studies (`variant_study.sh`, `recovery_study.sh`, `mw_study.sh`) of the bit cell, the wake study of the read path, and the step limits and mismatch draws of the slice benches, each written for one design question and listed in `studies/README.md` |
 | `doc/` | design notes, the design review table and the CI budget |
 

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must finish within 60 minutes on a two-core machine. The benches still to come (the whole block's DRC, LVS and extraction, three pattern runs of the extracted block, its standby point, the wake's own mismatch row, Liberty at three corners and the CAM) were put at about 37 minutes in a slow run by the plan, and at 34 minutes here with the wake's mismatch row taken from its measured runs (section "Still to come"), and the present CI is held to the plan's 23 minutes at most, taken as the slowest of three clean-clone runs on two pinned cores:
+CI must finish within 60 minutes on a two-core machine. The benches still to come (three pattern runs of the extracted block, the wake's own mismatch row, Liberty at three corners and the CAM) are put at 26.4 minutes in a slow run (section "Still to come"). The whole block's DRC, LVS and extraction and its standby point, which the plan put at 4.9 minutes, came in at 6f64cd2 and took about 8 minutes more, because the standby bench now runs on the whole block at every corner point (section "The whole block"). The present CI is taken as the slowest of three clean-clone runs on two pinned cores:
 
 ```
 d=$(mktemp -d) && git clone -q . $d && cd $d && taskset -c 0,1 bash -c 'HOME=$(mktemp -d) CI=true bash .ci/run'
@@ -28,8 +28,10 @@ All runs were made on this machine, a virtual machine with 8 cores whose host lo
 | 66b8f6f, side by side | 1282 s, 1275 s, 1272 s | 2386 s, 2374 s, 2365 s | exit 0 in each, 478 passed, 2 listed misses |
 | eb89bb4 (the final code: the write bench prints each write as it measures it, the same output; later commits change only doc/ and the reasons in signoff/pending), side by side | 1226 s, 1225 s, 1222 s | 2281 s, 2281 s, 2277 s | exit 0 in each, 478 passed, 2 listed misses |
 | 6e9c3ce (the asymmetric latch, MN2 at 0.45 um, and the isolation holds at 50 ns steps), side by side | 1195 s, 1191 s, 1184 s | 2237 s, 2226 s, 2217 s | exit 0 in each, 490 passed, 2 listed misses |
+| 93a41f5 (the whole block, with the standby bench on it and three patterns at every point), side by side | 1988 s, 1977 s, 1997 s | 3626 s, 3614 s, 3653 s | exit 0 in each, 508 passed, 2 listed misses |
+| 6f64cd2 (the uniform patterns at 27 C alone), side by side | 1761 s, 1751 s, 1752 s | 3312 s, 3290 s, 3311 s | exit 0 in each, 513 passed, 2 listed misses |
 
-The slowest of the three runs at 6e9c3ce, on the asymmetric latch of `doc/cell_sizing.md`, took 1195 s (19 min 55 s). Later commits change only doc/, `signoff/pending` and the alignment of the role list in `esktile/block.tcl`. The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`) up to eb89bb4, and `drv-check-tt` and `drv-check-long-tt` from 6e9c3ce on, where the wider MN2 moved the retention checks (`doc/cell_sizing.md`, section "Retention and read stability").
+The slowest of the three runs at 6f64cd2, with the whole block, took 1761 s (29 min 21 s), and later commits change only doc/ and `signoff/pending` (section "The whole block"). The slowest of the three runs at 6e9c3ce, on the asymmetric latch of `doc/cell_sizing.md`, took 1195 s (19 min 55 s). Later commits change only doc/, `signoff/pending` and the alignment of the role list in `esktile/block.tcl`. The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`) up to eb89bb4, and `drv-check-tt` and `drv-check-long-tt` from 6e9c3ce on, where the wider MN2 moved the retention checks (`doc/cell_sizing.md`, section "Retention and read stability").
 
 The three runs at eb89bb4, each check of `signoff run signoff/lcsram.toml` as it printed its time (the checks overlap), and the whole run:
 
@@ -253,20 +255,48 @@ The isolation bench costs 21 to 38 s more at the finer step, and the writes, whi
 | `faults` | 144 s | 148 s | 143 s |
 | the whole `.ci/run` | 1195 s | 1191 s | 1184 s |
 
+## The whole block
+
+The whole block `lcsram16x16` adds its DRC, LVS and extraction, `make check` and `make klayout-lvs` on it, the standby bench, which now runs on it, two own tests and the guard-ring fault on its ring. In the three clean-clone runs at 6f64cd2, each check of `signoff run signoff/lcsram.toml` as it printed its time:
+
+| Check | Run on cores 0-1 | Run on cores 2-3 | Run on cores 4-5 |
+|---|---|---|---|
+| `drc` | 36 s | 42 s | 51 s |
+| `lvs` | 49 s | 45 s | 44 s |
+| `pex` | 49 s | 45 s | 44 s |
+| `spec` | 1479 s | 1471 s | 1474 s |
+| `faults` | 269 s | 267 s | 265 s |
+| the whole `.ci/run` | 1761 s | 1751 s | 1752 s |
+
+The benches and faults that changed, from their run folders (`tools/run_times.py`) and from the first to the last file of each fault's folder:
+
+| Item | Runs | 6e9c3ce, on the slice (s) | 93a41f5, three patterns at every point (s) | 6f64cd2, uniform patterns at 27 C (s) |
+|---|---|---|---|---|
+| `standby` | 11 | 31 (at 66b8f6f) | 752, 763, 754 | 389, 373, 377 |
+| `rwl_source_standby` fault | 10 | 46 (at 66b8f6f) | 457 (cores 0-1) | 224, 219, 220 |
+| `quarter_width_read` fault | 10 | 86 (at 66b8f6f) | 89 (cores 0-1) | 92, 94, 95 |
+| all benches of the spec | 431 | 2020, 2001, 2000 | 2970, 2952, 2984 | 2887, 2862, 2880 |
+
+A standby run on the block at tt -40 C took 40.5 s of CPU with all three patterns and 22.3 s with the checkerboard alone (the deck of the run at 93a41f5, ngspice alone on a free core). Of the 22.3 s, about 6 s are the operating point, 3.5 s the 1 us settle, 6 s the hold, read and wake, and the rest the 768 measures over the cells. The uniform patterns are therefore taken at 27 C alone, where the row `block_standby` reads them, and the runs at 6f64cd2 took 226 to 245 s less than those at 93a41f5. No row reads them at the other points.
+
+The benches that did not change took longer at 6f64cd2 than at 6e9c3ce (`write` 940 to 966 s against 737 to 748 s, `write_mc` 852 to 868 s against 683 to 687 s). The write run at ss -40 C 1.08 V of the run on cores 0-1 took 62.8 s of CPU alone on a free core afterwards, against 56.6 s for the same case at 66b8f6f, so the host was slower that day, as it was between the runs at dd1b9ac and 262629f.
+
+The own tests gain `block-standby-against-parts` (a standby run at tt 27 C and the power bench, 40 s) and `block-wake-as-slice` (the wake at ss -40 C on the slice and on the block, 29 s), both timed alone with `tclsh tests/cell_benches.test -match`. They run on the one core beside the sign-off. All own tests together took 6 min 21 s in one run of `tests/run.tcl` on the tree of 93a41f5, well within the sign-off beside them. `make klayout-lvs` and `make check` took 4.2 and 10.7 s on the block alone.
+
+The block's CPU per simulated ns, from its wake run at ss -40 C 1.08 V (the deck of `signoff sim` on the tree of 5a60a99 rerun on the block by `tools/on_block.tcl`, ngspice alone on a free core): 18.8 s in all, of which 5.9 s are the operating point, so the 6.5 ns transient at 20 ps steps took 12.8 s, 1.97 s per ns. The same deck on `lcsram16x16_cross_full` took 0.74 s per ns. The pattern's budget below rests on the block's figure, against the 3.4 s per ns that the plan scaled from the slice.
+
 ## Still to come
 
-The items still to come, each at the slow rate, 1.23 times a fast run, as the runs at dd1b9ac and 262629f differed. The estimates of the plan ("Build and CI" in the architecture) are scaled from the slice and not yet measured on the block.
+The items still to come, each at the slow rate, 1.23 times a fast run, as the runs at dd1b9ac and 262629f differed. The pattern's estimate rests on the block's wake run, the others on the plan ("Build and CI" in the architecture).
 
 | Item | What the figure rests on | Fast run (min) | Slow run (min) |
 |---|---|---|---|
-| The whole block's DRC, LVS and extraction | the plan's 3 minutes, the slice's checks (28 to 39 s each for 12 cells in the runs at bad02d7) scaled to about 2,300 devices | 3 | 3.7 |
-| The block's standby point | the plan: three operating points of the extracted block | 1 | 1.2 |
 | The wake's own mismatch row, 40 runs at ss -40 C | 7.7 s of CPU for one wake run on the whole slice at ss -40 C (the deck of the run at dee2d15, ngspice alone), two runs at a time | 2.6 | 3.2 |
-| Three pattern runs of the extracted block | the plan: about 55 ns each at about 3.4 s of CPU per simulated ns, packed on two cores as two and one | 6 | 7.4 |
+| Three pattern runs of the extracted block | the plan's 55 ns each at the block's measured 1.97 s of CPU per simulated ns and 6 s for its operating point, packed on two cores as two and one | 3.8 | 4.7 |
 | Liberty at three corners with signoff's models check | the plan | 10 | 12.3 |
 | The CAM's sign-off | the plan | 5 | 6.2 |
-| All | | 27.6 | 34.0 |
+| All | | 21.4 | 26.4 |
 
-With the slowest present run, 20.4 minutes, CI would take about 54.4 minutes in a slow run once these come, against 60.
+With the slowest present run, 29.4 minutes at 6f64cd2, CI would take about 55.8 minutes in a slow run once these come, against 60. That leaves about 4 minutes, so the pattern and Liberty work must make room before it adds its runs.
 
 Each issue that adds a bench records the CPU of its runs here and holds the whole run to 60 minutes.

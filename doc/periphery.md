@@ -239,7 +239,15 @@ In standby every RWL_IN, WWL_IN, DIN and WEN input is low and PCHN is low. Each 
 
 From the checkerboard the block stays in standby on its own RWL drivers until 2 us. PCHN rises at the end of the hold, row 15 is read for 3 ns through the sense inverters, and the other 15 rows are woken together, so that a cell that lost its value in standby comes up wrong at full supply. `hold_errors` counts the DOUT bits of row 15 and the woken cells of rows 0 to 14 that differ from what was stored, all 256 values. The bench also prints `hold_margin_mv`, the least difference between N1 and N2 of any cell at the end of the hold in the sense of its stored value, and RWL15 as its driver holds it (`rwl_standby_mv`). The standby and the read are one transient whose largest step is 200 ns (20 ns before commit 191aafe, see `doc/ci_budget.md`). The 15 rows are woken over 200 ps, because with the 50 ps edge of the slice's bench the time step collapsed at the wake of the whole block at tt 27 C ("Timestep too small" at N1 of a cell of row 5). In one-off `signoff sim` runs made before commit 04c96c5, the first with these benches, the same deck with a largest step of 1 ns gave the same figures at ss 125 C to the last printed digit and took about three times as long, and the isolation bench below gave the same errors at ff -40 C 1.32 V and a far-cell WWL within 0.03 mV, in a fifth of the CPU time.
 
-Until commit 5a60a99 the bench ran on `lcsram16x16_cross` and watched the 31 cells of row 15 and column 15. `signoff run signoff/lcsram.toml` at commit d367077 gave no value lost at any corner point there, with margins of 296.60 to 299.96 mV and RWL15 at 300.00 to 300.03 mV. On the whole block at commit 5a60a99 no value of the 256 is lost at any corner point, -40 and 125 C, the least margin over the ten points is 295.75 mV (the stretch row `hold_margin`), and the RWL-source standby fault is still caught.
+Until commit 5a60a99 the bench ran on `lcsram16x16_cross` and watched the 31 cells of row 15 and column 15. `signoff run signoff/lcsram.toml` at commit d367077 gave no value lost at any corner point there, with margins of 296.60 to 299.96 mV and RWL15 at 300.00 to 300.03 mV. On the whole block no value of the 256 is lost at any corner point, and the RWL-source standby fault is still caught, with 128 values lost at ff 125 C (`signoff run` at commit 5a60a99 and the clean-clone CI runs at 6f64cd2). The least margins (the stretch row `hold_margin`) in the CI run at 6f64cd2 on cores 0-1:
+
+| Corner | `hold_errors`, -40 C | `hold_margin_mv`, -40 C | `hold_errors`, 125 C | `hold_margin_mv`, 125 C |
+|---|---|---|---|---|
+| ss | 0 | 299.96 | 0 | 297.62 |
+| sf | 0 | 299.87 | 0 | 297.27 |
+| tt | 0 | 299.90 | 0 | 297.64 |
+| fs | 0 | 299.83 | 0 | 295.75 |
+| ff | 0 | 299.89 | 0 | 297.10 |
 
 ### Standby power
 
@@ -316,6 +324,8 @@ Before the uniform patterns were kept to 27 C, the same bench gave 2.18 nW at tt
 | tt | 0 | 11 | -51.5 | 0 | 39 |
 | fs | 0 | 15 | -99.4 | 0 | 46 |
 | ff | 0 | 16 | -83.4 | 0 | 47 |
+
+The table is from the cross slice, where 31 values were watched. Since commit 5a60a99 the standby bench runs on the whole block and watches all 256, and the fault's copy loses values at four of the ten points, 128 at ff 125 C (the clean-clone CI runs at 6f64cd2).
 
 The review expected the stored "1" to survive at -40 C because WBL at VCC feeds N1 through MW. On the extracted slice the stored "0" survives there too, which the charge alone would explain. We did not run the two causes apart.
 
