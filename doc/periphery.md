@@ -114,7 +114,7 @@ The whole block `lcsram16x16` (`doc/array.md`, section "The whole block") extrac
 | write | `wwl_to_rwl_ns` | 0.735 | 0.734 | -0.17 % |
 | write | `write_delay_ns` | 0.432 | 0.431 | -0.12 % |
 
-The slowest write and the wake come out within 0.7 % of the slice's. Where the block is slower, by at most 0.009 ns (the write of "0" after a write), the extra cells load WBL and RBL. The writes of "1" of a uniform word after an access are 0.04 ns faster on the block, which makes the slice the slower and safer vehicle for them. That difference was measured here and not traced further. The wake's energy is 217.4 fJ on the block against 204.5 fJ on the slice (+6.3 %), because the 225 further cells leak within its window, and the VCC regulator sinks 78.7 fJ against 58.1 fJ. The row `row_energy` is a stretch row on the slice. `block-wake-as-slice` in `tests/cell_benches.test` runs the wake at ss -40 C 1.08 V both ways in CI and holds the block within 3 % of the slice. On the block the write bench's run took 210.7 s of CPU and the wake's 18.7 s (the study's output), against about 58 s and 6.4 s a run on the slices (`doc/ci_budget.md`).
+The slowest write and the wake come out within 0.7 % of the slice's. The block is slower by at most 0.009 ns (the write of "0" after a write). The writes of "1" of a uniform word after an access are 0.04 ns faster on the block, which makes the slice the slower and safer vehicle for them. Neither difference was traced further. The wake's energy is 217.4 fJ on the block against 204.5 fJ on the slice (+6.3 %), and the VCC regulator sinks 78.7 fJ against 58.1 fJ. The leakage of the 225 further cells within the window would account for it, but the two were not run apart. The row `row_energy` is a stretch row on the slice. `block-wake-as-slice` in `tests/cell_benches.test` runs the wake at ss -40 C 1.08 V both ways in CI and holds the block within 3 % of the slice. On the block the write bench's run took 210.7 s of CPU and the wake's 18.7 s (the study's output), against about 58 s and 6.4 s a run on the slices (`doc/ci_budget.md`).
 
 ## Wake
 
@@ -307,7 +307,7 @@ By cell type, with the cells storing all "0", from the cells' own figures:
 | Less what the drivers push into VCC and the cells draw again | | | -0.73 | |
 | The block (`block_nw`) | | | 25.23 | |
 
-The WWL drivers alone are 58 % of the block's standby power and the periphery 84 %. The write header and the read-path gating of the plan's "Standby" section are the levers, and the block figure is remeasured with them.
+The WWL drivers alone are 58 % of the sum of the parts and the periphery 84 %. The write header and the read-path gating of the plan's "Standby" section are the levers, and the block figure is remeasured with them.
 
 Before the uniform patterns were kept to 27 C, the same bench gave 2.18 nW at tt -40 C and 1.49 uW at tt 125 C, all "0" again the greatest (`signoff sim signoff/lcsram.toml standby --corner tt` on the tree of commit 5a60a99). At every point the bench still prints the checkerboard's power.
 
