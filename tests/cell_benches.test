@@ -37,6 +37,20 @@ proc run_folder {bench} {
     return [lindex $folders 0]
 }
 
+# The extracted netlist of CELL from signoff extract
+proc extracted {cell} {
+    global root
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract signoff/lcsram.toml $cell 2>@1} log]
+    cd $here
+    set netlist [file join $root build extracted $cell.spice]
+    if {$failed || ![file readable $netlist]} {
+        return -code error "signoff extract gave no $cell\n$log"
+    }
+    return $netlist
+}
+
 # Margin in mV that tools/snm_square.py finds in a VTC table
 proc square_margin {table} {
     global root python
@@ -209,14 +223,10 @@ test rbl-hand {the RBL fall with the row awake agrees within a third with C time
 test slice-as-full {the mismatch deck's write is the same on the bench slice and on the slice with every WWL driver whole} -body {
     set slice [dict get [sim write_mc ss --at temp=-40 --at vdd=1.08] write_ns]
     set folder [run_folder write_mc]
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff extract signoff/lcsram.toml lcsram16x16_cross_full 2>@1} log]
-    cd $here
-    set netlist [file join $root build extracted lcsram16x16_cross_full.spice]
-    if {$failed || ![file readable $netlist]} {
-        return "signoff extract gave no full slice\n$log"
+    if {[catch {extracted lcsram16x16_cross_full} netlist]} {
+        return $netlist
     }
+    set here [pwd]
     set channel [open [file join $folder run.sp]]
     set deck [read $channel]
     close $channel
@@ -332,13 +342,8 @@ test block-standby-against-parts {the block's standby power agrees within 5 % wi
 test block-wake-as-slice {the wake on the whole block is within 3 % of the slice's} -body {
     set slice [dict get [sim wake ss --at temp=-40 --at vdd=1.08] wake_to_read_ns]
     set folder [run_folder wake]
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff extract signoff/lcsram.toml lcsram16x16 2>@1} log]
-    cd $here
-    set netlist [file join $root build extracted lcsram16x16.spice]
-    if {$failed || ![file readable $netlist]} {
-        return "signoff extract gave no block\n$log"
+    if {[catch {extracted lcsram16x16} netlist]} {
+        return $netlist
     }
     file copy -force [file join $root build signoff lcsram.sim.wake spice .spiceinit] [file join $folder .spiceinit]
     if {[catch {exec tclsh [file join $root tools on_block.tcl] $folder $netlist 2>@1} log]} {
