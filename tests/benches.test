@@ -391,10 +391,9 @@ proc standby {parameters} {
     figures standby fake_standby_block 1.2 [dict merge $defaults $parameters]
 }
 
-# The power bench on the slice stand-in's periphery cells and lcsram_bit
+# The power bench on stand-in periphery cells and lcsram_bit
 proc standby_power {parameters} {
-    set defaults {lost_row -1 dip_row -1 dip 5m wrong_column -1 column_flip 0}
-    figures standby_power fake_standby_cross 1.2 [dict merge $defaults $parameters]
+    figures standby_power fake_standby_power 1.2 [dict merge {column_flip 0} $parameters]
 }
 
 test standby-held {every value kept gives no error, the full 300 mV between the nodes and RWL15 at VCC} -body {
