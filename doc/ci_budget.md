@@ -31,8 +31,9 @@ All runs were made on this machine, a virtual machine with 8 cores whose host lo
 | 93a41f5 (the whole block, with the standby bench on it and three patterns at every point), side by side | 1988 s, 1977 s, 1997 s | 3626 s, 3614 s, 3653 s | exit 0 in each, 508 passed, 2 listed misses |
 | 6f64cd2 (the uniform patterns at 27 C alone), side by side | 1761 s, 1751 s, 1752 s | 3312 s, 3290 s, 3311 s | exit 0 in each, 513 passed, 2 listed misses |
 | 72d96fd and 10d5c8a (only doc/ and `signoff/pending` changed since 6f64cd2), side by side on cores 0-1 and 2-3 | 1682 s, 1682 s | 3141 s, 3144 s | exit 0 in each, 513 passed, 2 listed misses |
+| 639342e (two own tests share one extraction proc, and the standby power stand-in lost the slice stand-in that no bench used), alone on cores 0-1 | 1472 s | 2730 s | exit 0, 513 passed, 2 listed misses |
 
-The slowest of the three runs at 6f64cd2, with the whole block, took 1761 s (29 min 21 s), and later commits change only doc/, the README and `signoff/pending` (section "The whole block"). The two runs at 72d96fd and 10d5c8a took 1682 s each. The slowest of the three runs at 6e9c3ce, on the asymmetric latch of `doc/cell_sizing.md`, took 1195 s (19 min 55 s). Later commits change only doc/, `signoff/pending` and the alignment of the role list in `esktile/block.tcl`. The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`) up to eb89bb4, and `drv-check-tt` and `drv-check-long-tt` from 6e9c3ce on, where the wider MN2 moved the retention checks (`doc/cell_sizing.md`, section "Retention and read stability").
+The slowest of the three runs at 6f64cd2, with the whole block, took 1761 s (29 min 21 s), and later commits change only doc/, the README and `signoff/pending` (section "The whole block"). The two runs at 72d96fd and 10d5c8a took 1682 s each, and the run at 639342e, alone on the machine, 1472 s. The slowest of the three runs at 6e9c3ce, on the asymmetric latch of `doc/cell_sizing.md`, took 1195 s (19 min 55 s). Later commits change only doc/, `signoff/pending` and the alignment of the role list in `esktile/block.tcl`. The slowest of the three runs at eb89bb4 took 1226 s (20 min 26 s), within the 23 minutes; its figures equal those of the runs at 66b8f6f in every row and every run (`tools/compare_reports.py` and `tools/compare_runs.py`), so the comparisons below, made at 66b8f6f, hold for it. The two runs at dd1b9ac and 262629f show how much the same work can vary, 23 % in user CPU. The runs from 191aafe on came after the changes below, one group at a time. The listed misses are `drv-check-tt` and `drv-check-fs` (`signoff/pending`) up to eb89bb4, and `drv-check-tt` and `drv-check-long-tt` from 6e9c3ce on, where the wider MN2 moved the retention checks (`doc/cell_sizing.md`, section "Retention and read stability").
 
 The three runs at eb89bb4, each check of `signoff run signoff/lcsram.toml` as it printed its time (the checks overlap), and the whole run:
 
