@@ -120,6 +120,10 @@ The slowest write and the wake come out within 0.7 % of the slice's. The block i
 
 `benches/wake.sp` runs on the extracted cross slice. Row 15 holds "1" in every column, which is the heaviest RWL load, and the other 15 cells of column 15 hold "0". RBL is precharged with PCHN low from the operating point, PCHN rises at 1 ns, and RWL_IN15 rises at 1.5 ns with a 50 ps edge. VCC is a 0.3 V source behind 10 ohm, and the idle RWL_IN, WWL_IN, DIN and WEN inputs are held at 0, so every WWL is at 0 and every WBL is clamped to VCC by its driver. The bench prints `wake_to_read_ns` from RWL_IN15 at 50 % to DOUT15 at 50 %, or the window end (4.975 ns) where DOUT never rises. The bench forces DOUT past half swing 0.1 ns before the window end and counts a crossing within 0.2 ns of it as the window end, so that no step size turns a dead read into a figure. It takes steps of at most 20 ps (10 ps before commit 191aafe, see `doc/ci_budget.md`). It prints `rbl_ns` from N1 of the read cell at the middle of its swing to DOUT15 at 50 %, and `row_energy_fj`, the energy drawn from VDD and VCC from the read edge over the 3 ns read and the return of RWL. VCC mostly sinks the charge of RWL and RBL, and what it sinks (`vcc_sunk_fj`) is burnt in the regulator, so only what it delivers counts.
 
+DOUT is unloaded in the bench. In use each DOUT drives at most one standard-cell input beside the block (one sg13g2_buf_1 and 5 fF of wiring), because DOUT follows the slow end of the RBL discharge and a load adds to the wake quickly. With 20 fF of wiring the read fails 2.0 ns at ss -40 C.
+
+The wake is measured with VCC at 0.3 V. RBL can fall no lower than VCC, so a higher VCC slows the read. With VCC at 0.33 V the read fails 2.0 ns at ss -40 C. The VCC regulator must hold 0.3 V while it sinks the charge of RWL and RBL.
+
 The deck uses ngspice's KLU solver. The extracted slice couples about 600 nodes to each of VDD, VSS and VCC, and SPARSE spent 64 of the 72 s of a run factoring those rows, against 2 s with KLU and the same figures to the last printed digit.
 
 `signoff run signoff/lcsram.toml` at commit aacd2eb gives these figures at 1.08 V, with the write path in the slice and the RWL driver's AOI21 and 2.00 um output NMOS. The sense trip comes from `benches/sense_trip.sp` on the extracted `sense_inverter`.
@@ -160,6 +164,8 @@ The wake bench's own `rbl_ns` is longer (0.43 ns at tt), because the read device
 ## Write
 
 A write raises WWL_IN of the row and WEN together for two sequencer cycles. The WWL driver raises WWL, which turns on MW in every cell of the row and moves MN1's source to VDD, and the WBL drivers drive every WBL to its DIN. WEN also starts the write delay, and when WR arrives the RWL driver of the one row whose WWL is high raises RWL to VDD, which finishes the flip at full supply. When WWL_IN and WEN fall, RWL returns to VCC after the RWL driver's delay and every WBL returns to VCC through its clamp.
+
+WEN loads the write delay and all 16 WBL drivers, so it must be driven at least as strongly as by a sg13g2_buf_4. With a sg13g2_buf_2 the write one cycle after a write fails 2.0 ns at ss -40 C. The next access begins no sooner than one cycle (2 ns) after WWL_IN and WEN fall, because the RWL driver returns the row to VCC slowly. With 1.5 ns, a write of the row just written fails at ss -40 C.
 
 `benches/write.sp` runs on the extracted cross slice and writes the whole of row 15, watching cell (15,15) at the far end of WWL15. It writes each value over the opposite one from three starts: a settled standby, one cycle after a read of the row and one cycle after a write of the opposite word, where the cycle is the sequencer's 2 ns. The state that the access leaves is simulated, from an operating point with the opposite word stored. The write of the opposite word that precedes a write from the third start is itself the write from standby of that word, from the same operating point with the same edges, so the bench times both in one transient (the write of "1" from standby in the run of the write of "0" after a write, and the other way round) and checks the first one cycle after it, as the second begins. The six writes take four transients. The bench also writes the mixed word, "1" into the far cell and "0" into the other 15 bits of the row, from the same three starts, in three transients of their own (section "The mixed word" below). Each transient takes steps of at most 20 ps (`write_runs` counts the transients). The step study in `doc/ci_budget.md` found that 40 ps moves single writes by up to 18 ps, more than the tolerance that CI's changes were held to, so the write benches keep 20 ps. The arc `write_ns` runs from WWL at the far cell crossing 50 % to N2 past its rail level (below 10 % of VDD for a "1", above 90 % of VDD while RWL is high for a "0"), and the stored value is checked on its own one cycle after the write, once the row is back at VCC. A wrong value gives the window end, and so does a WWL that never rises, timed from the strobe. `benches/write_block.tcl` prints the slowest of the nine writes as `write_ns`, the figure of the row `write_time`, and on the arc from the WWL driver input as `write_from_input_ns`, with the slowest uniform and mixed writes apart as `write_uniform_ns` and `write_mixed_ns`, and the lowest WWL at the far cell while a word of "0" is written over "1" with RWL high as `wwl_far_v`. The bench also prints `write_delay_ns` (WEN to WR, the chain alone) and `wwl_to_rwl_ns` (WWL at the far cell to RWL15 at the middle of its swing). Each edge it times is forced across its level at the window end, so that a dead driver gives a late edge and not a failed measure.
 
